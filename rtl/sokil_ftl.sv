@@ -1,0 +1,152 @@
+// -----------------------------------------------------------------------------
+// sokil_ftl.sv  frequency-tracking loop for the fine code
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sokil_ftl #(
+    parameter int                   FINE_BITS  = 6,
+    parameter int                   FRAC_BITS  = 4,  // tracking gain 2^-FRAC_BITS LSB a decision
+    parameter int                   REVERSALS  = 4,  // sign changes that end acquisition
+    parameter logic [FINE_BITS-1:0] RESET_FINE = FINE_BITS'(32)
+) (
+    input  logic                 ref_clk,
+    input  logic                 rst_n,
+    input  logic                 enable,
+    input  logic                 samp,
+    input  logic [FINE_BITS-1:0] preset_fine,
+    input  logic                 load,
+    output logic [FINE_BITS-1:0] fine,
+    output logic                 tracking,
+    output logic                 rail
+);
+
+    localparam int ACC_BITS   = FINE_BITS + FRAC_BITS;
+    localparam int COUNT_BITS = $clog2(REVERSALS + 1);
+
+    localparam logic [FINE_BITS-1:0] FINE_MAX = {FINE_BITS{1'b1}};
+    localparam logic [ACC_BITS-1:0]  ACC_MAX  = {FINE_MAX, {FRAC_BITS{1'b0}}};
+    localparam logic [FRAC_BITS-1:0] SD_HALF  = {1'b1, {(FRAC_BITS-1){1'b0}}};
+
+    // samp high means the ring edge came early, so the code must go down
+    logic                  early;
+    logic                  last_early;
+    logic                  primed;
+    logic [COUNT_BITS-1:0] reversals;
+    logic [FINE_BITS-1:0]  turn_fine;
+    logic [ACC_BITS-1:0]   acc;
+    logic [FRAC_BITS-1:0]  sd_error;
+
+    assign early = samp;
+
+    // ---------------------------------------------------------------------------
+    // Acquisition step and balance detection
+    // ---------------------------------------------------------------------------
+
+    logic                  at_top;
+    logic                  at_bottom;
+    logic [FINE_BITS-1:0]  step_fine;
+    logic                  sign_change;
+    logic                  balanced;
+    logic [FINE_BITS:0]    turn_sum;
+
+    assign at_top      = (fine == FINE_MAX);
+    assign at_bottom   = (fine == '0);
+    assign sign_change = primed && (early != last_early);
+    assign balanced    = sign_change && (reversals == COUNT_BITS'(REVERSALS - 1));
+    assign turn_sum    = {1'b0, fine} + {1'b0, turn_fine};
+
+    always_comb begin
+        if (early)
+            step_fine = at_bottom ? fine : fine - FINE_BITS'(1);
+        else
+            step_fine = at_top ? fine : fine + FINE_BITS'(1);
+    end
+
+    // ---------------------------------------------------------------------------
+    // Tracking integrator and first-order sigma-delta
+    // ---------------------------------------------------------------------------
+
+    logic [ACC_BITS-1:0]   acc_next;
+    logic [FRAC_BITS:0]    sd_sum;
+    logic [FINE_BITS-1:0]  modulated;
+    logic [FINE_BITS-1:0]  track_fine;
+
+    always_comb begin
+        if (early)
+            acc_next = (acc == '0) ? acc : acc - ACC_BITS'(1);
+        else
+            acc_next = (acc >= ACC_MAX) ? ACC_MAX : acc + ACC_BITS'(1);
+    end
+
+    // The integrator stops at FINE_MAX with a zero fraction, so the carry can
+    // never take the code past the top rail.
+    assign sd_sum    = {1'b0, sd_error} + {1'b0, acc_next[FRAC_BITS-1:0]};
+    assign modulated = acc_next[ACC_BITS-1:FRAC_BITS] + FINE_BITS'(sd_sum[FRAC_BITS]);
+
+    // In steady tracking the modulator never steps by more than one code. The
+    // clamp only acts in the cycles after the hand-over from acquisition.
+    always_comb begin
+        if (modulated > fine && !at_top)
+            track_fine = fine + FINE_BITS'(1);
+        else if (modulated < fine && !at_bottom)
+            track_fine = fine - FINE_BITS'(1);
+        else
+            track_fine = fine;
+    end
+
+    // ---------------------------------------------------------------------------
+    // State registers
+    // ---------------------------------------------------------------------------
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fine       <= RESET_FINE;
+            tracking   <= 1'b0;
+            rail       <= 1'b0;
+            last_early <= 1'b0;
+            primed     <= 1'b0;
+            reversals  <= '0;
+            turn_fine  <= '0;
+            acc        <= '0;
+            sd_error   <= '0;
+        end else if (load) begin
+            fine       <= preset_fine;
+            tracking   <= 1'b0;
+            rail       <= 1'b0;
+            last_early <= 1'b0;
+            primed     <= 1'b0;
+            reversals  <= '0;
+            turn_fine  <= '0;
+            acc        <= '0;
+            sd_error   <= '0;
+        end else if (enable) begin
+            last_early <= early;
+            primed     <= 1'b1;
+            rail       <= (early && at_bottom) || (!early && at_top);
+
+            if (!tracking) begin
+                fine <= step_fine;
+
+                if (sign_change) begin
+                    reversals <= reversals + COUNT_BITS'(1);
+                    turn_fine <= fine;
+                end
+
+                // Acquisition ends in a limit cycle of a few codes, so the
+                // integrator starts from the midpoint of its last two turns.
+                if (balanced) begin
+                    tracking <= 1'b1;
+                    acc      <= ACC_BITS'(turn_sum) << (FRAC_BITS - 1);
+                    sd_error <= SD_HALF;
+                    fine     <= fine;
+                end
+            end else begin
+                acc      <= acc_next;
+                sd_error <= sd_sum[FRAC_BITS-1:0];
+                fine     <= track_fine;
+            end
+        end
+    end
+
+endmodule
