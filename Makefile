@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt_25C_1v80
 FREF    ?= 100
 
-.PHONY: deps tools run test pytest signoff plots clean
+.PHONY: deps tools run inject headers blocks behavioural test pytest signoff clean
 
 # Python packages and the tools on PATH
 deps: tools
@@ -18,11 +18,35 @@ tools:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
-# Closed loop at typical and 800 MHz, with its plots
+# Closed loop at typical and 800 MHz, tuning curves at every corner, plots
 run: deps
-	signoff sim signoff/sokil.toml loop --corner $(CORNER) --at fref_mhz=$(FREF) | tee build/loop_run.log
-	signoff sim signoff/sokil.toml ring --corner $(CORNER) | tee build/ring_run.log
-	$(PYTHON) model/plots.py --loop build/signoff --out doc
+	mkdir -p build/run
+	signoff sim signoff/sokil.toml loop --corner $(CORNER) --at fref_mhz=$(FREF) \
+	  --out build/run/loop | tee build/run/loop.log
+	signoff sim signoff/sokil.toml ring --out build/run/ring | tee build/run/ring.log
+	$(PYTHON) model/plot_lock.py build/run/loop/spec/loop/*/cycles.csv -o doc/lock_transient.png
+	$(PYTHON) model/plot_tuning.py build/run/ring/spec/ring/*/tuning.csv -o doc/tuning_curves.png
+
+# Injection strength for an early and a late ring, at one corner
+inject: deps
+	signoff sim signoff/sokil.toml inject --corner $(CORNER) --at fref_mhz=$(FREF) \
+	  --out build/run/inject | tee build/run/inject.log
+
+# Block benches at typical, and model headers for plain ngspice runs
+headers:
+	$(PYTHON) benches/headers.py
+
+blocks: headers
+	@for deck in benches/blocks/*.sp; do \
+	  echo "ngspice $$deck"; \
+	  (cd benches/blocks && ngspice -b $$(basename $$deck)) > build/$$(basename $$deck .sp).log 2>&1 \
+	    || { echo "failed: $$deck, see build/$$(basename $$deck .sp).log"; exit 1; }; \
+	done
+
+# The loop on behavioural blocks, as first closed
+behavioural: deps headers
+	$(PYTHON) benches/behavioural/run_loop.py build/behavioural --header build/headers/tt_25C_1v80.spice \
+	  --ring-fit runs/swap/ring_fit_tt.json --fref-mhz 100 --preset 29 --phase-deg 60 --cycles 128
 
 # What CI runs
 test: deps pytest signoff

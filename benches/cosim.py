@@ -130,12 +130,16 @@ def compile_rtl(run_dir, preset_fine=32, frac_bits=4, hold_cycles=2, name="sokil
 # -----------------------------------------------------------------------------
 
 def netlist(vvp, vdd, ref_clk="ref_clk", rst_n="rst_n", samp="samp",
-            fine="fine", supply="vdd", ground="vss", prefix="ftl",
-            t_edge=50e-12, delay=10e-12):
+            fine="fine", prefix="ftl",
+            t_edge=50e-12, delay=10e-12, driver_ohm=1e3):
     """Return the d_cosim instance, its bridges and the fine-code drivers.
 
-    The caller includes the kit's sc_hd SPICE library (SC_HD_SPICE) and a
-    model header. The analog fine nodes are named fine0 to fine5 by default.
+    ngspice folds the netlist to lower case, file names in sim_args too, so
+    the compiled logic is named relative to the deck, which must sit beside
+    it and be run from its folder.
+
+    The analog fine nodes are named fine0 to fine5 by default, each driven
+    through driver_ohm.
     rst_n must fall after time zero, because Icarus never sees a reset that is
     already low at the start as an edge.
     """
@@ -163,7 +167,7 @@ def netlist(vvp, vdd, ref_clk="ref_clk", rst_n="rst_n", samp="samp",
         f" rise_delay={delay:g} fall_delay={delay:g}",
         f".model {prefix}_dac dac_bridge out_low=0 out_high={float(vdd):g}"
         f" out_undef={half:g} t_rise={t_edge:g} t_fall={t_edge:g}",
-        f'.model {prefix}_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]'
+        f'.model {prefix}_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"]'
         f" delay={delay:g}",
         "",
         f"a{prefix}_in [{ref_clk} {rst_n} {samp}] [{' '.join(digital_in)}] {prefix}_adc",
@@ -173,9 +177,10 @@ def netlist(vvp, vdd, ref_clk="ref_clk", rst_n="rst_n", samp="samp",
         f" {prefix}_dac",
         "",
     ]
+    # The bridge's edges pass through the output resistance of a small gate,
+    # which costs far less simulation time than a transistor buffer a bit.
     for bit in range(FINE_BITS):
-        lines.append(f"x{prefix}_buf{bit} {driven[bit]} {ground} {ground} {supply} {supply}"
-                     f" {fine}{bit} sky130_fd_sc_hd__buf_2")
+        lines.append(f"r{prefix}_drv{bit} {driven[bit]} {fine}{bit} {driver_ohm:g}")
     lines.append("")
     return "\n".join(lines)
 

@@ -10,15 +10,16 @@ codes, with the ring started from preset node voltages and a phase error
 against the reference, for a fixed count of reference cycles. The figures are
 taken over the last 32 settled reference cycles.
 
-Time steps: at most 200 a ring cycle in the loop run, 50 in the preset runs.
+Time steps: at most 100 a ring cycle in the loop run, 50 in the preset runs.
 """
 
-import math
 import os
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -28,12 +29,12 @@ from model import measure              # noqa: E402
 
 RATIO = 8
 WINDOW = 32
-LOOP_CYCLES = 112                      # reference cycles in the loop run
+LOOP_CYCLES = 72                       # reference cycles in the loop run
 PRESET_CYCLES = 24                     # ring cycles read in a preset run
 PRESET_SKIP = 6                        # ring cycles of start-up skipped
-LOOP_STEPS = 200                       # time steps a ring cycle, loop run
+LOOP_STEPS = 100                       # time steps a ring cycle, loop run
 PRESET_STEPS = 50                      # time steps a ring cycle, preset runs
-START_ERROR_DEG = 60.0                 # intended phase error at the first pulse
+START_ERROR_DEG = -60.0                # ring edge this far from the first pulse
 WTRIM_DEFAULT = 4                      # mid-scale pulse width
 REF_AMPLITUDE = 0.4                    # 0.8 V peak-to-peak at the pad
 REF_SOURCE_OHM = 50.0
@@ -112,19 +113,6 @@ def lane_loads():
     return lines
 
 
-def standard_cells(work):
-    """Copy the kit's buffer into the run folder, the only standard cell used."""
-    text = cosim.SC_HD_SPICE.read_text().splitlines()
-    start = next((i for i, line in enumerate(text)
-                  if line.startswith(".subckt sky130_fd_sc_hd__buf_2 ")), None)
-    if start is None:
-        raise BenchError(f"sky130_fd_sc_hd__buf_2 not found in {cosim.SC_HD_SPICE}")
-    end = next(i for i in range(start, len(text)) if text[i].startswith(".ends"))
-    path = work / "sc_hd_buf_2.spice"
-    path.write_text("\n".join(text[start:end + 1]) + "\n")
-    return path
-
-
 def ring_start(vdd):
     """Preset node voltages: stage 0 about to switch, the others settled."""
     high = 0.75 * vdd
@@ -141,12 +129,10 @@ def write_deck(env, path, band, fine, fref, tstop, tmax, saves, waves,
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {TOP}",
-        f".include {standard_cells(path.parent)}",
         "",
-        "* supplies: the IP, the logic's drivers and the lane loads apart",
+        "* supplies: the IP and the lane loads apart",
         f"vsupply vdd 0 {vdd}",
         "vground vss 0 0",
-        f"vlogic vdd_logic 0 {vdd}",
         f"vlane vdd_lane 0 {vdd}",
         "",
         "* crystal reference through the pad",
@@ -176,9 +162,10 @@ def write_deck(env, path, band, fine, fref, tstop, tmax, saves, waves,
     lines.append("")
     if logic is not None:
         # reset held until the first ref_clk edges have passed
-        lines.append(f"vreset rst_n vss pwl(0 0 {reset_until:.6g} 0"
+        # Icarus only sees a reset that falls after time zero
+        lines.append(f"vreset rst_n vss pwl(0 {vdd} 200p {vdd} 300p 0 {reset_until:.6g} 0"
                      f" {reset_until + 100e-12:.6g} {vdd})")
-        lines.append(cosim.netlist(logic, vdd, supply="vdd_logic"))
+        lines.append(cosim.netlist(logic, vdd))
     lines += [
         f".ic {ring_start(vdd)}",
         "",
@@ -212,6 +199,9 @@ def run_ngspice(deck):
         raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
     if "simulation interrupted" in lowered or "timestep too small" in lowered:
         raise BenchError(f"ngspice stopped early on {deck}; see {log}")
+    # d_cosim only warns when it cannot load the logic, then runs without it
+    if "unable to open" in lowered or "mismatched xspice/co-simulator" in lowered:
+        raise BenchError(f"the logic did not load in {deck}; see {log}")
     return time.process_time() - started
 
 
@@ -269,17 +259,54 @@ def preset_codes(env):
 
 
 # ------------------------------------------------------------------------------
+# Phase error at the first pulse
+# ------------------------------------------------------------------------------
+
+def start_delay(env, band, fine, error_deg=START_ERROR_DEG):
+    """Reference delay that puts the first pulse error_deg off the ring.
+
+    The ring starts from the same preset node voltages in every run, so its
+    edges up to the first pulse repeat. One reference cycle with injection
+    gives those edges and the pulse's own latency.
+    """
+    fref = env["fref"]
+    deck = env["work"] / "phase.sp"
+    waves = deck.with_suffix(".txt")
+    write_deck(env, deck, band, fine, fref, tstop=1.0 / fref + 2e-9,
+               tmax=1.0 / (RATIO * fref) / LOOP_STEPS,
+               saves=["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)"], waves=waves.name)
+    run_ngspice(deck)
+    data = measure.read_wrdata(waves)
+    t = data["time"]
+    latency = measure.pulse_centers(t, data["v(xip.inj_p)"], env["vdd"] / 2)[0]
+    edges = measure.crossings(t, data["v(xip.ph0)"] - data["v(xip.ph4)"], 0.0)
+
+    # free-running edges, clear of start-up and of the first pulse
+    period = 1.0 / (RATIO * fref)
+    free = edges[(edges > 3e-9) & (edges < latency - period)]
+    if free.size < 4:
+        raise BenchError(f"only {free.size} free-running ring edges before the first pulse")
+    index = np.arange(free.size)
+    slope, intercept = np.polyfit(index, free, 1)
+
+    # first predicted edge that leaves a positive delay
+    wanted = -error_deg / 360.0 * slope
+    k = free.size
+    while intercept + slope * k + wanted - latency < 0:
+        k += 1
+    return float(intercept + slope * k + wanted - latency)
+
+
+# ------------------------------------------------------------------------------
 # Loop run
 # ------------------------------------------------------------------------------
 
-def loop_run(env, band, fine, f_preset):
+def loop_run(env, band, fine):
     fref = env["fref"]
     t_ref = 1.0 / fref
     t_out = t_ref / RATIO
 
-    # First pulse aimed START_ERROR_DEG away from where the preset ring's edge
-    # would be; the measured start error is printed, not assumed.
-    ref_delay = (START_ERROR_DEG / 360.0) * (1.0 / f_preset)
+    ref_delay = start_delay(env, band, fine)
     logic = cosim.compile_rtl(env["work"], preset_fine=fine)
     deck = env["work"] / "loop.sp"
     waves = deck.with_suffix(".txt")
@@ -303,9 +330,7 @@ def figures(env, data, trace, ref_delay):
     verdict = measure.lock_verdict(errors["e"], errors["count"], ratio=RATIO,
                                    window=WINDOW)
     t0, t1 = measure.settled_window(pulses, window=WINDOW)
-    settled = (t >= t0) & (t <= t1)
-    spur = measure.spur_dbc(t[settled], data["v(out0)"][settled], fref, ratio=RATIO,
-                            cycles=WINDOW)
+    spur = measure.spur_dbc(t, data["v(out0)"], fref, ratio=RATIO, cycles=WINDOW)
     power = measure.mean_power(t, data["i(vsupply)"], vdd, t0, t1)
 
     offset = errors["offset"][-WINDOW:] if "offset" in errors else \
@@ -315,6 +340,7 @@ def figures(env, data, trace, ref_delay):
     if ref_edges.size == 0:
         raise BenchError("ref_clk never toggled")
     t_out = 1.0 / (RATIO * fref)
+    write_cycles(env["work"] / "cycles.csv", errors, trace)
     return {
         "locked": verdict["locked"],
         "te_ps": verdict["te"] * 1e12,
@@ -323,7 +349,7 @@ def figures(env, data, trace, ref_delay):
         "edge_offset_ps": float(offset.mean()) * 1e12,
         "beta": errors["beta"],
         "shift_ps": float(abs(shift).max()) * 1e12,
-        "start_error_deg": float(errors["e"][0]) / t_out * 360.0,
+        "start_error_deg": start_error(edges, pulses[0], t_out) / t_out * 360.0,
         "ref_clk_first_ns": float(ref_edges[0]) * 1e9,
         "reset_release_ns": (ref_delay + 1.25 / fref) * 1e9,
         "fine_final": int(trace["fine"][-1]),
@@ -334,11 +360,31 @@ def figures(env, data, trace, ref_delay):
     }
 
 
+def start_error(edges, first_pulse, period):
+    """Free-running ring edge against the first pulse, before any injection."""
+    free = edges[(edges > 3e-9) & (edges < first_pulse - period)]
+    if free.size < 4:
+        raise BenchError(f"only {free.size} free-running ring edges before the first pulse")
+    slope, intercept = np.polyfit(np.arange(free.size), free, 1)
+    k = np.round((first_pulse - intercept) / slope)
+    return float(intercept + slope * k - first_pulse)
+
+
+def write_cycles(path, errors, trace):
+    """One row a reference cycle: timing error, shift, edge count and fine code."""
+    slot = np.searchsorted(trace["time"], errors["pulse"]) - 1
+    rows = ["cycle,pulse_ns,e_ps,shift_ps,count,fine"]
+    for k, n in enumerate(errors["index"]):
+        fine = int(trace["fine"][slot[k]]) if slot[k] >= 0 else int(trace["fine"][0])
+        rows.append(f"{n},{errors['pulse'][k] * 1e9:.4f},{errors['e'][k] * 1e12:.2f},"
+                    f"{errors['shift'][k] * 1e12:.2f},{errors['count'][k]},{fine}")
+    path.write_text("\n".join(rows) + "\n")
+
+
 def main():
     env = bench_environment()
-    band, fine, (f_low, f_high) = preset_codes(env)
-    f_preset = f_low + (f_high - f_low) * fine / FINE_MAX
-    data, trace, ref_delay = loop_run(env, band, fine, f_preset)
+    band, fine, _ = preset_codes(env)
+    data, trace, ref_delay = loop_run(env, band, fine)
     result = figures(env, data, trace, ref_delay)
 
     print(f"preset_band = {band}")

@@ -19,11 +19,15 @@ from measure import band_overlaps, crossings, frequency, mean_power, read_wrdata
 # period. Fine 63 runs before fine 0 in every band, so no point is more than
 # about 8% slower than the one before, and the spare cycles cover that and the
 # start from the stopped state. The first point has no predecessor: it steps
-# for the fastest ring and runs long enough for the slowest.
+# for the fastest ring and runs long enough for the slowest. The LSB group
+# skips and reads more cycles, because a 0.1% step must be resolved to about
+# 0.005% and the restart leaves a 0.1% tail for about five cycles.
 STEPS_PER_CYCLE   = 50
 SKIP_CYCLES       = 3
 MEASURE_CYCLES    = 8
 SPARE_CYCLES      = 2
+LSB_SKIP_CYCLES   = 6
+LSB_CYCLES        = 16
 FIRST_STEP_HZ     = 1.4e9
 FIRST_SPAN_HZ     = 0.6e9
 RELEASE_S         = 0.2e-9
@@ -155,7 +159,8 @@ def deck(header, netlist, vdd, sweep, group, datadir):
         "let period_mid = period",
     ]
 
-    def point(index, band, fine, step_source, span_source=None):
+    def point(index, band, fine, step_source, span_source=None, cycles=cycles,
+              skip=SKIP_CYCLES):
         span_source = span_source or step_source
         block = []
         for bit in range(5):
@@ -169,8 +174,8 @@ def deck(header, netlist, vdd, sweep, group, datadir):
             f"wrdata {datadir}/point{index:03d}.txt v(out0) i(vring_supply)",
             # the step estimate only; Python measures every figure again
             "let measured = 0",
-            f"meas tran measured trig v(out0) val={level:g} rise={SKIP_CYCLES} "
-            f"targ v(out0) val={level:g} rise={SKIP_CYCLES + 4}",
+            f"meas tran measured trig v(out0) val={level:g} rise={skip} "
+            f"targ v(out0) val={level:g} rise={skip + 4}",
             "if measured > 0",
             "  let period = measured / 4",
             "end",
@@ -183,8 +188,10 @@ def deck(header, netlist, vdd, sweep, group, datadir):
         if (band, fine) == (MID_BAND, 0):
             lines.append("let period_mid = period")
     # the LSB group shares one step so that the integration error cancels
+    lsb_cycles = LSB_SKIP_CYCLES + LSB_CYCLES + SPARE_CYCLES
     for offset, (band, fine) in enumerate(group):
-        lines += point(len(sweep) + offset, band, fine, "period_mid")
+        lines += point(len(sweep) + offset, band, fine, "period_mid", cycles=lsb_cycles,
+                       skip=LSB_SKIP_CYCLES)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -193,7 +200,7 @@ def deck(header, netlist, vdd, sweep, group, datadir):
 # Measurements
 # ------------------------------------------------------------------------------
 
-def measure_point(path, vdd):
+def measure_point(path, vdd, skip=SKIP_CYCLES, least=MEASURE_CYCLES):
     data = read_wrdata(path)
     for name in ("v(out0)", "i(vring_supply)"):
         if name not in data:
@@ -202,11 +209,11 @@ def measure_point(path, vdd):
     out = data["v(out0)"]
     level = vdd / 2
 
-    edges = crossings(time, out, level)[SKIP_CYCLES:]
-    if edges.size - 1 < MEASURE_CYCLES:
+    edges = crossings(time, out, level)[skip:]
+    if edges.size - 1 < least:
         raise ValueError(f"{path}: {max(edges.size - 1, 0)} whole cycles after "
-                         f"skipping {SKIP_CYCLES}, at least {MEASURE_CYCLES} needed")
-    f = frequency(time, out, level, skip_cycles=SKIP_CYCLES)
+                         f"skipping {skip}, at least {least} needed")
+    f = frequency(time, out, level, skip_cycles=skip)
     power = mean_power(time, data["i(vring_supply)"], vdd, edges[0], edges[-1])
     inside = (time >= edges[0]) & (time <= edges[-1])
     steps = (inside.sum() - 1) / (edges.size - 1)
@@ -242,11 +249,15 @@ def main():
     freq, power, steps, cycles = {}, {}, [], []
     for index, key in enumerate(points):
         path = datadir / f"point{index:03d}.txt"
+        in_group = index >= len(sweep)
         try:
-            f, p, s, c = measure_point(path, vdd)
+            if in_group:
+                f, p, s, c = measure_point(path, vdd, LSB_SKIP_CYCLES, LSB_CYCLES)
+            else:
+                f, p, s, c = measure_point(path, vdd)
         except ValueError as error:
             fail(str(error))
-        if index >= len(sweep):
+        if in_group:
             key = ("group",) + key
         freq[key], power[key] = f, p
         steps.append(s)
@@ -276,9 +287,10 @@ def main():
                 table.write(f"{MID_BAND},{fine},{group_freq[fine] / 1e6:.4f}\n")
 
     # figures
-    print(f"ring bench, schematic, {len(points)} points, {STEPS_PER_CYCLE} steps of the "
-          f"previous period a cycle ({min(steps):.0f} to {max(steps):.0f} seen), "
-          f"{SKIP_CYCLES} cycles skipped, {min(cycles)} to {max(cycles)} measured")
+    print(f"ring bench, schematic, {len(points)} points, largest step 1/{STEPS_PER_CYCLE} of the "
+          f"previous period ({min(steps):.0f} to {max(steps):.0f} time points a cycle seen), "
+          f"{SKIP_CYCLES} cycles skipped in the sweep and {LSB_SKIP_CYCLES} in the LSB group, "
+          f"{min(cycles)} to {max(cycles)} whole cycles read")
     if min(lsb_steps) <= 0:
         print("fine code not monotonic at the mid band: steps "
               + ", ".join(f"{value:.4f}%" for value in lsb_steps))

@@ -17,7 +17,7 @@ xoffn    nb     en_b   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 
 xm1      nb     nb     vss    vss    sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58   $ weak inversion at the core current
 xm2      pr     nb     ns     vss    sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58  m=8  $ K = 8
-xr       ns     vss    vss    sky130_fd_pr__res_high_po w=1 l=34  $ sets the PTAT current
+xr       ns     vss    vss    sky130_fd_pr__res_high_po w=1 l=33  $ sets the PTAT current
 xm3      pr     pr     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4
 xm4      nb     pr     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=4
 
@@ -34,23 +34,23 @@ xst      pr     kick   sten   vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xste     sten   en     vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 *---- source bias
-* The core current times 20 sets pb through a diode of 80 units. The
+* The core current times 40 sets pb through a diode of 136 units. The
 * large current keeps pb stiff against the gate load of all the units.
 
-xmb      pb     nb     vss    vss    sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58  m=20
-xmd      pb     pb     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=80
+xmb      pb     nb     vss    vss    sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58  m=40
+xmd      pb     pb     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=136
 
 *---- base source
-* 600 units, so one fine LSB is 1/600 of the base current.
+* 510 units, so one fine LSB is 1/510 of the base current.
 
-xbase    vring  pb     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=600  $ low overdrive for headroom at ss
+xbase    vring  pb     vdd    vdd    sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   m=510  $ low overdrive for headroom at ss
 
 *---- fine bits
 * Each bit steers its units to vring or to the dump node, which two diodes
 * hold near the ring supply, so the unit drains barely move on a step.
 
-xdp1     dump   dump   dmid   vss    sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xdp2     dmid   dmid   vss    vss    sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xdp1     dump   dump   dmid   vss    sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58   $ wide, so near threshold at 95 uA
+xdp2     dmid   dmid   vss    vss    sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58
 
 xi0n     fb0    fine0  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xi0p     fb0    fine0  vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26

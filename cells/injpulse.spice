@@ -71,7 +71,7 @@ xcu2  u2       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4                      
 * ring-node stand-in, slowed to the slew of a ring node
 xns4  node     s1       vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ weak, for a ring-like slew
 xps4  node     s1       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ twice the nfet
-xcs4  node     vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=3.75                                                                    $ sets samp_clk against the pulse center
+xcs4  node     vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=3.05                                                                    $ set in the closed loop: TE at tt within 15 ps from l = 3.05 to 3.2
 * outbuf ring-node and tap inverters with the lane driver's first gate
 xnr1  mid      node     vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ same as outbuf
 xpr1  mid      node     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ same as outbuf

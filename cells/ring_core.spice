@@ -11,13 +11,13 @@
 
 *---- stage 0
 xmn0     ph0    ph3    vss    vss    sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ twice minimum length for flicker
-xmp0     ph0    ph3    vring  vring  sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58   $ minimum length, the rising edge limits speed
+xmp0     ph0    ph3    vring  vring  sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58   $ minimum length, the rising edge limits speed
 xmn4     ph4    ph7    vss    vss    sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmp4     ph4    ph7    vring  vring  sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmp4     ph4    ph7    vring  vring  sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
 xln0     ph0    ph4    vss    vss    sky130_fd_pr__nfet_01v8 w=1.3  l=0.3  ad=0.377  as=0.377  pd=3.18   ps=3.18    $ latch, a third of the main inverter
-xlp0     ph0    ph4    vring  vring  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xlp0     ph0    ph4    vring  vring  sky130_fd_pr__pfet_01v8 w=5.3  l=0.15 ad=1.537  as=1.537  pd=11.18  ps=11.18
 xln4     ph4    ph0    vss    vss    sky130_fd_pr__nfet_01v8 w=1.3  l=0.3  ad=0.377  as=0.377  pd=3.18   ps=3.18
-xlp4     ph4    ph0    vring  vring  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xlp4     ph4    ph0    vring  vring  sky130_fd_pr__pfet_01v8 w=5.3  l=0.15 ad=1.537  as=1.537  pd=11.18  ps=11.18
 xin0     ph0    inj_p  ph4    vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58    $ injection pair, shorts the stage in the pulse
 xip0     ph0    inj_n  ph4    vdd    sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
 xsn0     ph0    run_b  vss    vss    sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58   $ stop, holds ph0 low
@@ -27,13 +27,13 @@ xtp0     ph0    vdd    vdd    vdd    sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.
 
 *---- stage 1
 xmn1     ph1    ph4    vss    vss    sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmp1     ph1    ph4    vring  vring  sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmp1     ph1    ph4    vring  vring  sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
 xmn5     ph5    ph0    vss    vss    sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmp5     ph5    ph0    vring  vring  sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmp5     ph5    ph0    vring  vring  sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
 xln1     ph1    ph5    vss    vss    sky130_fd_pr__nfet_01v8 w=1.3  l=0.3  ad=0.377  as=0.377  pd=3.18   ps=3.18
-xlp1     ph1    ph5    vring  vring  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xlp1     ph1    ph5    vring  vring  sky130_fd_pr__pfet_01v8 w=5.3  l=0.15 ad=1.537  as=1.537  pd=11.18  ps=11.18
 xln5     ph5    ph1    vss    vss    sky130_fd_pr__nfet_01v8 w=1.3  l=0.3  ad=0.377  as=0.377  pd=3.18   ps=3.18
-xlp5     ph5    ph1    vring  vring  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xlp5     ph5    ph1    vring  vring  sky130_fd_pr__pfet_01v8 w=5.3  l=0.15 ad=1.537  as=1.537  pd=11.18  ps=11.18
 xin1     ph1    vss    ph5    vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58    $ tied off, load only
 xip1     ph1    vdd    ph5    vdd    sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
 xsn1     ph1    vss    vss    vss    sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58   $ tied off, load only
@@ -43,13 +43,13 @@ xtp1     ph1    vdd    vdd    vdd    sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.
 
 *---- stage 2
 xmn2     ph2    ph5    vss    vss    sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmp2     ph2    ph5    vring  vring  sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmp2     ph2    ph5    vring  vring  sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
 xmn6     ph6    ph1    vss    vss    sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmp6     ph6    ph1    vring  vring  sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmp6     ph6    ph1    vring  vring  sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
 xln2     ph2    ph6    vss    vss    sky130_fd_pr__nfet_01v8 w=1.3  l=0.3  ad=0.377  as=0.377  pd=3.18   ps=3.18
-xlp2     ph2    ph6    vring  vring  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xlp2     ph2    ph6    vring  vring  sky130_fd_pr__pfet_01v8 w=5.3  l=0.15 ad=1.537  as=1.537  pd=11.18  ps=11.18
 xln6     ph6    ph2    vss    vss    sky130_fd_pr__nfet_01v8 w=1.3  l=0.3  ad=0.377  as=0.377  pd=3.18   ps=3.18
-xlp6     ph6    ph2    vring  vring  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xlp6     ph6    ph2    vring  vring  sky130_fd_pr__pfet_01v8 w=5.3  l=0.15 ad=1.537  as=1.537  pd=11.18  ps=11.18
 xin2     ph2    vss    ph6    vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58    $ tied off, load only
 xip2     ph2    vdd    ph6    vdd    sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
 xsn2     ph2    vss    vss    vss    sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58   $ tied off, load only
@@ -59,13 +59,13 @@ xtp2     ph2    vdd    vdd    vdd    sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.
 
 *---- stage 3
 xmn3     ph3    ph6    vss    vss    sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmp3     ph3    ph6    vring  vring  sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmp3     ph3    ph6    vring  vring  sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
 xmn7     ph7    ph2    vss    vss    sky130_fd_pr__nfet_01v8 w=4    l=0.3  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmp7     ph7    ph2    vring  vring  sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmp7     ph7    ph2    vring  vring  sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
 xln3     ph3    ph7    vss    vss    sky130_fd_pr__nfet_01v8 w=1.3  l=0.3  ad=0.377  as=0.377  pd=3.18   ps=3.18
-xlp3     ph3    ph7    vring  vring  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xlp3     ph3    ph7    vring  vring  sky130_fd_pr__pfet_01v8 w=5.3  l=0.15 ad=1.537  as=1.537  pd=11.18  ps=11.18
 xln7     ph7    ph3    vss    vss    sky130_fd_pr__nfet_01v8 w=1.3  l=0.3  ad=0.377  as=0.377  pd=3.18   ps=3.18
-xlp7     ph7    ph3    vring  vring  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xlp7     ph7    ph3    vring  vring  sky130_fd_pr__pfet_01v8 w=5.3  l=0.15 ad=1.537  as=1.537  pd=11.18  ps=11.18
 xin3     ph3    vss    ph7    vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58    $ tied off, load only
 xip3     ph3    vdd    ph7    vdd    sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
 xsn3     ph3    vss    vss    vss    sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58   $ tied off, load only

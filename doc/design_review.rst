@@ -89,8 +89,13 @@ simulated by the readers.
      - A pair that pulls ph0 to a rail corrects a late ring only.
      - High
      - The injection pair is a transmission gate shorting ph0 to ph4 for the pulse,
-       and a separate stop pair on every stage stops the ring.
-     - ``inject`` bench: beta for an early and a late ring
+       and a separate stop pair on every stage stops the ring. At typical one
+       pulse removed 40% of a 60 degree early error and 19% of a 60 degree late
+       one (``make inject``, schematic), against about 70% near lock, so both
+       signs are corrected but weakly at 60 degrees. A ring more than about 60
+       degrees late can settle on the falling crossing (``doc/failures.rst``).
+     - ``inject`` bench (``runs/inject``); relock at both signs is pending with
+       the row relock
    * - C3
      - Drift over temperature rails the fine code with no path back to acquisition.
      - High

@@ -3,9 +3,9 @@
 * -----------------------------------------------------------------------------
 
 * The pulse starts t_lead after the rising edge of ref_clk and lasts
-* 60 ps + 20 ps x wtrim. inj_n is the active-high pulse for the n-side device
-* and inj_p its complement. samp_clk rises t_samp after the pulse starts and
-* falls with ref_clk.
+* 60 ps + 20 ps x wtrim. inj_p is the active-high pulse for the nfet gate
+* of the injection pair and inj_n its complement, as in cells/injpulse.
+* samp_clk rises t_samp after the pulse starts and falls with ref_clk.
 *
 * samp_clk has 1 ps edges on purpose. Its bridge then puts a time point on the
 * crossing, so the sampler's decision does not depend on which time step the
@@ -54,12 +54,12 @@ aend [sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7] stop b_inj_or
 * pulse and sampling clock
 apulse [start ~stop en] pulse b_inj_and
 asclk start sclk b_inj_sclk
-* A dac_bridge with its levels swapped switches at once, so inj_p is made
+* A dac_bridge with its levels swapped switches at once, so inj_n is made
 * from the inverted pulse to keep both edges aligned.
-abuf pulse pulse_n b_inj_buf
-anot pulse pulse_p b_inj_not
-aoutn [pulse_n] [inj_n] b_inj_out
+abuf pulse pulse_p b_inj_buf
+anot pulse pulse_n b_inj_not
 aoutp [pulse_p] [inj_p] b_inj_out
+aoutn [pulse_n] [inj_n] b_inj_out
 aouts [sclk] [samp_clk] b_inj_sout
 
 .ends b_injpulse

@@ -30,7 +30,16 @@ transistor loop through ngspice's d_cosim with Icarus.
 
 ## 2 Results
 
+The table below gives the figures of the first closed loop. Every figure is from the
+schematic (no block is drawn yet), names the run that made it, and is judged against the
+specification's limit. The runs are kept under `runs/`.
+
 RESULTS_TABLE
+
+The loop runs the transistor deck of the whole analog top, with the logic in d_cosim, for 72
+reference cycles from preset codes and a start error of about 60 degrees. The timing error is
+the ring edge's error just before injection, with the injection strength (beta) fitted from
+the same run and printed beside it.
 
 ## 3 Tools
 
