@@ -46,7 +46,10 @@ simulated by the readers.
      - High
      - The sampler reads tap0, and samp_clk passes a replica of the ring-node and tap
        inverters.
-     - ``loop`` prints ``edge_offset_ps`` beside ``te_ps``
+     - ``loop`` prints ``edge_offset_ps`` beside ``te_ps`` (19 ps and 15 ps at
+       typical and 100 MHz). The sampler still sees the injected edge, so its
+       alignment error reaches the timing error amplified by 1/(1 - beta)
+       (``doc/failures.rst``, section 3)
    * - R5
      - A sign-only FTL toggles the code into a 20 ps square wave at 6 MHz.
      - High
@@ -84,7 +87,8 @@ simulated by the readers.
      - High
      - refrx en is tied high in the analog top, never driven by logic.
      - ``cells/sokil.spice``; ``loop`` prints ``ref_clk_first_ns``, the first
-       ref_clk edge with the logic held in reset
+       ref_clk edge with the logic held in reset (11.6 ns, against a reset
+       release at 13.5 ns, at typical and 100 MHz)
    * - C2
      - A pair that pulls ph0 to a rail corrects a late ring only.
      - High
@@ -105,7 +109,10 @@ simulated by the readers.
      - The TE row measured the correction beta e, not the error e.
      - High
      - ``loop.te_ps`` is the ring edge's error just before injection, with beta fitted
-       from the same run and printed beside it.
+       from the same run and printed beside it (0.71 at typical, 0.46 to 0.56
+       at the slow corner). The budget's sampler term must be divided by
+       1 - beta, not multiplied by beta, because the sampler sees the injected
+       edge.
      - ``loop`` (row te), ``tests/test_measure.py``
    * - C5
      - Lock stays high through standby, and lol fires after a long one.

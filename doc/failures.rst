@@ -76,3 +76,20 @@ those codes moves the error by twice the usual amount.
 Fix. None yet in the DAC. With the ring of the current schematic the loop
 settles on codes 31 to 33 and the error stayed within 15 ps, which covers
 this case at typical only. A segmented top bit would remove it.
+
+5 Fast-corner loop over the run-time limit
+------------------------------------------
+
+In the first sign-off run both fast-corner loop runs (ff_n40C_1v89 at 75 and
+100 MHz) were stopped by the bench's 40-minute limit, while the typical and
+slow runs took 26 to 39 CPU-minutes.
+
+Cause. At the fast corner every preset run needs source stepping for its
+operating point, and the faster edges take more time steps a ring cycle, so
+the seven preset runs and the 72-cycle loop take about an hour with eight runs
+sharing the cores.
+
+Fix. The loop bench's limit is raised to 100 minutes, so that the fast corner
+gives its figures. The specification's fallback for a corner over 30 minutes
+(a behavioural settling run and ten cycles on transistors) is not built yet
+and stays with the row lock on the pending list.

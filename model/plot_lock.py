@@ -22,7 +22,7 @@ def read_cycles(path):
     columns = ("cycle", "pulse_ns", "e_ps", "shift_ps", "count", "fine")
     rows = []
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
         if reader.fieldnames is None or not set(columns) <= set(reader.fieldnames):
             raise ValueError(f"{path}: expected the columns {', '.join(columns)}")
         for row in reader:
@@ -38,7 +38,7 @@ def read_cycles(path):
 def main():
     parser = argparse.ArgumentParser(description="Plot the lock transient of a loop run.")
     parser.add_argument("cycles", help="cycles.csv written by the loop bench")
-    parser.add_argument("--title", default="closed loop, schematic")
+    parser.add_argument("--title", default="closed loop (schematic)")
     parser.add_argument("-o", "--output", default=str(DEFAULT_OUTPUT))
     args = parser.parse_args()
 

@@ -204,7 +204,7 @@ port list of its block and the subcircuit name with a ``b_`` prefix.
    1 + 0.0011 x (code - 32) on vring through a 1 ns settling.
 ``b_injpulse``
    XSPICE gates: the pulse starts 150 ps after ref_clk rises and lasts
-   60 ps + 20 ps x wtrim, with 20 ps edges. inj_n is active high and inj_p its
+   60 ps + 20 ps x wtrim, with 20 ps edges. inj_p is active high and inj_n its
    complement. samp_clk rises 81 ps after the pulse starts, at its centre,
    with 1 ps edges.
 ``b_sampler``

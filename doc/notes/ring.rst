@@ -38,8 +38,9 @@ the three positions, so the binary weights hold at every cap corner. An
 nfet_01v8 switches each bit to vss (band bit high switches its capacitor in),
 and its width follows the bit weight. The floating plates between the MIMs each
 have an off minimum nfet to vss as their DC path. From the ratio of band 0 to
-band 31 at typical (1.79), a node carries about 115 fF at band 0 and about
-165 fF at band 16, the switches' off capacitance included.
+band 31 at typical (1.79) and a unit of about 3.0 fF with its plates'
+parasitics, a node carries about 115 fF at band 0 and 165 fF at band 16, the
+switches' off capacitance included. These are estimates, not extracted values.
 
 The device sizes are listed in the table below.
 
@@ -48,8 +49,8 @@ Device                 W / L (um)    Reason
 =====================  ============  =====================================
 main nfet              4 / 0.3       falling edge, twice minimum length
 main pfet              16 / 0.15     rising edge, keeps vring low at ss
-latch nfet, pfet       1.3, 5.3      a third of the main inverter
-injection nfet, pfet   2, 3 / 0.15   shorts the stage within the pulse
+latch nfet, pfet       1.3, 5.3      a third of the main inverter, same L
+injection nfet, pfet   2, 3 / 0.15   shorts the stage during the pulse
 stop nfet, pfet        6, 4 / 0.15   hold ph0 low and ph4 high at ss
 band switches          0.42 to 4     Ron C of bit 4 under 10 ps
 vring decoupling       22 x 22 MIM   about 1 pF
@@ -58,21 +59,23 @@ vring decoupling       22 x 22 MIM   about 1 pF
 1.2 idac
 --------
 
-A beta-multiplier core (K = 8) runs in weak inversion at about 5 uA, so its
+A beta-multiplier core (K = 8) runs in weak inversion at about 6.5 uA, so its
 current is PTAT over a res_high_po resistor (w = 1 um, l = 33 um). The current
 rises with temperature and partly offsets the slow, hot ring. A start-up
 branch pulls the core's pfet gate down until a copy of the core current
 overcomes a long sink. The core current times 40 is mirrored into a pfet diode
 of 136 units, which sets the gate pb of every source unit (4 / 0.5 um, about
-1.5 uA). The 200 uA diode keeps pb stiff against the gate load of about 700
-units.
+1.9 uA at typical). The 260 uA diode keeps pb stiff against the gate load of
+about 700 units.
 
-The base source is 510 units, so one fine LSB is 1/510 of the base current.
+The base source is 510 units (0.99 mA at typical, 1.12 mA at ss and 0.96 mA at
+ff into 1.4 V), so one fine LSB is 1/510 of the base current.
 Fine bit k has 2^k units whose current is steered either to vring or to a dump
 node that two wide diode-connected nfets hold at 1.5 to 1.6 V when most bits
 are dumped. The dumped units stay on, and their drains move by less than 0.3 V
-when they are steered to vring. With en low, pb and the core's pfet gate are pulled to vdd and the core's
-nfet gate to vss, and the start-up branch is disabled.
+when they are steered to vring. With en low, pb and the core's pfet gate are
+pulled to vdd and the core's nfet gate to vss, and the start-up branch is
+disabled.
 
 1.3 Ports
 ---------
@@ -128,14 +131,25 @@ one ngspice process. Each point of the sweep runs 13 periods of the previous
 point with a largest step of 1/50 of that period, skips 3 cycles and reads 8
 or more whole cycles of ph0's buffered output. The four points at band 16 share
 one step and skip 6 cycles and read 16, so that a step of one LSB is resolved.
-STEPS_NOTE
+Between 49 and 91 time points a cycle were seen.
 
-The table below gives the figures of run v9 (schematic, with the outbuf of
-``cells/outbuf.spice``).
+The table below gives the figures of run v10 at tt_25C_1v80, ss_125C_1v71 and
+ff_n40C_1v89 (schematic, with the outbuf of ``cells/outbuf.spice``). The run is
+kept under ``build/ring/``, outside git.
 
-RESULTS_TABLE
+==================================  ==============  =========  =========  =========
+Figure                              Target          tt         ss         ff
+==================================  ==============  =========  =========  =========
+lowest frequency, fine 0 (MHz)      at most 600     470.2      413.9      558.7
+highest frequency, fine 63 (MHz)    at least 800    905.9      837.2      1014.4
+least counted band overlap (%)      at least 3      4.65       3.21       5.61
+band 16, fine 32 (MHz)                              621.7      556.6      723.0
+largest fine step, band 16 (%)      at most 0.12    0.120      0.110      0.130
+ring_core and idac power (mW)       about 3         2.54       2.67       2.61
+CPU time of the run (s)                             572        581        801
+==================================  ==============  =========  =========  =========
 
-The spread of f_mid (band 16, fine 32) over the corners is SPREAD:1, within
+The spread of f_mid (band 16, fine 32) over the corners is 1.30:1, within
 the 1.6:1 that the architecture allows. All overlap pairs at typical and fast
 exceed 4.6%. The tuning curves of the three corners are plotted in
 ``doc/tuning_curves.png``.
@@ -143,22 +157,22 @@ exceed 4.6%. The tuning curves of the three corners are plotted in
 4 Limits and open points
 ========================
 
-- The fine LSB at the fast corner is FF_LSB%, above the 0.12% target. The
+- The fine LSB at the fast corner is 0.130%, above the 0.12% target. The
   fine range is set by the worst overlap at the slow corner, where the DAC
   sources have the least headroom and the range is smallest, and a smaller
-  LSB there would drop that overlap below 3%. A fine LSB that scales less with
-  temperature than the base current would close this.
-- The margins at the worst corners are SS_MARGIN% above 800 MHz for fmax at
-  ss, FF_MARGIN% below 600 MHz for fmin at ff, and SS_OVL% of overlap at ss.
+  LSB at every corner would drop that overlap below 3%. A fine current that
+  rises faster with temperature than the base current would close this.
+- The margins at the worst corners are 4.6% above 800 MHz for fmax at
+  ss, 6.9% below 600 MHz for fmin at ff, and 3.21% of overlap at ss.
   The extracted ring is expected at 0.45 to 0.8 of this schematic, which the
   bands do not cover, so the bank and the current must be revised when the
   layout lands.
-- One bench run takes CPU_RANGE CPU-seconds a corner on this machine with other
+- One bench run takes 572 to 801 CPU-seconds a corner on this machine with other
   simulations beside it, against about 180 s in the architecture's budget.
   The cost per step comes from about 300 MOSFETs (80 of them plate bleeders)
   and each point restarts from the stopped ring.
-- The ngspice operating point at the fast corner needs source stepping after
-  gmin stepping fails. It converges at every point of the run.
+- The ngspice operating point at the fast corner needs dynamic gmin
+  stepping. It converges at every point of the run.
 
 5 Design failures
 =================
@@ -198,9 +212,9 @@ cause and fix.
      - Stop nfet 6 um, stop pfet 4 um from vdd, and copies of both on every
        node.
    * - Frequency drifted by 0.1% per 10 ns after every start and code step.
-     - The 5 uA core drove pb against over 3 pF of gate load, and units
+     - The core alone drove pb against over 3 pF of gate load, and units
        dumped to vss swung their drains by several hundred mV.
-     - pb set by its own diode at 200 uA, and a dump node near vring. A first
+     - pb set by its own diode at 260 uA, and a dump node near vring. A first
        dump node of two 1 um diodes sat at vdd and turned the dumped units off.
    * - Band overlap 0.6% at typical and -1.5% at ss at the binary carries.
      - Bits 2 to 4 were single MIMs, while the strings lose capacitance to

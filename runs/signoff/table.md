@@ -1,0 +1,31 @@
+# written by signoff run signoff/sokil.toml (spec/table.md) in the sign-off run of this landing
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest output frequency reached by the bands | at most 600 | 559.8 | MHz | ff_n40C_1v89 | 413.27 | 559.8 | met on the schematic |
+| Highest output frequency reached by the bands | at least 800 | 836.09 | MHz | ss_125C_1v71 | 836.09 | 1016.4 | met on the schematic |
+| Least overlap of adjacent bands that reach 600 to 800 MHz | at least 3 | 3.234 | % | ss_125C_1v71 | 3.234 | 5.753 | met on the schematic |
+| Worst spacing error among the eight phases, injection running, before trim | at most 8 |  | ps |  |  |  | not measured |
+| Lock reached and held on transistors at typical, 800 MHz (1 = held) | at least 1 | 1 | flag | tt_25C_1v80 fref_mhz=100 | 1 | 1 | met on the schematic |
+| Lock reached and held on transistors (1 = held) | at least 1 |  | flag |  |  |  | not measured |
+| Timing error at injection after tracking settles, before any trim | at most 25 |  | ps |  |  |  | not measured |
+| Reference cycles from standby, stored codes and 60 degree phase error, to a settled timing error of 25 ps | at most 20 |  | cycles |  |  |  | not measured |
+| Relock from standby within 8 reference cycles (stretch) | at most 8 |  | cycles |  |  |  | not measured (stretch) |
+| Reference spur at the output, closed loop | at most -32 |  | dBc |  |  |  | not measured |
+| Supply power at 800 MHz, buffers loaded | at most 10 | 6.32 | mW | tt_25C_1v80 fref_mhz=100 | 6.32 | 6.32 | met on the schematic |
+| Model against transistors: fine-code trajectory after a 1% reference step | at most 20 |  | % |  |  |  | not measured |
+| Model against transistors: timing-error trajectory after a 1% reference step | at most 20 |  | % |  |  |  | not measured |
+| Cold start, band search included, to lock at a 75 MHz reference | at most 10 |  | us |  |  |  | not measured |
+| Integrated jitter 10 kHz to 50 MHz at 800 MHz, an estimate from ring .noise and the ISF | at most 10 |  | ps |  |  |  | not measured |
+| Integrated jitter estimate within 7 ps rms (stretch) | at most 7 |  | ps |  |  |  | not measured (stretch) |
+| Bandwidth of the frequency-tracking integrator | at most 2 |  | MHz |  |  |  | not measured |
+| cocotb tests run: at least one for each function of the logic | at least 6 |  | tests |  |  |  | not measured |
+| cocotb tests that fail | at most 0 |  | tests |  |  |  | not measured |
+| Outputs still unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Verilator lint warnings on the RTL | at most 0 |  | warnings |  |  |  | not measured |
+| Worst setup slack of the routed logic at 100 MHz, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and KLayout DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| Antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| Area of the drawn ring core, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Core area of the routed logic, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Power of the routed logic at 100 MHz, reported for the total | no limit |  | mW |  |  |  | not measured (stretch) |
