@@ -90,6 +90,6 @@ the seven preset runs and the 72-cycle loop take about an hour with eight runs
 sharing the cores.
 
 Fix. The loop bench's limit is raised to 100 minutes, so that the fast corner
-gives its figures. The specification's fallback for a corner over 30 minutes
+gives its figures (2258 and 2597 CPU-seconds at 100 and 75 MHz, run alone). The specification's fallback for a corner over 30 minutes
 (a behavioural settling run and ten cycles on transistors) is not built yet
 and stays with the row lock on the pending list.

@@ -42,18 +42,21 @@ specification's limit. The runs are kept under `runs/`.
 | Band 16, fine 32 (MHz) | spread at most 1.6:1 | 621.7 | 555.8 | 724.4 | ring, schematic (spread 1.30:1) |
 | Largest fine step at band 16 (%) | about 0.12 | 0.121 | 0.104 | 0.125 | ring, schematic |
 | ring_core and idac power (mW) | about 3 | 2.54 | 2.67 | 2.62 | ring, schematic |
-| Lock held, 100 MHz reference | 1 | 1 | 0 | LOCK_FF | loop, schematic |
-| Timing error at injection (ps) | at most 25 | 14.6 | 62.4 | TE_FF | loop, schematic |
-| Reference spur (dBc) | at most -32 | -43.2 | -32.1 | SPUR_FF | loop, schematic |
+| Lock held, 100 MHz reference | 1 | 1 | 0 | 0 | loop, schematic |
+| Timing error at injection (ps) | at most 25 | 14.6 | 62.4 | 44.0 | loop, schematic |
+| Reference spur (dBc) | at most -32 | -43.2 | -32.1 | -34.1 | loop, schematic |
 | Supply power, 800 MHz, lanes loaded (mW) | at most 10 | 6.32 | | | loop, schematic |
 | Ring edge after the pulse center (ps) | | 19.3 | | | loop, schematic |
-| Injection strength beta, fitted | at least 0.8 (plan) | 0.71 | 0.46 | BETA_FF | loop, schematic |
+| Injection strength beta, fitted | at least 0.8 (plan) | 0.71 | 0.46 | 0.74 | loop, schematic |
 
 The ring figures come from the ring bench and the loop figures from the loop bench, both in
 the sign-off run of this landing (`runs/signoff` keeps its table and the figures of every
-loop run, 75 MHz included). At 75 MHz the loop locked at typical with a timing error of
-23.8 ps and missed at the slow corner with 78.8 ps. The table holds the 100 MHz loop runs; every loop figure at the slow and fast
-corners and at 75 MHz is still on the pending list. At typical, one injection removed 40% of a
+loop run, 75 MHz included). At 75 MHz the loop locked at typical with a timing error of 23.8
+ps and missed at the slow and fast corners with 78.8 ps and 63.8 ps. The spur met its limit
+in all six runs (-32.1 dBc at worst, slow corner). The table holds the 100 MHz loop runs.
+The fast-corner loop runs hit the 40-minute limit of that run and were rerun alone with
+`signoff sim` once the limit was raised to 100 minutes. Lock and timing error at the slow
+and fast corners are still on the pending list. At typical, one injection removed 40% of a
 60 degree early error and 19% of a 60 degree late one (`make inject`, `runs/inject`).
 
 The loop runs the transistor deck of the whole analog top, with the logic in d_cosim, for 72
