@@ -262,6 +262,15 @@ def preset_codes(env):
 # Phase error at the first pulse
 # ------------------------------------------------------------------------------
 
+def free_running_line(edges, first_pulse, period):
+    """Edge time against edge index, fitted clear of start-up and the first pulse."""
+    free = edges[(edges > 3e-9) & (edges < first_pulse - period)]
+    if free.size < 4:
+        raise BenchError(f"only {free.size} free-running ring edges before the first pulse")
+    slope, intercept = np.polyfit(np.arange(free.size), free, 1)
+    return slope, intercept, free.size
+
+
 def start_delay(env, band, fine, error_deg=START_ERROR_DEG):
     """Reference delay that puts the first pulse error_deg off the ring.
 
@@ -281,17 +290,12 @@ def start_delay(env, band, fine, error_deg=START_ERROR_DEG):
     latency = measure.pulse_centers(t, data["v(xip.inj_p)"], env["vdd"] / 2)[0]
     edges = measure.crossings(t, data["v(xip.ph0)"] - data["v(xip.ph4)"], 0.0)
 
-    # free-running edges, clear of start-up and of the first pulse
     period = 1.0 / (RATIO * fref)
-    free = edges[(edges > 3e-9) & (edges < latency - period)]
-    if free.size < 4:
-        raise BenchError(f"only {free.size} free-running ring edges before the first pulse")
-    index = np.arange(free.size)
-    slope, intercept = np.polyfit(index, free, 1)
+    slope, intercept, count = free_running_line(edges, latency, period)
 
     # first predicted edge that leaves a positive delay
     wanted = -error_deg / 360.0 * slope
-    k = free.size
+    k = count
     while intercept + slope * k + wanted - latency < 0:
         k += 1
     return float(intercept + slope * k + wanted - latency)
@@ -362,10 +366,7 @@ def figures(env, data, trace, ref_delay):
 
 def start_error(edges, first_pulse, period):
     """Free-running ring edge against the first pulse, before any injection."""
-    free = edges[(edges > 3e-9) & (edges < first_pulse - period)]
-    if free.size < 4:
-        raise BenchError(f"only {free.size} free-running ring edges before the first pulse")
-    slope, intercept = np.polyfit(np.arange(free.size), free, 1)
+    slope, intercept, _ = free_running_line(edges, first_pulse, period)
     k = np.round((first_pulse - intercept) / slope)
     return float(intercept + slope * k - first_pulse)
 
