@@ -124,3 +124,176 @@ simulated by the readers.
      - High
      - The ring's release must be timed from the injection path.
      - Not built yet: pending item ``standby`` and row relock
+
+2 Findings on the first loop
+----------------------------
+
+The landed first loop was read for faults as a whole (cells, benches, logic,
+measurement code, sign-off configuration and recorded runs). The table keeps
+each finding with the fix carried into the second loop and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - L1
+     - The sampler read the injected edge through a delay set at typical, so the
+       timing error was 44 to 79 ps at the slow and fast corners.
+     - High
+     - A never-injected shadow of stage 0 and two arbiters give the sign of the
+       correction itself (section 3 of this note and ``doc/architecture.rst``).
+     - ``loop`` at three corners and both ends (rows lock, te); ``model`` over
+       beta 0.3 to 0.8 and offsets
+   * - L2
+     - Injection can hold the falling crossing of ph0, and the decision was then
+       inverted.
+     - High
+     - Arbiters on both tap0 and tap4, a level sample of tap0 choosing between
+       them in the logic; no decision is inverted.
+     - ``model`` from every start phase in 10 degree steps; ``logic`` bench
+   * - L3
+     - The stopped ring fought its current source, and the wake phase drifted.
+     - High
+     - A holding load takes the ring current in standby, and the first
+       injection pulse after wake releases the ring.
+     - ``loop`` relock at both signs (row relock)
+   * - L4
+     - The loop bench accepted a run that stopped early.
+     - High
+     - One ngspice runner for every bench (``benches/spice.py``) with the full
+       set of failure patterns, a tstop check and a trace count;
+       SIGNOFF_FREF_MHZ required.
+     - ``tests/test_spice.py`` (canned logs and records)
+   * - L5
+     - beta and the neutral point were fitted through acquisition.
+     - Medium
+     - Fitted on settled cycles only.
+     - ``tests/test_measure.py`` (unequal beta for early and late errors)
+   * - L6
+     - The spur row left the pending list on runs outside one sign-off run.
+     - Medium
+     - A row leaves the list only after one whole sign-off run; margins are
+       printed with the figures.
+     - ``runs/signoff``
+   * - L7
+     - The DAC parked on its binary carry and lacked headroom at the slow corner.
+     - Medium
+     - Thermometer-coded top bits, units sized for matching, headroom for the
+       extracted ring.
+     - ``ring`` bench (carry steps and DNL, monotonic check)
+   * - L8
+     - The unfiltered bias may set the jitter.
+     - Medium
+     - RC filter on the source bias with a start-up bypass.
+     - Row jitter (pending)
+   * - L9
+     - Buffer mismatch may break the spacing row.
+     - Medium
+     - Carried by the layout work (first stage for matching, vring decap, equal
+       tap loads).
+     - Row spacing (pending)
+   * - L10
+     - Loop runs of 26 to 43 CPU-minutes put CI at about 51 minutes.
+     - High
+     - Fewer bank devices, presets from the run's own fit, start near the
+       settled code; the two-run fallback where a corner still exceeds 30
+       minutes.
+     - CPU time printed by every bench (``runs/signoff``)
+   * - L11
+     - Documented figures did not all trace to a kept run.
+     - Medium
+     - README figures only from ``runs/signoff``; plots name their run.
+     - ``runs/signoff``
+   * - L12
+     - ring_core and idac were written by a script.
+     - Low
+     - Hand-written, with the stage and the bank slice as subcircuits.
+     - ``cells/ring_core.spice``, ``cells/idac.spice``
+   * - L13
+     - The ring bench loaded its taps with a stand-in.
+     - Medium
+     - Real sampler, detector and div8 loads, injpulse driving the injection
+       lines with injection disabled.
+     - ``ring`` bench
+   * - L14
+     - The lowest band missed 600 MHz at ff, 125 C, 1.71 V.
+     - High
+     - Bias temperature slope set over the crossings.
+     - ``ring`` bench at the crossings (``runs/crossings``)
+
+3 Findings on the detection plan
+--------------------------------
+
+The plan of the second loop (``doc/architecture.rst``) was read for faults
+before it was built, by arithmetic and small model scripts, with no circuit
+simulation. Each finding below is kept with the change made to the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - The shadow nodes lacked the next stage's gate load and the shadow taps
+       the sampler load, so the shadow ran fast by more than the 2.6% of a
+       stage that a 25 ps error allows at beta 0.3.
+     - High
+     - Both shadow nodes carry the next-stage and dummy gate loads of a ring
+       node, and the shadow taps the same sampler and arbiter loads as tap0
+       and tap4. A trimmable shadow capacitor was not added.
+     - ``loop`` (row te); detector offset from ``benches/blocks/detector.sp``
+   * - D2
+     - A 1% reference step at beta 0.3 holds the error at 0.27 T, past a
+       quarter period, so the ring slips to the other crossing.
+     - High
+     - Pulse width trim keeps beta at 0.45 or more at every corner.
+     - ``loop`` model comparison after the 1% step (rows model_fine,
+       model_phase); ``inject``
+   * - D3
+     - A fixed samp_clk delay closes the capture window for late edges at the
+       fast corner.
+     - Medium
+     - samp_clk about a quarter of an 800 MHz period after the pulse centre; an
+       unresolved or stale capture counts as no decision. Clocking the capture
+       from tap2 or tap6 was not taken, because the level sample then cannot
+       tell the two crossings apart.
+     - ``model`` start phases; ``loop`` relock
+   * - D4
+     - An arbiter that has not resolved was read as one side.
+     - Medium
+     - Both grants of both arbiters are captured; neither means hold.
+     - ``logic`` bench; detector dead zone from ``benches/blocks/detector.sp``
+   * - D5
+     - The model could not slip, so cold start judged on it hid D2 and D3.
+     - High
+     - The model's correction is fitted against the error, saturates and
+       wraps, and a late edge outside the window gives the offset's sign.
+     - ``tests/test_model.py``
+   * - D6
+     - Cold start at the fast corner needed windows of 320 cycles.
+     - Medium
+     - Windows of 8, 8, 16, 32 and 64 cycles for the band bits and one
+       256-cycle count for the fine preset.
+     - ``model`` (row coldstart, target swept over one band step)
+   * - D7
+     - The reference step at wake rode on the pulse that releases the ring, so
+       the test carried no phase error.
+     - Medium
+     - The step is applied from the second reference edge after the release,
+       and the first error sample is checked against 60 degrees.
+     - ``loop`` prints ``relock_initial_deg`` for each sign
+   * - D8
+     - The loop run's length was not costed.
+     - Medium
+     - The cost of one reference cycle is measured first, and the two-run
+       fallback is built for a corner over 30 minutes.
+     - CPU time printed by ``loop``
