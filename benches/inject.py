@@ -21,7 +21,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import loop               # noqa: E402
-from model import measure              # noqa: E402
+from benches import measure            # noqa: E402
+from benches import spice              # noqa: E402
 
 STEP_CYCLES = 5                        # reference cycles of each step run
 STEP_DEG = 60.0
@@ -32,11 +33,12 @@ def injected(env, band, fine, tag, cycles, ref_delay):
     t_ref = 1.0 / env["fref"]
     deck = env["work"] / f"inject_{tag}.sp"
     waves = deck.with_suffix(".txt")
-    loop.write_deck(env, deck, band, fine, env["fref"], tstop=cycles * t_ref + ref_delay,
+    tstop = cycles * t_ref + ref_delay
+    loop.write_deck(env, deck, band, fine, env["fref"], tstop=tstop,
                     tmax=t_ref / loop.RATIO / loop.LOOP_STEPS,
                     saves=["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)"],
                     waves=waves.name, ref_delay=ref_delay)
-    loop.run_ngspice(deck)
+    spice.run(deck, tstop=tstop, record=waves.name)
     data = measure.read_wrdata(waves)
     t = data["time"]
     edges = measure.crossings(t, data["v(xip.ph0)"] - data["v(xip.ph4)"], 0.0)
@@ -72,6 +74,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (loop.BenchError, ValueError, OSError) as error:
+    except (loop.BenchError, spice.BenchError, ValueError, OSError) as error:
         print(f"inject bench failed: {error}", file=sys.stderr)
         sys.exit(1)

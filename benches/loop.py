@@ -14,9 +14,7 @@ Time steps: at most 100 a ring cycle in the loop run, 50 in the preset runs.
 """
 
 import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +23,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import cosim              # noqa: E402
-from model import measure              # noqa: E402
+from benches import measure            # noqa: E402
+from benches import spice              # noqa: E402
 
 RATIO = 8
 WINDOW = 32
@@ -186,25 +185,6 @@ def write_deck(env, path, band, fine, fref, tstop, tmax, saves, waves,
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(deck):
-    deck = Path(deck).resolve()
-    log = deck.with_suffix(".log")
-    started = time.process_time()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], stdout=handle,
-                                stderr=subprocess.STDOUT, cwd=deck.parent)
-    text = log.read_text(errors="replace")
-    lowered = text.lower()
-    if result.returncode != 0 or "error" in lowered and "no error" not in lowered:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
-    if "simulation interrupted" in lowered or "timestep too small" in lowered:
-        raise BenchError(f"ngspice stopped early on {deck}; see {log}")
-    # d_cosim only warns when it cannot load the logic, then runs without it
-    if "unable to open" in lowered or "mismatched xspice/co-simulator" in lowered:
-        raise BenchError(f"the logic did not load in {deck}; see {log}")
-    return time.process_time() - started
-
-
 def cpu_of_children():
     usage = os.times()
     return usage.children_user + usage.children_system
@@ -220,11 +200,11 @@ def free_running(env, band, fine, tag):
     period = 1.0 / target
     deck = env["work"] / f"preset_{tag}.sp"
     waves = deck.with_suffix(".txt")
-    write_deck(env, deck, band, fine, env["fref"],
-               tstop=(PRESET_CYCLES + PRESET_SKIP) * period * 1.4,
+    tstop = (PRESET_CYCLES + PRESET_SKIP) * period * 1.4
+    write_deck(env, deck, band, fine, env["fref"], tstop=tstop,
                tmax=period / PRESET_STEPS, saves=["v(out0)"], waves=waves.name,
                inj_en=0)
-    run_ngspice(deck)
+    spice.run(deck, tstop=tstop, record=waves.name)
     data = measure.read_wrdata(waves)
     return measure.frequency(data["time"], data["v(out0)"], env["vdd"] / 2,
                              skip_cycles=PRESET_SKIP)
@@ -281,10 +261,11 @@ def start_delay(env, band, fine, error_deg=START_ERROR_DEG):
     fref = env["fref"]
     deck = env["work"] / "phase.sp"
     waves = deck.with_suffix(".txt")
-    write_deck(env, deck, band, fine, fref, tstop=1.0 / fref + 2e-9,
+    tstop = 1.0 / fref + 2e-9
+    write_deck(env, deck, band, fine, fref, tstop=tstop,
                tmax=1.0 / (RATIO * fref) / LOOP_STEPS,
                saves=["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)"], waves=waves.name)
-    run_ngspice(deck)
+    spice.run(deck, tstop=tstop, record=waves.name)
     data = measure.read_wrdata(waves)
     t = data["time"]
     latency = measure.pulse_centers(t, data["v(xip.inj_p)"], env["vdd"] / 2)[0]
@@ -316,10 +297,14 @@ def loop_run(env, band, fine):
     waves = deck.with_suffix(".txt")
     saves = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)", "v(out0)", "v(ref_clk)",
              "i(vsupply)"]
-    write_deck(env, deck, band, fine, fref, tstop=LOOP_CYCLES * t_ref + ref_delay,
+    tstop = LOOP_CYCLES * t_ref + ref_delay
+    write_deck(env, deck, band, fine, fref, tstop=tstop,
                tmax=t_out / LOOP_STEPS, saves=saves, waves=waves.name, logic=logic,
                ref_delay=ref_delay, reset_until=ref_delay + 1.25 * t_ref)
-    run_ngspice(deck)
+    # The logic logs every falling ref_clk edge after its reset, which ends
+    # 1.25 reference cycles into the run.
+    spice.run(deck, tstop=tstop, record=waves.name, trace=cosim.TRACE_NAME,
+              trace_rows=LOOP_CYCLES - 2)
     return measure.read_wrdata(waves), cosim.read_trace(env["work"]), ref_delay
 
 
@@ -330,7 +315,7 @@ def figures(env, data, trace, ref_delay):
 
     edges = measure.crossings(t, data["v(xip.ph0)"] - data["v(xip.ph4)"], 0.0)
     pulses = measure.pulse_centers(t, data["v(xip.inj_p)"], vdd / 2)
-    errors = measure.timing_errors(edges, pulses, ratio=RATIO)
+    errors = measure.timing_errors(edges, pulses, ratio=RATIO, settled=WINDOW)
     verdict = measure.lock_verdict(errors["e"], errors["count"], ratio=RATIO,
                                    window=WINDOW)
     t0, t1 = measure.settled_window(pulses, window=WINDOW)
@@ -399,6 +384,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, cosim.CosimError, ValueError, OSError) as error:
+    except (BenchError, spice.BenchError, cosim.CosimError, ValueError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

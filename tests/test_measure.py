@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (band_overlaps, crossings, frequency, lock_verdict,
-                           mean_power, pulse_centers, read_wrdata,
-                           settled_window, spur_dbc, timing_errors)
+from benches.measure import (_nearest_edges, band_overlaps, crossings, frequency,
+                             lock_verdict, mean_power, pulse_centers, read_wrdata,
+                             relock_cycles, settled_window, settling_cycle, spur_dbc,
+                             timing_errors)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -269,7 +270,7 @@ def injected_ring(d, beta, c, e0, cycles=40, period=1.4e-9, ratio=8, jitter=0.0)
 def test_timing_errors_recovers_model(d, e0):
     beta, c = 0.8, 15 * PS
     edges, pulses, e = injected_ring(d, beta, c, e0)
-    result = timing_errors(edges, pulses)
+    result = timing_errors(edges, pulses, settled=38)
 
     np.testing.assert_array_equal(result["index"], np.arange(1, 39))
     assert result["beta"] == pytest.approx(beta, abs=1e-3)
@@ -283,8 +284,8 @@ def test_timing_errors_recovers_model(d, e0):
 
 
 def test_timing_errors_late_and_early_ring_opposite():
-    late = timing_errors(*injected_ring(2 * PS, 0.6, -10 * PS, 30 * PS)[:2])
-    early = timing_errors(*injected_ring(-2 * PS, 0.6, -10 * PS, 30 * PS)[:2])
+    late = timing_errors(*injected_ring(2 * PS, 0.6, -10 * PS, 30 * PS)[:2], settled=38)
+    early = timing_errors(*injected_ring(-2 * PS, 0.6, -10 * PS, 30 * PS)[:2], settled=38)
     assert late["e"][-1] == pytest.approx(2 * PS / 0.6, abs=0.1 * PS)
     assert early["e"][-1] == pytest.approx(-2 * PS / 0.6, abs=0.1 * PS)
     assert late["beta"] == pytest.approx(0.6, abs=1e-3)
@@ -293,7 +294,7 @@ def test_timing_errors_late_and_early_ring_opposite():
 def test_timing_errors_with_jitter():
     beta, c = 0.7, 5 * PS
     edges, pulses, e = injected_ring(4 * PS, beta, c, 50 * PS, jitter=0.02 * PS)
-    result = timing_errors(edges, pulses)
+    result = timing_errors(edges, pulses, settled=38)
     assert result["beta"] == pytest.approx(beta, abs=5e-3)
     np.testing.assert_allclose(result["e"], e[1:-1], atol=0.1 * PS)
 
@@ -302,11 +303,11 @@ def test_timing_errors_settled_needs_beta():
     beta, c, d = 0.8, 15 * PS, 2 * PS
     edges, pulses, e = injected_ring(d, beta, c, d / beta)
     with pytest.raises(ValueError):
-        timing_errors(edges, pulses)
+        timing_errors(edges, pulses, settled=38)
 
     given = timing_errors(edges, pulses, beta=beta, c=c)
     np.testing.assert_allclose(given["e"], d / beta, atol=0.1 * PS)
-    fitted_c = timing_errors(edges, pulses, beta=beta)
+    fitted_c = timing_errors(edges, pulses, beta=beta, settled=32)
     assert fitted_c["c"] == pytest.approx(c, abs=0.1 * PS)
     with pytest.raises(ValueError):
         timing_errors(edges, pulses, c=c)
@@ -314,8 +315,8 @@ def test_timing_errors_settled_needs_beta():
 
 def test_timing_errors_beta_out_of_range_raises():
     edges, pulses, _ = injected_ring(2 * PS, 1.8, 0.0, 40 * PS)
-    with pytest.raises(ValueError):
-        timing_errors(edges, pulses)
+    with pytest.raises(ValueError, match="beta"):
+        timing_errors(edges, pulses, settled=38)
     edges, pulses, _ = injected_ring(2 * PS, 0.8, 0.0, 40 * PS)
     for beta in (0.0, -0.2, 1.6):
         with pytest.raises(ValueError):
@@ -340,7 +341,7 @@ def test_timing_errors_counts_slipping_ring():
                                     "skip", "ratio", "sparse"])
 def test_timing_errors_bad_input_raises(change):
     edges, pulses, _ = injected_ring(2 * PS, 0.8, 0.0, 40 * PS)
-    options = {}
+    options = {"settled": 38}
     if change == "few":
         pulses = pulses[:4]
     elif change == "unsorted_edges":
@@ -359,6 +360,84 @@ def test_timing_errors_bad_input_raises(change):
         timing_errors(edges, pulses, **options)
 
 
+def dithered_ring(beta, c, e0, periods, ratio=8, t_ref=10e-9):
+    """Ring edges and pulses with a ring period and a beta for every cycle."""
+    cycles = periods.size
+    pulses = 5e-9 + t_ref * np.arange(cycles)
+    e = np.empty(cycles)
+    e[0] = e0
+    edges = list(pulses[0] + c + e0 - periods[0] * np.arange(ratio, 0, -1))
+    for n in range(cycles):
+        if n:
+            e[n] = (1 - beta[n - 1]) * e[n - 1] + ratio * periods[n - 1] - t_ref
+        pre = pulses[n] + c + e[n]
+        post = pulses[n] + c + (1 - beta[n]) * e[n]
+        edges.append(0.5 * (pre + post) + 4 * PS)
+        edges.append(post + periods[n] + 3 * PS)
+        edges.extend(post + periods[n] * np.arange(2, ratio))
+    return np.array(edges), pulses, e
+
+
+def test_timing_errors_unequal_beta_fits_settled_cycles():
+    # beta 0.4 through the lock transient and 0.2 at lock, with the ring
+    # period dithered by 0.5 ps so that the settled errors spread
+    cycles, settled = 72, 32
+    beta = np.where(np.arange(cycles) < 24, 0.4, 0.2)
+    periods = 1.25e-9 + np.random.default_rng(5).choice([-1, 1], cycles) * 0.5 * PS
+    c = 12 * PS
+    edges, pulses, e = dithered_ring(beta, c, -150 * PS, periods)
+
+    result = timing_errors(edges, pulses, settled=settled)
+    assert result["beta"] == pytest.approx(0.2, abs=1e-4)
+    assert result["c"] == pytest.approx(c, abs=0.01 * PS)
+    np.testing.assert_allclose(result["e"], e[1:-1], atol=0.01 * PS)
+
+    # the same fit over every cycle is pulled toward the transient
+    every = timing_errors(edges, pulses, settled=cycles - 2)
+    assert every["beta"] > 0.3
+    assert np.max(np.abs(every["e"][-settled:] - e[-settled - 1:-1])) > 0.1 * PS
+
+
+def test_timing_errors_fit_needs_settled():
+    edges, pulses, _ = injected_ring(2 * PS, 0.8, 0.0, 40 * PS)
+    with pytest.raises(ValueError, match="settled"):
+        timing_errors(edges, pulses)
+    with pytest.raises(ValueError, match="settled"):
+        timing_errors(edges, pulses, beta=0.8)
+    assert timing_errors(edges, pulses, beta=0.8, c=0.0)["c"] == 0.0
+
+
+@pytest.mark.parametrize("settled", [0, 2, 39, 32.0, True, "32"])
+def test_timing_errors_bad_settled_raises(settled):
+    edges, pulses, _ = injected_ring(2 * PS, 0.8, 0.0, 40 * PS)
+    with pytest.raises(ValueError):
+        timing_errors(edges, pulses, settled=settled)
+
+
+@pytest.mark.parametrize("edges, pulses", [
+    (None, "pulses"), ("edges", None), ([], "pulses"), ("edges", []),
+    ("text", "pulses"), ("edges", "text"), ("grid", "pulses"),
+])
+def test_timing_errors_missing_or_garbled_raises(edges, pulses):
+    good_edges, good_pulses, _ = injected_ring(2 * PS, 0.8, 0.0, 40 * PS)
+    stand_ins = {
+        "edges": good_edges, "pulses": good_pulses,
+        "text": ["1.0e-9", "2.0e-9", "three"] * 20,
+        "grid": np.vstack((good_edges, good_edges)),
+    }
+    edges = stand_ins.get(edges, edges) if isinstance(edges, str) else edges
+    pulses = stand_ins.get(pulses, pulses) if isinstance(pulses, str) else pulses
+    with pytest.raises(ValueError):
+        timing_errors(edges, pulses, settled=32)
+
+
+@pytest.mark.parametrize("pulse, nearest", [(4.0, 0), (6.0, 1), (14.9, 1), (15.1, 2),
+                                            (-3.0, 0), (27.0, 2)])
+def test_nearest_edge_either_side(pulse, nearest):
+    edges = np.array([0.0, 10.0, 20.0])
+    assert _nearest_edges(edges, np.array([pulse]))[0] == nearest
+
+
 # ------------------------------------------------------------------------------
 # lock_verdict and settled_window
 # ------------------------------------------------------------------------------
@@ -375,6 +454,19 @@ def test_lock_verdict_worst_either_sign():
 
     verdict = lock_verdict(-e, np.full(40, 8))
     assert verdict["e_worst"] == pytest.approx(20 * PS)
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    (-20 * PS, 12 * PS, 0), (12 * PS, -20 * PS, 1),
+    (20 * PS, -12 * PS, 0), (-12 * PS, 20 * PS, 1),
+])
+def test_lock_verdict_worst_in_either_order(first, second, worst):
+    e = np.full(32, 1 * PS)
+    e[10], e[20] = first, second
+    verdict = lock_verdict(e, np.full(32, 8))
+    assert verdict["worst"] == (10, 20)[worst]
+    assert verdict["e_worst"] == (first, second)[worst]
+    assert verdict["te"] == pytest.approx(20 * PS)
 
 
 def test_lock_verdict_window_only():
@@ -420,6 +512,99 @@ def test_settled_window():
         settled_window(pulses[:32])
     with pytest.raises(ValueError):
         settled_window(pulses[::-1])
+
+
+# ------------------------------------------------------------------------------
+# settling_cycle and relock_cycles
+# ------------------------------------------------------------------------------
+
+def test_settling_cycle_known_answer():
+    # 200 ps decaying by 0.7 a cycle is 33.6 ps at cycle 5 and 23.5 ps at 6
+    te = 200 * PS * 0.7 ** np.arange(40)
+    assert settling_cycle(te) == 6
+    assert settling_cycle(-te) == 6
+    assert settling_cycle(np.full(10, 3 * PS)) == 0
+
+
+@pytest.mark.parametrize("early, late, first", [(3, 30, 31), (30, 3, 31)])
+def test_settling_cycle_last_excursion_counts(early, late, first):
+    te = np.full(60, 2 * PS)
+    te[early] = 40 * PS
+    te[late] = -26 * PS
+    assert settling_cycle(te) == first
+
+
+def test_settling_cycle_never_settles():
+    te = 40 * PS * (-1.0) ** np.arange(80)
+    assert settling_cycle(te) is None
+    te = np.full(80, 3 * PS)
+    te[-1] = 30 * PS
+    assert settling_cycle(te) is None
+    te[-1] = 3 * PS
+    te[-5] = 30 * PS
+    assert settling_cycle(te, hold=4) == 76
+    assert settling_cycle(te, hold=5) is None
+
+
+def relock_trace(te_decay, phase_decay, standby=20, cycles=100):
+    """TE from 200 ps and the phase from 60 ps off its 100 ps settled value,
+    both decaying geometrically from the standby deassertion on."""
+    k = np.clip(np.arange(cycles) - standby, 0, None)
+    te = 200 * PS * te_decay ** k
+    phase = 100 * PS + 60 * PS * phase_decay ** k
+    te[:standby] = 500 * PS
+    return te, phase
+
+
+@pytest.mark.parametrize("te_decay, phase_decay, cycles", [
+    (0.7, 0.8, 6),      # TE is 33.6 ps at 5 and 23.5 at 6, phase 24.6 ps off at 4
+    (0.5, 0.9, 9),      # TE is 25 ps at 3, phase 25.8 ps off at 8 and 23.2 at 9
+])
+def test_relock_cycles_known_answer(te_decay, phase_decay, cycles):
+    te, phase = relock_trace(te_decay, phase_decay)
+    assert relock_cycles(te, phase, standby=20) == cycles
+
+
+def test_relock_cycles_ignores_standby():
+    te, phase = relock_trace(0.7, 0.8)
+    assert relock_cycles(te, phase, standby=22) == 4
+
+
+def test_relock_cycles_never_settles():
+    te, phase = relock_trace(0.7, 0.8)
+    ringing = te.copy()
+    ringing[20:] = 40 * PS * (-1.0) ** np.arange(80)
+    assert relock_cycles(ringing, phase, standby=20) is None
+
+    # phase walking 3 ps a cycle stays off its median at the window ends
+    drifting = phase + 3 * PS * np.arange(100)
+    assert relock_cycles(te, drifting, standby=20) is None
+
+    # settled for 31 cycles only
+    late = te.copy()
+    late[-32] = 30 * PS
+    assert relock_cycles(late, phase, standby=20) is None
+
+
+@pytest.mark.parametrize("change", ["length", "standby_late", "standby_negative",
+                                    "standby_float", "nan", "empty"])
+def test_relock_cycles_bad_input_raises(change):
+    te, phase = relock_trace(0.7, 0.8)
+    standby = 20
+    if change == "length":
+        phase = phase[:-1]
+    elif change == "standby_late":
+        standby = 70
+    elif change == "standby_negative":
+        standby = -1
+    elif change == "standby_float":
+        standby = 20.0
+    elif change == "nan":
+        te[50] = np.nan
+    elif change == "empty":
+        te, phase = [], []
+    with pytest.raises(ValueError):
+        relock_cycles(te, phase, standby)
 
 
 def test_pulse_centers():

@@ -6,7 +6,6 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +15,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import loop  # noqa: E402
-from model import measure  # noqa: E402
+from benches import measure, spice  # noqa: E402
 
 LEAF_CELLS = ["refrx", "injpulse", "ring_core", "idac", "outbuf", "sampler", "div8"]
 RATIO = 8
@@ -35,21 +34,12 @@ def run(env, fine, cycles, start_deg, reuse):
     if reuse and deck.with_suffix(".txt").is_file():
         return measure.read_wrdata(deck.with_suffix(".txt")), float("nan")
     ref_delay = (start_deg / 360.0) / (RATIO * fref)
-    loop.write_deck(env, deck, env["band"], fine, fref, tstop=cycles / fref + ref_delay,
+    tstop = cycles / fref + ref_delay
+    loop.write_deck(env, deck, env["band"], fine, fref, tstop=tstop,
                     tmax=1 / (RATIO * fref) / STEPS_PER_RING_CYCLE, saves=SAVES,
                     waves=deck.with_suffix(".txt").name, ref_delay=ref_delay)
-
-    # timed from its own wait4
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                   stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    text = log.read_text(errors="replace").lower()
-    if os.waitstatus_to_exitcode(status) != 0 or "timestep too small" in text \
-            or ("error" in text and "no error" not in text):
-        raise PointError(f"ngspice failed on {deck}, see {log}")
-    return measure.read_wrdata(deck.with_suffix(".txt")), usage.ru_utime + usage.ru_stime
+    cpu = spice.run(deck, tstop=tstop, record=deck.with_suffix(".txt").name)
+    return measure.read_wrdata(deck.with_suffix(".txt")), cpu
 
 
 def figures(env, data):
@@ -149,6 +139,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (PointError, loop.BenchError, ValueError, OSError) as error:
+    except (PointError, loop.BenchError, spice.BenchError, ValueError, OSError) as error:
         print(f"FAIL {error}")
         sys.exit(1)

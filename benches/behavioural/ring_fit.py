@@ -6,8 +6,6 @@
 import argparse
 import json
 import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +15,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
-from model import measure  # noqa: E402
+from benches import measure, spice  # noqa: E402
 
 CELLS = ROOT / "cells"
 VDD = 1.8
@@ -122,22 +120,10 @@ def write_deck(path, header, band, fine):
 def run_point(work, header, band, fine):
     deck = work / f"ring_b{band:02d}_f{fine:02d}.spice"
     write_deck(deck, header, band, fine)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise FitError("ngspice is not on PATH")
-    log = deck.with_suffix(".log")
-
-    # Two runs share the process, so each is timed from its own wait4.
-    with open(log, "w") as handle:
-        process = subprocess.Popen([ngspice, "-b", deck.name], cwd=work, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace").lower()
-    if process.returncode != 0 or "timestep too small" in text or "error" in text:
-        raise FitError(f"ngspice failed on {deck}, see {log}")
+    cpu = spice.run(deck, tstop=RING_CYCLES * 1.4 / F_GUESS,
+                    record=deck.with_suffix(".txt").name)
     data = measure.read_wrdata(deck.with_suffix(".txt"))
-    return summarise(data, band, fine, usage.ru_utime + usage.ru_stime)
+    return summarise(data, band, fine, cpu)
 
 
 # -----------------------------------------------------------------------------
@@ -256,6 +242,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (FitError, ValueError, OSError) as error:
+    except (FitError, spice.BenchError, ValueError, OSError) as error:
         print(f"FAIL {error}")
         sys.exit(1)

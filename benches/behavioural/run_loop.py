@@ -7,7 +7,6 @@ import argparse
 import json
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,8 +14,8 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-sys.path.insert(0, str(HERE.parent))
-import cosim  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from benches import cosim, spice  # noqa: E402
 
 CELLS = ROOT / "cells"
 STAND_INS = ["b_ring_core.spice", "b_idac.spice", "b_injpulse.spice", "b_sampler.spice"]
@@ -267,27 +266,6 @@ def write_deck(run_dir, setup, fref, preset, phase_deg, beta, cycles):
     return f_ring, inj_phase
 
 
-def run_ngspice(run_dir):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise LoopError("ngspice is not on PATH")
-
-    # timed from its own wait4, so other children of a caller do not count
-    with open(run_dir / "ngspice.log", "w") as log:
-        process = subprocess.Popen([ngspice, "-b", "deck.spice"], cwd=run_dir,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    text = (run_dir / "ngspice.log").read_text(errors="replace")
-    if returncode != 0:
-        raise LoopError(f"ngspice exit {returncode}, see {run_dir / 'ngspice.log'}")
-    for marker in ("error", "timestep too small", "doanalyses", "cannot compute"):
-        if marker in text.lower():
-            raise LoopError(f"ngspice reported {marker!r}, see {run_dir / 'ngspice.log'}")
-    return cpu
-
-
 # -----------------------------------------------------------------------------
 # Results
 # -----------------------------------------------------------------------------
@@ -445,7 +423,8 @@ def main():
     fref = args.fref_mhz * 1e6
     f_ring, inj_phase = write_deck(run_dir, setup, fref, args.preset, args.phase_deg,
                                    args.beta, args.cycles)
-    cpu = run_ngspice(run_dir)
+    cpu = spice.run(run_dir / "deck.spice", tstop=args.cycles / fref, record="waves.txt",
+                    trace=cosim.TRACE_NAME, trace_rows=args.cycles - 1)
     trace = cosim.read_trace(run_dir)
     if trace["cycle"][-1] < args.cycles - 2:
         raise LoopError(f"trace ends at cycle {trace['cycle'][-1]} of {args.cycles}")
@@ -502,6 +481,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LoopError, cosim.CosimError, OSError, ValueError) as error:
+    except (LoopError, spice.BenchError, cosim.CosimError, OSError, ValueError) as error:
         print(f"FAIL {error}")
         sys.exit(1)

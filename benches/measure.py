@@ -271,7 +271,8 @@ def _check_beta(beta):
         raise ValueError(f"timing_errors: beta {beta:.4g} outside (0, {BETA_MAX}]")
 
 
-def timing_errors(edge_times, pulse_times, ratio=8, skip=2, beta=None, c=None):
+def timing_errors(edge_times, pulse_times, ratio=8, skip=2, beta=None, c=None,
+                  settled=None):
     """Timing error of the injected edge in every reference cycle.
 
     edge_times are rising crossings of ph0 (or tap0), pulse_times the centers
@@ -281,6 +282,10 @@ def timing_errors(edge_times, pulse_times, ratio=8, skip=2, beta=None, c=None):
     t_post - tp = (1 - beta) (t_pre - tp) + beta c gives e = t_pre - tp - c,
     positive when the ring is late. Passing beta alone fits only c, and
     passing both skips the fit.
+
+    The fit uses only the last settled cycles, which must be given whenever
+    anything is fitted. Beta depends on the size of the error, so a fit over
+    the lock transient would pull beta and c away from their values at lock.
     """
     edges = _vector("edge_times", edge_times, 2)
     pulses = _vector("pulse_times", pulse_times, 3)
@@ -293,6 +298,9 @@ def timing_errors(edge_times, pulse_times, ratio=8, skip=2, beta=None, c=None):
                          f"free-running edges of {ratio}")
     if c is not None and beta is None:
         raise ValueError("timing_errors: c can only be given together with beta")
+    fitted = beta is None or c is None
+    if fitted and settled is None:
+        raise ValueError("timing_errors: settled must be given to fit beta or c")
 
     # pulses inside the edge record
     inside = np.flatnonzero((pulses >= edges[0]) & (pulses <= edges[-1]))
@@ -316,26 +324,35 @@ def timing_errors(edge_times, pulse_times, ratio=8, skip=2, beta=None, c=None):
     # read 7 and 9 in turn while locked.
     count = anchor[cycles + 1] - anchor[cycles]
 
-    # injection model
+    # settled cycles for the fit
     tp = pulses[cycles]
     pre_offset = t_pre - tp
     post_offset = t_post - tp
+    if fitted:
+        settled = _integer("settled", settled, 3)
+        if settled > cycles.size:
+            raise ValueError(f"timing_errors: {settled} settled cycles asked, "
+                             f"{cycles.size} measured")
+        pre_fit = pre_offset[-settled:]
+        post_fit = post_offset[-settled:]
+
+    # injection model
     if beta is None:
-        spread = float(np.ptp(pre_offset))
+        spread = float(np.ptp(pre_fit))
         if spread < FIT_SPREAD_MIN:
             raise ValueError(f"timing_errors: t_pre - tp spreads {spread:.3g} s, "
                              f"under {FIT_SPREAD_MIN:g} s, so beta cannot be fitted; "
                              f"pass beta and c")
-        centered = pre_offset - pre_offset.mean()
-        slope = np.dot(centered, post_offset - post_offset.mean()) / np.dot(centered, centered)
+        centered = pre_fit - pre_fit.mean()
+        slope = np.dot(centered, post_fit - post_fit.mean()) / np.dot(centered, centered)
         beta = 1.0 - slope
         _check_beta(beta)
-        c = (post_offset.mean() - slope * pre_offset.mean()) / beta
+        c = (post_fit.mean() - slope * pre_fit.mean()) / beta
     else:
         beta = _scalar("beta", beta)
         _check_beta(beta)
         if c is None:
-            c = float(np.mean(post_offset - (1.0 - beta) * pre_offset)) / beta
+            c = float(np.mean(post_fit - (1.0 - beta) * pre_fit)) / beta
         else:
             c = _scalar("c", c)
 
@@ -377,6 +394,53 @@ def lock_verdict(e, count, ratio=8, window=32, limit=25e-12):
         "worst":   first + worst,
         "locked":  int(locked),
     }
+
+
+# ------------------------------------------------------------------------------
+# Settling and relock
+# ------------------------------------------------------------------------------
+
+def settling_cycle(te, limit=25e-12, hold=1):
+    """First cycle from which |te| stays within limit to the end of the run.
+
+    None when the run ends outside the limit or inside it for fewer than
+    hold cycles.
+    """
+    te = _vector("te", te, 1)
+    limit = _scalar("limit", limit, positive=True)
+    hold = _integer("hold", hold, 1)
+    return _first_good(np.abs(te) > limit, hold)
+
+
+def relock_cycles(te, phase, standby, limit=25e-12, hold=32):
+    """Cycles from the standby deassertion until the loop holds lock again.
+
+    te and phase hold one value a reference cycle, phase being the output
+    edge against the reference. A cycle is out of lock when |te| exceeds
+    limit or phase is more than limit from its settled value, the median of
+    the last hold cycles. The count runs from standby to the first cycle of
+    the in-lock stretch that ends the run. None when that stretch is shorter
+    than hold cycles, so a run that never settles gives no count.
+    """
+    te = _vector("te", te, 1)
+    phase = _vector("phase", phase, 1)
+    _same_length("te", te, "phase", phase)
+    limit = _scalar("limit", limit, positive=True)
+    hold = _integer("hold", hold, 1)
+    standby = _integer("standby", standby, 0)
+    if standby + hold > te.size:
+        raise ValueError(f"relock_cycles: {te.size} cycles, standby at {standby} "
+                         f"leaves fewer than {hold}")
+
+    drift = np.abs(phase - np.median(phase[-hold:]))
+    out = (np.abs(te) > limit) | (drift > limit)
+    return _first_good(out[standby:], hold)
+
+
+def _first_good(out, hold):
+    late = np.flatnonzero(out)
+    first = int(late[-1]) + 1 if late.size else 0
+    return first if out.size - first >= hold else None
 
 
 def settled_window(pulse_times, window=32):
