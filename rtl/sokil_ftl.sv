@@ -12,13 +12,14 @@ module sokil_ftl #(
 ) (
     input  logic                 ref_clk,
     input  logic                 rst_n,
-    input  logic                 enable,
-    input  logic                 samp,
-    input  logic [FINE_BITS-1:0] preset_fine,
+    input  logic                 step,
+    input  logic                 up,
     input  logic                 load,
+    input  logic                 load_track,
+    input  logic [FINE_BITS-1:0] preset_fine,
     output logic [FINE_BITS-1:0] fine,
     output logic                 tracking,
-    output logic                 rail
+    output logic                 push_rail
 );
 
     localparam int ACC_BITS   = FINE_BITS + FRAC_BITS;
@@ -28,7 +29,6 @@ module sokil_ftl #(
     localparam logic [ACC_BITS-1:0]  ACC_MAX  = {FINE_MAX, {FRAC_BITS{1'b0}}};
     localparam logic [FRAC_BITS-1:0] SD_HALF  = {1'b1, {(FRAC_BITS-1){1'b0}}};
 
-    // samp high means the ring edge came early, so the code must go down
     logic                  early;
     logic                  last_early;
     logic                  primed;
@@ -37,18 +37,18 @@ module sokil_ftl #(
     logic [ACC_BITS-1:0]   acc;
     logic [FRAC_BITS-1:0]  sd_error;
 
-    assign early = samp;
+    assign early = !up;
 
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
     // Acquisition step and balance detection
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
 
-    logic                  at_top;
-    logic                  at_bottom;
-    logic [FINE_BITS-1:0]  step_fine;
-    logic                  sign_change;
-    logic                  balanced;
-    logic [FINE_BITS:0]    turn_sum;
+    logic                 at_top;
+    logic                 at_bottom;
+    logic [FINE_BITS-1:0] step_fine;
+    logic                 sign_change;
+    logic                 balanced;
+    logic [FINE_BITS:0]   turn_sum;
 
     assign at_top      = (fine == FINE_MAX);
     assign at_bottom   = (fine == '0);
@@ -63,14 +63,14 @@ module sokil_ftl #(
             step_fine = at_top ? fine : fine + FINE_BITS'(1);
     end
 
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
     // Tracking integrator and first-order sigma-delta
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
 
-    logic [ACC_BITS-1:0]   acc_next;
-    logic [FRAC_BITS:0]    sd_sum;
-    logic [FINE_BITS-1:0]  modulated;
-    logic [FINE_BITS-1:0]  track_fine;
+    logic [ACC_BITS-1:0]  acc_next;
+    logic [FRAC_BITS:0]   sd_sum;
+    logic [FINE_BITS-1:0] modulated;
+    logic [FINE_BITS-1:0] track_fine;
 
     always_comb begin
         if (early)
@@ -95,35 +95,47 @@ module sokil_ftl #(
             track_fine = fine;
     end
 
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
+    // Rail
+    // -------------------------------------------------------------------------
+
+    // A decision that pushes against a rail: the code itself in acquisition,
+    // the saturated integrator in tracking.
+    always_comb begin
+        if (!step)
+            push_rail = 1'b0;
+        else if (tracking)
+            push_rail = early ? (acc == '0) : (acc == ACC_MAX);
+        else
+            push_rail = early ? at_bottom : at_top;
+    end
+
+    // -------------------------------------------------------------------------
     // State registers
-    // ---------------------------------------------------------------------------
+    // -------------------------------------------------------------------------
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             fine       <= RESET_FINE;
             tracking   <= 1'b0;
-            rail       <= 1'b0;
             last_early <= 1'b0;
             primed     <= 1'b0;
             reversals  <= '0;
             turn_fine  <= '0;
             acc        <= '0;
             sd_error   <= '0;
-        end else if (load) begin
+        end else if (load || load_track) begin
             fine       <= preset_fine;
-            tracking   <= 1'b0;
-            rail       <= 1'b0;
+            tracking   <= load_track;
             last_early <= 1'b0;
             primed     <= 1'b0;
             reversals  <= '0;
             turn_fine  <= '0;
-            acc        <= '0;
-            sd_error   <= '0;
-        end else if (enable) begin
+            acc        <= load_track ? {preset_fine, {FRAC_BITS{1'b0}}} : '0;
+            sd_error   <= load_track ? SD_HALF : '0;
+        end else if (step) begin
             last_early <= early;
             primed     <= 1'b1;
-            rail       <= (early && at_bottom) || (!early && at_top);
 
             if (!tracking) begin
                 fine <= step_fine;

@@ -1,119 +1,478 @@
 .. -----------------------------------------------------------------------------
-.. ftl.rst  frequency-tracking loop design note
+.. ftl.rst  controller and frequency-tracking loop design note
 .. -----------------------------------------------------------------------------
 
-=============================
-Sokil frequency-tracking loop
-=============================
+===================================================
+Sokil controller and frequency-tracking loop
+===================================================
 
 1 Design
 ========
 
-The frequency-tracking loop (FTL, ``rtl/sokil_ftl.sv``) sets the 6-bit fine code
-of the ring's current DAC from the sampler's early/late decision, once per
-reference cycle, so that each injection only has a small timing error to
-remove (the Sokil architecture, section 2). ``samp`` high means the ring edge
-came early (ring too fast), so the code goes down. Fine code up means more
-current and a higher frequency. The decision of the injection at reference
-edge n is launched by ``samp_clk`` about 1 ns after that edge and is taken on
-edge n + 1, which sets the code for the cycle that ends at edge n + 2.
+The controller ``sokil_ctrl`` runs on ``ref_clk`` and brings the ring from
+power-up to lock without software. It enables the bias, releases the ring and
+the divider, finds the band by counting ``div_clk`` against the reference,
+presets the fine code from that count, and then turns injection on and hands
+the fine code to the frequency-tracking loop (FTL). The FTL moves the fine
+code once a reference cycle from the detector's decision. Lock windows count
+``div_clk`` and the decisions, a watchdog in the ``div_clk`` domain reports a
+stopped reference, and standby stops the ring with both codes kept. An APB
+register block gives control, status and a test path that presets the codes.
 
-The FTL has two states.
+The RTL is split into the modules below.
 
-* **Acquisition.** The code starts from ``preset_fine`` and moves one LSB a
-  cycle, down if early and up if late. A sign-only loop with this two-cycle
-  delay settles into a limit cycle of three to four codes peak to peak around
-  the target, with a period of 6 to 10 cycles. Acquisition ends
-  at the ``REVERSALS``-th sign change of the decision after the preset load.
-  The first decision after the load is not counted.
-* **Tracking.** A fractional integrator ``acc`` of 6 + ``FRAC_BITS`` bits
-  moves by one fractional LSB a decision (a gain of 2^-FRAC_BITS fine LSB).
-  Its fraction drives a first-order sigma-delta at the reference rate, so the
-  code is the integer part plus the modulator's carry. At the hand-over the
-  integrator is loaded with the midpoint of the last two turning codes of the
-  acquisition limit cycle and the modulator error with half scale.
+================  ==============================================================
+Module            Contents
+================  ==============================================================
+sokil_ctrl        top level, sequencer, decision select, lock and lol flags
+sokil_ftl         fine-code acquisition, tracking integrator and sigma-delta
+sokil_search      successive approximation, band walk and fine preset
+sokil_lock        lock windows on the count and the decision balance
+sokil_divclk      Gray counter and reference watchdog, clocked by div_clk
+sokil_regs        APB registers
+sokil_sync        two-flop synchronizer
+================  ==============================================================
 
-The code saturates at 0 and 63. The integrator stops at exactly 63 with a zero
-fraction, so the carry never exceeds the top rail. ``rail`` is registered each
-enabled cycle and is high when the code sits at a rail and the decision
-pushes it further out, in either state. The band logic uses it to step the
-band during acquisition, and the lock detector to see a code held at a rail.
+1.1 Sequence
+------------
 
-In steady tracking the modulated code never moves by more than one step a
-cycle, because the integer part can only rise as the fraction wraps to zero
-(which clears the carry) and only fall as the fraction wraps to its top value
-(when the previous carry was zero). The output is still clamped to one step a
-cycle, which acts only in the few cycles after the hand-over, where the
-midpoint can lie two codes from the current one.
+The sequencer states are listed below with their outputs. The state code is
+read in STATUS.
 
-The exact update, for the model's bit-exact copy, is listed below in order of
-priority. All right-hand sides use the values before the edge.
+=====  ========  =======  ====  ======  ======  ========================================
+Code   State     en_bias  wake  en_div  inj_en  Leaves when
+=====  ========  =======  ====  ======  ======  ========================================
+0      OFF       0        0     0       0       enable is set
+1      BIAS      1        0     0       0       BIASWAIT + 1 cycles have passed
+2      RING      1        1     1       0       five cycles have passed
+3      SEARCH    1        1     1       0       the fine preset is known
+4      ACQUIRE   1        1     1       1       the FTL enters tracking
+5      TRACK     1        1     1       1       standby, loss of lock or a held rail
+6      STANDBY   1        0     1       0       the standby request falls
+7      WAKE      1        0     1       1       after one cycle
+8      FAIL      1        1     1       0       restart or enable low
+=====  ========  =======  ====  ======  ======  ========================================
 
-1. ``rst_n`` low: ``fine = RESET_FINE`` and every other register is cleared.
-2. ``load`` high: ``fine = preset_fine`` and every other register is cleared.
-3. ``enable`` low: every register holds.
-4. Always when enabled: ``last_early = samp``, ``primed = 1``,
-   ``rail = (samp and fine == 0) or (not samp and fine == 63)``.
+After reset (``enable`` resets high) the bias is enabled and settles for
+BIASWAIT + 1 cycles (17). The ring is then released with injection off, so the
+injection pulser frees it at once, and the divider is enabled. After five
+cycles of free running the band search starts at band 16 and fine 32. When the
+search ends, ``fine`` takes the preset, ``inj_en`` rises and acquisition
+starts. ``refrx`` has no enable from this logic. It is tied on in the analog
+top.
+
+The CTRL preset bit replaces the search by the codes in TBAND and TFINE, so
+RING goes straight to ACQUIRE. With the track bit as well, BIAS goes straight
+to WAKE, and the ring is released by the first injection pulse and starts in
+tracking, as after standby.
+
+A loss of lock in tracking (two bad count windows) restarts the band search
+with injection off. A code held at a rail in tracking steps the band and
+restarts acquisition. A target beyond every band ends in FAIL with the ring
+running, injection off and ``cal_fail`` set, and the sequence only leaves it
+on restart or enable low.
+
+1.2 Decision
+------------
+
+The detector's five captures are taken by ``samp_clk`` about 1.3 ns after the
+``ref_clk`` edge and read on the next edge, which leaves 7.5 to 12 ns. The
+logic picks ``(early, late) = level ? (early_a, late_a) : (early_b, late_b)``.
+``early`` alone moves the code down, ``late`` alone moves it up, and both or
+neither is no decision, which holds every FTL register for that cycle. A
+decision counts only when ``inj_en`` and ``wake`` were both high during the
+two cycles before the edge, so the capture of a pulse that met a stopped ring,
+or came before injection was enabled, is never used. The FTL holds while
+``force`` is set.
+
+2 Band search
+=============
+
+The search counts ``div_clk`` (the ring divided by 8) in windows of W
+reference cycles. A 10-bit Gray counter in the ``div_clk`` domain is read
+through a two-flop synchronizer and converted to binary, and a window's count
+is the difference of two such readings. Both readings pass the same
+synchronizer, so its latency cancels and a count is exact to one ``div_clk``
+cycle. Each window opens two cycles after its band is set, which is when the
+synchronizer first shows counts made on the new band. A count above W means a
+fast ring, and band code up lowers the frequency.
+
+The search runs as follows.
+
+1. Successive approximation on band bits 4 to 0 with windows of 8, 8, 16, 32
+   and 64 cycles. A fast count keeps the trial bit.
+2. A walk from the last trial, one band a 64-cycle window, toward the target
+   until the count crosses W. The nearer of the last two bands (the smaller
+   count deviation, the later band on a tie) is kept. In the normal case the
+   walk takes one window. It also repairs a wrong early bit, which the short
+   windows give when the trial band lies within 1/W of the target.
+3. A 256-cycle count on the chosen band. With e = count - 256, the fine preset
+   is 32 - round(e x FSCALE / 4), clamped to 0 to 63. FSCALE (13) is the fine
+   LSBs per count in quarter LSBs, for a count step of 0.39 % and a fine LSB of
+   0.12 %.
+
+The search fails when the chosen band is 0 and the preset before clamping
+lies above 67, or the band is 31 and it lies below -4. With the one walk
+window of the normal case the search takes 462 cycles (448 counted and 14 of
+settling), and each further walk step adds 66.
+
+3 Frequency-tracking loop
+=========================
+
+The FTL (``sokil_ftl``) has two states.
+
+* **Acquisition.** The code moves one LSB for each decision. A sign-only loop
+  with the two-cycle delay settles into a limit cycle of three to four codes.
+  Acquisition ends at the fourth sign change of the decisions after a load.
+* **Tracking.** A fractional integrator of 6 + FRAC_BITS bits moves by one
+  fractional LSB for each decision (1/16 LSB with FRAC_BITS = 4). Its fraction
+  drives a first-order sigma-delta at the reference rate, so the code is the
+  integer part plus the modulator's carry, and it never moves more than one
+  step a cycle.
+
+At the hand-over from acquisition the integrator takes the midpoint of the
+last two turning codes and the modulator error half scale. A load into
+tracking (the preset path and ``force``) sets the integrator to the code with a
+zero fraction. The integrator stops at exactly 63 with a zero fraction, so the
+carry never passes the top rail.
+
+``push_rail`` is high when a decision pushes against a rail, which is the code
+at 0 or 63 in acquisition and the integrator at 0 or its top in tracking. In
+acquisition one such decision steps the band toward the target (band down
+when the code is at 63 and the ring is slow) and reloads fine 32. More than
+four band steps in one acquisition, or a step past band 0 or 31, ends in FAIL.
+In tracking, 32 such decisions in a row set the ``rail`` flag and ``lol``,
+step the band and restart acquisition from fine 32.
+
+The update below is listed in order of priority, with every right-hand side
+taken before the edge. ``model/ftl.py`` is its bit-exact Python reference.
+
+1. ``rst_n`` low: ``fine = 32`` and every other register is cleared.
+2. ``load`` or ``load_track`` high: ``fine = preset_fine``,
+   ``tracking = load_track``, and the other registers are cleared, except
+   that ``load_track`` sets ``acc = preset_fine << FRAC_BITS`` and
+   ``sd_error = 2^(FRAC_BITS - 1)``.
+3. ``step`` low: every register holds.
+4. With a decision: ``last_early = !up`` and ``primed = 1``.
 5. Acquisition: ``fine`` steps by one toward the decision (held at a rail).
-   On a sign change (``primed`` and ``samp != last_early``) ``reversals``
-   counts up and ``turn_fine = fine``. If that change is the ``REVERSALS``-th,
-   then instead ``tracking = 1``, ``fine`` holds,
+   On a sign change (``primed`` and ``!up != last_early``) ``reversals``
+   counts up and ``turn_fine = fine``. If that change is the fourth, then
+   instead ``tracking = 1``, ``fine`` holds,
    ``acc = (fine + turn_fine) << (FRAC_BITS - 1)`` and
    ``sd_error = 2^(FRAC_BITS - 1)``.
 6. Tracking: ``acc`` moves by one toward the decision, limited to
-   0 .. 63 << FRAC_BITS. With ``sum = sd_error + frac(acc)`` (taken from the
-   new ``acc``), ``sd_error = sum mod 2^FRAC_BITS`` and the target is
+   0 .. 63 << FRAC_BITS. With ``sum = sd_error + frac(acc)`` (from the new
+   ``acc``), ``sd_error = sum mod 2^FRAC_BITS`` and the target is
    ``int(acc) + (sum >> FRAC_BITS)``. ``fine`` moves one step toward the
    target, or holds when it equals it.
 
-2 Parameters and ports
-======================
+4 Lock and loss of lock
+=======================
 
-The FTL parameters are listed below with their defaults.
+Lock windows run only in TRACK, with WINDOW cycles (64) a window. A window
+opens two cycles after TRACK is entered, after a wake and after a watchdog
+alarm, and the next one opens as each closes. Over a window the logic counts
+``div_clk`` and the balance of up and down decisions. ``lock`` is set at the
+end of a window whose count is WINDOW plus or minus 1 and whose imbalance is
+at most WINDOW / 4. It is cleared on leaving TRACK (standby included), on a
+watchdog alarm and on a loss of lock.
 
-=============  =======  ========================================================
-Parameter      Default  Meaning
-=============  =======  ========================================================
-FINE_BITS      6        width of the fine code
-FRAC_BITS      4        fraction bits of the integrator, at least 2
-REVERSALS      4        decision sign changes that end acquisition
-RESET_FINE     32       code held in reset
-=============  =======  ========================================================
+``lol`` is set by two windows in a row whose count is off by more than 1, by
+a code held at a rail in tracking, and by the watchdog. A ring locked on the
+seventh or ninth harmonic gives 56 or 72 per 64 and raises ``lol`` after two
+windows, and the search then runs again with injection off. ``lol`` is
+cleared by the next lock, by restart and by enable low. No window runs in
+standby, so standby never raises it.
 
-The ports are listed below. Every input is synchronous to ``ref_clk`` except
-``rst_n``.
+The watchdog is clocked by ``div_clk``. It samples a 2-bit Gray code that steps
+on every ``ref_clk`` edge, through a two-flop synchronizer, and raises its
+alarm when two samples in a row show no change. For any ratio of the two clocks
+below two, a running reference changes the synchronized code at least every
+second ``div_clk`` edge, metastable samples included. The alarm is armed in
+ACQUIRE and TRACK only, one ``div_clk`` edge after its synchronized arm, so
+that a ring restarted together with the arm never compares a stale sample. It
+acts at once on the pins, because ``ref_clk`` may have stopped, as
+``lock = lock_held & !alarm`` and ``lol = lol_held | alarm``. With a locked
+ring it rises no later than four ``div_clk`` cycles after the first missing
+reference edge (30 ns, three periods, in the bench at 100 MHz). When the
+reference returns the synchronized alarm sets ``lol_held``, a fresh window
+opens, and the loop locks again on the stored codes.
+
+5 Standby
+=========
+
+Standby is requested by the ``standby`` pin (synchronized by two flops) or by
+the CTRL standby bit. It is taken in ACQUIRE and TRACK, and a request made
+earlier waits until acquisition starts. On entry ``inj_en`` and ``wake`` fall
+together, ``lock`` is cleared, and band and fine hold. The bias and the
+divider enable stay on. When the request falls, ``inj_en`` rises first (WAKE)
+and ``wake`` follows one reference cycle later, so the injection pulser
+releases the ring on the first pulse after ``wake``. The loop then resumes in
+the state it left with the stored codes, without acquisition, and a fresh
+lock window opens. A request that the synchronizer holds for one cycle runs
+the whole sequence, with the ring stopped for at least one cycle.
+
+6 Ports
+=======
+
+The ports of ``sokil_ctrl`` are listed below. Every input is synchronous to
+``ref_clk`` except ``rst_n``, ``div_clk`` and ``standby``.
 
 ============  =====  ===========================================================
 Port          Dir    Function
 ============  =====  ===========================================================
-ref_clk       in     reference clock, every register on its rising edge
 rst_n         in     asynchronous reset, active low
-enable        in     steps the loop, holds every register when low
-samp          in     sampler decision, high when the ring edge came early
-preset_fine   in     code loaded by ``load``
-load          in     loads the preset and restarts acquisition
-fine[5:0]     out    fine code to the DAC
-tracking      out    high in tracking
-rail          out    high while the code is held at 0 or 63 by the decision
+ref_clk       in     reference clock, 75 to 100 MHz
+div_clk       in     ring divided by 8, asynchronous
+early_a       in     arbiter A, shadow edge first (ring early)
+late_a        in     arbiter A, ring tap edge first (ring late)
+early_b       in     arbiter B, shadow edge first
+late_b        in     arbiter B, ring tap edge first
+level         in     tap0 at samp_clk, 1 selects arbiter A
+standby       in     standby request, asynchronous
+en_bias       out    bias enable
+wake          out    ring run request
+en_div        out    divider enable
+inj_en        out    injection enable
+wtrim[2:0]    out    pulse width trim, from WTRIM
+band[4:0]     out    band code, up is a lower frequency
+fine[5:0]     out    fine code, up is a higher frequency
+lock          out    lock
+lol           out    loss of lock
+psel          in     APB select
+penable       in     APB enable
+pwrite        in     APB write
+paddr[3:0]    in     APB address
+pwdata[7:0]   in     APB write data
+prdata[7:0]   out    APB read data, 0 unless psel is high and pwrite low
 ============  =====  ===========================================================
 
-``rtl/sokil_loop_ctrl.sv`` is the logic for the transistor loop run. It
-holds ``load`` for ``HOLD_CYCLES`` (2) reference edges after reset, which
-loads ``PRESET_FINE`` and discards the decisions taken before the first
-injection, and then enables the FTL. The FTL's reset code is also
-``PRESET_FINE``, so the code never passes through 32. Its ports are
-``ref_clk``, ``rst_n``, ``samp``, ``fine[5:0]``, ``tracking`` and ``rail``.
-Band, enables and run come straight from the bench.
-
-Both files lint clean with ``verilator --lint-only -Wall`` and synthesise in
-Yosys with ``read_slang`` to 31 flip-flops and no latches (``check -assert``
-passes). The OpenROAD flow has not been run on them. In Icarus the FTL
-matched a Python transcription of the update above cycle for cycle over 1925
-cycles of random decisions with preset loads (rails included) and enable
-gaps. That transcription is a scratch script and is not kept.
-
-3 Bandwidth
+7 Registers
 ===========
+
+The APB port is clocked by ``ref_clk`` and has no wait states and no error
+response. A write takes effect on the edge that ends its access phase. The
+registers are listed below.
+
+=======  ========  ======  =====  ======  =======================================================
+Address  Name      Access  Reset  Bits    Function
+=======  ========  ======  =====  ======  =======================================================
+0x0      CTRL      rw      0x01   0       enable, low turns bias, ring, divider and injection off
+                                  1       standby request, ORed with the standby pin
+                                  2       preset, the next start loads TBAND and TFINE and skips
+                                          the band search
+                                  3       track, with preset the start goes straight to tracking
+                                          and the ring is released by the first pulse
+                                  4       force, in acquisition and tracking band and fine follow
+                                          TBAND and TFINE and decisions are ignored
+                                  7       restart, writing 1 restarts from BIAS and clears the
+                                          flags, reads 0
+0x1      STATUS    r, w1c  0x00   0       lock, as the pin
+                                  1       lol, as the pin
+                                  2       rail, a code was held at a rail in tracking, sticky,
+                                          cleared by writing 1
+                                  3       cal_fail, the target lies beyond every band
+                                  7:4     sequencer state
+0x2      BAND      r       16     4:0     band code in force
+0x3      FINE      r       32     5:0     fine code in force
+0x4      WTRIM     rw      4      2:0     pulse width trim, drives wtrim
+0x5      WINDOW    rw      64     7:0     lock window in reference cycles, values below 8 act as 8
+0x6      BIASWAIT  rw      16     7:0     bias settling, the ring is released BIASWAIT + 1 cycles
+                                          after en_bias
+0x7      FSCALE    rw      13     7:0     fine LSBs per count of the 256-cycle window, in
+                                          quarter LSBs
+0x8      TBAND     rw      16     4:0     band for preset and force
+0x9      TFINE     rw      32     5:0     fine code for preset and force
+0xA      COUNT     r       0      7:0     div_clk count of the last lock window, 255 above
+0xB-0xF  RESERVED  r       0      7:0     read as 0
+=======  ========  ======  =====  ======  =======================================================
+
+A bench that starts in tracking from known codes writes TBAND, TFINE and then
+CTRL = 0x8D (enable, preset, track, restart). The sequence then takes
+BIASWAIT + 1 cycles of bias, one WAKE cycle with ``inj_en`` high, and enters
+TRACK with ``wake`` high.
+
+8 Implementation
+================
+
+8.1 Clock-domain crossings
+--------------------------
+
+Three signals cross from ``div_clk`` or from the pin into the ``ref_clk``
+domain, each through ``sokil_sync``: the Gray count (10 bits), the watchdog
+alarm and the standby pin. Two cross the other way: the reference Gray code
+(2 bits) and the watchdog arm, a level. The ``div_clk`` domain releases its
+reset through two flops of its own. The paths into each first synchronizer
+flop are false paths, except the two Gray buses, whose skew must stay below
+one period of their source clock so that only one bit is in flight. ``lock``
+and ``lol`` mix the alarm in combinationally and are asynchronous outputs.
+
+8.2 Synthesis and lint
+----------------------
+
+``yosys -p "read_slang rtl/*.sv --top sokil_ctrl; synth -top sokil_ctrl"``
+elaborates the design with no warning from slang, and ``check -assert``
+passes. The generic netlist has 255 flip-flops (all with asynchronous reset),
+no latches and 2529 cells in all, of which the fine-preset multiply of the
+search is the largest single block. ``verilator --lint-only -Wall`` gives no
+warning. The OpenROAD flow has not been run.
+
+9 Logic bench
+=============
+
+``python3 benches/logic.py`` runs the cocotb tests of ``tests/logic`` in
+Icarus against the cycle model of the Sokil architecture, section 5, used as
+the plant, then the reset test and Verilator lint. It works in
+``$SIGNOFF_DIR`` or ``build/rtl/logic`` (``--out`` overrides), takes
+``--test NAME`` for one test, and prints these figures:
+
+==========================  ====================================================
+Figure                      Meaning
+==========================  ====================================================
+tests                       cocotb tests declared in the case modules
+failures                    tests that failed or never reported
+reset_unknown_outputs       output bits unknown at the reset checks
+lint_warnings               Verilator warnings with -Wall
+cpu_s                       CPU seconds of the bench and its tools
+==========================  ====================================================
+
+It exits non-zero when a tool is missing or a simulation leaves no results.
+The names and outcome of every test are written to ``tests.txt`` in the work
+folder.
+
+The bench drives the logic from the plant once a reference cycle. The codes
+read 10 ps after a ``ref_clk`` edge go to ``Plant.cycle``, the captures reach
+the five pins 1.3 ns after the edge, and ``div_clk`` toggles where the ring has
+run whole multiples of four cycles, spread evenly over the cycle from the
+plant's ring-cycle count. The bench models the injection pulser's run latch
+as ``wake`` itself, which matches the plant's release by the first pulse.
+
+The reset test drives ``rst_n`` from unknown to low with both clocks still,
+then runs ``ref_clk`` alone, reads every address and finally runs
+``div_clk``. It counts the output bits that are X or Z at 20 instants (two in
+reset, one after the release, one in each of the 16 register reads and one
+with ``div_clk`` running). The tests and their results are listed below.
+
+==============================  ==================================================  ======
+Test                            Checks                                              Result
+==============================  ==================================================  ======
+registers                       reset values, read-write fields, read-only          pass
+                                fields, status word, restart bit, idle prdata
+enable_and_restart              enable low turns every output off, enable and       pass
+                                restart start again from BIAS
+cold_start_100mhz               start-up order, search with injection off and       pass
+                                fine 32, band within one of the best, lock, no
+                                lol, error below 25 ps while locked
+cold_start_75mhz                the same at 75 MHz from a 90 degree start           pass
+band_search_sweep               nine targets over one band step (689 to 706 MHz),   pass
+                                band one of the two, its code at least 4 from a
+                                rail, preset within 5 LSB, lock
+calibration_fails_high          a 960 MHz target fails at band 0, holds FAIL for    pass
+                                100 cycles, restart clears the flag, twice
+calibration_fails_low           a 440 MHz target fails at band 31, the same         pass
+acquisition_steps               one LSB a cycle from a preset 10 low, tracking      pass
+                                within 2 LSB of the ideal code
+ftl_matches_model               fine code and tracking flag equal to the Python     pass
+                                reference every cycle, with a 0.3 % reference step
+decision_select                 level selects A or B, split and empty pairs hold    pass
+acquisition_rail_band_step      code at 63 in acquisition steps the band, reloads   pass
+                                32, locks without lol
+railed_code                     32 decisions at the rail in tracking set rail and   pass
+                                lol, step the band, relock, rail cleared by 1
+force_codes                     codes follow TBAND and TFINE and decisions are      pass
+                                ignored, tracking resumes
+lock_needs_balance              right count with one-sided decisions gives no       pass
+                                lock, balanced decisions lock (WINDOW 32)
+standby_short                   2-cycle pin pulse: lock cleared, ring and           pass
+                                injection off, codes kept, no lol, inj_en one
+                                cycle before wake, tracking resumed, relock
+standby_long                    1000 cycles by register with the reference          pass
+                                stopped for 1 us inside, the same checks
+reference_loss                  reference stopped 1 us while locked, lol within     pass
+                                four div_clk cycles, lock cleared with it, relock
+                                on the stored codes without a search
+harmonic_ninth                  ring locked at 9 x fref: no lock, lol, count 72,    pass
+                                search again, relock near the best band
+harmonic_seventh                the same at 7 x fref, count 56                      pass
+sync_window_sweep               div_clk edge swept from -145 to +155 ps about the   pass
+                                ref_clk edge while locked, synchronizers that
+                                resolve at random within 20 ps: counts within
+                                one, lock held, no lol
+sync_cold_start                 search and lock at three divider phases with the    pass
+                                random synchronizers
+==============================  ==================================================  ======
+
+The last two tests replace ``sokil_sync`` with ``tests/logic/sokil_sync_random.sv``,
+which takes a bit that changed within 20 ps of the clock edge, before or after
+it, as its old or new value at random. In the sweep four phases put the
+``div_clk`` edge inside that window, and the windows there counted 63 to 65.
+
+The last run gave the results below.
+
+=======================  =====
+Figure                   Value
+=======================  =====
+tests                    21
+failures                 0
+reset_unknown_outputs    0
+lint_warnings            0
+cpu_s                    22
+=======================  =====
+
+10 Cold start
+=============
+
+A separate sweep with the same harness (not part of the bench) ran a cold
+start at every 5 MHz from 600 to 800 MHz (41 targets, 8 x fref) on the
+nominal model. Lock came 566 to 899 cycles after reset, 570 at the median,
+within 600 cycles for 25 targets and above 700 for 3. The chosen band was the
+one nearest mid-code for 33 targets and a neighbour for 8, and the preset lay
+within 2.9 LSB of the ideal code. The long starts come from a wrong early bit
+of the approximation, which the walk repairs at 66 cycles a band (six bands at
+625 MHz, four at 600 MHz, which is 10.2 us at 75 MHz).
+
+11 Cosimulation build
+=====================
+
+``benches/logic.py`` also builds the logic for a transistor deck.
+``compile_cosim(run_dir, band, fine, track=True, wtrim=4, window=64,
+bias_wait=1)`` writes the wrapper ``sokil_ctrl_cosim.sv`` into the run folder
+and compiles it with the RTL (``iverilog -g2012``) into
+``run_dir/sokil_ctrl.vvp``. Any message from iverilog raises ``LogicError``.
+
+The wrapper holds ``sokil_ctrl`` and a small APB master. In the first 12
+cycles after reset it writes TBAND, TFINE, WTRIM, WINDOW, CTRL (enable,
+preset, restart and track) and BIASWAIT, two cycles a write, and then keeps
+STATUS on ``prdata``. With ``bias_wait = 1`` and ``track`` the ring is released
+and tracking starts on cycle 15 after reset, with ``inj_en`` high from
+cycle 14. The default sequence never releases the ring before that, because
+its own bias wait is 16 cycles.
+
+The wrapper's d_cosim ports are ``COSIM_INPUTS`` (``ref_clk rst_n div_clk
+early_a late_a early_b late_b level standby``) and ``COSIM_OUTPUTS``
+(``en_bias wake en_div inj_en``, ``wtrim2`` to ``wtrim0``, ``band4`` to
+``band0``, ``fine5`` to ``fine0``, ``lock lol``), vectors highest bit first as
+d_cosim maps them. A reset that is low from time zero never reaches Icarus as
+an edge, so the deck must drive ``rst_n`` high, low and high again within the
+first nanosecond.
+
+The wrapper writes ``ctrl_trace.txt`` into the run folder, one line a
+reference cycle at the falling edge of ``ref_clk``: the cycle counted from the
+first rising edge after reset, the time in ns, the five captures of that
+cycle's pulse, band, fine, ``inj_en``, ``wake``, the state, ``lock``, ``lol``,
+``rail`` and ``cal_fail``. The state and the two flags read 0 until the writes
+end. ``read_cosim_trace(run_dir)`` returns the columns as lists and raises on a
+missing file or header, an unparsed line (an unknown ``x`` included) or a gap
+in the cycle count.
+
+This build was checked in ngspice with d_cosim, pulse sources on the inputs
+and ``late_a`` and ``level`` tied high. The trace showed WAKE on cycle 14 with
+band 21 and fine 45, TRACK from cycle 15, and the code stepping up by the
+tracking gain, and the bridge outputs matched band 21, fine 46 and wtrim 5
+bit for bit.
+
+12 Bandwidth
+============
 
 In tracking the integrator slews at most S = f_ref x 2^-FRAC_BITS LSB per
 second. Of every waveform whose slope stays within S, the triangle wave has
@@ -123,218 +482,17 @@ to A / sqrt(2) no later than
 
     f_3dB = 2 sqrt(2) S / (pi^2 A) = 0.287 f_ref 2^-FRAC_BITS / A.
 
-This bound is independent of beta and of the sampler. It gives the following
-values at A = 1 LSB (the definition of model.ftl_bw_mhz).
+This bound is independent of beta and of the detector. It gives the
+following values at A = 1 LSB.
 
-==========  ==========  ===========  ==========
-FRAC_BITS   f_ref (MHz) Bound (MHz)  Cycle model
-==========  ==========  ===========  ==========
-3           100         3.58         3.69
-4           100         1.79         1.64
-4           75          1.34         1.40
-5           100         0.90         0.86
-==========  ==========  ===========  ==========
+==========  ===========  ===========
+FRAC_BITS   f_ref (MHz)  Bound (MHz)
+==========  ===========  ===========
+3           100          3.58
+4           100          1.79
+4           75           1.34
+5           100          0.90
+==========  ===========  ===========
 
-The cycle model column comes from that transcription in closed loop with
-the sampled loop of the Sokil architecture, section 4 (beta 0.8, 0.11% a
-LSB, samp high for an early edge). It gives the first frequency of a coarse
-sweep (22 points from 0.2 to 6 MHz) where the response is below -3 dB, so it
-can sit one step above the bound. FRAC_BITS = 3 reproduces the 3.6 MHz of design
-review R8. The default FRAC_BITS = 4 keeps the bound below the specification's
-2 MHz at both reference ends, with 10% margin at 100 MHz. FRAC_BITS = 5 halves
-it if the model's figure comes out closer.
-
-4 Cosimulation hookup
-=====================
-
-``benches/cosim.py`` serves any loop deck.
-
-* ``compile_rtl(run_dir, preset_fine, frac_bits, hold_cycles)`` writes a bench
-  wrapper ``sokil_loop_cosim.sv`` into the run folder and compiles it with both
-  RTL files (``iverilog -g2012 -s sokil_loop_cosim``) into
-  ``run_dir/sokil_loop.vvp``, which it returns. Any output from iverilog,
-  warnings included, raises ``CosimError``.
-* ``netlist(vvp, vdd, ...)`` returns the netlist text. ``ref_clk``, ``rst_n``
-  and ``samp`` enter through one adc_bridge (both thresholds at vdd/2, 10 ps
-  delays), the d_cosim instance runs with ``simulation="ivlng"`` and a 10 ps
-  output delay, and a dac_bridge (0 and vdd, 50 ps edges) drives one
-  ``sky130_fd_sc_hd__buf_2`` per bit onto the analog nodes ``fine0`` to
-  ``fine5``. The caller includes the kit's sc_hd SPICE library
-  (``cosim.SC_HD_SPICE``) and a model header.
-* ``read_trace(run_dir)`` returns the code trajectory as arrays.
-
-The wrapper's ports are in the order ``ref_clk rst_n samp`` in and
-``fine[5:0] tracking rail`` out. d_cosim maps a vector highest bit first, so
-its digital output list is ``ftl_fine5_d`` down to ``ftl_fine0_d``. The
-netlist names every digital node by bit and the buffers by bit, so ``fine0``
-is the LSB. This was checked in a short deck in which a fixed decision ramps
-the code, and the code decoded from the analog nodes equalled the logged code
-at three instants.
-
-The wrapper writes ``ftl_trace.txt`` into the run folder (the absolute path
-is compiled in). It has one line per reference cycle, written at the falling
-edge of ``ref_clk``, with the cycle number counted from the first rising edge
-after reset, the time in ns, ``samp`` (the decision of the injection at the
-start of that cycle), ``fine`` (the code in force during that cycle),
-``tracking`` and ``rail``. ``read_trace`` raises on a missing file or header,
-an unparsed line (an unknown ``x`` included), a gap in the cycle count or a
-code out of range.
-
-The logic only sees a reset that falls after time zero. A reset held low from
-time zero is never delivered as an edge, and every output then stays unknown.
-Decks must therefore drive ``rst_n`` high, low and high again within the first
-nanosecond.
-
-5 Behavioural loop
-==================
-
-The loop is closed first on behavioural blocks in ``benches/behavioural``, so
-that transistor blocks can replace them one at a time. Each stand-in has the
-port list of its block and the subcircuit name with a ``b_`` prefix.
-
-``b_ring_core``
-   Integrates the excess phase psi over a carrier at 8 x f_ref, so ph0 rises
-   at whole cycles of f_carrier x t + psi and ph k a k/8 cycle later. The
-   frequency is f0 x V(vring) / (1 + 0.04 x band). During a pulse the error
-   theta against the pulse centre is pulled at -ln(1 - beta) / t_inj, so a
-   140 ps pulse removes beta of it. The pulse centre's carrier phase is the
-   angle of a running integral of the pull weighted by the carrier phasor.
-``b_idac``
-   Decodes fine0 to fine5 at vdd/2 and puts the relative frequency
-   1 + 0.0011 x (code - 32) on vring through a 1 ns settling.
-``b_injpulse``
-   XSPICE gates: the pulse starts 150 ps after ref_clk rises and lasts
-   60 ps + 20 ps x wtrim, with 20 ps edges. inj_p is active high and inj_n its
-   complement. samp_clk rises 81 ps after the pulse starts, at its centre,
-   with 1 ps edges.
-``b_sampler``
-   A d_dff on ph0 clocked by samp_clk, with 100 ps clock to output.
-
-``loop_tb.spice`` is the deck template. The reference is a pulse source with
-20 ps edges through 50 ohm into 100 fF (an estimated load), the controls are
-static (band 0, wtrim 4, every enable high), and the logic is connected
-through ``cosim.py``. ``run_loop.py`` sets f0 so that the ring runs at
-8 x f_ref at a chosen target code, sets psi0 for the requested initial phase
-error, runs ngspice with at most 3 us and 200 time steps a ring cycle, and
-reads the trace and the saved psi.
-
-The run prints these results:
-
-* the phase error met at the first pulse, from psi;
-* the cycle where tracking starts, and the lock cycle, which is the first
-  cycle from which the code spans at most one LSB until the end, with at
-  least 64 cycles left;
-* the largest phase error at the pulse centre over the last 32 cycles, from
-  psi (the free-running error before the injection, not the TE figure of the
-  loop bench);
-* decisions that disagree with the sign of that error where it exceeds 2 ps;
-* the largest offset between the pulse centres and the ring's own estimate;
-* the CPU seconds of ngspice.
-
-It fails on any missing lock, a dither over more than one LSB, a settled
-error above 25 ps, a wrong decision, a centre offset above 2 ps, or any
-ngspice or parser error.
-
-6 Results
-=========
-
-The two runs below were made with these commands from the project root.
-
-::
-
-   python3 benches/behavioural/run_loop.py build/ftl/run100 --fref-mhz 100 \
-       --target 35.4 --preset 31 --phase-deg 60 --cycles 300
-   python3 benches/behavioural/run_loop.py build/ftl/run75 --fref-mhz 75 \
-       --target 28.6 --preset 33 --phase-deg -60 --cycles 225
-
-Both runs use beta 0.8, 0.11% a LSB, wtrim 4 (140 ps pulses), band 0 and
-200 time steps a ring cycle, at the tt_25C_1v80 header (which only the
-standard-cell buffers use). Their results are listed below. Cycles are
-counted from the first reference edge after reset, and the FTL takes its
-first step on cycle 3.
-
-==========================  ===========================  ===========================
-Result                      100 MHz                      75 MHz
-==========================  ===========================  ===========================
-Target code (ring at 8 f)   35.4                         28.6
-Preset code                 31                           33
-Phase error at pulse 1      +63.8 deg (early)            -56.0 deg (late)
-Simulated                   3.0 us, 300 cycles           3.0 us, 225 cycles
-Tracking from cycle         20                           18
-Lock cycle                  21                           19
-Codes after lock            35 and 36 (mean 35.50)       28 and 29 (mean 28.50)
-Phase error after lock      8.8 ps peak, 5.0 ps rms      12.5 ps peak, 6.9 ps rms
-Wrong decisions             0                            0
-Pulse centre against ring   0.42 ps                      0.41 ps
-Time points                 501338                       375874
-ngspice CPU                 342 s                        252 s
-==========================  ===========================  ===========================
-
-The code trajectories start as follows. Acquisition climbs (or falls) one
-code a cycle, overshoots into a limit cycle of about four codes, and after
-the fourth reversal the tracking loop takes the midpoint and settles into a
-dither of one LSB, mostly a period of four cycles (35 35 36 36).
-
-* 100 MHz: 31 31 32 33 34 35 36 37 36 35 34 33 34 35 36 37 36 35 34 34 35
-  35 36 36, then 35 and 36 to the end.
-* 75 MHz: 33 33 32 31 30 29 28 27 28 29 30 29 28 27 28 29 30 30 29 29 28
-  28 29 28, then 28 and 29 to the end.
-
-The phase error is taken from the ring's excess phase just before each pulse,
-projected to the pulse centre, so it is the error that the injection sees,
-about 1 / beta times the loop's TE. More than half of the CPU goes to the six
-kit buffers on the fine lines. The run folders (``build/ftl/run100`` and
-``build/ftl/run75``) hold the deck, ``ftl_trace.txt``, ``trajectory.txt``,
-``phase_error.txt`` and the ngspice log. The shorter runs made while the
-deck was brought up are not listed.
-
-7 Problems met
-==============
-
-Each problem below was met while this loop was brought up, with its cause and
-fix.
-
-* Acquisition never ended with the first balance rule (four sign changes
-  with no run of three equal decisions between them). The two-cycle loop
-  delay gives runs of three to five equal decisions around the target. The
-  rule now counts sign changes since the preset load, and tracking starts
-  from the midpoint of the last two turns instead of the turning code, which
-  lies up to two codes from the target.
-* The logic outputs stayed unknown in the first cosimulation. A reset held
-  low from time zero reaches Icarus without an edge. The decks now pulse
-  ``rst_n`` after time zero.
-* The first ring stand-in (an Adler pull on the absolute phase) froze the
-  ring during the pulse instead of correcting it, because the pull toward
-  phase zero was balanced against the ring's own rotation. The pull now acts
-  on the error against the pulse centre.
-* Holding that error with a tracked sample-and-hold of the ring phasor (3 ps
-  time constant) made the run stiff: 87 ns in 10 CPU-minutes. The pulse
-  centre is now found by the running phasor integral, which needs no fast
-  state.
-* The sampler read early whenever the samp_clk and ph0 crossings fell in
-  the same time step, because both bridges report at the step's end and the
-  data event then came first. The loop parked about 1 LSB low, with 17 ps of
-  settled error at 100 MHz. samp_clk now has 1 ps edges, which put a time
-  point on its crossing. With this and the two fixes below, no decision in
-  the final runs disagrees with the phase error.
-* In some cycles the pulses came up to one time step (7.5 ps at 75 MHz)
-  after their nominal instant, because the adc_bridge at ref_clk reports a
-  crossing at the end of the time step that holds it. With a fixed pulse
-  centre in the ring this moved the parked code, and later it made the code
-  step outside its one-LSB dither. The ring now finds the centre from the
-  pulses themselves, and the deck carries time marks, a source whose corners
-  bracket each ref_clk crossing and drive nothing, which hold the pulse
-  centres within 0.2 ps.
-* The ring's own centre estimate then sat 5 ps early, and seven decisions in
-  40 cycles disagreed with the phase error. A dac_bridge with its output
-  levels swapped (used for inj_p) switches at once instead of ramping, so the
-  pull was not symmetric about the pulse centre. inj_p now comes from an
-  inverter and an ordinary bridge.
-* The first-pulse error came out 48 degrees for 60 requested, because the
-  ring runs at code 0 until the logic leaves reset and vring settles.
-  ``run_loop.py`` now allows for that drift to first order, and the run
-  prints the error met.
-* One 100 MHz run stopped at 2.11 us with "timestep too small" at the supply
-  branch, in a version of the deck without the time marks and with the
-  swapped-level bridge. Its cause was not found, and the final run did not
-  repeat it.
+The default FRAC_BITS = 4 keeps the bound below the specification's 2 MHz at
+both reference ends, with 10 % margin at 100 MHz.
