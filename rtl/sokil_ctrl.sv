@@ -113,10 +113,15 @@ module sokil_ctrl #(
     // Clock-domain crossings
     // -------------------------------------------------------------------------
 
+    localparam int EDGE_BITS = COUNT_BITS + 1;
+
     logic [1:0]            ref_gray;
     logic                  arm;
     logic [COUNT_BITS-1:0] div_gray;
-    logic [COUNT_BITS-1:0] gray_seen;
+    logic                  fall_bit;
+    logic [EDGE_BITS-1:0]  edge_gray;
+    logic [EDGE_BITS-1:0]  gray_seen;
+    logic [EDGE_BITS-1:0]  edges;
     logic [COUNT_BITS-1:0] count;
     logic                  alarm;
     logic                  alarm_seen;
@@ -140,17 +145,34 @@ module sokil_ctrl #(
         .alarm      (alarm)
     );
 
-    sokil_sync #(.WIDTH(COUNT_BITS)) count_sync (
+    // Each falling edge sets fall_bit to the inverse of the rise count's
+    // parity, so {div_gray, fall_bit} is a Gray count of both edges, one bit
+    // changing every half div_clk period, which is its skew limit. fall_bit
+    // resets to 1, the value it holds until the first counted rise, so the
+    // release of rst_n can never meet it changing.
+    always_ff @(negedge div_clk or negedge rst_n) begin
+        if (!rst_n)
+            fall_bit <= 1'b1;
+        else
+            fall_bit <= ~^div_gray;
+    end
+
+    assign edge_gray = {div_gray, fall_bit};
+
+    sokil_sync #(.WIDTH(EDGE_BITS)) count_sync (
         .clk   (ref_clk),
         .rst_n (rst_n),
-        .d     (div_gray),
+        .d     (edge_gray),
         .q     (gray_seen)
     );
 
     always_comb begin
-        for (int i = 0; i < COUNT_BITS; i++)
-            count[i] = ^(gray_seen >> i);
+        for (int i = 0; i < EDGE_BITS; i++)
+            edges[i] = ^(gray_seen >> i);
     end
+
+    // rising edges for the lock windows
+    assign count = edges[EDGE_BITS-1:1];
 
     sokil_sync #(.WIDTH(1)) alarm_sync (
         .clk   (ref_clk),
@@ -223,12 +245,12 @@ module sokil_ctrl #(
     logic       search_fail;
     logic [5:0] search_fine;
 
-    sokil_search #(.COUNT_BITS(COUNT_BITS)) search (
+    sokil_search #(.EDGE_BITS(EDGE_BITS)) search (
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
         .start       (search_start),
         .abort       (state != S_SEARCH),
-        .count       (count),
+        .edges       (edges),
         .fscale      (fscale),
         .set_band    (search_set_band),
         .new_band    (search_band),

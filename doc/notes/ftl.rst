@@ -88,33 +88,49 @@ or came before injection was enabled, is never used. The FTL holds while
 2 Band search
 =============
 
-The search counts ``div_clk`` (the ring divided by 8) in windows of W
-reference cycles. A 10-bit Gray counter in the ``div_clk`` domain is read
-through a two-flop synchronizer and converted to binary, and a window's count
-is the difference of two such readings. Both readings pass the same
-synchronizer, so its latency cancels and a count is exact to one ``div_clk``
-cycle. Each window opens two cycles after its band is set, which is when the
-synchronizer first shows counts made on the new band. A count above W means a
-fast ring, and band code up lowers the frequency.
+The search counts both edges of ``div_clk`` (the ring divided by 8), so a
+band that runs at the target gives two edges a reference cycle. The 10-bit
+Gray count of rising edges from the ``div_clk`` domain is extended by one
+bit, which a flop on the falling edge sets to the inverse of the count's
+parity. The 11 bits form a Gray count of all edges that changes one bit at a
+time, every half ``div_clk`` period. It is read through a two-flop
+synchronizer and converted to binary, and a window's count is the difference
+of two readings, exact to one edge because both pass the same synchronizer.
+The lock windows use its upper ten bits, the rising edges alone. Each window
+opens two cycles after its band is set, which is when the synchronizer first
+shows edges made on the new band.
 
 The search runs as follows.
 
-1. Successive approximation on band bits 4 to 0 with windows of 8, 8, 16, 32
-   and 64 cycles. A fast count keeps the trial bit.
-2. A walk from the last trial, one band a 64-cycle window, toward the target
-   until the count crosses W. The nearer of the last two bands (the smaller
-   count deviation, the later band on a tie) is kept. In the normal case the
-   walk takes one window. It also repairs a wrong early bit, which the short
-   windows give when the trial band lies within 1/W of the target.
-3. A 256-cycle count on the chosen band. With e = count - 256, the fine preset
-   is 32 - round(e x FSCALE / 4), clamped to 0 to 63. FSCALE (13) is the fine
-   LSBs per count in quarter LSBs, for a count step of 0.39 % and a fine LSB of
-   0.12 %.
+1. Successive approximation on band bits 4 to 1, starting at band 16. A
+   trial ends at the first cycle n of its window at which the count differs
+   from 2n, and a count above 2n keeps the trial bit. Fewer than n
+   ``div_clk`` periods hold at most 2n edges and more than n hold at least
+   2n, whatever the duty cycle, so such a decision is right unless a
+   metastable reading moves a window edge across a ring edge. That can only
+   misjudge a band within about 0.4 % of the target, and the walk of step 3
+   then repairs it. A band far from the target is decided within a few cycles,
+   and a band one step away within about 1/(2s) cycles for a band step s.
+2. A long count of 128 cycles (256 edges at the target) on the band that the
+   four trials give, with bit 0 set. A trial whose count is still level after
+   48 cycles lies within 1.04 % of the target. It runs on as the long count
+   of its own band, and the remaining bits are skipped.
+3. With e = count - 256, the fine preset is 32 - round(e x FSCALE / 4). The
+   band is kept when the preset lies within 12 codes of 32. Otherwise the
+   next band toward the target gets its own long count, and the walk goes on
+   until a count is kept or crosses 256. Once it crosses, the nearer of the
+   last two bands (the smaller deviation of the count, the later band on a
+   tie) is kept with its own preset. The preset is clamped to 0 to 63.
+
+FSCALE (13) is the fine LSBs per edge of the long count in quarter LSBs, for
+an edge of 0.39 % and a fine LSB of 0.12 %. With every trial right, the
+target lies between the band of the first long count and one neighbour, so
+at most two long counts are made, each of 130 cycles with its settling. On
+the band tables of section 10 the trials took up to 79 cycles in all, and
+the search took 130 to 324 cycles.
 
 The search fails when the chosen band is 0 and the preset before clamping
-lies above 67, or the band is 31 and it lies below -4. With the one walk
-window of the normal case the search takes 462 cycles (448 counted and 14 of
-settling), and each further walk step adds 66.
+lies above 67, or the band is 31 and it lies below -4.
 
 3 Frequency-tracking loop
 =========================
@@ -361,12 +377,16 @@ registers                       reset values, read-write fields, read-only      
 enable_and_restart              enable low turns every output off, enable and       pass
                                 restart start again from BIAS
 cold_start_100mhz               start-up order, search with injection off and       pass
-                                fine 32, band within one of the best, lock, no
-                                lol, error below 25 ps while locked
+                                fine 32, band within one of the best, lock
+                                within 650 cycles, no lol, error below 25 ps
+                                while locked
 cold_start_75mhz                the same at 75 MHz from a 90 degree start           pass
 band_search_sweep               nine targets over one band step (689 to 706 MHz),   pass
                                 band one of the two, its code at least 4 from a
                                 rail, preset within 5 LSB, lock
+cold_start_sweep                a target every 5 MHz from 600 to 800 MHz on three   pass
+                                band tables (section 10), lock within 650
+                                cycles, band within one of the best, no lol
 calibration_fails_high          a 960 MHz target fails at band 0, holds FAIL for    pass
                                 100 cycles, restart clears the flag, twice
 calibration_fails_low           a 440 MHz target fails at band 31, the same         pass
@@ -412,24 +432,38 @@ The last run gave the results below.
 =======================  =====
 Figure                   Value
 =======================  =====
-tests                    21
+tests                    22
 failures                 0
 reset_unknown_outputs    0
 lint_warnings            0
-cpu_s                    22
+cpu_s                    30
 =======================  =====
 
 10 Cold start
 =============
 
-A separate sweep with the same harness (not part of the bench) ran a cold
-start at every 5 MHz from 600 to 800 MHz (41 targets, 8 x fref) on the
-nominal model. Lock came 566 to 899 cycles after reset, 570 at the median,
-within 600 cycles for 25 targets and above 700 for 3. The chosen band was the
-one nearest mid-code for 33 targets and a neighbour for 8, and the preset lay
-within 2.9 LSB of the ideal code. The long starts come from a wrong early bit
-of the approximation, which the walk repairs at 66 cycles a band (six bands at
-625 MHz, four at 600 MHz, which is 10.2 us at 75 MHz).
+The bench's ``cold_start_sweep`` runs a cold start at every 5 MHz from 600 to
+800 MHz (8 x fref) on three band tables: the nominal table of the model and
+the same table scaled by 0.88 and 1.12 in frequency, which stand in for the
+slow and fast corners. Targets whose best band needs a code outside 4 to 59
+are left out, which drops two on the slow table. Lock is counted from the
+release of reset and must come within 650 cycles (8.7 us at 75 MHz). The last
+run gave the lock times below, in reference cycles.
+
+=====  =======  =======  ======  =====  ===================
+Table  Targets  Fastest  Median  Worst  Worst at 75 MHz
+=====  =======  =======  ======  =====  ===================
+x0.88  39       240      377     430    5.73 us
+x1.00  41       240      266     427    5.69 us
+x1.12  41       235      267     419    5.59 us
+=====  =======  =======  ======  =====  ===================
+
+A start spends 22 cycles in bias and free running, 130 to 324 in the search,
+13 to 20 in acquisition and 66 in the first lock window. The band was the one
+nearest mid-code for 107 of the 121 targets and a neighbour for the rest, and
+the preset lay within 3.3 LSB of the ideal code. The slower starts are those
+with two long counts. They make up half of the slow table, whose band steps of
+2.4 to 3.6 % often leave the first band's preset more than 12 codes from 32.
 
 11 Cosimulation build
 =====================

@@ -2,6 +2,8 @@
 # ctrl_cases.py  cocotb tests of sokil_ctrl against the cycle model
 # ------------------------------------------------------------------------------
 
+import statistics
+
 import cocotb
 from cocotb.triggers import First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
@@ -11,9 +13,10 @@ from harness import (CTRL_ENABLE, CTRL_FORCE, CTRL_PRESET, CTRL_RESTART, CTRL_ST
 from model.ftl import Ftl
 from model.sokil_model import Params, held_error
 
-COLD_START_LIMIT = 900    # reset to lock, cycles
+COLD_START_LIMIT = 650    # reset to lock, cycles (8.7 us at 75 MHz)
 LOCK_WINDOW      = 64
 RELOCK_LIMIT     = 3 * (LOCK_WINDOW + 2) + 8
+TABLE_SCALES     = (0.88, 1.0, 1.12)    # band tables standing in for ss, tt and ff
 
 
 def target_hz(bench):
@@ -178,11 +181,11 @@ async def band_search_sweep(dut):
         f_out = params.band_hz[upper] * ratio ** (k / (points - 1))
         await bench.reconfigure(f_out / 8, seed=10 + k)
         first = len(bench.records)
-        acquire = await bench.until_state("acquire", 700)
+        acquire = await bench.until_state("acquire", COLD_START_LIMIT)
         ideal = ideal_fine(bench.params, acquire.band, f_out)
         try:
-            record = await bench.until(lambda record: record.lock, COLD_START_LIMIT - 700,
-                                       "lock")
+            record = await bench.until(lambda record: record.lock,
+                                       COLD_START_LIMIT - (acquire.n - first), "lock")
             cycles = record.n - first
         except AssertionError:
             cycles = None
@@ -196,6 +199,44 @@ async def band_search_sweep(dut):
             misses.append(f"{f_out / 1e6:.2f} MHz: preset {acquire.fine}, ideal {ideal:.1f}")
         if cycles is None:
             misses.append(f"{f_out / 1e6:.2f} MHz: no lock")
+    check(not misses, "; ".join(misses))
+
+
+@cocotb.test()
+async def cold_start_sweep(dut):
+    """Cold start at every 5 MHz from 600 to 800 MHz on three band tables: lock
+    within COLD_START_LIMIT, band within one of the best, no lol."""
+    bench = Bench(dut)
+    await bench.start()
+    misses = []
+    for scale in TABLE_SCALES:
+        cycles = []
+        for index in range(41):
+            f_out = 600e6 + 5e6 * index
+            params = Params.nominal(f_out / 8)
+            params = params.replace(band_hz=[value * scale for value in params.band_hz])
+            best = best_band(params, f_out)
+            if not 4 <= ideal_fine(params, best, f_out) <= 59:
+                continue
+            await bench.reconfigure(params=params, seed=200 + index)
+            first = len(bench.records)
+            try:
+                record = await bench.until(lambda record: record.lock, 2 * COLD_START_LIMIT,
+                                           "lock")
+            except AssertionError:
+                misses.append(f"x{scale} {f_out / 1e6:.0f} MHz: no lock")
+                continue
+            cycles.append(record.n - first)
+            if record.n - first > COLD_START_LIMIT:
+                misses.append(f"x{scale} {f_out / 1e6:.0f} MHz: lock after {record.n - first}")
+            if abs(record.band - best) > 1:
+                misses.append(f"x{scale} {f_out / 1e6:.0f} MHz: band {record.band}, best {best}")
+            if any(r.lol for r in bench.since(first)):
+                misses.append(f"x{scale} {f_out / 1e6:.0f} MHz: lol")
+        if cycles:
+            dut._log.info("table x%.2f: %d targets, lock after %d to %d cycles, median %g",
+                          scale, len(cycles), min(cycles), max(cycles),
+                          statistics.median(cycles))
     check(not misses, "; ".join(misses))
 
 
