@@ -7,18 +7,19 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt_25C_1v80
 FREF    ?= 100
 
-.PHONY: deps tools run inject headers blocks behavioural test pytest signoff clean
+.PHONY: deps tools run inject headers blocks logic model fm-sweep crossings test pytest \
+        signoff clean
 
 # Python packages and the tools on PATH
 deps: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 tools:
-	@for tool in ngspice iverilog vvp signoff; do \
+	@for tool in ngspice iverilog vvp verilator yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
-# Closed loop at typical and 800 MHz, tuning curves at every corner, plots
+# Closed loop at one corner and reference, tuning curves at every corner, plots
 run: deps
 	mkdir -p build/run
 	signoff sim signoff/sokil.toml loop --corner $(CORNER) --at fref_mhz=$(FREF) \
@@ -32,21 +33,33 @@ inject: deps
 	signoff sim signoff/sokil.toml inject --corner $(CORNER) --at fref_mhz=$(FREF) \
 	  --out build/run/inject | tee build/run/inject.log
 
-# Block benches at typical, and model headers for plain ngspice runs
+# Model headers for plain ngspice runs, and the block decks at typical
 headers:
 	$(PYTHON) benches/headers.py
 
 blocks: headers
+	@mkdir -p build
 	@for deck in benches/blocks/*.sp; do \
 	  echo "ngspice $$deck"; \
 	  (cd benches/blocks && ngspice -b $$(basename $$deck)) > build/$$(basename $$deck .sp).log 2>&1 \
 	    || { echo "failed: $$deck, see build/$$(basename $$deck .sp).log"; exit 1; }; \
 	done
 
-# The loop on behavioural blocks, as first closed
-behavioural: deps headers
-	$(PYTHON) benches/behavioural/run_loop.py build/behavioural --header build/headers/tt_25C_1v80.spice \
-	  --ring-fit runs/swap/ring_fit_tt.json --fref-mhz 100 --preset 29 --phase-deg 60 --cycles 128
+# Controller against the model, and the model bench at one corner
+logic: deps
+	$(PYTHON) benches/logic.py
+
+model: deps
+	signoff sim signoff/sokil.toml model --corner $(CORNER) --at fref_mhz=$(FREF) \
+	  --out build/run/model | tee build/run/model.log
+
+# FTL bandwidth against the FM amplitude, 0.5 to 4 LSB, on the nominal model
+fm-sweep: deps
+	$(PYTHON) -m model.figures fm-sweep --fref-mhz $(FREF)
+
+# Ring bench at the crossings of the operating range
+crossings: deps
+	$(PYTHON) benches/crossings.py build/crossings
 
 # What CI runs
 test: deps pytest signoff

@@ -1,19 +1,9 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py  closed loop on transistors with the logic in d_cosim
+# loop.py  closed loop on transistors with the controller in d_cosim
 # ------------------------------------------------------------------------------
-"""Closed-loop bench of the Sokil clock multiplier.
 
-The ring is first measured free-running at the corner to choose the preset
-band and fine code. The corner's whole transistor deck then runs from those
-codes, with the ring started from preset node voltages and a phase error
-against the reference, for a fixed count of reference cycles. The figures are
-taken over the last 32 settled reference cycles.
-
-Time steps: at most 100 a ring cycle in the loop run, 50 in the preset runs.
-"""
-
-import os
+import math
 import sys
 from pathlib import Path
 
@@ -22,162 +12,173 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import cosim              # noqa: E402
-from benches import measure            # noqa: E402
-from benches import spice              # noqa: E402
+from benches import cosim, logic, measure, spice   # noqa: E402
+from benches import model as model_bench           # noqa: E402
+from model.sokil_model import Params                # noqa: E402
 
-RATIO = 8
-WINDOW = 32
-LOOP_CYCLES = 72                       # reference cycles in the loop run
-PRESET_CYCLES = 24                     # ring cycles read in a preset run
-PRESET_SKIP = 6                        # ring cycles of start-up skipped
-LOOP_STEPS = 100                       # time steps a ring cycle, loop run
-PRESET_STEPS = 50                      # time steps a ring cycle, preset runs
-START_ERROR_DEG = -60.0                # ring edge this far from the first pulse
-WTRIM_DEFAULT = 4                      # mid-scale pulse width
-REF_AMPLITUDE = 0.4                    # 0.8 V peak-to-peak at the pad
+RATIO          = 8
+WINDOW         = 32                  # settled cycles judged for lock and TE
+BIAS_WAIT      = 16                  # cycles from en_bias to the ring's release
+TE_LIMIT       = 25e-12
+LOOP_STEPS     = 100                 # largest time step, a ring cycle over this
+
+# schedule, in reference cycles
+PRESET_CYCLES  = 28                  # APB preset and bias start with the ring stopped
+START_DEG      = 20.0                # phase step that starts the settling
+SETTLE_CYCLES  = 12
+
+REF_AMPLITUDE  = 0.4                 # 0.8 V peak-to-peak at the pad
 REF_SOURCE_OHM = 50.0
-PAD_CAP = 1e-12
-FINE_MAX = 63
-BANDS = 32
-DRIVER_OHM = 1e3                       # output resistance of a small logic gate
+PAD_CAP        = 1e-12
+JUMP_TIME      = 20e-12              # a reference phase step takes this long
 
 TOP = ROOT / "cells" / "sokil.spice"
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # ------------------------------------------------------------------------------
-# Environment
+# Reference and standby schedule
 # ------------------------------------------------------------------------------
 
-def setting(name, default=None):
-    value = os.environ.get(name, default)
-    if value is None or value == "":
-        raise BenchError(f"{name} is not set")
-    return value
+class Reference:
+    """Phase of the bench's crystal source: a steady frequency with phase and
+    frequency steps, written as a piecewise-linear phase in radians."""
+
+    def __init__(self, fref):
+        self.points = [(0.0, -math.pi / 2)]
+        self.rate = 2 * math.pi * fref
+
+    def phase_at(self, t):
+        t0, phase0 = self.points[-1]
+        if t < t0:
+            raise ValueError("reference events must come in time order")
+        return phase0 + self.rate * (t - t0)
+
+    def peak_after(self, t):
+        """First peak of the sine after t, where a phase step disturbs the waveform least."""
+        phase = self.phase_at(t)
+        turns = math.ceil((phase - math.pi / 2) / (2 * math.pi))
+        target = math.pi / 2 + 2 * math.pi * turns
+        t0, phase0 = self.points[-1]
+        return t0 + (target - phase0) / self.rate
+
+    def delay(self, t, seconds):
+        """From the peak after t on, every reference edge comes seconds later."""
+        start = self.peak_after(t)
+        phase = self.phase_at(start)
+        self.points.append((start, phase))
+        end = start + JUMP_TIME
+        self.points.append((end, phase + self.rate * JUMP_TIME - self.rate * seconds))
+        return start
+
+    def scale(self, t, factor):
+        """From the peak after t on, the frequency is factor times what it was."""
+        start = self.peak_after(t)
+        self.points.append((start, self.phase_at(start)))
+        self.rate *= factor
+        return start
+
+    def pwl(self, tstop):
+        points = self.points + [(tstop, self.phase_at(tstop))]
+        return " ".join(f"{t:.6e} {phase:.9e}" for t, phase in points)
+
+    def edges(self, tstop):
+        """Times of the upward zero crossings of the sine (phase = 2 pi k)."""
+        points = self.points + [(tstop, self.phase_at(tstop))]
+        times = []
+        for (t0, p0), (t1, p1) in zip(points, points[1:]):
+            if p1 <= p0:
+                continue
+            k = math.ceil(p0 / (2 * math.pi))
+            while 2 * math.pi * k < p1:
+                times.append(t0 + (2 * math.pi * k - p0) * (t1 - t0) / (p1 - p0))
+                k += 1
+        return np.array(times)
 
 
-def bench_environment():
-    header = Path(setting("SIGNOFF_HEADER"))
-    netlist = Path(setting("SIGNOFF_NETLIST"))
-    for path in (header, netlist, TOP):
-        if not path.is_file():
-            raise BenchError(f"missing file {path}")
-    work = Path(setting("SIGNOFF_DIR"))
-    work.mkdir(parents=True, exist_ok=True)
-    return {
-        "header": header.resolve(),
-        "netlist": netlist.resolve(),
-        "work": work.resolve(),
-        "vdd": float(setting("SIGNOFF_VDD")),
-        "fref": float(setting("SIGNOFF_FREF_MHZ", "100")) * 1e6,
-        "corner": setting("SIGNOFF_CORNER", "unnamed"),
-    }
+def schedule(fref, t_out):
+    """Reference and the times of each phase of the run."""
+    t_ref = 1.0 / fref
+    reference = Reference(fref)
+    marks = {"release": PRESET_CYCLES * t_ref}
+    marks["start_step"] = reference.delay(marks["release"] + 1.5 * t_ref,
+                                          -START_DEG / 360 * t_out)
+    tstop = marks["start_step"] + (SETTLE_CYCLES + WINDOW + 1.5) * t_ref
+    marks["window_end"] = tstop
+    return reference, [], marks, tstop
+
+
+def standby_pwl(standby, vdd, tstop):
+    points = [(0.0, 0.0)]
+    for start, end in standby:
+        points += [(start, 0.0), (start + 50e-12, vdd), (end, vdd), (end + 50e-12, 0.0)]
+    points.append((tstop, 0.0))
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def bits(value, width):
-    return [(int(value) >> bit) & 1 for bit in range(width)]
-
-
-def logic_driver(name, level, vdd):
-    """A static logic output: a DC level through the output resistance of a gate."""
-    return [
-        f"v{name}_src {name}_src vss {vdd if level else 0}",
-        f"r{name}_drv {name}_src {name} {DRIVER_OHM:g}",
-    ]
-
-
 def lane_loads():
-    """Four interpolator inputs and the estimated lane wire on every output.
+    """Four interpolator inputs of about 10 fF and 80 fF of lane wire on every output.
 
-    The four 10 fF inputs are lumped into one gate pair of four times the
-    width (4.8/9.6 um at L = 0.15, about 40 fF), which loads the lane alike.
+    The inputs are kit MIMs, which load the lane alike and cost far less
+    simulation time than sixteen more transistors.
     """
     lines = []
     for phase in range(8):
-        out = f"out{phase}"
-        lines.append(f"xlin{phase} vss {out} vss vss sky130_fd_pr__nfet_01v8"
-                     f" w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18")
-        lines.append(f"xlip{phase} vdd_lane {out} vdd_lane vdd_lane"
-                     f" sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.78 as=2.78"
-                     f" pd=19.78 ps=19.78")
-        lines.append(f"cwire{phase} {out} vss 80f")
+        lines.append(f"xlane{phase} out{phase} vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 m=4")
+        lines.append(f"cwire{phase} out{phase} vss 80f")
     return lines
 
 
-def ring_start(vdd):
-    """Preset node voltages: stage 0 about to switch, the others settled."""
-    high = 0.75 * vdd
-    levels = {0: 0.0, 1: 0.0, 2: high, 3: high, 4: high, 5: high, 6: 0.0, 7: 0.0}
-    return " ".join(f"v(xip.ph{k})={level:.3f}" for k, level in levels.items())
+SAVES = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)", "v(out0)", "v(ref_clk)",
+         "i(vsupply)"]
 
 
-def write_deck(env, path, band, fine, fref, tstop, tmax, saves, waves,
-               logic=None, inj_en=1, ref_delay=0.0, reset_until=0.0):
+def write_deck(env, path, vvp, reference, standby, tstop, t_out):
     vdd = env["vdd"]
-    path = Path(path).resolve()
+    outs = " ".join(f"out{k}" for k in range(8))
     lines = [
-        f"* sokil loop bench, band {band}, {env['corner']}",
+        f"* sokil loop bench, {env['corner']}, {env['fref'] / 1e6:g} MHz reference",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {TOP}",
         "",
-        "* supplies: the IP and the lane loads apart",
+        "* supply",
         f"vsupply vdd 0 {vdd}",
         "vground vss 0 0",
-        f"vlane vdd_lane 0 {vdd}",
         "",
-        "* crystal reference through the pad",
-        f"vref ref_src vss sin(0 {REF_AMPLITUDE} {fref:.6g} {ref_delay:.6g})",
+        "* crystal reference with phase and frequency steps, through the pad",
+        f"vphase ref_phase 0 pwl({reference.pwl(tstop)})",
+        f"bref ref_src vss v = {REF_AMPLITUDE} * sin(v(ref_phase))",
         f"rref ref_src ref_pad {REF_SOURCE_OHM}",
         f"cpad ref_pad vss {PAD_CAP:g}",
         "",
-        "* static controls from the logic",
-    ]
-    controls = {"en_bias": 1, "run": 1, "en_div": 1, "inj_en": inj_en}
-    controls.update({f"band{k}": b for k, b in enumerate(bits(band, 5))})
-    controls.update({f"wtrim{k}": b for k, b in enumerate(bits(WTRIM_DEFAULT, 3))})
-    if logic is None:
-        controls.update({f"fine{k}": b for k, b in enumerate(bits(fine, 6))})
-    for name, level in controls.items():
-        lines += logic_driver(name, level, vdd)
-    lines += ["", "* logic clock input and estimated wire", "cclk_logic ref_clk vss 20f",
-              "cdiv_logic div_clk vss 10f", "csamp_logic samp vss 10f", ""]
-
-    lines += [
-        "xip ref_pad out0 out1 out2 out3 out4 out5 out6 out7",
-        "+ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5",
-        "+ wtrim0 wtrim1 wtrim2 en_bias run en_div inj_en ref_clk samp div_clk vdd vss sokil",
-        "",
-    ]
-    lines += lane_loads()
-    lines.append("")
-    if logic is not None:
-        # reset held until the first ref_clk edges have passed
+        "* system pins of the logic",
+        f"vstandby standby vss pwl({standby_pwl(standby, vdd, tstop)})",
         # Icarus only sees a reset that falls after time zero
-        lines.append(f"vreset rst_n vss pwl(0 {vdd} 200p {vdd} 300p 0 {reset_until:.6g} 0"
-                     f" {reset_until + 100e-12:.6g} {vdd})")
-        lines.append(cosim.netlist(logic, vdd))
-    lines += [
-        f".ic {ring_start(vdd)}",
+        f"vreset rst_n vss pwl(0 {vdd} 200p {vdd} 300p 0 2n 0 2.1n {vdd})",
+        "cclk_logic ref_clk vss 20f",
+        "cdiv_logic div_clk vss 10f",
         "",
+        f"xip ref_pad {outs}",
+        "+ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5",
+        "+ wtrim0 wtrim1 wtrim2 en_bias wake en_div inj_en ref_clk",
+        "+ early_a late_a early_b late_b level div_clk vdd vss sokil",
+        "",
+        *lane_loads(),
+        "",
+        cosim.netlist(vvp, vdd),
         ".control",
         "set num_threads=1",
         "option method=trap",
-        f"save {' '.join(saves)}",
-        f"tran {tmax / 4:.4g} {tstop:.6g} 0 {tmax:.4g}",
+        f"save {' '.join(SAVES)}",
+        f"tran {t_out / LOOP_STEPS / 4:.4g} {tstop:.6g} 0 {t_out / LOOP_STEPS:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
-        f"wrdata {waves} {' '.join(saves)}",
-        "rusage totaltime",
+        f"wrdata loop.txt {' '.join(SAVES)}",
         "quit",
         ".endc",
         ".end",
@@ -185,175 +186,63 @@ def write_deck(env, path, band, fine, fref, tstop, tmax, saves, waves,
     path.write_text("\n".join(lines) + "\n")
 
 
-def cpu_of_children():
-    usage = os.times()
-    return usage.children_user + usage.children_system
-
-
 # ------------------------------------------------------------------------------
-# Preset codes from the free-running ring
+# Figures
 # ------------------------------------------------------------------------------
 
-def free_running(env, band, fine, tag):
-    """Free-running frequency at ph0's lane output, injection off."""
-    target = RATIO * env["fref"]
-    period = 1.0 / target
-    deck = env["work"] / f"preset_{tag}.sp"
-    waves = deck.with_suffix(".txt")
-    tstop = (PRESET_CYCLES + PRESET_SKIP) * period * 1.4
-    write_deck(env, deck, band, fine, env["fref"], tstop=tstop,
-               tmax=period / PRESET_STEPS, saves=["v(out0)"], waves=waves.name,
-               inj_en=0)
-    spice.run(deck, tstop=tstop, record=waves.name)
-    data = measure.read_wrdata(waves)
-    return measure.frequency(data["time"], data["v(out0)"], env["vdd"] / 2,
-                             skip_cycles=PRESET_SKIP)
+def held_edges(t, ph0, ph4, pulses):
+    """Crossings of ph0 - ph4 that the pulses hold, rising or falling."""
+    rising = measure.crossings(t, ph0 - ph4, 0.0)
+    falling = measure.crossings(t, ph0 - ph4, 0.0, rising=False)
+
+    def distance(edges):
+        if edges.size == 0:
+            return math.inf
+        index = np.clip(np.searchsorted(edges, pulses[-WINDOW:]), 1, edges.size - 1)
+        return float(np.median(np.minimum(abs(edges[index] - pulses[-WINDOW:]),
+                                          abs(edges[index - 1] - pulses[-WINDOW:]))))
+
+    if distance(rising) <= distance(falling):
+        return rising, True
+    return falling, False
 
 
-def preset_codes(env):
-    """Band by bisection at mid fine code, then the fine code by interpolation."""
-    target = RATIO * env["fref"]
-    low, high = 0, BANDS - 1
-    measured = {}
-    while low < high:
-        band = (low + high) // 2
-        measured[band] = free_running(env, band, 32, f"b{band:02d}_f32")
-        # band code up means lower frequency
-        if measured[band] > target:
-            low = band + 1
-        else:
-            high = band
-    candidates = [b for b in (low - 1, low) if 0 <= b < BANDS]
-    for band in candidates:
-        if band not in measured:
-            measured[band] = free_running(env, band, 32, f"b{band:02d}_f32")
-    band = min(candidates, key=lambda b: abs(measured[b] - target))
-
-    f_low = free_running(env, band, 0, f"b{band:02d}_f00")
-    f_high = free_running(env, band, FINE_MAX, f"b{band:02d}_f63")
-    if not f_low < target < f_high:
-        raise BenchError(f"band {band} spans {f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz"
-                         f" and misses {target / 1e6:.1f} MHz")
-    fine = round(FINE_MAX * (target - f_low) / (f_high - f_low))
-    return band, int(min(max(fine, 0), FINE_MAX)), (f_low, f_high)
-
-
-# ------------------------------------------------------------------------------
-# Phase error at the first pulse
-# ------------------------------------------------------------------------------
-
-def free_running_line(edges, first_pulse, period):
-    """Edge time against edge index, fitted clear of start-up and the first pulse."""
-    free = edges[(edges > 3e-9) & (edges < first_pulse - period)]
-    if free.size < 4:
-        raise BenchError(f"only {free.size} free-running ring edges before the first pulse")
-    slope, intercept = np.polyfit(np.arange(free.size), free, 1)
-    return slope, intercept, free.size
-
-
-def start_delay(env, band, fine, error_deg=START_ERROR_DEG):
-    """Reference delay that puts the first pulse error_deg off the ring.
-
-    The ring starts from the same preset node voltages in every run, so its
-    edges up to the first pulse repeat. One reference cycle with injection
-    gives those edges and the pulse's own latency.
-    """
-    fref = env["fref"]
-    deck = env["work"] / "phase.sp"
-    waves = deck.with_suffix(".txt")
-    tstop = 1.0 / fref + 2e-9
-    write_deck(env, deck, band, fine, fref, tstop=tstop,
-               tmax=1.0 / (RATIO * fref) / LOOP_STEPS,
-               saves=["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)"], waves=waves.name)
-    spice.run(deck, tstop=tstop, record=waves.name)
-    data = measure.read_wrdata(waves)
-    t = data["time"]
-    latency = measure.pulse_centers(t, data["v(xip.inj_p)"], env["vdd"] / 2)[0]
-    edges = measure.crossings(t, data["v(xip.ph0)"] - data["v(xip.ph4)"], 0.0)
-
-    period = 1.0 / (RATIO * fref)
-    slope, intercept, count = free_running_line(edges, latency, period)
-
-    # first predicted edge that leaves a positive delay
-    wanted = -error_deg / 360.0 * slope
-    k = count
-    while intercept + slope * k + wanted - latency < 0:
-        k += 1
-    return float(intercept + slope * k + wanted - latency)
-
-
-# ------------------------------------------------------------------------------
-# Loop run
-# ------------------------------------------------------------------------------
-
-def loop_run(env, band, fine):
+def figures(env, data, marks):
+    vdd = env["vdd"]
     fref = env["fref"]
     t_ref = 1.0 / fref
     t_out = t_ref / RATIO
-
-    ref_delay = start_delay(env, band, fine)
-    logic = cosim.compile_rtl(env["work"], preset_fine=fine)
-    deck = env["work"] / "loop.sp"
-    waves = deck.with_suffix(".txt")
-    saves = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)", "v(out0)", "v(ref_clk)",
-             "i(vsupply)"]
-    tstop = LOOP_CYCLES * t_ref + ref_delay
-    write_deck(env, deck, band, fine, fref, tstop=tstop,
-               tmax=t_out / LOOP_STEPS, saves=saves, waves=waves.name, logic=logic,
-               ref_delay=ref_delay, reset_until=ref_delay + 1.25 * t_ref)
-    # The logic logs every falling ref_clk edge after its reset, which ends
-    # 1.25 reference cycles into the run.
-    spice.run(deck, tstop=tstop, record=waves.name, trace=cosim.TRACE_NAME,
-              trace_rows=LOOP_CYCLES - 2)
-    return measure.read_wrdata(waves), cosim.read_trace(env["work"]), ref_delay
-
-
-def figures(env, data, trace, ref_delay):
-    vdd = env["vdd"]
-    fref = env["fref"]
     t = data["time"]
 
-    edges = measure.crossings(t, data["v(xip.ph0)"] - data["v(xip.ph4)"], 0.0)
     pulses = measure.pulse_centers(t, data["v(xip.inj_p)"], vdd / 2)
-    errors = measure.timing_errors(edges, pulses, ratio=RATIO, settled=WINDOW)
-    verdict = measure.lock_verdict(errors["e"], errors["count"], ratio=RATIO,
-                                   window=WINDOW)
-    t0, t1 = measure.settled_window(pulses, window=WINDOW)
-    spur = measure.spur_dbc(t, data["v(out0)"], fref, ratio=RATIO, cycles=WINDOW)
-    power = measure.mean_power(t, data["i(vsupply)"], vdd, t0, t1)
+    edges, rising = held_edges(t, data["v(xip.ph0)"], data["v(xip.ph4)"], pulses)
+    edges = edges[edges > marks["release"]]
+    chosen = pulses[(pulses > edges[0] + 2 * t_ref) & (pulses < edges[-1] - t_ref)]
 
-    offset = errors["offset"][-WINDOW:] if "offset" in errors else \
-        (errors["t_post"] - errors["pulse"])[-WINDOW:]
-    shift = errors["shift"][-WINDOW:]
-    ref_edges = measure.crossings(t, data["v(ref_clk)"], vdd / 2)
-    if ref_edges.size == 0:
-        raise BenchError("ref_clk never toggled")
-    t_out = 1.0 / (RATIO * fref)
-    write_cycles(env["work"] / "cycles.csv", errors, trace)
+    errors = measure.timing_errors(edges, chosen, ratio=RATIO, settled=WINDOW)
+    verdict = measure.lock_verdict(errors["e"], errors["count"], ratio=RATIO, window=WINDOW,
+                                   limit=TE_LIMIT)
+    settled_at = measure.settling_cycle(errors["e"], TE_LIMIT)
+    t0, t1 = measure.settled_window(errors["pulse"], window=WINDOW)
+    inside = t <= t1
+    spur = measure.spur_dbc(t[inside], data["v(out0)"][inside], fref, ratio=RATIO,
+                            cycles=WINDOW)
+    power = measure.mean_power(t, data["i(vsupply)"], vdd, t0, t1)
+    after_step = errors["pulse"] > marks["start_step"]
     return {
         "locked": verdict["locked"],
         "te_ps": verdict["te"] * 1e12,
-        "spur_dbc": spur,
-        "power_mw": power * 1e3,
-        "edge_offset_ps": float(offset.mean()) * 1e12,
+        "te_margin_ps": (TE_LIMIT - verdict["te"]) * 1e12,
         "beta": errors["beta"],
-        "shift_ps": float(abs(shift).max()) * 1e12,
-        "start_error_deg": start_error(edges, pulses[0], t_out) / t_out * 360.0,
-        "ref_clk_first_ns": float(ref_edges[0]) * 1e9,
-        "reset_release_ns": (ref_delay + 1.25 / fref) * 1e9,
-        "fine_final": int(trace["fine"][-1]),
-        "fine_span_settled": int(trace["fine"][-WINDOW:].max() - trace["fine"][-WINDOW:].min()),
-        "tracking_cycle": int(trace["cycle"][trace["tracking"] == 1][0])
-        if trace["tracking"].any() else -1,
-        "cycles_simulated": LOOP_CYCLES,
-    }
-
-
-def start_error(edges, first_pulse, period):
-    """Free-running ring edge against the first pulse, before any injection."""
-    slope, intercept, _ = free_running_line(edges, first_pulse, period)
-    k = np.round((first_pulse - intercept) / slope)
-    return float(intercept + slope * k - first_pulse)
+        "neutral_ps": errors["c"] * 1e12,
+        "crossing_rising": int(rising),
+        "start_error_deg": float(errors["e"][after_step][0]) / t_out * 360.0,
+        "settled_cycle": -1 if settled_at is None else int(settled_at),
+        "shift_ps": float(np.abs(errors["shift"][-WINDOW:]).max()) * 1e12,
+        "spur_dbc": spur,
+        "spur_margin_db": -32.0 - spur,
+        "power_mw": power * 1e3,
+    }, errors
 
 
 def write_cycles(path, errors, trace):
@@ -361,29 +250,86 @@ def write_cycles(path, errors, trace):
     slot = np.searchsorted(trace["time"], errors["pulse"]) - 1
     rows = ["cycle,pulse_ns,e_ps,shift_ps,count,fine"]
     for k, n in enumerate(errors["index"]):
-        fine = int(trace["fine"][slot[k]]) if slot[k] >= 0 else int(trace["fine"][0])
+        fine = int(trace["fine"][max(slot[k], 0)])
         rows.append(f"{n},{errors['pulse'][k] * 1e9:.4f},{errors['e'][k] * 1e12:.2f},"
                     f"{errors['shift'][k] * 1e12:.2f},{errors['count'][k]},{fine}")
     path.write_text("\n".join(rows) + "\n")
 
 
+# ------------------------------------------------------------------------------
+# Preset from this run's own ring fit
+# ------------------------------------------------------------------------------
+
+def block_fit(env):
+    """Band and fine code for the target from free-running runs of the top at
+    the corner, as the model bench takes them: two coarse bands, then the
+    chosen band at two fine codes and its neighbours at fine 32."""
+    nominal = Params.nominal(env["fref"])
+    band, table, _, cpu_coarse = model_bench.coarse_band(env, nominal)
+    band, code, _, _, _, cpu_fine = model_bench.fine_runs(env, table, band)
+    return {"band": int(band), "fine": int(min(max(round(code), 0), 63)),
+            "fine_estimate": float(code), "cpu_s": cpu_coarse + cpu_fine}
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def bench_environment():
+    header = Path(spice.setting("SIGNOFF_HEADER")).resolve()
+    netlist = Path(spice.setting("SIGNOFF_NETLIST")).resolve()
+    for path in (header, netlist, TOP):
+        if not path.is_file():
+            raise spice.BenchError(f"missing file {path}")
+    work = Path(spice.setting("SIGNOFF_DIR")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    return {
+        "header": header,
+        "netlist": netlist,
+        "work": work,
+        "vdd": float(spice.setting("SIGNOFF_VDD")),
+        "fref": spice.reference_mhz() * 1e6,
+        "corner": spice.setting("SIGNOFF_CORNER"),
+    }
+
+
 def main():
     env = bench_environment()
-    band, fine, _ = preset_codes(env)
-    data, trace, ref_delay = loop_run(env, band, fine)
-    result = figures(env, data, trace, ref_delay)
+    print(f"fref_mhz = {env['fref'] / 1e6:g}")
+    fit = block_fit(env)
 
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {fine}")
+    t_ref = 1.0 / env["fref"]
+    t_out = t_ref / RATIO
+    reference, standby, marks, tstop = schedule(env["fref"], t_out)
+    vvp = logic.compile_cosim(env["work"], fit["band"], fit["fine"], track=False,
+                              bias_wait=BIAS_WAIT)
+    deck = env["work"] / "loop.sp"
+    write_deck(env, deck, vvp, reference, standby, tstop, t_out)
+    cpu = spice.run(deck, tstop=tstop, record="loop.txt", trace=logic.COSIM_TRACE,
+                    trace_rows=int(tstop / t_ref) - 2)
+    data = measure.read_wrdata(env["work"] / "loop.txt")
+    trace = logic.read_cosim_trace(env["work"])
+    result, errors = figures(env, data, marks)
+    write_cycles(env["work"] / "cycles.csv", errors, trace)
+
+    print(f"preset_band = {fit['band']}")
+    print(f"preset_fine = {fit['fine']}")
+    print(f"preset_fine_estimate = {fit['fine_estimate']:.2f}")
+    print(f"fine_final = {int(trace['fine'][-1])}")
+    print(f"fine_span_window = {int(np.ptp(trace['fine'][-WINDOW:]))}")
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_s = {cpu_of_children():.1f}")
+    print(f"cycles_simulated = {int(round(tstop / t_ref))}")
+    print(f"fit_cpu_s = {fit['cpu_s']:.1f}")
+    print(f"loop_cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {cpu + fit['cpu_s']:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, spice.BenchError, cosim.CosimError, ValueError, OSError) as error:
+    except (spice.BenchError, model_bench.BenchError, cosim.CosimError, logic.LogicError,
+            ValueError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

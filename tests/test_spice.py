@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import cosim, loop, spice
+from benches import cosim, logic, loop, spice
+from benches import model as model_bench
 from benches.measure import read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -20,8 +21,9 @@ GOOD_LOG = (LOGS / "rc_pulse.log").read_text()
 RECORD = (CASES / "rc_pulse.wrdata").read_text()
 RECORD_NAME = "rc_pulse.wrdata"
 TSTOP = 4e-9
-TRACE = cosim.TRACE_HEADER + "\n" + "".join(
-    f"{cycle} {6.039 + 10 * cycle:.3f} 0 {38 + cycle} 0 0\n" for cycle in range(5))
+TRACE_NAME = "ctrl_trace.txt"
+TRACE = "# cycle time_ns fine\n" + "".join(
+    f"{cycle} {6.039 + 10 * cycle:.3f} {38 + cycle}\n" for cycle in range(5))
 
 
 # ------------------------------------------------------------------------------
@@ -35,7 +37,7 @@ def stand_in(tmp_path, monkeypatch, log=GOOD_LOG, exit_code=0, record=RECORD,
     sources.mkdir()
     (sources / "log.txt").write_text(log)
     lines = ["#!/bin/sh", f'cat "{sources / "log.txt"}"']
-    for name, text in ((RECORD_NAME, record), (cosim.TRACE_NAME, trace)):
+    for name, text in ((RECORD_NAME, record), (TRACE_NAME, trace)):
         if text is not None:
             (sources / name).write_text(text)
             lines.append(f'cp "{sources / name}" {name}')
@@ -214,17 +216,17 @@ def test_record_of_earlier_run_fails(tmp_path, monkeypatch):
 
 def test_trace_rows(tmp_path, monkeypatch):
     deck = stand_in(tmp_path, monkeypatch, trace=TRACE)
-    spice.run(deck, tstop=TSTOP, record=RECORD_NAME, trace=cosim.TRACE_NAME, trace_rows=5)
+    spice.run(deck, tstop=TSTOP, record=RECORD_NAME, trace=TRACE_NAME, trace_rows=5)
     with pytest.raises(spice.SpiceError, match="5 rows, 6 expected"):
-        spice.run(deck, tstop=TSTOP, record=RECORD_NAME, trace=cosim.TRACE_NAME,
+        spice.run(deck, tstop=TSTOP, record=RECORD_NAME, trace=TRACE_NAME,
                   trace_rows=6)
 
 
 def test_missing_trace_fails(tmp_path, monkeypatch):
     deck = stand_in(tmp_path, monkeypatch)
-    (deck.parent / cosim.TRACE_NAME).write_text(TRACE)
+    (deck.parent / TRACE_NAME).write_text(TRACE)
     with pytest.raises(spice.SpiceError, match="missing logic trace"):
-        spice.run(deck, tstop=TSTOP, record=RECORD_NAME, trace=cosim.TRACE_NAME,
+        spice.run(deck, tstop=TSTOP, record=RECORD_NAME, trace=TRACE_NAME,
                   trace_rows=5)
 
 
@@ -264,7 +266,7 @@ def test_no_ngspice_fails(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("options", [
     {"tstop": TSTOP},
-    {"record": RECORD_NAME, "trace": cosim.TRACE_NAME},
+    {"record": RECORD_NAME, "trace": TRACE_NAME},
     {"record": RECORD_NAME, "trace_rows": 5},
 ])
 def test_incomplete_options_fail(tmp_path, monkeypatch, options):
@@ -344,57 +346,74 @@ def instance(lines, name):
     raise AssertionError(f"no instance {name}")
 
 
-def test_fine_bits_reach_their_nodes(tmp_path):
+CODES = {"wtrim": 3, "band": 5, "fine": 6}
+
+
+def test_code_bits_reach_their_nodes(tmp_path):
     vvp = tmp_path / "logic.vvp"
     vvp.write_text("")
     lines = cosim.netlist(vvp, 1.8).splitlines()
 
-    # Icarus hands fine[5:0] over highest bit first
-    _, logic_out = instance(lines, "aftl_logic")
-    dac_in, dac_out = instance(lines, "aftl_out")
+    # Icarus hands a vector over highest bit first
+    _, logic_out = instance(lines, "actrl_logic")
+    dac_in, dac_out = instance(lines, "actrl_out")
     drivers = {line.split()[1]: line.split()[2] for line in lines
-               if line.startswith("rftl_drv")}
-    for position, bit in enumerate(range(cosim.FINE_BITS - 1, -1, -1)):
-        analog = dac_out[dac_in.index(logic_out[position])]
-        assert drivers[analog] == f"fine{bit}"
+               if line.startswith("rctrl_")}
+    position = {name: index for index, name in enumerate(logic.COSIM_OUTPUTS)}
+    for name, width in CODES.items():
+        for bit in range(width):
+            index = position[f"{name}{bit}"]
+            assert index == position[f"{name}{width - 1}"] + (width - 1 - bit)
+            analog = dac_out[dac_in.index(logic_out[index])]
+            assert drivers[analog] == f"{name}{bit}"
 
 
-def test_fine_code_of_the_trace_drives_the_deck(tmp_path):
+def read_bits_trace(path):
+    rows = [line.split() for line in Path(path).read_text().splitlines()
+            if line and not line.startswith("#")]
+    return [(float(row[1]) * 1e-9, {"wtrim": int(row[2]), "band": int(row[3]),
+                                    "fine": int(row[4])}) for row in rows]
+
+
+def test_codes_of_the_trace_drive_the_deck(tmp_path):
     iverilog = shutil.which("iverilog")
     assert iverilog is not None, "iverilog is not on PATH"
     vvp = tmp_path / "bits.vvp"
     subprocess.run([iverilog, "-g2012", "-o", str(vvp), str(CASES / "cosim_bits.sv")],
                    check=True)
 
-    nodes = " ".join(f"v(fine{bit})" for bit in range(cosim.FINE_BITS))
+    nodes = [f"{name}{bit}" for name, width in CODES.items() for bit in range(width)]
+    inputs = [name for name in logic.COSIM_INPUTS if name not in ("ref_clk", "rst_n")]
     deck = tmp_path / "bits.sp"
     deck.write_text("\n".join([
         "cosim bit order",
         "vclk ref_clk 0 pulse(0 1.8 1n 50p 50p 4.95n 10n)",
         "vrst rst_n 0 pwl(0 1.8 200p 1.8 300p 0 2n 0 2.1n 1.8)",
-        "vsamp samp 0 0",
+        *(f"v{name} {name} 0 0" for name in inputs),
         cosim.netlist(vvp, 1.8),
-        *(f"cload{bit} fine{bit} 0 10f" for bit in range(cosim.FINE_BITS)),
+        *(f"cload_{node} {node} 0 10f" for node in nodes),
         ".control",
         "set num_threads=1",
         "option method=trap",
         "tran 10p 80n 0 20p",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata bits.txt {nodes}",
+        f"wrdata bits.txt {' '.join(f'v({node})' for node in nodes)}",
         "quit",
         ".endc",
         ".end",
     ]) + "\n")
-    spice.run(deck, tstop=80e-9, record="bits.txt", trace=cosim.TRACE_NAME, trace_rows=7)
+    spice.run(deck, tstop=80e-9, record="bits.txt", trace="bits_trace.txt", trace_rows=7)
 
-    trace = cosim.read_trace(tmp_path)
+    trace = read_bits_trace(tmp_path / "bits_trace.txt")
     data = read_wrdata(tmp_path / "bits.txt")
-    assert len(set(trace["fine"].tolist())) >= 7
-    for when, code in zip(trace["time"], trace["fine"]):
-        for bit in range(cosim.FINE_BITS):
-            high = np.interp(when, data["time"], data[f"v(fine{bit})"]) > 0.9
-            assert high == bool(code >> bit & 1), f"fine{bit} at {when * 1e9:.1f} ns"
+    assert len({codes["fine"] for _, codes in trace}) >= 7
+    for when, codes in trace:
+        for name, width in CODES.items():
+            for bit in range(width):
+                high = np.interp(when, data["time"], data[f"v({name}{bit})"]) > 0.9
+                assert high == bool(codes[name] >> bit & 1), \
+                    f"{name}{bit} at {when * 1e9:.1f} ns"
 
 
 # ------------------------------------------------------------------------------
@@ -402,30 +421,29 @@ def test_fine_code_of_the_trace_drives_the_deck(tmp_path):
 # ------------------------------------------------------------------------------
 
 def ring(band, fine):
-    """Free-running frequency falling 3% a band, fine spanning 5% of a band."""
-    return 1e9 * 0.97 ** band * (1 + 0.05 * (fine - 32) / 63)
+    """Free-running frequency falling 3% a band, fine spanning 6% of a band."""
+    return 905e6 * 0.97 ** band * (1 + 0.06 * (fine - 32) / 63)
 
 
-@pytest.mark.parametrize("fref, band", [(100.625e6, 7), (98.25e6, 8)])
-def test_preset_band_code_up_is_lower_frequency(monkeypatch, fref, band):
-    # 805 MHz sits nearer band 7 at mid code (808 MHz), 786 MHz nearer band 8 (784 MHz)
-    runs = []
+def fake_tuning(frequency):
+    def tuning_run(env, name, segments, cycles, periods, margin, residual):
+        return [{"band": band, "fine": fine, "frequency_hz": frequency(band, fine)}
+                for band, fine in segments], 1.0
+    return tuning_run
 
-    def free_running(env, band, fine, tag):
-        runs.append((band, fine))
-        return ring(band, fine)
 
-    monkeypatch.setattr(loop, "free_running", free_running)
-    chosen, fine, (f_low, f_high) = loop.preset_codes({"fref": fref})
+@pytest.mark.parametrize("fref", [75e6, 87.5e6, 100e6])
+def test_preset_band_code_up_is_lower_frequency(monkeypatch, fref):
+    monkeypatch.setattr(model_bench, "tuning_run", fake_tuning(ring))
+    fit = loop.block_fit({"fref": fref})
 
     target = 8 * fref
-    assert chosen == band
-    assert f_low == ring(band, 0) and f_high == ring(band, 63)
-    assert abs(ring(band, fine) - target) <= 0.5 * (ring(band, 1) - ring(band, 0))
-    assert len(runs) <= 9
+    assert abs(ring(fit["band"], fit["fine"]) / target - 1) < 0.001
+    nearest = min(range(32), key=lambda band: abs(ring(band, 32) - target))
+    assert abs(fit["band"] - nearest) <= 1
 
 
 def test_preset_search_fails_when_band_code_raises_frequency(monkeypatch):
-    monkeypatch.setattr(loop, "free_running", lambda env, b, f, tag: ring(31 - b, f))
-    with pytest.raises(loop.BenchError):
-        loop.preset_codes({"fref": 100e6})
+    monkeypatch.setattr(model_bench, "tuning_run", fake_tuning(lambda b, f: ring(31 - b, f)))
+    with pytest.raises((model_bench.BenchError, spice.BenchError)):
+        loop.block_fit({"fref": 100e6})
