@@ -1,0 +1,804 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model.py  block fit at the corner and the model's figures
+# ------------------------------------------------------------------------------
+"""Model bench of the Sokil clock multiplier.
+
+Short transistor runs at the corner measure the ring's tuning around the
+target band, the injection's correction against the ring edge error, the
+detector's offset, dead zone and capture delay, and the DAC's current at
+every code. The fit of those figures drives the cycle model, which gives the
+FTL bandwidth, the cold start of the controller RTL and the loop tables.
+
+Time steps: 50 a ring cycle in the tuning runs, 100 in the injection runs
+(edges are fitted over six free-running cycles), and 200 a cycle in the
+detector sweep, whose source corners also place time points on each edge.
+"""
+
+import concurrent.futures
+import json
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import measure            # noqa: E402
+from benches import spice              # noqa: E402
+from model import figures, fit         # noqa: E402
+from model import loop as model_loop   # noqa: E402
+from model.sokil_model import RATIO, Params, Plant, correction  # noqa: E402
+
+TOP = ROOT / "cells" / "sokil.spice"
+
+TUNE_STEPS       = 50
+INJECT_STEPS     = 100
+SWEEP_STEPS      = 200
+START_CYCLES     = 4           # ring cycles from the release to a steady swing
+SETTLE_CYCLES    = 3           # after a code change
+COARSE_CYCLES    = 3           # measured a coarse segment
+FINE_CYCLES      = 4           # measured a fine segment
+COARSE_BANDS     = (4, 16, 28) # spread so that the target band is interpolated
+COARSE_MARGIN    = 1.4         # the coarse run allows a ring this much slower
+FINE_MARGIN      = 1.1
+COARSE_RESIDUAL  = 5e-12
+FINE_CODES       = (8, 56)
+FINE_LOW         = -2          # fine code range, extrapolated, that keeps a band
+FINE_HIGH        = 65
+RELEASE_S        = 0.1e-9      # wake, with the reference low
+FIRST_PULSE_EDGE = 1           # reference edge of the first pulse, after the phase
+ERRORS_QUARTER   = (0.05, -0.05, 0.2, 0.5, -0.5)   # planned, over T/4
+GUESS_BETA       = 0.55
+GUESS_NEUTRAL    = 50e-12
+TAIL_CYCLES      = 10          # ring cycles run after the last pulse
+REF_AMPLITUDE    = 0.4
+REF_SOURCE_OHM   = 50.0
+PAD_CAP          = 1e-12
+DRIVER_OHM       = 1e3
+LAG_COARSE       = np.arange(-12, 12.01, 1.5) * 1e-12
+LAG_FINE_STEP    = 0.25e-12
+CAPTURE_LAG      = 15e-12
+CAPTURE_DELAYS   = np.arange(20, 300.1, 20) * 1e-12
+RESOLVE_GAPS     = np.array([2, 4, 8, 16]) * 1e-12
+SAMP_EDGE        = 30e-12
+PARALLEL         = 2
+EDGE_RESIDUAL    = 1e-12       # largest misfit of a free-running edge line
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+def environment():
+    header = Path(spice.setting("SIGNOFF_HEADER")).resolve()
+    netlist = Path(spice.setting("SIGNOFF_NETLIST")).resolve()
+    for path in (header, netlist, TOP):
+        if not path.is_file():
+            raise BenchError(f"missing file {path}")
+    work = Path(spice.setting("SIGNOFF_DIR")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    return {
+        "header": header, "netlist": netlist, "work": work,
+        "vdd": float(spice.setting("SIGNOFF_VDD")),
+        "fref": spice.reference_mhz() * 1e6,
+        "corner": spice.setting("SIGNOFF_CORNER"),
+    }
+
+
+def bits(value, width):
+    return [(int(value) >> bit) & 1 for bit in range(width)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def stepped(levels, vdd, edge=50e-12):
+    """PWL points of a logic level that changes at given times: [(t, bit)]."""
+    points = [(0.0, vdd * levels[0][1])]
+    for time, level in levels[1:]:
+        points += [(time, points[-1][1]), (time + edge, vdd * level)]
+    return points
+
+
+def driver(name, points):
+    return [f"v{name}_src {name}_src vss {pwl(points)}",
+            f"r{name}_drv {name}_src {name} {DRIVER_OHM:g}"]
+
+
+def control_block(saves, waves, tstop, tmax):
+    # Gmin stepping fails on the stopped ring at ff, where source stepping
+    # finds the operating point, so the solver goes straight to the latter.
+    return [
+        ".control",
+        "set num_threads=1",
+        "option method=trap gminsteps=0",
+        f"save {' '.join(saves)}",
+        f"tran {tmax / 4:.4g} {tstop:.6g} 0 {tmax:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        f"wrdata {waves} {' '.join(saves)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def lane_loads():
+    """Interpolator inputs and lane wire on every output, as in the loop bench."""
+    lines = []
+    for phase in range(8):
+        out = f"out{phase}"
+        lines += [f"xlin{phase} vss {out} vss vss sky130_fd_pr__nfet_01v8"
+                  f" w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18",
+                  f"xlip{phase} vdd_lane {out} vdd_lane vdd_lane sky130_fd_pr__pfet_01v8"
+                  f" w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.78 ps=19.78",
+                  f"cwire{phase} {out} vss 80f"]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Analog top decks
+# ------------------------------------------------------------------------------
+
+def top_deck(env, path, title, codes, inj_en, wake, phase_points, tstop, tmax, saves, waves):
+    """The analog top with codes [(t, band, fine)], inj_en and wake [(t, bit)]
+    and the reference phase program [(t, radians)]. The run starts in standby,
+    so the operating point holds the stopped ring and wake releases it."""
+    vdd = env["vdd"]
+    lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}",
+             f".include {TOP}", "",
+             f"vsupply vdd 0 {vdd}", "vground vss 0 0", f"vlane vdd_lane 0 {vdd}", "",
+             "* crystal reference with a programmed phase",
+             f"vphase phase 0 {pwl(phase_points)}",
+             f"bref ref_src vss v={REF_AMPLITUDE}*sin(6.283185307179586*{env['fref']:.9g}*time"
+             "+v(phase))",
+             f"rref ref_src ref_pad {REF_SOURCE_OHM}", f"cpad ref_pad vss {PAD_CAP:g}", ""]
+    for bit in range(5):
+        lines += driver(f"band{bit}", stepped([(t, bits(b, 5)[bit]) for t, b, _ in codes], vdd))
+    for bit in range(6):
+        lines += driver(f"fine{bit}", stepped([(t, bits(f, 6)[bit]) for t, _, f in codes], vdd))
+    lines += driver("inj_en", stepped(inj_en, vdd))
+    lines += driver("wake", stepped(wake, vdd))
+    for name, level in (("en_bias", 1), ("en_div", 0),
+                        ("wtrim0", 0), ("wtrim1", 0), ("wtrim2", 1)):
+        lines += driver(name, [(0.0, vdd * level)])
+    lines += ["cclk_logic ref_clk vss 20f", "cdiv_logic div_clk vss 10f"]
+    lines += [f"cgrant_{name} {name} vss 5f" for name in
+              ("early_a", "late_a", "early_b", "late_b", "level")]
+    lines += ["",
+              "xip ref_pad out0 out1 out2 out3 out4 out5 out6 out7",
+              "+ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5",
+              "+ wtrim0 wtrim1 wtrim2 en_bias wake en_div inj_en ref_clk",
+              "+ early_a late_a early_b late_b level div_clk vdd vss sokil", ""]
+    lines += lane_loads()
+    lines += [""] + control_block(saves, waves, tstop, tmax)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def ring_edges(data):
+    """Rising crossings of ph0 against ph4."""
+    return measure.crossings(data["time"], data["v(xip.ph0)"] - data["v(xip.ph4)"], 0.0)
+
+
+def line_fit(edges):
+    """Period, intercept and worst misfit of evenly spaced edges."""
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges, 1)
+    residual = float(np.max(np.abs(edges - (intercept + slope * index))))
+    return float(slope), float(intercept), residual
+
+
+# ------------------------------------------------------------------------------
+# Tuning runs
+# ------------------------------------------------------------------------------
+
+def tuning_run(env, name, segments, measured_cycles, period_guess, margin, residual_limit):
+    """Free-running ring through code segments [(band, fine)]; returns a point
+    for each with the frequency, vring and the shadow's skew. Each segment
+    lasts margin times its guessed length, so a slower ring still fills it."""
+    step = min(period_guess) / TUNE_STEPS
+    starts, time = [], RELEASE_S + START_CYCLES * max(period_guess) * margin
+    for index, period in enumerate(period_guess):
+        starts.append(time)
+        time += (SETTLE_CYCLES + measured_cycles + 1) * period * margin
+    tstop = time
+    codes = [(0.0 if index == 0 else start, band, fine)
+             for index, (start, (band, fine)) in enumerate(zip(starts, segments))]
+    deck = env["work"] / f"{name}.sp"
+    saves = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.sh0)", "v(xip.vring)", "v(xip.tap0)",
+             "v(xip.xdet.shtap0)"]
+    # The reference starts low, so the wake latch is open and wake releases
+    # the ring at once.
+    top_deck(env, deck, f"model bench {name}, {env['corner']}", codes, [(0.0, 0)],
+             [(0.0, 0), (RELEASE_S, 1)], [(0.0, math.pi)], tstop, step, saves, f"{name}.txt")
+    cpu = spice.run(deck, tstop=tstop, record=f"{name}.txt")
+    data = measure.read_wrdata(env["work"] / f"{name}.txt")
+    t = data["time"]
+    edges = ring_edges(data)
+    taps = measure.crossings(t, data["v(xip.tap0)"], env["vdd"] / 2)
+    shadows = measure.crossings(t, data["v(xip.xdet.shtap0)"], env["vdd"] / 2)
+
+    points = []
+    bounds = starts[1:] + [tstop]
+    for (band, fine), start, end, period in zip(segments, starts, bounds, period_guess):
+        first = start + SETTLE_CYCLES * period * margin
+        chosen = edges[(edges > first) & (edges < end)][: measured_cycles + 1]
+        if chosen.size < measured_cycles + 1:
+            raise BenchError(f"{name}: band {band} fine {fine} gave {chosen.size} edges,"
+                             f" {measured_cycles + 1} needed")
+        period_fit, _, residual = line_fit(chosen)
+        if residual > residual_limit:
+            raise BenchError(f"{name}: band {band} fine {fine} edges stray {residual:.3g} s"
+                             " from a line, so the ring has not settled")
+        window = (t >= chosen[0]) & (t <= chosen[-1])
+        vring = float(np.mean(data["v(xip.vring)"][window]))
+        top = float(np.max(data["v(xip.ph0)"][window]))
+        bottom = float(np.min(data["v(xip.ph0)"][window]))
+        middle = (top + bottom) / 2
+        nodes = measure.crossings(t, data["v(xip.ph0)"], middle)
+        shadow_nodes = measure.crossings(t, data["v(xip.sh0)"], middle)
+        low = measure.crossings(t, data["v(xip.ph0)"], bottom + 0.2 * (top - bottom))
+        high = measure.crossings(t, data["v(xip.ph0)"], bottom + 0.8 * (top - bottom))
+        rises = [high[high > start_low][0] - start_low for start_low in low
+                 if chosen[0] <= start_low <= chosen[-1] and np.any(high > start_low)]
+        skews = []
+        for edge in chosen[:-1]:
+            node = nodes[nodes > edge - period_fit / 4][:1]
+            shadow_node = shadow_nodes[shadow_nodes > edge - period_fit / 4][:1]
+            tap = taps[taps > edge][:1]
+            shadow = shadows[shadows > edge - period_fit / 4][:1]
+            if node.size and shadow_node.size and tap.size and shadow.size:
+                skews.append((shadow_node[0] - node[0], shadow[0] - tap[0], tap[0] - edge))
+        if not skews:
+            raise BenchError(f"{name}: no shadow and tap edges in band {band} fine {fine}")
+        skews = np.array(skews)
+        points.append({"band": band, "fine": fine, "frequency_hz": 1 / period_fit,
+                       "vring_v": vring, "top_v": top,
+                       "rise_s": float(np.mean(rises)) / 0.6 if rises else float("nan"),
+                       "shadow_skew_s": float(np.mean(skews[:, 0])),
+                       "shadow_tap_skew_s": float(np.mean(skews[:, 1])),
+                       "tap_delay_s": float(np.mean(skews[:, 2]))})
+    return points, cpu
+
+
+def scaled_table(nominal, points):
+    """The nominal band table with its period mapped linearly onto measured
+    fine-32 points (scaled alone from one point)."""
+    bands = [point["band"] for point in points]
+    periods = [1 / point["frequency_hz"] for point in points]
+    nominal_periods = np.array([1 / nominal.frequency(band, 32) for band in range(32)])
+    if len(set(bands)) == 1:
+        scale, shift = periods[0] / nominal_periods[bands[0]], 0.0
+    else:
+        scale, shift = np.polyfit(nominal_periods[bands], periods, 1)
+    mapped = scale * nominal_periods + shift
+    if np.any(mapped <= 0) or np.any(np.diff(mapped) <= 0):
+        raise BenchError("measured bands do not map onto the nominal table")
+    return nominal.replace(band_hz=[float(1 / period / nominal.fine_rel[32]) for period in mapped])
+
+
+def coarse_band(env, nominal):
+    """The band for the target, from three bands' frequencies mapped onto the
+    nominal table. Returns the band, the mapped table and the points."""
+    target = RATIO * env["fref"]
+    bands = list(COARSE_BANDS)
+    points, cpu = tuning_run(env, "tune_coarse", [(band, 32) for band in bands], COARSE_CYCLES,
+                             [1 / nominal.frequency(band, 32) for band in bands],
+                             COARSE_MARGIN, COARSE_RESIDUAL)
+    table = scaled_table(nominal, points)
+    band, _ = model_loop.target_codes(table, target)
+    return band, table, points, cpu
+
+
+# ------------------------------------------------------------------------------
+# Injection runs
+# ------------------------------------------------------------------------------
+
+def inject_deck(env, name, band, fine, period, shifts, tstop):
+    """The top at fixed codes, released at once, with injection from the first
+    pulse edge on for as many edges as there are shifts, each reference edge
+    moved by its shift. The reference starts low, so the wake latch is open."""
+    fref = env["fref"]
+    t_ref = 1 / fref
+    first = (FIRST_PULSE_EDGE + 0.5) * t_ref
+    inj_en = [(0.0, 0), (first - 0.5 * t_ref, 1)]
+    if shifts:
+        inj_en.append((first + (len(shifts) - 0.5) * t_ref, 0))
+    phase = [(0.0, math.pi)]
+    level = math.pi
+    for index, shift in enumerate(shifts):
+        edge = first + index * t_ref
+        target = math.pi - 2 * math.pi * fref * shift
+        phase += [(edge - 0.75 * t_ref, level), (edge - 0.25 * t_ref, target)]
+        level = target
+    deck = env["work"] / f"{name}.sp"
+    saves = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)", "v(xip.samp_clk)",
+             "v(early_a)", "v(late_a)", "v(early_b)", "v(late_b)", "v(level)"]
+    top_deck(env, deck, f"model bench {name}, {env['corner']}", [(0.0, band, fine)], inj_en,
+             [(0.0, 0), (RELEASE_S, 1)], phase, tstop, period / INJECT_STEPS, saves,
+             f"{name}.txt")
+    return deck
+
+
+def probe_run(env, band, fine, period):
+    """Free run up to the first pulse: the ring's edge line and the pulse delay."""
+    t_ref = 1 / env["fref"]
+    first = (FIRST_PULSE_EDGE + 0.5) * t_ref
+    tstop = first + 0.4 * t_ref
+    deck = inject_deck(env, "inject_probe", band, fine, period, [], tstop)
+    cpu = spice.run(deck, tstop=tstop, record="inject_probe.txt")
+    data = measure.read_wrdata(env["work"] / "inject_probe.txt")
+    pulses = measure.pulse_centers(data["time"], data["v(xip.inj_p)"], env["vdd"] / 2)
+    if pulses.size != 1:
+        raise BenchError(f"inject_probe: {pulses.size} pulses, one expected")
+    edges = ring_edges(data)
+    free = edges[(edges > pulses[0] - t_ref + 2 * period) & (edges < pulses[0] - period / 2)]
+    if free.size < RATIO - 3:
+        raise BenchError(f"inject_probe: {free.size} free-running edges before the pulse")
+    period_fit, _, residual = line_fit(free)
+    if residual > EDGE_RESIDUAL:
+        raise BenchError(f"inject_probe: edges stray {residual:.3g} s from a line")
+    return {"edge0": float(free[0]), "period": period_fit,
+            "delay": float(pulses[0] - first), "residual": residual}, cpu
+
+
+def plan_shifts(probe, t_ref):
+    """Reference edge shifts that meet the planned errors (small ones first,
+    while the guessed correction has moved the edge least), with the edge
+    moved by a guessed linear correction after each pulse."""
+    period = probe["period"]
+    moved = 0.0
+    shifts, planned = [], []
+    for index, quarter in enumerate(ERRORS_QUARTER):
+        nominal = (FIRST_PULSE_EDGE + 0.5 + index) * t_ref + probe["delay"]
+        cycles = round((nominal - probe["edge0"] - moved) / period)
+        edge = probe["edge0"] + cycles * period + moved
+        error = GUESS_NEUTRAL + quarter * period / 4
+        shifts.append(edge - error - nominal)
+        planned.append(error)
+        moved -= GUESS_BETA * (error - GUESS_NEUTRAL)
+    return shifts, planned
+
+
+def inject_run(env, band, fine, probe):
+    """One pulse a reference cycle after the probe's free run, each reference
+    edge moved so that the free-running edge meets its pulse with a planned
+    error."""
+    t_ref = 1 / env["fref"]
+    period = probe["period"]
+    shifts, planned = plan_shifts(probe, t_ref)
+    count = len(shifts)
+    last = (FIRST_PULSE_EDGE + 0.5 + count - 1) * t_ref + probe["delay"] + shifts[-1]
+    tstop = last + (TAIL_CYCLES + 1) * period
+    deck = inject_deck(env, "inject", band, fine, period, shifts, tstop)
+    cpu = spice.run(deck, tstop=tstop, record="inject.txt")
+
+    data = measure.read_wrdata(env["work"] / "inject.txt")
+    t = data["time"]
+    vdd = env["vdd"]
+    pulses = measure.pulse_centers(t, data["v(xip.inj_p)"], vdd / 2)
+    if pulses.size != count:
+        raise BenchError(f"inject: {pulses.size} pulses, {count} planned")
+
+    # virtual pulses one reference period out frame the first and last
+    framed = np.concatenate([[pulses[0] - t_ref], pulses, [pulses[-1] + t_ref]])
+    result = measure.timing_errors(ring_edges(data), framed, ratio=RATIO, skip=2,
+                                   beta=1.0, c=0.0)
+    if list(result["index"]) != list(range(1, count + 1)):
+        raise BenchError(f"inject: errors found for pulses {list(result['index'])}")
+    samp = measure.crossings(t, data["v(xip.samp_clk)"], vdd / 2)
+    points = []
+    for slot, pulse in enumerate(pulses):
+        tick = samp[samp > pulse - 0.2e-9][:1]
+        if tick.size == 0:
+            raise BenchError(f"inject: no samp_clk edge after pulse {slot}")
+        read = np.searchsorted(t, pulse + 0.5 * t_ref)
+        grants = {name: int(data[f"v({name})"][read] > vdd / 2)
+                  for name in ("early_a", "late_a", "early_b", "late_b", "level")}
+        points.append({"error_s": float(result["e"][slot]),
+                       "shift_s": float(result["shift"][slot]),
+                       "planned_s": planned[slot],
+                       "samp_delay_s": float(tick[0] - pulse), **grants})
+    return {"points": points, "period_s": period, "probe": probe}, cpu
+
+
+# ------------------------------------------------------------------------------
+# Detector sweep
+# ------------------------------------------------------------------------------
+
+def sweep_deck(env, path, lags, captures, period, swing, rise, waves):
+    """Two outbufs and the detector on ideal ring-node edges. In cycle k the
+    shadow nodes lag the ring nodes by lags[k] and samp_clk rises captures[k]
+    after the ring node's rising and falling mid-swing crossings."""
+    vdd = env["vdd"]
+    ring, ring4, shadow, shadow4, clock = [(0.0, 0.0)], [(0.0, swing)], [(0.0, 0.0)], \
+        [(0.0, swing)], [(0.0, 0.0)]
+    start = 2 * period
+    for cycle, (lag, capture) in enumerate(zip(lags, captures)):
+        t0 = start + cycle * period
+        for edge, rising in ((t0, True), (t0 + period / 2, False)):
+            low, high = (0.0, swing) if rising else (swing, 0.0)
+            ring += [(edge, low), (edge + rise, high)]
+            ring4 += [(edge, high), (edge + rise, low)]
+            shadow += [(edge + lag, low), (edge + lag + rise, high)]
+            shadow4 += [(edge + lag, high), (edge + lag + rise, low)]
+            tick = edge + rise / 2 + capture
+            clock += [(tick - SAMP_EDGE / 2, 0.0), (tick + SAMP_EDGE / 2, vdd),
+                      (tick + 0.15e-9, vdd), (tick + 0.15e-9 + SAMP_EDGE, 0.0)]
+    tstop = start + (len(lags) + 0.5) * period
+    lines = [f"* model bench detector sweep, {env['corner']}",
+             f".include {env['header']}", f".include {env['netlist']}", "",
+             f"vsupply vdd 0 {vdd}", "vground vss 0 0", f"vlane vdd_lane 0 {vdd}", "",
+             "* ring and shadow nodes, the lag set cycle by cycle",
+             f"vph0 ph0 0 {pwl(ring)}", f"vph4 ph4 0 {pwl(ring4)}",
+             f"vsh0 sh0 0 {pwl(shadow)}", f"vsh4 sh4 0 {pwl(shadow4)}",
+             f"vsclk samp_clk 0 {pwl(clock)}", "",
+             "xbuf0 ph0 out0 tap0 vdd vss outbuf",
+             "xbuf4 ph4 out4 tap4 vdd vss outbuf",
+             "xdet sh0 sh4 tap0 tap4 samp_clk early_a late_a early_b late_b level vdd vss detector",
+             "cw_tap0 tap0 vss 4f", "cw_tap4 tap4 vss 4f", "cw_sclk samp_clk vss 10f"]
+    lines += [f"cgrant_{name} {name} vss 5f" for name in
+              ("early_a", "late_a", "early_b", "late_b", "level")]
+    for phase in (0, 4):
+        lines += [f"xlin{phase} vss out{phase} vss vss sky130_fd_pr__nfet_01v8"
+                  f" w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18",
+                  f"xlip{phase} vdd_lane out{phase} vdd_lane vdd_lane sky130_fd_pr__pfet_01v8"
+                  f" w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.78 ps=19.78",
+                  f"cwire{phase} out{phase} vss 80f"]
+    saves = ["v(tap0)", "v(early_a)", "v(late_a)", "v(early_b)", "v(late_b)",
+             "v(xdet.gae)", "v(xdet.gal)"]
+    lines += [""] + control_block(saves, waves, tstop, period / SWEEP_STEPS)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return start, tstop
+
+
+def sweep_run(env, name, lags, captures, period, swing, rise):
+    deck = env["work"] / f"{name}.sp"
+    start, tstop = sweep_deck(env, deck, lags, captures, period, swing, rise, f"{name}.txt")
+    cpu = spice.run(deck, tstop=tstop, record=f"{name}.txt")
+    data = measure.read_wrdata(env["work"] / f"{name}.txt")
+    t = data["time"]
+    vdd = env["vdd"]
+    taps = measure.crossings(t, data["v(tap0)"], vdd / 2)
+    grants = [measure.crossings(t, data[f"v(xdet.{node})"], vdd / 2) for node in ("gae", "gal")]
+    rows = []
+    for cycle, (lag, capture) in enumerate(zip(lags, captures)):
+        # each capture is read just before the next samp_clk edge, when the
+        # samplers have settled however slow they are
+        t0 = start + cycle * period
+        following = captures[min(cycle + 1, len(captures) - 1)]
+        read_a = np.searchsorted(t, t0 + period / 2 + rise / 2 + capture - SAMP_EDGE)
+        read_b = np.searchsorted(t, t0 + period + rise / 2 + following - SAMP_EDGE)
+        tap = taps[(taps > t0)][:1]
+        if tap.size == 0:
+            raise BenchError(f"{name}: no tap0 edge in cycle {cycle}")
+        resolved = [edges[(edges > t0) & (edges < t0 + period / 2)][:1] for edges in grants]
+        resolved = [float(edge[0] - tap[0]) if edge.size else None for edge in resolved]
+        rows.append({
+            "lag_s": float(lag), "capture_s": float(capture),
+            "tap_after_node_s": float(tap[0] - t0 - rise / 2),
+            "resolve_s": resolved,
+            "a": (int(data["v(early_a)"][read_a] > vdd / 2),
+                  int(data["v(late_a)"][read_a] > vdd / 2)),
+            "b": (int(data["v(early_b)"][read_b] > vdd / 2),
+                  int(data["v(late_b)"][read_b] > vdd / 2)),
+        })
+    return rows, cpu
+
+
+def bracket_lags(rows, key):
+    """Finer lags inside each coarse step where the arbiter's grant changes."""
+    rows = sorted(rows, key=lambda row: row["lag_s"])
+    lags = []
+    for before, after in zip(rows, rows[1:]):
+        if before[key] != after[key]:
+            lags += list(np.arange(before["lag_s"] + LAG_FINE_STEP, after["lag_s"] - 1e-15,
+                                   LAG_FINE_STEP))
+    return lags
+
+
+def arbiter_figures(rows, key):
+    sweep = [{"lag_s": row["lag_s"], "early": row[key][0], "late": row[key][1]} for row in rows]
+    return fit.fit_arbiter(sweep)
+
+
+# ------------------------------------------------------------------------------
+# DAC
+# ------------------------------------------------------------------------------
+
+def dac_run(env, vring):
+    """The DAC's current into a held vring at every code."""
+    vdd = env["vdd"]
+    lines = [f"* model bench dac steps, {env['corner']}",
+             f".include {env['header']}", f".include {env['netlist']}", "",
+             f"vsupply vdd 0 {vdd}", "vground vss 0 0", f"vhold vring 0 {vring:.5f}"]
+    for name in ("en", "run"):
+        lines.append(f"v{name} {name} 0 {vdd}")
+    lines += [f"vfine{bit} fine{bit} 0 0" for bit in range(6)]
+    lines += ["xdac fine0 fine1 fine2 fine3 fine4 fine5 en run vring vdd vss idac", "",
+              ".control", "set num_threads=1", "option gminsteps=0"]
+    for code in range(64):
+        for bit in range(6):
+            lines.append(f"alter vfine{bit} dc={vdd * bits(code, 6)[bit]}")
+        lines += ["op", f"echo dac_code {code}", "print i(vhold)"]
+    lines += ["quit", ".endc", ".end"]
+    deck = env["work"] / "dac.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    cpu = spice.run(deck)
+    text = deck.with_suffix(".log").read_text(errors="replace")
+    currents = {}
+    code = None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "dac_code":
+            code = int(words[1])
+        elif code is not None and "i(vhold)" in line and "=" in line:
+            currents[code] = float(line.split("=")[1])
+            code = None
+    if sorted(currents) != list(range(64)):
+        raise BenchError(f"dac: currents read for {len(currents)} codes of 64")
+    return [currents[code] for code in range(64)], cpu
+
+
+# ------------------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------------------
+
+def parallel(jobs):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = [pool.submit(function, *arguments) for function, *arguments in jobs]
+        return [future.result() for future in futures]
+
+
+def fine_runs(env, table, band):
+    """Tuning at two fine codes of the band and at fine 32 of its neighbours,
+    and the fine code nearest the target. Moves one band and runs again when
+    the target lies outside the band."""
+    target = RATIO * env["fref"]
+    cpu = 0.0
+    for attempt in range(2):
+        segments = [(band, fine) for fine in FINE_CODES]
+        segments += [(band - 1, 32)] if band > 0 else []
+        segments += [(band + 1, 32)] if band < 31 else []
+        periods = [1 / table.frequency(b, f) for b, f in segments]
+        tuning, used = tuning_run(env, f"tune_fine{attempt}", segments, FINE_CYCLES, periods,
+                                  FINE_MARGIN, EDGE_RESIDUAL)
+        cpu += used
+        own = [point for point in tuning if point["band"] == band]
+        slope, intercept = np.polyfit([point["fine"] for point in own],
+                                      np.log([point["frequency_hz"] for point in own]), 1)
+        code = (math.log(target) - intercept) / slope
+        if FINE_LOW <= code <= FINE_HIGH:
+            return band, code, slope, intercept, tuning, cpu
+        table = scaled_table(table, [point for point in tuning if point["fine"] == 32])
+        nearest, _ = model_loop.target_codes(table, target)
+        step = 1 if code < FINE_LOW else -1
+        band = nearest if (nearest - band) * step > 0 else min(max(band + step, 0), 31)
+    raise BenchError(f"band {band} reaches the target only at fine code {code:.1f}")
+
+
+def measure_blocks(env):
+    nominal = Params.nominal(env["fref"])
+    cpu = {}
+    band, table, coarse, cpu["tune_coarse"] = coarse_band(env, nominal)
+    band, code, slope, intercept, tuning, cpu["tune_fine"] = fine_runs(env, table, band)
+    fine = int(min(max(round(code), 0), 63))
+    period = 1 / math.exp(intercept + slope * fine)
+    own = [point for point in tuning if point["band"] == band]
+    vring = float(np.mean([point["vring_v"] for point in own]))
+
+    (currents, cpu["dac"]), (probe, cpu["inject_probe"]) = parallel([
+        (dac_run, env, vring), (probe_run, env, band, fine, period)])
+    injection, cpu["inject"] = inject_run(env, band, fine, probe)
+    return {"band": band, "fine": fine, "fine_estimate": code, "coarse": coarse,
+            "tuning": coarse + tuning, "injection": injection, "currents": currents}, cpu
+
+
+def detector_sweeps(env, blocks, neutral, samp_delay):
+    own = [point for point in blocks["tuning"] if point["band"] == blocks["band"]]
+    period = 1 / np.mean([point["frequency_hz"] for point in own])
+    swing = float(np.mean([point["top_v"] for point in own]))
+    rise = float(np.mean([point["rise_s"] for point in own]))
+    if not math.isfinite(rise) or rise <= 0:
+        raise BenchError("no rise time of ph0 was measured")
+    capture = samp_delay - neutral
+    cpu = {}
+    coarse, cpu["sweep_coarse"] = sweep_run(env, "sweep_coarse", LAG_COARSE,
+                                            [capture] * LAG_COARSE.size, period, swing, rise)
+    lags = np.array(sorted({round(float(lag), 15) for key in ("a", "b")
+                            for lag in bracket_lags(coarse, key)}))
+    delays = CAPTURE_DELAYS
+    centre = -arbiter_figures(coarse, "a")["offset_s"]
+    gaps = np.concatenate([-RESOLVE_GAPS[::-1], RESOLVE_GAPS])
+    late_capture = period / 2 - rise - 100e-12
+    fine_rows, cpu["sweep_fine"] = sweep_run(
+        env, "sweep_fine",
+        np.concatenate([lags, np.full(delays.size, CAPTURE_LAG), centre + gaps]),
+        np.concatenate([np.full(lags.size, capture), delays, np.full(gaps.size, late_capture)]),
+        period, swing, rise)
+    lag_rows = fine_rows[:lags.size]
+    capture_rows = fine_rows[lags.size:lags.size + delays.size]
+    resolve_rows = fine_rows[lags.size + delays.size:]
+    result = {key: arbiter_figures(coarse + lag_rows, key) for key in ("a", "b")}
+    result["margin_s"] = float(np.mean([row["capture_s"] - row["tap_after_node_s"]
+                                        for row in coarse + lag_rows]))
+    resolved = [{"delay_s": row["capture_s"] - row["tap_after_node_s"],
+                 "resolved": int(row["a"][1] == 1 and row["a"][0] == 0)} for row in capture_rows]
+    result["arbiter_delay_s"] = fit.fit_capture(resolved)
+    result["tau_s"], result["resolve"] = metastability(
+        resolve_rows, centre + gaps + result["a"]["offset_s"])
+    result["rows"] = coarse + fine_rows
+    return result, cpu
+
+
+def metastability(rows, gaps):
+    """Time constant of arbiter A from its grant times against the input gap
+    (lag plus offset). A gap that gives no grant within half a period is left
+    out, but four must remain."""
+    points = []
+    for row, gap in zip(rows, gaps):
+        early, late = row["resolve_s"]
+        time = late if gap > 0 else early
+        if time is not None:
+            points.append((math.log(abs(gap)), time))
+    if len(points) < 4:
+        raise BenchError(f"arbiter A resolved {len(points)} of {len(rows)} gaps, 4 needed")
+    slope, _ = np.polyfit([point[0] for point in points], [point[1] for point in points], 1)
+    if slope >= 0:
+        raise BenchError("arbiter A resolves no faster for wider input gaps")
+    return float(-slope), [{"gap_s": float(gap), "resolve_s": row["resolve_s"]}
+                           for gap, row in zip(gaps, rows)]
+
+
+def decision(point):
+    early, late = (point["early_a"], point["late_a"]) if point["level"] \
+        else (point["early_b"], point["late_b"])
+    return int(late and not early) - int(early and not late)
+
+
+def detector_check(params, band, fine, points):
+    """Injection pulses whose level and decision the fitted model repeats."""
+    plant = Plant(params.replace(arbiter_noise_s=0.0, jitter_s=0.0), band, fine)
+    agree = 0
+    for point in points:
+        bits, _, _ = plant.detect(point["error_s"] - params.neutral_s,
+                                  params.period(band, fine), True)
+        model = dict(zip(("early_a", "late_a", "early_b", "late_b", "level"), bits))
+        agree += int(model["level"] == point["level"] and decision(model) == decision(point))
+    return agree
+
+
+def main():
+    env = environment()
+    cpu_start = cpu_seconds()
+    blocks, cpu = measure_blocks(env)
+    report(env, blocks, cpu)
+    print(f"cpu_s = {cpu_seconds() - cpu_start:.1f}")
+    return 0
+
+
+def report(env, blocks, cpu):
+    """Detector sweeps, the fit and the model's figures, printed."""
+    nominal = Params.nominal(env["fref"])
+    injection = blocks["injection"]["points"]
+    target_period = blocks["injection"]["period_s"]
+    shape = fit.fit_injection(injection, target_period, nominal.taper)
+    samp_delay = float(np.mean([point["samp_delay_s"] for point in injection]))
+    detector, cpu_sweep = detector_sweeps(env, blocks, shape["neutral_s"], samp_delay)
+    cpu.update(cpu_sweep)
+    def correction_of(error):
+        return correction(error, target_period, shape["beta_late"], shape["beta_early"],
+                          nominal.taper)
+
+    offset_ring, reach, reach_bounded, beyond = fit.fit_decisions(
+        [{"error_s": point["error_s"], "decision": decision(point)} for point in injection],
+        shape["neutral_s"], correction_of)
+
+    # The sweep puts its lag on the nodes, so the ring's own node skew adds to
+    # the arbiter offsets: a shadow node that rises late reads as a late ring.
+    own = [point for point in blocks["tuning"] if point["band"] == blocks["band"]]
+    skew = float(np.mean([point["shadow_skew_s"] for point in own]))
+    tap_delay = float(np.mean([point["tap_delay_s"] for point in own]))
+
+    # The sweep captured a given time after the tap edge. The ring leaves the
+    # arbiter samp_delay - neutral - tap_delay at lock, so the dead zone is
+    # moved to that margin by the measured time constant.
+    margin_ring = samp_delay - shape["neutral_s"] - tap_delay
+    dead_zone = max(detector["a"]["dead_zone_s"], detector["b"]["dead_zone_s"])
+    dead_zone *= math.exp((detector["margin_s"] - margin_ring) / detector["tau_s"])
+    # Where the injected ring's decisions put the balance elsewhere, their
+    # offset stands for both arbiters, as the pulses only tried arbiter A.
+    offsets = (detector["a"]["offset_s"] + skew, detector["b"]["offset_s"] + skew)
+    if offset_ring is not None:
+        offsets = (offset_ring, offset_ring)
+    figures_in = {
+        "offset_a_s": offsets[0],
+        "offset_b_s": offsets[1],
+        "dead_zone_s": dead_zone,
+        "arbiter_tau_s": detector["tau_s"],
+    }
+    timing = {"tap_delay_s": tap_delay, "samp_delay_s": samp_delay, "early_reach_s": reach,
+              "beyond_reach": beyond}
+    params = fit.fit_params(env["fref"], blocks["tuning"], injection, figures_in,
+                            timing, currents=blocks["currents"], band=blocks["band"])
+    params.save(env["work"] / "params.json")
+    (env["work"] / "blocks.json").write_text(json.dumps(
+        {**blocks, "detector": detector, "shadow_skew_s": skew, "early_reach_s": reach,
+         "early_reach_bounded": reach_bounded, "cpu": cpu}, indent=1, default=float) + "\n")
+
+    # Figures of the fitted model
+    # A figure the model cannot reach is left out, so its row fails as
+    # missing, and the reason is printed beside it.
+    results = {}
+    try:
+        results["ftl_bw_mhz"] = figures.ftl_bandwidth(params, 1.0) / 1e6
+    except figures.BelowRange:
+        results["ftl_low_response"] = figures.fm_response(
+            params, params.fref_hz * figures.FM_LOW, 1.0)
+    worst, records = figures.cold_start(params, env["work"] / "coldstart")
+    if worst is None:
+        results["coldstart_unlocked"] = sum(record["lock_cycle"] is None for record in records)
+    else:
+        results["coldstart_us"] = worst * 1e6
+    runs = [figures.settled(params, offset) for offset in (-2, 2)]
+    results["te_model_ps"] = max(run["te_ps"] for run in runs)
+    phases = figures.start_phases(params)
+    results["phases_locked"] = sum(row["locked"] for row in phases)
+    step_up = figures.reference_step(params, +0.01)
+    step_down = figures.reference_step(params, -0.01)
+    results["step_peak_ps"] = max(step_up["peak_ps"], step_down["peak_ps"])
+    results["step_slips"] = int(step_up["slipped"]) + int(step_down["slipped"])
+    results["detector_agree"] = detector_check(params, blocks["band"], blocks["fine"], injection)
+    results["detector_pulses"] = len(injection)
+    (env["work"] / "figures.json").write_text(json.dumps(
+        {"results": results, "phases": phases, "step_up": step_up, "step_down": step_down,
+         "coldstart": [{key: record[key] for key in ("scale", "lock_cycle", "settle_cycle")}
+                       for record in records]}, indent=1) + "\n")
+    for name, step in (("step_up", step_up), ("step_down", step_down)):
+        figures.write_trajectory(env["work"] / f"{name}.csv", step)
+
+    for name, value in fit.fit_summary(params, blocks["band"]).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"fit_fine_target = {blocks['fine']}")
+    print(f"fit_shadow_skew_ps = {skew * 1e12:.3f}")
+    print(f"fit_injection_residual_ps = {shape['residual_s'] * 1e12:.3f}")
+    print(f"fit_early_reach_bounded = {int(reach_bounded)}")
+    print(f"fit_offset_from_pulses = {int(offset_ring is not None)}")
+    print(f"fit_sweep_offset_a_ps = {(detector['a']['offset_s'] + skew) * 1e12:.3f}")
+    print(f"fit_sweep_dead_zone_ps = "
+          f"{max(detector['a']['dead_zone_s'], detector['b']['dead_zone_s']) * 1e12:.3f}")
+    print(f"fit_sweep_margin_ps = {detector['margin_s'] * 1e12:.2f}")
+    print(f"fit_arbiter_delay_ps = {detector['arbiter_delay_s'] * 1e12:.2f}")
+    for index, point in enumerate(injection):
+        print(f"inject{index}_error_ps = {point['error_s'] * 1e12:.2f}")
+        print(f"inject{index}_shift_ps = {point['shift_s'] * 1e12:.2f}")
+        print(f"inject{index}_decision = {decision(point)}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"spice_cpu_s = {sum(cpu.values()):.1f}")
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spice.BenchError, ValueError, OSError, RuntimeError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

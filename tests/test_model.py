@@ -1,0 +1,367 @@
+# ------------------------------------------------------------------------------
+# test_model.py  known-answer tests of the cycle model and its fit
+# ------------------------------------------------------------------------------
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import figures, fit, loop
+from model.ftl import Ftl
+from model.sokil_model import RATIO, Params, Plant, correction, held_error
+
+PS = 1e-12
+
+
+def quiet(fref_hz=100e6, **changes):
+    """Nominal parameters without noise."""
+    return Params.nominal(fref_hz, jitter_s=0.0, arbiter_noise_s=0.0, **changes)
+
+
+def exact_reference(params, band, fine, drift):
+    """Reference period that leaves the ring drift late a cycle at these codes."""
+    return RATIO * params.period(band, fine) - drift
+
+
+# ------------------------------------------------------------------------------
+# Plant
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("beta", [0.3, 0.5, 0.8])
+def test_linear_error_is_drift_over_beta(beta):
+    params = quiet(beta_late=beta, beta_early=beta)
+    drift = 6 * PS
+    t_ref = exact_reference(params, 3, 40, drift)
+    plant = Plant(params, 3, 40)
+    for _ in range(200):
+        sample = plant.cycle(3, 40, 1, 1, t_ref=t_ref)
+    assert sample.e == pytest.approx(drift / beta, rel=1e-3)
+
+
+def test_correction_is_linear_near_lock_and_turns_at_a_quarter():
+    period = 1250 * PS
+    assert correction(5 * PS, period, 0.6, 0.6, 6) == pytest.approx(3 * PS, rel=1e-6)
+    assert correction(-5 * PS, period, 0.6, 0.4, 6) == pytest.approx(-2 * PS, rel=1e-6)
+    assert correction(period / 4 - 1 * PS, period, 0.6, 0.6, 6) > 0
+    assert correction(period / 4 + 1 * PS, period, 0.6, 0.6, 6) < 0
+    assert correction(period / 2, period, 0.6, 0.6, 6) == pytest.approx(0, abs=1e-18)
+
+
+def test_drift_beyond_the_largest_correction_slips_to_the_other_crossing():
+    params = quiet()
+    period = params.period(3, 40)
+    largest = max(correction(x * period / 4, period, 0.71, 0.71, 6) for x in np.linspace(0, 1, 200))
+    plant = Plant(params, 3, 40)
+    t_ref = exact_reference(params, 3, 40, 1.2 * largest)
+    held = [plant.cycle(3, 40, 1, 1, t_ref=t_ref).rising for _ in range(40)]
+    assert held[0] and not all(held)
+
+
+def test_start_beyond_a_quarter_locks_on_the_falling_crossing():
+    params = quiet()
+    period = params.period(3, 40)
+    plant = Plant(params, 3, 40, phase=150.0)
+    t_ref = exact_reference(params, 3, 40, 0.0)
+    for _ in range(60):
+        sample = plant.cycle(3, 40, 1, 1, t_ref=t_ref)
+    error, rising = held_error(sample.e, period)
+    assert not rising
+    assert sample.level == 0
+    assert abs(error) < 10 * PS
+
+
+@pytest.mark.parametrize("phase, level", [(0.0, 1), (180.0, 0)])
+def test_late_ring_reads_late_on_either_crossing(phase, level):
+    params = quiet(offset_a_s=0.0, offset_b_s=0.0)
+    plant = Plant(params, 3, 40, phase=phase + 20 * PS / params.period(3, 40) * 360)
+    sample = plant.cycle(3, 40, 1, 1)
+    assert sample.level == level
+    assert sample.decision == 1
+
+
+def test_early_ring_reads_early():
+    params = quiet(offset_a_s=0.0, offset_b_s=0.0)
+    plant = Plant(params, 3, 40, phase=-20 * PS / params.period(3, 40) * 360)
+    sample = plant.cycle(3, 40, 1, 1)
+    assert (sample.early_a, sample.late_a, sample.level) == (1, 0, 1)
+    assert sample.decision == -1
+
+
+def test_dead_zone_gives_no_decision():
+    params = quiet(offset_a_s=0.0, offset_b_s=0.0, dead_zone_s=2 * PS, neutral_s=0.0)
+    plant = Plant(params, 3, 40, phase=1 * PS / params.period(3, 40) * 360)
+    sample = plant.cycle(3, 40, 1, 1)
+    assert (sample.early_a, sample.late_a, sample.early_b, sample.late_b) == (0, 0, 0, 0)
+    assert sample.decision == 0
+
+
+def test_edge_past_the_capture_reads_the_other_arbiters_offset():
+    params = quiet(offset_a_s=3 * PS, offset_b_s=-3 * PS, beta_late=0.3, beta_early=0.3)
+    period = params.period(3, 40)
+    late = 280 * PS
+    plant = Plant(params, 3, 40, phase=late / period * 360)
+    sample = plant.cycle(3, 40, 1, 1)
+    assert sample.level == 0
+    assert sample.decision == -1
+
+
+def test_ring_cycles_add_up_to_the_ratio_in_lock():
+    params = quiet()
+    plant = Plant(params, 3, 40, phase=30.0)
+    t_ref = exact_reference(params, 3, 40, 0.0)
+    total = sum(plant.cycle(3, 40, 1, 1, t_ref=t_ref).ring_cycles for _ in range(100))
+    assert total == pytest.approx(100 * RATIO, abs=0.5)
+
+
+def test_release_by_the_first_pulse_starts_aligned():
+    params = quiet(restart_s=0.0)
+    plant = Plant(params, 3, 40, phase=90.0)
+    assert plant.cycle(3, 40, 1, 0).running is False
+    assert plant.cycle(3, 40, 1, 1).e == 0.0
+
+
+def test_params_round_trip(tmp_path):
+    params = Params.nominal(75e6, beta_late=0.5)
+    path = tmp_path / "params.json"
+    params.save(path)
+    assert Params.load(path) == params
+
+
+def test_params_with_a_missing_field_fail(tmp_path):
+    data = json.loads(Params.nominal(75e6).to_json())
+    del data["offset_a_s"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="offset_a_s"):
+        Params.load(path)
+
+
+# ------------------------------------------------------------------------------
+# Frequency-tracking reference
+# ------------------------------------------------------------------------------
+
+def test_ftl_acquires_one_lsb_a_cycle_and_holds_without_a_decision():
+    ftl = Ftl()
+    ftl.load(20)
+    assert [ftl.step(1) for _ in range(3)] == [21, 22, 23]
+    assert ftl.step(0) == 23
+    assert ftl.step(-1) == 22
+
+
+def test_ftl_tracking_moves_one_lsb_in_sixteen_decisions():
+    ftl = Ftl()
+    ftl.load(30)
+    for decision in (1, -1, 1, -1, 1):
+        ftl.step(decision)
+    assert ftl.tracking
+    start = ftl.fine
+    codes = [ftl.step(1) for _ in range(64)]
+    assert max(np.diff([start, *codes])) <= 1
+    assert codes[-1] - start == pytest.approx(4, abs=1)
+
+
+def test_ftl_reference_matches_the_rtl(tmp_path):
+    from model import rtl_sim
+    tests = rtl_sim.run("sokil_ftl", [rtl_sim.RTL / "sokil_ftl.sv"], "model.cocotb_ftl",
+                        tmp_path / "ftl", settings={"cycles": 3000, "seed": 7})
+    assert tests == 1
+
+
+def test_ftl_rails():
+    ftl = Ftl()
+    ftl.load(1)
+    assert [ftl.step(-1) for _ in range(3)] == [0, 0, 0]
+    assert ftl.rail
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth measurement
+# ------------------------------------------------------------------------------
+
+def test_first_order_loop_bandwidth_within_ten_percent():
+    gain = 0.1
+    f_sample = 1.0
+    cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain))
+    expected = math.acos(cosine) / (2 * math.pi) * f_sample
+
+    def response(f_mod):
+        cycles = int(40 / f_mod) + 200
+        n = np.arange(cycles)
+        drive = np.sin(2 * math.pi * f_mod * n / f_sample)
+        output = np.zeros(cycles)
+        for index in range(1, cycles):
+            output[index] = output[index - 1] + gain * (drive[index - 1] - output[index - 1])
+        return figures.fundamental(output[200:], f_mod, f_sample)
+
+    found = figures.corner_frequency(response, 1e-3, 0.4)
+    assert found == pytest.approx(expected, rel=0.1)
+
+
+def test_ftl_bandwidth_stays_under_its_slew_bound():
+    params = Params.nominal(100e6)
+    found = figures.ftl_bandwidth(params, 1.0)
+    assert found < 1.1 * figures.slew_bound(100e6, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+def synthetic_measurements(params, band=3):
+    tuning = [dict(band=b, fine=c, frequency_hz=params.frequency(b, c))
+              for b, c in ((band, 0), (band, 32), (band, 63), (band - 1, 32), (band + 1, 32))]
+    period = params.period(band, 32)
+    injection = []
+    for x in (-0.6, -0.1, 0.05, 0.6):
+        error = x * period / 4
+        g = correction(error - params.neutral_s, period, params.beta_late,
+                       params.beta_early, params.taper)
+        injection.append(dict(error_s=error, shift_s=-g))
+    detector = dict(offset_a_s=params.offset_a_s, offset_b_s=params.offset_b_s,
+                    dead_zone_s=params.dead_zone_s)
+    timing = dict(tap_delay_s=params.tap_delay_s, samp_delay_s=params.samp_delay_s,
+                  early_reach_s=params.early_reach_s, beyond_reach=params.beyond_reach)
+    return tuning, injection, detector, timing
+
+
+def test_fit_recovers_the_parameters_it_was_given():
+    truth = Params.nominal(100e6, beta_late=0.55, beta_early=0.65, neutral_s=15 * PS)
+    fitted = fit.fit_params(100e6, *synthetic_measurements(truth))
+    assert fitted.beta_late == pytest.approx(0.55, rel=0.01)
+    assert fitted.beta_early == pytest.approx(0.65, rel=0.01)
+    assert fitted.neutral_s == pytest.approx(15 * PS, abs=0.2 * PS)
+    assert np.allclose(fitted.fine_rel, truth.fine_rel, rtol=1e-4)
+    assert np.allclose(fitted.band_hz[2:5], truth.band_hz[2:5], rtol=1e-6)
+
+
+def test_fit_fails_on_a_garbled_tuning_point():
+    tuning, injection, detector, timing = synthetic_measurements(Params.nominal(100e6))
+    tuning[1]["frequency_hz"] = float("nan")
+    with pytest.raises(ValueError, match="frequency_hz"):
+        fit.fit_params(100e6, tuning, injection, detector, timing)
+
+
+def test_fit_fails_on_too_few_injection_points():
+    tuning, injection, detector, timing = synthetic_measurements(Params.nominal(100e6))
+    with pytest.raises(ValueError, match="at least 3"):
+        fit.fit_params(100e6, tuning, injection[:2], detector, timing)
+
+
+def test_fit_fails_on_a_missing_detector_figure():
+    tuning, injection, detector, timing = synthetic_measurements(Params.nominal(100e6))
+    del detector["dead_zone_s"]
+    with pytest.raises(ValueError, match="dead_zone_s"):
+        fit.fit_params(100e6, tuning, injection, detector, timing)
+
+
+def test_arbiter_sweep_gives_offset_and_dead_zone():
+    offset, dead_zone = 2 * PS, 1 * PS
+    sweep = []
+    for lag in np.arange(-8, 8.01, 0.25) * PS:
+        gap = lag + offset
+        sweep.append(dict(lag_s=lag, early=int(gap < -dead_zone), late=int(gap > dead_zone)))
+    found = fit.fit_arbiter(sweep)
+    assert found["offset_s"] == pytest.approx(offset, abs=0.2 * PS)
+    assert found["dead_zone_s"] == pytest.approx(dead_zone, abs=0.2 * PS)
+
+
+def test_arbiter_sweep_with_interleaved_grants_fails():
+    sweep = [dict(lag_s=k * PS, early=int(k % 2 == 0), late=int(k % 2 == 1)) for k in range(-4, 5)]
+    with pytest.raises(ValueError, match="interleave|ordered"):
+        fit.fit_arbiter(sweep)
+
+
+def test_capture_sweep_gives_the_arbiter_delay():
+    sweep = [dict(delay_s=d * PS, resolved=int(d >= 60)) for d in range(20, 120, 10)]
+    assert fit.fit_capture(sweep) == pytest.approx(55 * PS)
+
+
+def test_loop_settles_from_two_lsb_at_nominal():
+    params = Params.nominal(100e6)
+    band, code = loop.target_codes(params, RATIO * params.fref_hz)
+    trace = loop.run(params, band, int(round(code)) + 2, 400)
+    assert trace.tracking[-1]
+    assert loop.settle_cycle(trace) is not None
+
+
+# ------------------------------------------------------------------------------
+# Bench helpers
+# ------------------------------------------------------------------------------
+
+def test_planned_shifts_meet_their_errors_on_the_guessed_ring():
+    from benches import model as bench
+    t_ref = 10e-9 + 3 * PS
+    probe = {"edge0": 2.5e-9 + 15 * PS, "period": 1250 * PS, "delay": 0.4e-9}
+    shifts, planned = bench.plan_shifts(probe, t_ref)
+    moved = 0.0
+    for index, (shift, error) in enumerate(zip(shifts, planned)):
+        pulse = (bench.FIRST_PULSE_EDGE + 0.5 + index) * t_ref + probe["delay"] + shift
+        cycles = round((pulse - probe["edge0"] - moved) / probe["period"])
+        edge = probe["edge0"] + cycles * probe["period"] + moved
+        assert edge - pulse == pytest.approx(error, abs=1e-15)
+        moved -= bench.GUESS_BETA * (error - bench.GUESS_NEUTRAL)
+
+
+def test_bracket_lags_fill_the_steps_where_a_grant_changes():
+    from benches import model as bench
+    rows = [{"lag_s": lag * PS, "a": grant} for lag, grant in
+            ((-3, (1, 0)), (-1.5, (1, 0)), (0, (0, 0)), (1.5, (0, 1)), (3, (0, 1)))]
+    lags = np.array(bench.bracket_lags(rows, "a")) / PS
+    assert np.allclose(lags, [-1.25, -1.0, -0.75, -0.5, -0.25, 0.25, 0.5, 0.75, 1.0, 1.25])
+
+
+def test_metastability_time_constant_from_grant_times():
+    from benches import model as bench
+    tau = 35 * PS
+    gaps = np.array([-8, -4, -2, -0.01, 2, 4, 8]) * PS
+    rows = [{"resolve_s": [None, 100 * PS - tau * math.log(gap / PS)] if gap > 0 else
+             [100 * PS - tau * math.log(-gap / PS) if gap < -PS else None, None]}
+            for gap in gaps]
+    found, _ = bench.metastability(rows, gaps)
+    assert found == pytest.approx(tau, rel=1e-6)
+
+
+def linear(beta):
+    return lambda error: beta * error
+
+
+def test_early_reach_lies_between_the_last_miss_and_the_first_read_edge():
+    points = [dict(error_s=e * PS, decision=d) for e, d in
+              ((-200, 1), (-150, 0), (-100, -1), (-60, -1), (5, 0), (80, 1))]
+    offset, reach, bounded, beyond = fit.fit_decisions(points, 20 * PS, linear(0.5))
+    assert offset is None
+    assert bounded
+    assert reach == pytest.approx(145 * PS)
+    assert beyond == 0
+
+
+def test_late_reads_near_lock_move_the_offset_out():
+    points = [dict(error_s=e * PS, decision=d) for e, d in
+              ((-200, -1), (-60, 1), (-40, 1), (40, 1), (120, 1))]
+    offset, reach, bounded, _ = fit.fit_decisions(points, 0.0, linear(0.5))
+    assert offset == pytest.approx(0.5 * 130 * PS)
+    assert reach == pytest.approx(200 * PS)
+    assert not bounded
+
+
+def test_decisions_with_a_miss_between_read_edges_fail():
+    points = [dict(error_s=e * PS, decision=d) for e, d in ((-200, -1), (-150, 1), (-100, -1))]
+    with pytest.raises(ValueError, match="missed between"):
+        fit.fit_decisions(points, 0.0, linear(0.5))
+
+
+def test_edge_before_the_pulse_reach_reads_the_offset():
+    params = quiet(offset_a_s=2 * PS, early_reach_s=100 * PS, neutral_s=0.0)
+    plant = Plant(params, 3, 40, phase=-150 * PS / params.period(3, 40) * 360)
+    sample = plant.cycle(3, 40, 1, 1)
+    assert sample.level == 1
+    assert sample.decision == 1
+    assert sample.g < 0
+
+
+def test_edge_beyond_the_reach_reads_as_the_fit_found():
+    params = quiet(offset_a_s=-2 * PS, early_reach_s=100 * PS, neutral_s=0.0, beyond_reach=1.0)
+    plant = Plant(params, 3, 40, phase=-150 * PS / params.period(3, 40) * 360)
+    assert plant.cycle(3, 40, 1, 1).decision == 1
