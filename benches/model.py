@@ -634,7 +634,12 @@ def detector_sweeps(env, blocks, neutral, samp_delay):
                                         for row in coarse + lag_rows]))
     resolved = [{"delay_s": row["capture_s"] - row["tap_after_node_s"],
                  "resolved": int(row["a"][1] == 1 and row["a"][0] == 0)} for row in capture_rows]
-    result["arbiter_delay_s"] = fit.fit_capture(resolved)
+    # The capture delay is printed for reference only, so a sweep that does
+    # not bracket it leaves it out.
+    try:
+        result["arbiter_delay_s"] = fit.fit_capture(resolved)
+    except ValueError:
+        result["arbiter_delay_s"] = None
     result["tau_s"], result["resolve"] = metastability(
         resolve_rows, centre + gaps + result["a"]["offset_s"])
     result["rows"] = coarse + fine_rows
@@ -778,7 +783,8 @@ def report(env, blocks, cpu):
     print(f"fit_sweep_dead_zone_ps = "
           f"{max(detector['a']['dead_zone_s'], detector['b']['dead_zone_s']) * 1e12:.3f}")
     print(f"fit_sweep_margin_ps = {detector['margin_s'] * 1e12:.2f}")
-    print(f"fit_arbiter_delay_ps = {detector['arbiter_delay_s'] * 1e12:.2f}")
+    if detector["arbiter_delay_s"] is not None:
+        print(f"fit_arbiter_delay_ps = {detector['arbiter_delay_s'] * 1e12:.2f}")
     for index, point in enumerate(injection):
         print(f"inject{index}_error_ps = {point['error_s'] * 1e12:.2f}")
         print(f"inject{index}_shift_ps = {point['shift_s'] * 1e12:.2f}")

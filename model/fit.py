@@ -104,24 +104,18 @@ def fit_fine_curve(rows, band, currents=None):
 
 
 def fit_band_table(rows, fine_rel, nominal):
-    """Band centres at fine 32: measured bands directly, the others by mapping
-    the nominal period against band linearly onto the measured ones."""
+    """Band centres at fine 32: measured bands directly, the others from the
+    nominal table with its period scaled by the measured ratio, interpolated
+    between the measured bands and held beyond them."""
     centres = {}
     for band, fine, frequency in rows:
         centres.setdefault(band, []).append(frequency / fine_rel[fine])
     measured = {band: float(np.mean(values)) for band, values in centres.items()}
     bands = sorted(measured)
     nominal_period = 1 / np.asarray(nominal)
-    periods = np.array([1 / measured[band] for band in bands])
-    if len(bands) == 1:
-        scale, shift = periods[0] / nominal_period[bands[0]], 0.0
-    else:
-        basis = np.column_stack([nominal_period[bands], np.ones(len(bands))])
-        (scale, shift), *_ = np.linalg.lstsq(basis, periods, rcond=None)
-    mapped = scale * nominal_period + shift
-    if np.any(mapped <= 0) or np.any(np.diff(mapped) <= 0):
-        raise ValueError("tuning: band table mapping is not monotonic")
-    table = [float(1 / period) for period in mapped]
+    ratios = [nominal[band] / measured[band] for band in bands]
+    scale = np.interp(np.arange(BANDS), bands, ratios)
+    table = [float(1 / period) for period in scale * nominal_period]
     for band, value in measured.items():
         table[band] = value
     if np.any(np.diff(table) >= 0):
