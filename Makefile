@@ -53,9 +53,9 @@ model: deps
 	signoff sim signoff/sokil.toml model --corner $(CORNER) --at fref_mhz=$(FREF) \
 	  --out build/run/model | tee build/run/model.log
 
-# FTL bandwidth against the FM amplitude, 0.5 to 4 LSB, on the nominal model
+# FTL bandwidth against the FM amplitude, 0.5 to 4 LSB, on the nominal model, both ends
 fm-sweep: deps
-	$(PYTHON) -m model.figures fm-sweep --fref-mhz $(FREF)
+	$(PYTHON) -m model.figures fm-sweep --out build/fm-sweep
 
 # Ring bench at the crossings of the operating range
 crossings: deps

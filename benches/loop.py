@@ -19,13 +19,14 @@ from model.sokil_model import Params                # noqa: E402
 RATIO          = 8
 WINDOW         = 32                  # settled cycles judged for lock and TE
 BIAS_WAIT      = 16                  # cycles from en_bias to the ring's release
+WTRIM          = 6                   # pulse width trim, wide for a strong injection
 TE_LIMIT       = 25e-12
 LOOP_STEPS     = 100                 # largest time step, a ring cycle over this
 
 # schedule, in reference cycles
 PRESET_CYCLES  = 28                  # APB preset and bias start with the ring stopped
 START_DEG      = 20.0                # phase step that starts the settling
-SETTLE_CYCLES  = 12
+SETTLE_CYCLES  = 24
 
 REF_AMPLITUDE  = 0.4                 # 0.8 V peak-to-peak at the pad
 REF_SOURCE_OHM = 50.0
@@ -100,7 +101,9 @@ def schedule(fref, t_out):
     t_ref = 1.0 / fref
     reference = Reference(fref)
     marks = {"release": PRESET_CYCLES * t_ref}
-    marks["start_step"] = reference.delay(marks["release"] + 1.5 * t_ref,
+    # The preset takes a few cycles more than PRESET_CYCLES before the first
+    # pulse releases the ring, and the step must come after that release.
+    marks["start_step"] = reference.delay(marks["release"] + 5.5 * t_ref,
                                           -START_DEG / 360 * t_out)
     tstop = marks["start_step"] + (SETTLE_CYCLES + WINDOW + 1.5) * t_ref
     marks["window_end"] = tstop
@@ -172,7 +175,8 @@ def write_deck(env, path, vvp, reference, standby, tstop, t_out):
         cosim.netlist(vvp, vdd),
         ".control",
         "set num_threads=1",
-        "option method=trap",
+        # source stepping finds the stopped ring's operating point at ff
+        "option method=trap gminsteps=0",
         f"save {' '.join(SAVES)}",
         f"tran {t_out / LOOP_STEPS / 4:.4g} {tstop:.6g} 0 {t_out / LOOP_STEPS:.4g}",
         "set wr_singlescale",
@@ -247,7 +251,7 @@ def figures(env, data, marks):
 
 def write_cycles(path, errors, trace):
     """One row a reference cycle: timing error, shift, edge count and fine code."""
-    slot = np.searchsorted(trace["time"], errors["pulse"]) - 1
+    slot = np.searchsorted(np.asarray(trace["time_ns"]) * 1e-9, errors["pulse"]) - 1
     rows = ["cycle,pulse_ns,e_ps,shift_ps,count,fine"]
     for k, n in enumerate(errors["index"]):
         fine = int(trace["fine"][max(slot[k], 0)])
@@ -301,8 +305,8 @@ def main():
     t_ref = 1.0 / env["fref"]
     t_out = t_ref / RATIO
     reference, standby, marks, tstop = schedule(env["fref"], t_out)
-    vvp = logic.compile_cosim(env["work"], fit["band"], fit["fine"], track=False,
-                              bias_wait=BIAS_WAIT)
+    vvp = logic.compile_cosim(env["work"], fit["band"], fit["fine"], track=True,
+                              wtrim=WTRIM, bias_wait=BIAS_WAIT)
     deck = env["work"] / "loop.sp"
     write_deck(env, deck, vvp, reference, standby, tstop, t_out)
     cpu = spice.run(deck, tstop=tstop, record="loop.txt", trace=logic.COSIM_TRACE,

@@ -117,10 +117,13 @@ def driver(name, points):
 def control_block(saves, waves, tstop, tmax):
     # Gmin stepping fails on the stopped ring at ff, where source stepping
     # finds the operating point, so the solver goes straight to the latter.
+    # The loop deck runs at the transient tolerance that ngspice forces for
+    # XSPICE devices, and a fit at the default one puts the ring about 0.4%
+    # off the loop's, so every fit deck runs at the loop's tolerance.
     return [
         ".control",
         "set num_threads=1",
-        "option method=trap gminsteps=0",
+        "option method=trap gminsteps=0 trtol=1",
         f"save {' '.join(saves)}",
         f"tran {tmax / 4:.4g} {tstop:.6g} 0 {tmax:.4g}",
         "set wr_singlescale",

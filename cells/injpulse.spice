@@ -1,8 +1,8 @@
 *-------------------------------------------------------------------------------
-* injpulse.spice  NAND injection pulse with width trim and sampler clock
+* injpulse.spice  injection pulse, width trim, sampler clock, ring release
 *-------------------------------------------------------------------------------
 
-.subckt injpulse ref_clk inj_en wtrim0 wtrim1 wtrim2 inj_p inj_n samp_clk vdd vss
+.subckt injpulse ref_clk inj_en wtrim0 wtrim1 wtrim2 wake inj_p inj_n samp_clk run vdd vss
 
 * input buffer
 xni1  rb       ref_clk  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ small load on ref_clk
@@ -55,29 +55,62 @@ xpn2  n2       n1       vdd   vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.15    
 xnn3  inj_n    n2       vss   vss  sky130_fd_pr__nfet_01v8     w=4.5  l=0.15      ad=1.305  as=1.305  pd=9.58  ps=9.58           $ drives the injection pfet gate
 xpn3  inj_n    n2       vdd   vdd  sky130_fd_pr__pfet_01v8     w=12   l=0.15      ad=3.48   as=3.48   pd=24.58 ps=24.58          $ pfet gate load is twice the nfet one
 
-* sampler clock replica
-* s1 carries copies of the trim loads at a stronger drive than d1, so
-* samp_clk moves with the pulse center, half as far as the pulse end.
-xnsa  sa       rb       vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ keeps the replica load off a
-xpsa  sa       rb       vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15      ad=1.16   as=1.16   pd=8.58  ps=8.58           $ twice the nfet
-xns1  s1       sa       vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15      ad=0.87   as=0.87   pd=6.58  ps=6.58           $ trim tracking, set on the bench
-xps1  s1       sa       vdd   vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15      ad=1.74   as=1.74   pd=12.58 ps=12.58          $ twice the nfet
-xu0   s1       wtrim0   u0    vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ same as xt0
-xu1   s1       wtrim1   u1    vss  sky130_fd_pr__nfet_01v8     w=1.68 l=0.15      ad=0.4872 as=0.4872 pd=3.94  ps=3.94           $ same as xt1
-xu2   s1       wtrim2   u2    vss  sky130_fd_pr__nfet_01v8     w=3.36 l=0.15      ad=0.9744 as=0.9744 pd=7.3   ps=7.3            $ same as xt2
-xcu0  u0       vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                                       $ same as xc0
-xcu1  u1       vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=4                                                                       $ same as xc1
-xcu2  u2       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                                       $ same as xc2
-* ring-node stand-in, slowed to the slew of a ring node
-xns4  node     s1       vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ weak, for a ring-like slew
-xps4  node     s1       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ twice the nfet
-xcs4  node     vss      sky130_fd_pr__cap_mim_m3_1 w=2 l=3.05                                                                    $ set in the closed loop: TE at tt within 15 ps from l = 3.05 to 3.2
-* outbuf ring-node and tap inverters with the lane driver's first gate
-xnr1  mid      node     vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ same as outbuf
-xpr1  mid      node     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ same as outbuf
-xnr2  samp_clk mid      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ same as outbuf tap
-xpr2  samp_clk mid      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ same as outbuf tap
-xnr3  lane     mid      vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58           $ outbuf lane load
-xpr3  lane     mid      vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ same as outbuf
+* ring release
+* wake passes a latch that is transparent while ref_clk is low, so it can
+* only change between pulses. The logic moves wake just after a ref_clk
+* rising edge, which would otherwise race the pulse of that edge and could
+* release the ring part-way through it.
+xwn   wl       rb       wake  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum, static input
+xwp   wl       a        wake  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum, static input
+xwn1  wlb      wl       vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum
+xwp1  wlb      wl       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ twice the nfet
+xwn2  wl       wlb      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1         ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ weak keeper, loses to the pass gate
+xwp2  wl       wlb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1         ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ weak keeper
+xwn3  wk       wlb      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum
+xwp3  wk       wlb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ twice the nfet
+
+* The set term is high during a pulse, or always while inj_en is low, so a
+* cold start releases the ring at once.
+xxn1  xs       pb       kx    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58            $ sets run within the pulse at ss
+xxn2  kx       inj_en   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58            $ same as xxn1
+xxp1  xs       pb       vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58            $ same as the nfets
+xxp2  xs       inj_en   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58            $ same as the nfets
+xsn1  setb     wk       ks    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58            $ stacked, drives the latch NAND
+xsn2  ks       xs       vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58            $ same as its pair
+xsp1  setb     wk       vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15      ad=0.435  as=0.435  pd=3.58  ps=3.58            $ three quarters of the nfets
+xsp2  setb     xs       vdd   vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15      ad=0.435  as=0.435  pd=3.58  ps=3.58            $ same as xsp1
+
+* NAND latch, cleared while the latched wake is low
+xrn1  rl       setb     kr    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ stacked
+xrn2  kr       holdb    vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ same as its pair
+xrp1  rl       setb     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ run rises within the pulse
+xrp2  rl       holdb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ same as xrp1
+xhn1  holdb    rl       kh    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ fast, holdb falls within the pulse
+xhn2  kh       wk       vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ fast, holdb falls within the pulse
+xhp1  holdb    rl       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum
+xhp2  holdb    wk       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum
+* The latch sets within one pulse only on a light node, so run, which
+* drives the footers and stop gates of ring_core and the idac, is buffered.
+xbn1  rlb      rl       vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58            $ fanout of three to the output stage
+xbp1  rlb      rl       vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15      ad=1.16   as=1.16   pd=8.58  ps=8.58            $ twice the nfet
+xbn2  run      rlb      vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15      ad=1.74   as=1.74   pd=12.58 ps=12.58           $ drives about 80 fF of footer and stop gates
+xbp2  run      rlb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=12   l=0.15      ad=3.48   as=3.48   pd=24.58 ps=24.58          $ twice the nfet
+
+* sampler clock
+* Its own buffer keeps the delay chain off a. Most of the delay is one
+* res_high_po and MIM section, so samp_clk tracks the pulse center less
+* steeply over the corners than a gate chain would.
+xnsa  sa       rb       vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58           $ light load on rb, drives the RC section
+xpsa  sa       rb       vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ twice the nfet
+xrs1  sa       s1       vss   sky130_fd_pr__res_high_po w=0.35 l=10                                                                     $ about 11 kohm, sets most of the delay
+xcs1  s1       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=5.5                                                                    $ samp_clk about 445 ps after the pulse center at tt
+xns2  s2       s1       vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum, small load on s1
+xps2  s2       s1       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ twice the nfet
+xns3  s3       s2       vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum
+xps3  s3       s2       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ twice the nfet
+xns4  s4       s3       vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58           $ taper of about 2.5
+xps4  s4       s3       vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ twice the nfet
+xns5  samp_clk s4       vss   vss  sky130_fd_pr__nfet_01v8     w=2.5  l=0.15      ad=0.725  as=0.725  pd=5.58  ps=5.58           $ five sampler clocks, about 40 fF
+xps5  samp_clk s4       vdd   vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.15      ad=1.45   as=1.45   pd=10.58 ps=10.58          $ twice the nfet
 
 .ends injpulse

@@ -65,7 +65,7 @@ is tracked with the same sign. No decision is ever inverted.
 Tap loads: tap0 drives the level sampler and arbiter A, tap4 drives arbiter
 B and a dummy sampler input, and every other tap carries a dummy sampler
 input and a dummy arbiter input, so the eight taps load their buffers alike
-except tap2, which also drives div8 (the spacing work of the layout issue
+except tap2, which also drives div8 (the spacing work that comes with the drawn core
 equalises it).
 
 Pulse gating (one pulse in 16 or 32 skipped, with a slow loop trimming
@@ -116,11 +116,12 @@ margin).
 
 sokil_ctrl runs on ref_clk and holds the sequencer (bias, ring and divider
 enables, then the band search, then injection and the FTL), a band search
-(successive approximation on divide-by-8 counts, with windows of 8, 8, 16,
-32 and 64 reference cycles for band bits 4 to 0, then the nearer of the last
-two bands and a fine preset from a 256-cycle count, about 460 cycles with
-its synchronizer waits, so that cold start stays near 600 cycles or 8 us at
-75 MHz), the FTL, lock and loss-of-lock detection
+(successive approximation on band bits 4 to 1 with trials that end as
+soon as the count of both div_clk edges departs from twice the cycle count,
+then one long count of 128 cycles on the chosen band that sets the fine
+preset and, where the preset falls more than 12 codes from mid-scale, one
+more long count on the neighbouring band; at most 430 cycles to lock on the
+model, 5.7 us at 75 MHz), the FTL, lock and loss-of-lock detection
 (count W plus or minus 1, two bad windows for loss of lock), a div_clk
 watchdog that sets lol when ref_clk stops for four div_clk cycles, standby
 (lock cleared on entry, loss of lock held off, a fresh window after wake, and

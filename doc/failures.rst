@@ -93,3 +93,75 @@ Fix. The loop bench's limit is raised to 100 minutes, so that the fast corner
 gives its figures (2258 and 2597 CPU-seconds at 100 and 75 MHz, run alone). The specification's fallback for a corner over 30 minutes
 (a behavioural settling run and ten cycles on transistors) is not built yet
 and stays with the row lock on the pending list.
+
+6 Bias that did not start after en rose
+---------------------------------------
+
+In the first closed-loop run of the second loop the ring never oscillated.
+vring stayed near 0.26 V, although en_bias had risen 140 ns before the
+release and the ring bench and the model bench had run the same idac well.
+
+Cause. Those benches hold en_bias high from the operating point, where the
+solver finds the running bias at once. Started from en low, the core stuck
+near zero current, because its start-up sink was so weak that the kick ended
+at a tiny current, and the core's gate node carries the 40-unit mirror
+(about 6 pF) charged at the core current of about 7 uA. The timer of the
+filter bypass was also reset while en was high and its switch was gated by
+the inverted timer, so the bypass never acted (``runs/osc/bias_startup.txt``).
+
+Fix. The core, its mirror and the start-up now run from power-up, en only
+opens the sources and arms the bypass (two nfets in series), and the timer
+is reset while en is low. vring reaches 99% of its value 300 ns after en
+rises, at the cost of 0.32 mA drawn while the IP is disabled.
+
+7 Ring release lost within the pulse
+------------------------------------
+
+With the bias mended, the ring still stayed stopped after wake, although the
+set term of the release latch fell for each injection pulse.
+
+Cause. The NAND latch drove run itself, about 250 fF of stage headers in
+ring_core and the standby switch in idac. Within a 180 ps pulse run rose only
+to 0.43 V, and the minimum-size device that was to pull holdb down never
+held the latch.
+
+Fix. The latch now drives a light node with a fast holdb path, and a
+two-inverter buffer drives run. A block deck of injpulse alone with 250 fF
+on run sets the latch on the first pulse after wake.
+
+8 Loop preset several codes from the settled code
+-------------------------------------------------
+
+At typical and 100 MHz the loop bench presets fine code 46 from its own
+free-running runs, and the loop settled at 40 to 42.
+
+Cause. The free-running runs take 50 steps a ring cycle at ngspice's
+default transient tolerance, while the loop deck, which holds XSPICE devices,
+runs at the tolerance that ngspice forces to 1 for them (``runs/xspice``).
+The two give ring frequencies about 0.4% apart here.
+
+Fix. The loop starts in acquisition from the preset rather than in tracking,
+and settles for 24 cycles before the lock window. Running the free-running
+runs at the loop deck's tolerance would put the preset within a code, at
+about twice their cost; it is not done yet.
+
+9 Arbiters balanced with the ring early
+---------------------------------------
+
+In the typical loop run the decisions balanced with the timing error at -17
+to -27 ps (ring early), although the shadow and ph0 cross within 0.1 ps
+free-running and the arbiters' own offset is under 1 ps (model bench fit).
+
+Cause. Each arbiter request waits for the later of its two tap
+transitions (tap0 rising and tap4 falling). The pulse shorts ph0 to ph4, so
+after it both nodes leave a common level near the middle of vring, and
+ph4's fall through the tap inverter's low trip point comes later than in
+the free-running shadow, whose nodes swing from the rails. The injected
+request is therefore late by about 17 ps at zero error, and the loop parks
+the ring early by that amount divided by beta.
+
+Fix. None in the detector yet. A wider pulse (wtrim 6) raises beta and
+shrinks the parked error, and the loop bench runs at that trim. A request
+timed on the differential crossing of each node pair, as the timing error
+itself is defined, would remove the offset; it stays open with the rows lock
+and te.

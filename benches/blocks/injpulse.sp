@@ -1,15 +1,18 @@
-injpulse block bench: width per trim code, output skew, sampler clock alignment
+injpulse block bench: width per trim code, output skew, sampler clock delay, ring release
 *-------------------------------------------------------------------------------
-* injpulse.sp  Injection pulse width and alignment bench
+* injpulse.sp  Injection pulse, sampler clock and run latch bench
 *-------------------------------------------------------------------------------
 .include ../../build/headers/tt_25C_1v80.spice
+.include ../../cells/refrx.spice
 .include ../../cells/injpulse.spice
 .include ../../cells/sampler.spice
 
-.param vring = 1.4
-.param tref  = 10n
-.param code  = 4
+.param vring  = 1.4
+.param fref   = 100e6
+.param code   = 4
 .param enable = 1
+.param seq    = 0
+.param twake  = 10.7n
 .param b0 = {vdd*(code-2*floor(code/2))}
 .param b1 = {vdd*(floor(code/2)-2*floor(code/4))}
 .param b2 = {vdd*floor(code/4)}
@@ -19,25 +22,30 @@ vvdd  vdd  0 {vdd}
 vinj  vinj 0 {vdd}
 vrng  vrng 0 {vring}
 
-* ref_clk from a kit inverter, as refrx drives it
-vsrc  src 0 pulse({vdd} 0 0.5n 50p 50p {tref/2-50p} {tref})
-rsrc  src srcr 200
-xrn   ref_clk srcr 0   0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrp   ref_clk srcr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cref  ref_clk 0 30f   $ estimated logic clock input and wire
+* ref_clk from refrx, 0.8 V peak-to-peak sine from 50 ohm through the pad
+vsig  sig  0 sin(0 0.4 {fref} 0 0 0)
+rsig  sig  pad 50
+cpad  pad  0 1p       $ pad, ESD and bond capacitance
+xrx   pad vdd ref_clk vdd 0 refrx
+cref  ref_clk 0 20f   $ estimated logic clock input and wire
 
-* control
-ven   inj_en 0 {vdd*enable}
+* static controls through a logic gate's output resistance
+* seq = 1 steps wake and inj_en for the run latch checks
+ven   ens    0 pwl(0 {vdd*enable} 41n {vdd*enable} 41.05n {vdd*enable*(1-seq)})
+ren   ens    inj_en 1k
+vwk   wakes  0 pwl(0 {vdd*(1-seq)} {twake} {vdd*(1-seq)} {twake+50p} {vdd}
++                  32n {vdd} 32.05n {vdd*(1-seq)} 42n {vdd*(1-seq)} 42.05n {vdd})
+rwk   wakes  wake 1k
 vw0   wtrim0 0 {b0}
 vw1   wtrim1 0 {b1}
 vw2   wtrim2 0 {b2}
 
 * device under test
-xdut  ref_clk inj_en wtrim0 wtrim1 wtrim2 inj_p inj_n samp_clk vinj 0 injpulse
+xdut  ref_clk inj_en wtrim0 wtrim1 wtrim2 wake inj_p inj_n samp_clk run vinj 0 injpulse
 
-* stage 0 injection pair as the load
-xtn   ph0 inj_p ph4 0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp   ph0 inj_n ph4 vrng sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* stage 0 injection pair of ring_core as the load
+xtn   ph0 inj_p ph4 0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp   ph0 inj_n ph4 vrng sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 rph0  ph0 vrng 5k
 rph4  ph4 0 5k
 cph0  ph0 0 100f   $ estimated ring-node load
@@ -45,9 +53,14 @@ cph4  ph4 0 100f   $ estimated ring-node load
 cwp   inj_p 0 8f   $ estimated wire across the ring
 cwn   inj_n 0 8f   $ estimated wire across the ring
 
-* sampler clock load
-xsmp  samp_clk ph0 samp vdd 0 sampler
-cws   samp_clk 0 5f   $ estimated wire
+* five sampler clocks of the detector
+xsm1  samp_clk 0 q1 vdd 0 sampler
+xsm2  samp_clk 0 q2 vdd 0 sampler
+xsm3  samp_clk 0 q3 vdd 0 sampler
+xsm4  samp_clk 0 q4 vdd 0 sampler
+xsm5  samp_clk 0 q5 vdd 0 sampler
+cws   samp_clk 0 10f   $ estimated wire
+crun  run 0 80f        $ estimated footers and stop gates of ring_core, run inverters and wire
 
 .csparam vsup = {vdd}
 .control
@@ -57,21 +70,27 @@ let vh = vsup/2
 set vh = $&vh
 set nfail = 0
 
+* The receiver settles during the first reference cycle, so every edge is
+* taken from the second cycle on (td).
+
+*---- width, skew and sampler clock per code at 100 MHz
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
-  tran 1p 2.4n 0
+  tran 1p 12.4n 0
   let tpr = -1
   let tpf = -1
   let tnf = -1
   let tnr = -1
   let tsc = -1
-  meas tran tpr when v(inj_p)=$vh rise=1
-  meas tran tpf when v(inj_p)=$vh fall=1
-  meas tran tnf when v(inj_n)=$vh fall=1
-  meas tran tnr when v(inj_n)=$vh rise=1
-  meas tran tsc when v(samp_clk)=$vh rise=1
-  let bad = (tpr lt 0) or (tpf lt 0) or (tnf lt 0) or (tnr lt 0) or (tsc lt 0)
+  let trf = -1
+  meas tran trf when v(ref_clk)=$vh rise=1 td=9n
+  meas tran tpr when v(inj_p)=$vh rise=1 td=9n
+  meas tran tpf when v(inj_p)=$vh fall=1 td=9n
+  meas tran tnf when v(inj_n)=$vh fall=1 td=9n
+  meas tran tnr when v(inj_n)=$vh rise=1 td=9n
+  meas tran tsc when v(samp_clk)=$vh rise=1 td=9n
+  let bad = (tpr lt 0) or (tpf lt 0) or (tnf lt 0) or (tnr lt 0) or (tsc lt 0) or (trf lt 0)
   if bad
     set nfail = 1
   end
@@ -79,43 +98,105 @@ foreach c 0 1 2 3 4 5 6 7
   let skewr  = (tnf - tpr)*1e12
   let skewf  = (tnr - tpf)*1e12
   let center = (tpr + tpf)/2
-  let align  = (tsc - center)*1e12
-  let cdelay = (center - 0.5e-9)*1e12
+  let samp   = (tsc - center)*1e12
+  let cdelay = (center - trf)*1e12
   echo "width_code{$c}_ps = $&width"
   echo "skew_rise_code{$c}_ps = $&skewr"
   echo "skew_fall_code{$c}_ps = $&skewf"
-  echo "samp_to_center_code{$c}_ps = $&align"
-  echo "center_delay_code{$c}_ps = $&cdelay"
+  echo "samp_after_center_code{$c}_ps = $&samp"
+  echo "center_after_ref_code{$c}_ps = $&cdelay"
 end
 
-* supply power over one reference cycle at 100 MHz and mid-scale
+*---- sampler clock at 75 MHz, code 4
 alterparam code = 4
+alterparam fref = 75e6
 reset
-tran 2p 10.6n 0
+tran 1p 15.8n 0
+let tpr = -1
+let tpf = -1
+let tsc = -1
+meas tran tpr when v(inj_p)=$vh rise=1 td=12n
+meas tran tpf when v(inj_p)=$vh fall=1 td=12n
+meas tran tsc when v(samp_clk)=$vh rise=1 td=12n
+let bad = (tpr lt 0) or (tpf lt 0) or (tsc lt 0)
+if bad
+  set nfail = 1
+end
+let samp = (tsc - (tpr + tpf)/2)*1e12
+echo "samp_after_center_75mhz_ps = $&samp"
+
+*---- supply power over the second reference cycle at 100 MHz, code 4
+alterparam fref = 100e6
+reset
+tran 2p 20n 0
 let iinj = 1
-meas tran iinj avg i(vinj) from=0.5n to=10.5n
+meas tran iinj avg i(vinj) from=10n to=20n
 let power = -iinj*vsup*1e6
 echo "power_uw = $&power"
 if iinj ge 0
   set nfail = 1
 end
 
-* disabled, inj_p must stay low and inj_n high
+*---- disabled, inj_p must stay low and inj_n high
 alterparam enable = 0
-alterparam code = 4
 reset
-tran 1p 2.4n 0
-meas tran pmax max v(inj_p) from=0.4n to=2.4n
-meas tran nmin min v(inj_n) from=0.4n to=2.4n
+tran 2p 12.4n 0
+meas tran pmax max v(inj_p) from=9n to=12.4n
+meas tran nmin min v(inj_n) from=9n to=12.4n
 echo "off_inj_p_max_v = $&pmax"
 echo "off_inj_n_min_v = $&nmin"
 let bad = (pmax gt 0.1*vsup) or (nmin lt 0.9*vsup)
 if bad
   set nfail = 1
 end
+let trf = -1
+meas tran trf when v(ref_clk)=$vh rise=1 td=9n
+let twake = trf + 150e-12
+set twake = $&twake
+
+*---- run latch over five reference cycles
+* wake rises 150 ps after the ref_clk edge of the second cycle, inside its
+* pulse, so run must stay low through that pulse and rise in the next one.
+* wake falls in the fourth cycle and run must fall at the next ref_clk
+* fall. inj_en falls and wake rises in the fifth cycle, so run must rise at
+* the next ref_clk fall without a pulse. Both of these must happen within
+* the low half of ref_clk (4 ns allowed).
+alterparam enable = 1
+alterparam seq = 1
+alterparam twake = $twake
+reset
+tran 2p 48n 0 5p
+let t3  = -1
+let pr3 = -1
+let pf3 = -1
+let ff4 = -1
+let ff5 = -1
+let rr1 = -1
+let rf1 = -1
+let rr2 = -1
+meas tran t3  when v(ref_clk)=$vh rise=1 td=19n
+meas tran pr3 when v(inj_p)=$vh rise=1 td=19n
+meas tran pf3 when v(inj_p)=$vh fall=1 td=19n
+meas tran ff4 when v(ref_clk)=$vh fall=1 td=32n
+meas tran ff5 when v(ref_clk)=$vh fall=1 td=42n
+meas tran rr1 when v(run)=$vh rise=1 td=9n
+meas tran rf1 when v(run)=$vh fall=1 td=9n
+meas tran rr2 when v(run)=$vh rise=1 td=40n
+meas tran rmax1 max v(run) from=9n to=$&t3
+let run_pulse  = (rr1 - (pr3 + pf3)/2)*1e12
+let run_clear  = (rf1 - ff4)*1e12
+let run_direct = (rr2 - ff5)*1e12
+echo "run_rise_after_center_ps = $&run_pulse"
+echo "run_fall_after_ref_fall_ps = $&run_clear"
+echo "run_rise_after_ref_fall_no_inj_ps = $&run_direct"
+echo "run_max_before_third_edge_v = $&rmax1"
+let bad = (rr1 lt t3) or (rr1 gt pf3) or (rf1 lt ff4) or (rf1 gt ff4 + 4e-9) or (rr2 lt ff5) or (rr2 gt ff5 + 4e-9) or (rmax1 gt 0.1*vsup)
+if bad
+  set nfail = 1
+end
 
 if $nfail > 0
-  echo "injpulse bench: measure failed"
+  echo "injpulse bench: measure or check failed"
   quit 1
 end
 .endc

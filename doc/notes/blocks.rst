@@ -1,19 +1,21 @@
-==========================================================
-Reference, injection, sampler, divider and buffer blocks
-==========================================================
+======================================================================
+Reference, injection, detector, sampler, divider and buffer blocks
+======================================================================
 
 1 Design
 ========
 
 The reference path starts at refrx, which squares the crystal signal into ref_clk.
 injpulse turns each rising edge of ref_clk into one injection pulse (inj_p, with
-inj_n as its complement) for the transmission gate of ring stage 0, and it also
-makes samp_clk for the sampler. Every ring node drives one outbuf, whose lane
-output goes to the phase interpolators and whose tap goes to the sampler (tap0),
-the divider (tap2) or a dummy load. The sampler gives the early/late decision to
-the logic, and div8 gives div_clk for the band search and the watchdog. All five
+inj_n as its complement) for the transmission gate of ring stage 0. It also
+makes samp_clk for the detector and run, which releases the ring. Every ring
+node drives one outbuf, whose lane output goes to the phase interpolators and
+whose tap goes to the detector (tap0 and tap4), the divider (tap2) or a dummy
+load. The detector compares the injected ring with an uninjected shadow of
+stage 0 and gives the early and late decisions and the held crossing to the
+logic, and div8 gives div_clk for the band search and the watchdog. All blocks
 are transistor-level subcircuits on the SKY130 PDK, one block a file in
-``cells/``, with the port orders of the Sokil architecture, section 3.
+``cells/``, and cells/sokil.spice connects them into the analog top.
 
 1.1 outbuf
 ----------
@@ -46,18 +48,40 @@ until b falls. Three inverters make inj_p from it, and an always-on pass gate
 and two inverters make inj_n, so both see three stages. inj_en low holds b low,
 so inj_p stays low and inj_n high.
 
-samp_clk is built from rb through its own buffer, an inverter that carries
-copies of the trim loads at a stronger drive (so samp_clk follows the pulse
-center as the width is trimmed), a weak inverter with a MIM load that slows
-the edge towards that of a ring node, and replicas of the outbuf ring-node and tap inverters with
-the lane driver's first gate as load. samp_clk must rise at
+samp_clk comes from the same rb edge through its own buffer, a res_high_po and
+MIM section (about 11 kohm and 44 fF) and four inverters, the last of which
+drives the five sampler clocks of the detector. It rises about 448 ps after
+the pulse center at typical and code 4. The instant needs no ps alignment. It
+must fall after the arbiters have resolved on the ring's crossing after the
+pulse and before the ring's next falling edges reach the taps (section 1.6).
+samp_clk does not follow the width trim, so it moves by half the width step
+against the pulse center.
 
-    t(samp_clk) = t_center(inj_p) + t_in_tap - t_os
+The ring release latch makes run for ring_core and idac. wake passes a
+transmission-gate latch that is transparent while ref_clk is low, so the
+latched wake can only change between pulses. run is set when the latched wake
+is high and either the pulse NAND output is low or inj_en is low, and it is
+cleared while the latched wake is low. The latch sets within one pulse only
+on a light node, so two inverters (6/12 um at the output) buffer it onto run,
+which drives the footers and stop devices of stage 0 and the shadow and the
+run inverters of ring_core and the idac (about 80 fF estimated). The logic
+changes wake just after a ref_clk rising edge, which would race the pulse of
+that same edge without the latch. The table below gives the resulting
+behaviour.
 
-where t_in_tap is the outbuf delay from a rising ring node (at vring/2) to a
-rising tap (at vdd/2) and t_os is the sampler offset for a rising d. This
-places the decision at the instant the injection acts on ph0, and it assumes
-that the loop parks on the rising crossing of ph0.
+==================================  ==================================================
+Case                                run
+==================================  ==================================================
+wake rises, inj_en high             rises inside the first pulse after the next
+                                    ref_clk fall (50 to 90 ps after the pulse center)
+wake rises, inj_en low              rises at the next ref_clk fall
+wake falls                          falls at the next ref_clk fall
+inj_en changes while wake is high   no effect once run is high
+==================================  ==================================================
+
+The logic must raise inj_en at least one reference cycle before wake, so that
+after standby the ring is released by an injection pulse. At a cold start, wake
+with inj_en low releases the ring at once.
 
 1.4 sampler
 -----------
@@ -66,9 +90,9 @@ The sampler is a TSPC flip-flop (input p-latch, precharge stage, evaluate
 stage) with a static latch on its output. A weak pfet holds the precharged
 node high while the output is low, so the evaluate stage does not float for
 the whole high half of samp_clk. samp follows d at the rising edge of samp_clk
-and holds. The d input is one 1 um pfet and one 0.5 um nfet gate. The analog
-top loads every unused tap with a sampler whose clock is tied low, which gives
-exactly this load.
+and holds. The d input is one 1 um pfet and one 0.5 um nfet gate. The detector
+uses five of them, and the same d gates serve as the tap dummies of the analog
+top.
 
 1.5 div8
 --------
@@ -79,6 +103,90 @@ node low, so with en low every stage output and div_clk are low and no stage
 draws static current. After en rises, the first full rising edge of the clock
 sets all three stages, so div_clk rises one ripple delay after that edge and
 then divides by 8.
+
+1.6 detector
+------------
+
+The detector compares the rising edge of the injected ring with that of a
+shadow of stage 0, which ring_core drives from ph3 and ph7 and never injects.
+Its nodes sh0 and sh4 therefore cross where ph0 and ph4 would cross without the
+pulse. The detector holds the shadow buffers, two arbiters and five samplers.
+
+The shadow buffers are copies of the outbuf ring-node inverter (2/0.84 um) and
+tap inverter (0.42/0.84 um). A gate pair of the lane driver's first stage
+(1/2 um) sits on each shadow mid node, so sh0, sh4 and the mid nodes see the
+loads of ph0, ph4 and their buffers. Their outputs are shtap0 and shtap4.
+
+Each arbiter is a NAND mutual-exclusion latch (three series nfets of 2 um and
+three parallel pfets of 1.5 um in each NAND) with a metastability filter on
+each output. A filter pfet passes a grant only when the two NAND outputs differ
+by more than a threshold, so a latch that has not resolved reads as no grant.
+The request of arbiter A is tap0 high and tap4 low for the ring, and shtap0
+high and shtap4 low for the shadow. Arbiter B uses the same pair the other way
+round. A request therefore rises with the later of the two transitions of its
+stage. During the pulse both ring nodes of stage 0 are pulled to one level,
+which lies above the trip point of the tap inverter, so tap0 alone would rise
+early even when the ring's crossing ends up late. Both NAND outputs are high
+while neither request is up, so each arbiter clears itself every ring cycle.
+When the winner's request falls first, the grant passes to the other request,
+which bounds the capture window on the early side.
+
+Every arbiter input (tap0, tap4, shtap0, shtap4) carries one arbiter gate
+pair, one minimum inverter and one sampler d gate pair (tap0 the level
+sampler, the other three a dummy pair), and the shadow taps carry a 4 fF wire
+estimate equal to that of the tap routes in the analog top. The layout must
+match the shadow tap routes to those of tap0 and tap4.
+
+The five samplers, all clocked by samp_clk, capture the outputs listed in the
+following table.
+
+========  ==========================================================================
+Output    Meaning at the rising edge of samp_clk
+========  ==========================================================================
+early_a   shtap0 rose before tap0: the free-running ring was early, the fine code
+          must go down
+late_a    tap0 rose before shtap0: the ring was late, the fine code must go up
+early_b   as early_a for shtap4 and tap4
+late_b    as late_a for shtap4 and tap4
+level     tap0 is high, so the rising crossing of ph0 is held
+========  ==========================================================================
+
+The logic takes (early_a, late_a) when level is high and (early_b, late_b) when
+it is low. Both grants low means that the arbiter has not resolved, and the
+logic holds the code for that cycle.
+
+1.7 Analog top
+--------------
+
+cells/sokil.spice connects the blocks. Its ports are listed below.
+
+=================================  =========  ==================================================
+Port                               Direction  Function
+=================================  =========  ==================================================
+ref_in                             in         crystal reference at the pad
+out0 to out7                       out        eight output phases
+band0 to band4                     in         band code of ring_core
+fine0 to fine5                     in         fine code of idac
+wtrim0 to wtrim2                   in         pulse width code of injpulse
+en_bias                            in         idac enable
+wake                               in         ring release request (section 1.3)
+en_div                             in         div8 enable
+inj_en                             in         injection enable
+ref_clk                            out        reference clock for the logic
+early_a, late_a, early_b, late_b   out        detector grants (section 1.6)
+level                              out        held crossing (section 1.6)
+div_clk                            out        ring clock divided by 8
+vdd, vss                           supply     1.8 V supply and ground
+=================================  =========  ==================================================
+
+injpulse makes run for ring_core and idac, and idac takes en_bias as its
+enable. tap0 and tap4 drive the detector. The six other taps each carry the
+detector's input gates (arbiter gate pair nfet 2 um, pfet 1.5 um, inverter
+gate pair nfet 0.42 um, pfet 0.84 um, and sampler gate pair pfet 1 um, nfet
+0.5 um) with drains and sources on the rails, so the eight taps load their
+buffers alike except tap2, which also drives div8.
+The estimated wire loads are 3 fF on each ring and shadow node, 4 fF on each
+tap, 8 fF on each pulse line, and 10 fF on samp_clk, run and ref_clk.
 
 2 Testbenches
 =============
@@ -97,14 +205,20 @@ Deck            Stimulus                                                    Load
 ==============  ==========================================================  ==========================================================
 outbuf.sp       800 MHz ring-node stand-in (kit inverter on a 1.4 V         lane 120 fF (estimated), tap dummy sampler with clock low
                 vring, 100 fF estimated node load), node 20-80% 150 ps
-sampler.sp      d and samp_clk each from a ring-node stand-in and an        samp 10 fF (estimated)
-                outbuf tap, d edge moved by bisection (14 steps, 0.04 ps)
-injpulse.sp     100 MHz ref_clk from a kit inverter, 200 ohm source         stage 0 gate pair nfet 4 um, pfet 8 um, 8 fF wire each,
-                                                                            sampler clock input, 30 fF on ref_clk
+sampler.sp      d from a ring-node stand-in and an outbuf tap that also     samp 10 fF (estimated), four more sampler clocks and 10 fF
+                carries an arbiter input and an inverter, samp_clk from     wire on samp_clk
+                the last two inverters of the injpulse clock chain, d edge
+                moved by bisection (14 steps, 0.04 ps)
+injpulse.sp     refrx from a 0.8 V peak-to-peak sine at 100 and 75 MHz, 50  stage 0 injection pair of ring_core (nfet 2 um, pfet 3
+                ohm source and 1 pF pad, with wake and inj_en through 1     um), 100 fF on each node, 8 fF wire on each pulse line,
+                kohm. The run latch run uses 5 ps steps.                    five sampler clocks and 10 fF, 80 fF on run
 refrx.sp        0.8 V peak-to-peak sine at 75 and 100 MHz, 50 ohm source,   injpulse and 20 fF (estimated logic clock input)
                 1 pF pad capacitance
 div8.sp         ring-node stand-in and outbuf tap2 at 0.8 to 2 GHz,         div_clk 10 fF (estimated), lane 120 fF on the buffer
                 en from a 1 kohm source
+detector.sp     four 800 MHz ring-node stand-ins (ph0, ph4 and the shadow   outbuf with 120 fF lane load on ph0 and ph4, 4 fF on each
+                pair), shadow skew swept and bisected (20 steps, 38 fs),    tap, 10 fF on each output
+                samp_clk from injpulse at code 4 driven by a kit inverter
 ==============  ==========================================================  ==========================================================
 
 A deck runs at tt_25C_1v80 as written::
@@ -155,52 +269,62 @@ Sokil architecture, section 5. The C V^2 f of the eight lane loads alone is
 
 The offset t_os is the time of the d edge at vdd/2 minus that of the samp_clk
 rising edge at vdd/2 at which the decision flips, found by bisection without
-noise. A positive value means that d may arrive after the clock edge.
+noise. A positive value means that d may arrive after the clock edge. The
+clock-to-output delay is taken with d settled 200 ps ahead. The figures below
+come from sampler.sp with the samp_clk driver of section 2, run at the three
+corners only.
 
-======================  ===============  ================
-Run                     t_os, d rising   t_os, d falling
-                        ps               ps
-======================  ===============  ================
-tt_25C_1v80             26.8             -66.7
-ss_125C_1v71            34.9             -78.3
-ff_n40C_1v89            20.9             -56.3
-ss, -40 C, 1.71 V       32.0             -108.9
-ff, 125 C, 1.71 V       26.6             -47.7
-======================  ===============  ================
+======================  ===============  ================  ===============
+Run                     t_os, d rising   t_os, d falling   clock to samp
+                        ps               ps                rising, ps
+======================  ===============  ================  ===============
+tt_25C_1v80             20.8             -83.3             162
+ss_125C_1v71            24.0             -87.7             205
+ff_n40C_1v89            18.9             -67.7             139
+======================  ===============  ================  ===============
 
 3.3 injpulse
 ------------
 
-Pulse width is measured at inj_p between its vdd/2 crossings. The skews are
-inj_n minus inj_p at vdd/2 (a negative value means inj_n switches first).
+Pulse width is measured at inj_p between its vdd/2 crossings. The figures come
+from injpulse.sp at the three corners, with samp_clk as built (MIM 4 x 5.5 um).
 
 ======================  ====  ====  ====  ====  ====  ====  ====  ====
 Width in ps at code     0     1     2     3     4     5     6     7
 ======================  ====  ====  ====  ====  ====  ====  ====  ====
-tt_25C_1v80             128   144   159   173   186   199   211   224
-ss_125C_1v71            191   213   233   252   268   286   303   320
-ff_n40C_1v89            83    97    108   119   129   138   148   157
-ss, -40 C, 1.71 V       185   206   224   243   260   278   296   314
-ff, 125 C, 1.71 V       101   119   134   147   159   170   182   192
+tt_25C_1v80             120   136   151   164   177   189   202   215
+ss_125C_1v71            178   199   218   236   252   269   286   303
+ff_n40C_1v89            76    92    104   114   124   133   143   152
 ======================  ====  ====  ====  ====  ====  ====  ====  ====
 
-The skew, alignment and power figures are given next. The alignment target is
-t_in_tap minus t_os for a rising d, from sections 3.1 and 3.2.
+The skews are inj_n minus inj_p at vdd/2 (a negative value means inj_n
+switches first). The samp_clk delay is its rising edge at vdd/2 minus the
+pulse center.
 
-======================  ==========  ==========  ==========  ==============  ========  ==========  ========
-Run                     skew at     skew at     worst       samp_clk minus  target    residual    power at
-                        rise, code  fall, code  skew, all   pulse center,   ps        at code 4   100 MHz
-                        4, ps       4, ps       codes, ps   codes 0-7, ps             ps          uW
-======================  ==========  ==========  ==========  ==============  ========  ==========  ========
-tt_25C_1v80             -1.0        -0.5        -9.9        80 to 84        78        +3          108
-ss_125C_1v71            3.5         -4.8        -11.0       100 to 112      79        +25         106
-ff_n40C_1v89            -7.3        0.0         -10.5       63 to 71        73        -9          113
-ss, -40 C, 1.71 V       -4.0        8.5         8.9         179 to 186      123       +57         98
-ff, 125 C, 1.71 V       2.5         -4.8        -20.7       44 to 49        55        -10         107
-======================  ==========  ==========  ==========  ==============  ========  ==========  ========
+======================  ==========  ==========  ==========  ==============  ==============  ========
+Run                     skew at     skew at     worst       samp_clk after  samp_clk after  power at
+                        rise, code  fall, code  skew, all   center, code 4  center, codes   100 MHz
+                        4, ps       4, ps       codes, ps   100 / 75 MHz    0 to 7, ps      uW
+======================  ==========  ==========  ==========  ==============  ==============  ========
+tt_25C_1v80             -1.9        -1.2        -13.4       448 / 448       478 to 429      128
+ss_125C_1v71            2.4         -5.5        -14.6       675 / 676       713 to 649      124
+ff_n40C_1v89            -8.0        -1.0        -12.8       304 / 304       328 to 290      118
+======================  ==========  ==========  ==========  ==============  ==============  ========
 
-With inj_en low, inj_p stays below 0.3 mV and inj_n within 1 mV of vdd at
-every run.
+With inj_en low, inj_p stays below 10 uV and inj_n within 0.1 mV of vdd at
+every corner. The run latch figures are given next, with 80 fF on run. run
+stays below 0.1 mV through the pulse that the late wake edge races, at every
+corner.
+
+======================  ================  ==================  ==================
+Run                     run rise after    run fall after      run rise after
+                        pulse center, ps  ref_clk fall, ps    ref_clk fall,
+                                                              inj_en low, ps
+======================  ================  ==================  ==================
+tt_25C_1v80             66                746                 798
+ss_125C_1v71            88                971                 922
+ff_n40C_1v89            50                580                 689
+======================  ================  ==================  ==================
 
 3.4 refrx
 ---------
@@ -243,11 +367,82 @@ ff, 125 C, 1.71 V       2000 or more       32.6             253
 With en low, div_clk stays below 10 uV during the four clock cycles before en
 rises.
 
+3.6 detector
+------------
+
+The skew is the rising crossing of the shadow node at vring/2 minus that of
+the ring node, so a positive skew means a late ring. The offset is the center
+of the skew range in which neither grant is captured and the dead zone its
+width, both found by bisection on the two grant edges. The resolution time runs
+from the first arbiter input at vdd/2 to the winning grant at vdd/2, at the
+given distance beyond the edge of the dead zone. The figures come from
+detector.sp with the samp_clk of injpulse at code 4, at the three corners.
+
+======================  ===========  =========  =========  =========  =========  ============  ============
+Run                     samp_clk     offset A   dead zone  offset B   dead zone  resolution,   resolution,
+                        after        ps         A, ps      ps         B, ps      20 ps beyond  0.1 ps
+                        center, ps                                               edge, ps      beyond, ps
+======================  ===========  =========  =========  =========  =========  ============  ============
+tt_25C_1v80             448          +2.35      1.65       +1.80      1.60       174           304
+ss_125C_1v71            677          +3.84      0.72       +3.26      0.70       318           511
+ff_n40C_1v89            304          +1.13      3.92       +0.69      3.82       117           188
+======================  ===========  =========  =========  =========  =========  ============  ============
+
+The sweep from -300 to +300 ps gives the correct grant outside the dead zone
+and the correct level for both arbiters at every corner. For skews of 100 ps
+and more, the arbiter that the level does not select may still hold a grant
+from the falling edges at samp_clk. The logic does not read it.
+
+3.7 Detection on the transistor ring
+------------------------------------
+
+This is a design check, not a deck of section 2. It joins ring_core and idac
+as they stood at the time of each run (both were being revised), injpulse at
+code 4, eight outbufs and the detector, with ref_clk from a kit inverter, the
+fine code held at 32 and the ring started from preset node voltages. The
+error e is the free-running ring's rising crossing of ph0 minus the pulse
+center, set by the reference phase, so a positive e means a late ring. The
+shift is the ring's crossing two cycles after the pulse minus that of the
+free run. The decisions (E early, L late, N none) against e are listed below.
+The ff runs stopped with a time step too small at an idac node and gave no
+figures.
+
+======================  ===========  ======  ========  ========
+Run                     ring, MHz    e, ps   shift, ps decision
+======================  ===========  ======  ========  ========
+tt_25C_1v80             864          -200    +76       E
+tt_25C_1v80             864          -175    +87       E
+tt_25C_1v80             818          -150    +91       E
+tt_25C_1v80             818          0       +20       E
+tt_25C_1v80             818          10      +12       E
+tt_25C_1v80             818          20      +5        E
+tt_25C_1v80             818          30      -2        L
+tt_25C_1v80             818          60      -22       L
+tt_25C_1v80             864          150     -54       L
+tt_25C_1v80             864          250     -4        N
+ss_125C_1v71            839          -192    +68       E
+ss_125C_1v71            839          -150    +76       E
+ss_125C_1v71            839          -50     +43       E
+ss_125C_1v71            839          0       +14       E
+ss_125C_1v71            839          20      +2        L
+ss_125C_1v71            839          40      -8        L
+ss_125C_1v71            839          150     -44       L
+ss_125C_1v71            839          199     -39       L
+======================  ===========  ======  ========  ========
+
+The decision follows the sign of the shift from -200 to +200 ps at both
+corners, and it flips within a few ps of the error at which the pulse stops
+moving the ring (between 20 and 30 ps at tt, near 20 ps at ss). One
+injection at 60 degrees removes 0.23 of a late error and 0.41 of an early one
+at tt (864 MHz). Runs at 818 MHz (tt) and 803 MHz (ss) over codes 0, 4 and 7
+gave 0.16 to 0.23 and 0.32 to 0.41.
+
 4 Design failures
 =================
 
-Each failure met during the first design pass is kept here with its cause and
-its fix.
+Each failure met during the design passes is kept here with its cause and
+its fix. The samp_clk replica of the first pass was later replaced by the
+delay section of section 1.3.
 
 - outbuf, lane edges. A two-stage first cut (ring-node inverter into a
   6/12 um lane driver) gave an 86 ps rise at tt, too slow for the slow
@@ -282,32 +477,84 @@ its fix.
   its own buffer from rb and a stronger first inverter, and the spread over
   the codes is 4 ps at tt.
 
-Two bench faults were also met. The refrx deck first paired edges by their
+- injpulse, samp_clk over the corners. Two MIM-loaded minimum inverters set
+  samp_clk 305 ps after the pulse center at tt but 522 ps at ss and 185 ps at
+  ff. A res_high_po and MIM section in place of most of the gate delay gives
+  346, 525 and 233 ps. The resistor (+17 % at ss, -14 % at ff) and the MIM
+  still follow the gates.
+- injpulse, late release. With a 1/2 and 4/8 um buffer behind the latch and
+  80 fF on run, run rose 19 ps after the pulse ended at tt (12 ps at ss), so
+  the stop devices, not the pulse, would have set the restart. The set and
+  latch NAND devices and the buffer were widened (2/4 and 6/12 um), which
+  brings run up well inside the pulse (section 3.3).
+- detector, slow grants. The first arbiter (NAND nfets 1 um, pfets 0.84 um)
+  gave its grant 135 ps after the first tap edge at 20 ps skew and none at
+  1 ps by the capture instant. When both inputs rise within the overlap, the
+  losing NAND output dips to about 1.3 V and recovers through its pfet, which
+  also charges the grant. Buffers on the inputs or on the grants added two
+  gate delays and made it slower (185 and 200 ps). 2 um nfets and 1.5 um
+  cross-coupled pfets give 117 ps.
+- detector, grant left in the idle arbiter. With 0.42 um input pfets, the
+  arbiter whose inputs fall at the pulse kept the grant that the order of the
+  falling edges gave it until after samp_clk (tt, 20 ps skew), because the
+  NAND output recovered slowly. 1.5 um input pfets clear it in time.
+- detector, dead zone against samp_clk. With samp_clk 308 ps after the pulse
+  center the dead zone was 4.2 ps at tt (0.35 ps at ss). samp_clk at 345 ps
+  brought it to 1.25 ps (0.09 ps at ss, 5.5 ps at ff).
+- detector, single-ended requests. With tap0 against shtap0 alone, a design
+  check on the transistor ring (section 3.7) flipped the decision at tt between
+  e = 10 and 20 ps, where the pulse still delayed the ring by 12 to 5 ps, and
+  at ss between e = -75 and -50 ps, where it delayed it by 57 to 43 ps. The
+  pulse holds both nodes of stage 0 above the tap inverter's trip point, so
+  tap0 rose early although the crossing ended up late. Requests that need
+  tap0 high and tap4 low move the flip to between 20 and 30 ps at tt and
+  between 0 and 20 ps at ss, where the delay given by the pulse changes
+  sign. The later request needs samp_clk about 100 ps later (448 ps at tt).
+
+Three bench faults were also met. The refrx deck first paired edges by their
 count, and at ff it paired edges of different cycles (a negative rise time),
 so its measures now start from a given time. In ngspice control scripts
 ``<`` and ``>`` are redirections, so comparisons use ``lt`` and ``gt``, and
 vectors made before a ``tran`` are out of scope after it, so the bisection
-keeps its state in shell variables.
+keeps its state in shell variables. The detector deck first named its two
+bisection goals L and E, which an ``if`` reads as the vectors l and e, so
+both searches found the same edge. The goals are now numbers.
 
 5 Open items
 ============
 
-- The width range is 128 to 224 ps at tt, against the 60 to 200 ps of the
+- The width range is 120 to 215 ps at tt, against the 60 to 200 ps of the
   Sokil architecture, section 3. The driver chain filters pulses under about
-  100 ps, and the corners spread the range from 83 ps (ff, code 0) to 320 ps
+  100 ps, and the corners spread the range from 76 ps (ff, code 0) to 303 ps
   (ss, code 7).
-- The samp_clk alignment holds at tt (+3 ps) but is +25 ps at ss and -9 ps at
-  ff. The replica's delay scales with the transistor corner, while the ring's
-  own node slew is set by the locked frequency. At ss, -40 C the residual is
-  +57 ps, partly because the bench's ring-node stand-in slows there too. A
-  replica node fed from vring (a port change) or a per-corner trim would
-  remove most of it. The loop bench must confirm the figure.
-- The alignment assumes that the loop parks on the rising crossing of ph0.
-  For the falling crossing the sampler offset changes sign and samp_clk must
-  move by about 94 ps.
+- samp_clk rises 448 ps after the pulse center at tt, not the 300 ps of
+  Sokil second loop, section 1, because the requests wait for the ring's
+  crossing after the pulse and the arbiter needs about 300 ps from the first
+  request to resolve a skew of 0.1 ps beyond the dead zone. It follows the
+  gate corner (304 ps at ff, 677 ps at ss).
+- The offset is 1.8 to 3.8 ps (the shadow path is faster). Arbiter B, whose
+  four inputs carry the same dummy sampler gates, shows most of it, so the
+  likely cause is the lane driver dummy on the shadow mid nodes, a gate pair
+  without the Miller load of the real first lane stage. A real inverter with
+  the next taper stage's gates as its load was not tried.
+- The ff runs of the design check of section 3.7 stopped with a time step
+  too small at an idac node (xidac.en_b) and gave no figures.
+- At +250 ps (tt) no grant is captured. Larger late errors leave tap0 low
+  at samp_clk, so the logic reads arbiter B, whose grant is then stale (early
+  was seen at +300 ps with the first detector and samp_clk at 308 ps).
+  Errors earlier than -200 ps were not run with the final detector.
+- No width code gives a beta of 0.45 at 60 degrees (section 3.7). The late
+  side is the weaker one (0.16 to 0.23), and the code moves it by less than
+  0.05. Small errors see more (0.6 at -150 ps at tt).
+- The tap load is now an arbiter gate pair, an inverter, a sampler gate pair
+  and 4 fF, so the tap delays of section 3.1 (taken with a sampler dummy) are
+  low. The detector deck sees about 150 ps from the ring-node stand-in to
+  tap0 at tt.
+- The refrx deck instantiates injpulse with its earlier ports and was not
+  updated here.
 - outbuf x8 takes 4.05 mW at typical against the 3.5 mW budget.
-- The injection load is a gate pair of 4 um and 8 um, because cells/ring_core
-  does not exist yet. The decks must be rerun with the ring's real pair.
-- The sampler aperture (sigma_ap), the added jitter of refrx and injpulse, and
+- The offset of the shadow path and the arbiters under device mismatch, the
+  sampler aperture (sigma_ap), the added jitter of refrx and injpulse, and
   div8 with a stopped clock and en high (its dynamic nodes then float) were
-  not simulated.
+  not simulated. injpulse, sampler and detector were run at the three
+  corners only, not at the two crossings.

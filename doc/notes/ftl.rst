@@ -295,7 +295,7 @@ Address  Name      Access  Reset  Bits    Function
 0x5      WINDOW    rw      64     7:0     lock window in reference cycles, values below 8 act as 8
 0x6      BIASWAIT  rw      16     7:0     bias settling, the ring is released BIASWAIT + 1 cycles
                                           after en_bias
-0x7      FSCALE    rw      13     7:0     fine LSBs per count of the 256-cycle window, in
+0x7      FSCALE    rw      13     7:0     fine LSBs per edge of the 128-cycle long count, in
                                           quarter LSBs
 0x8      TBAND     rw      16     4:0     band for preset and force
 0x9      TFINE     rw      32     5:0     fine code for preset and force
@@ -315,12 +315,14 @@ TRACK with ``wake`` high.
 --------------------------
 
 Three signals cross from ``div_clk`` or from the pin into the ``ref_clk``
-domain, each through ``sokil_sync``: the Gray count (10 bits), the watchdog
+domain, each through ``sokil_sync``: the Gray count of both div_clk edges
+(11 bits, the upper 10 being the rising-edge count), the watchdog
 alarm and the standby pin. Two cross the other way: the reference Gray code
 (2 bits) and the watchdog arm, a level. The ``div_clk`` domain releases its
 reset through two flops of its own. The paths into each first synchronizer
 flop are false paths, except the two Gray buses, whose skew must stay below
-one period of their source clock so that only one bit is in flight. ``lock``
+half a period of their source clock (one period for the reference code) so
+that only one bit is in flight. ``lock``
 and ``lol`` mix the alarm in combinationally and are asynchronous outputs.
 
 8.2 Synthesis and lint
@@ -328,8 +330,8 @@ and ``lol`` mix the alarm in combinationally and are asynchronous outputs.
 
 ``yosys -p "read_slang rtl/*.sv --top sokil_ctrl; synth -top sokil_ctrl"``
 elaborates the design with no warning from slang, and ``check -assert``
-passes. The generic netlist has 255 flip-flops (all with asynchronous reset),
-no latches and 2529 cells in all, of which the fine-preset multiply of the
+passes. The generic netlist has 266 flip-flops (all with asynchronous reset),
+no latches and 2637 cells in all, of which the fine-preset multiply of the
 search is the largest single block. ``verilator --lint-only -Wall`` gives no
 warning. The OpenROAD flow has not been run.
 
@@ -337,7 +339,7 @@ warning. The OpenROAD flow has not been run.
 =============
 
 ``python3 benches/logic.py`` runs the cocotb tests of ``tests/logic`` in
-Icarus against the cycle model of the Sokil architecture, section 5, used as
+Icarus against the cycle model of ``model/sokil_model.py``, used as
 the plant, then the reset test and Verilator lint. It works in
 ``$SIGNOFF_DIR`` or ``build/rtl/logic`` (``--out`` overrides), takes
 ``--test NAME`` for one test, and prints these figures:
