@@ -59,7 +59,7 @@ fm-sweep: deps
 
 # Ring bench at the crossings of the operating range
 crossings: deps
-	$(PYTHON) benches/crossings.py build/crossings
+	$(PYTHON) benches/crossings.py --out build/crossings
 
 # What CI runs
 test: deps pytest signoff

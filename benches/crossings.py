@@ -5,10 +5,8 @@
 """Runs the ring bench at the points that no sign-off corner covers: the slow
 and fast transistors at the other end of the temperature range, and each of
 them with the passives of the opposite corner. The model headers are written
-here with the same files as the sign-off corners.
-
-    python3 benches/crossings.py [--out build/crossings] [--jobs 1] [NAME ...]
-"""
+here from the same files as the sign-off corners, and a point whose bench
+fails is printed as failed with the reason."""
 
 import argparse
 import os
@@ -80,7 +78,7 @@ def run_point(name, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="ring bench at the corner crossings")
     parser.add_argument("names", nargs="*", metavar="NAME",
                         help=f"points to run, of {', '.join(POINTS)}; all by default")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")

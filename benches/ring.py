@@ -382,12 +382,12 @@ def simulate(header, netlist, workdir, vdd):
     """Probe, DAC deck and main run; every value that the figures need."""
     workdir.mkdir(parents=True, exist_ok=True)
 
-    # probe, planned for a slow ring
+    # probe, planned for a slow ring whose period grows by about 2% a band
     probe = probe_points()
     guess = [PROBE_PERIOD_S * (1 + 0.022 * (p.band - MID_BAND)) for p in probe]
-    probe_values, standby, probe_cpu = run_points(header, netlist, workdir, vdd, probe,
-                                            plan(probe, guess), "probe", "probe of three points",
-                                            1 / (STEPS_PER_CYCLE * PROBE_F_HZ))
+    probe_values, standby, probe_cpu = run_points(
+        header, netlist, workdir, vdd, probe, plan(probe, guess), "probe",
+        "probe of three points", 1 / (STEPS_PER_CYCLE * PROBE_F_HZ))
 
     # DAC current of every code at the running vring
     dac_path = workdir / "dac.spice"

@@ -25,8 +25,12 @@ tap inverters, with a dummy gate pair standing in for the lane driver's first
 stage, into shtap0 and shtap4.
 
 A new block, detector, holds two NAND arbiters (mutual-exclusion latches with
-a metastability filter): arbiter A compares the rising edges of tap0 and
-shtap0, arbiter B those of tap4 and shtap4. Each arbiter has two grant
+a metastability filter): arbiter A compares the ring's request, tap0 high and
+tap4 low, with the shadow's, shtap0 high and shtap4 low, and arbiter B the
+same pairs the other way round. A request on the rising edge of tap0 alone
+was tried first and read the wrong sign on the injected ring, because the
+pulse holds both stage-0 nodes above the tap inverter's trip point and lifts
+tap0 early. Each arbiter has two grant
 outputs, and both grants of both arbiters are captured, so that an arbiter
 that has not resolved by the capture instant gives no decision (both grants
 low) rather than a default one; the logic then holds the code for that
@@ -35,8 +39,8 @@ and tap4. Each arbiter resets while both of
 its inputs are low, which happens every ring cycle, and holds its decision for
 half a ring period after the later rising edge. Three TSPC samplers with
 static output latches, all clocked by samp_clk, capture arbiter A, arbiter B
-and the level of tap0. samp_clk is moved to about a quarter of an 800 MHz
-ring period (about 300 ps at typical) after the pulse centre (it comes from the same reference edge through the injpulse replica
+and the level of tap0. samp_clk is moved to about 445 ps after the pulse
+centre at typical (302 ps at the fast corner, 671 ps at the slow one) (it comes from the same reference edge through the injpulse replica
 chain and extra inverter delay), inside the window from the arbiters'
 resolution (about 100 ps after the edges) to the falling edges (half a ring
 period, 625 to 833 ps).

@@ -125,12 +125,14 @@ end
 let samp = (tsc - (tpr + tpf)/2)*1e12
 echo "samp_after_center_75mhz_ps = $&samp"
 
-*---- supply power over the second reference cycle at 100 MHz, code 4
+*---- supply power over the third reference cycle at 100 MHz, code 4
+* run is set by the pulse of the second cycle, so the third is the first
+* cycle without its edge.
 alterparam fref = 100e6
 reset
-tran 2p 20n 0
+tran 2p 30n 0
 let iinj = 1
-meas tran iinj avg i(vinj) from=10n to=20n
+meas tran iinj avg i(vinj) from=20n to=30n
 let power = -iinj*vsup*1e6
 echo "power_uw = $&power"
 if iinj ge 0

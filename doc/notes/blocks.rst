@@ -50,7 +50,7 @@ so inj_p stays low and inj_n high.
 
 samp_clk comes from the same rb edge through its own buffer, a res_high_po and
 MIM section (about 11 kohm and 44 fF) and four inverters, the last of which
-drives the five sampler clocks of the detector. It rises about 448 ps after
+drives the five sampler clocks of the detector. It rises about 445 ps after
 the pulse center at typical and code 4. The instant needs no ps alignment. It
 must fall after the arbiters have resolved on the ring's crossing after the
 pulse and before the ring's next falling edges reach the taps (section 1.6).
@@ -73,7 +73,7 @@ behaviour.
 Case                                run
 ==================================  ==================================================
 wake rises, inj_en high             rises inside the first pulse after the next
-                                    ref_clk fall (50 to 90 ps after the pulse center)
+                                    ref_clk fall (about 60 ps after the pulse center)
 wake rises, inj_en low              rises at the next ref_clk fall
 wake falls                          falls at the next ref_clk fall
 inj_en changes while wake is high   no effect once run is high
@@ -107,8 +107,9 @@ then divides by 8.
 1.6 detector
 ------------
 
-The detector compares the rising edge of the injected ring with that of a
-shadow of stage 0, which ring_core drives from ph3 and ph7 and never injects.
+The detector compares the crossing of stage 0 in the injected ring with that
+of a shadow of stage 0, which ring_core drives from ph3 and ph7 and never
+injects.
 Its nodes sh0 and sh4 therefore cross where ph0 and ph4 would cross without the
 pulse. The detector holds the shadow buffers, two arbiters and five samplers.
 
@@ -143,11 +144,12 @@ following table.
 ========  ==========================================================================
 Output    Meaning at the rising edge of samp_clk
 ========  ==========================================================================
-early_a   shtap0 rose before tap0: the free-running ring was early, the fine code
-          must go down
-late_a    tap0 rose before shtap0: the ring was late, the fine code must go up
-early_b   as early_a for shtap4 and tap4
-late_b    as late_a for shtap4 and tap4
+early_a   the shadow request of arbiter A came first, so the free-running ring
+          was early and the fine code must go down
+late_a    the ring request of arbiter A came first, so the ring was late and the
+          fine code must go up
+early_b   as early_a for arbiter B
+late_b    as late_a for arbiter B
 level     tap0 is high, so the rising crossing of ph0 is held
 ========  ==========================================================================
 
@@ -184,9 +186,9 @@ enable. tap0 and tap4 drive the detector. The six other taps each carry the
 detector's input gates (arbiter gate pair nfet 2 um, pfet 1.5 um, inverter
 gate pair nfet 0.42 um, pfet 0.84 um, and sampler gate pair pfet 1 um, nfet
 0.5 um) with drains and sources on the rails, so the eight taps load their
-buffers alike except tap2, which also drives div8.
-The estimated wire loads are 3 fF on each ring and shadow node, 4 fF on each
-tap, 8 fF on each pulse line, and 10 fF on samp_clk, run and ref_clk.
+buffers alike except tap2, which also drives div8. The estimated wire loads
+are 3 fF on each ring and shadow node, 4 fF on each tap, 8 fF on each pulse
+line, and 10 fF on samp_clk, run and ref_clk.
 
 2 Testbenches
 =============
@@ -292,38 +294,39 @@ from injpulse.sp at the three corners, with samp_clk as built (MIM 4 x 5.5 um).
 ======================  ====  ====  ====  ====  ====  ====  ====  ====
 Width in ps at code     0     1     2     3     4     5     6     7
 ======================  ====  ====  ====  ====  ====  ====  ====  ====
-tt_25C_1v80             120   136   151   164   177   189   202   215
-ss_125C_1v71            178   199   218   236   252   269   286   303
-ff_n40C_1v89            76    92    104   114   124   133   143   152
+tt_25C_1v80             119   137   151   165   178   191   203   216
+ss_125C_1v71            177   199   218   237   253   270   287   304
+ff_n40C_1v89            75    92    104   115   125   134   144   153
 ======================  ====  ====  ====  ====  ====  ====  ====  ====
 
 The skews are inj_n minus inj_p at vdd/2 (a negative value means inj_n
 switches first). The samp_clk delay is its rising edge at vdd/2 minus the
-pulse center.
+pulse center. Power is the injpulse supply over a reference cycle.
 
 ======================  ==========  ==========  ==========  ==============  ==============  ========
 Run                     skew at     skew at     worst       samp_clk after  samp_clk after  power at
                         rise, code  fall, code  skew, all   center, code 4  center, codes   100 MHz
                         4, ps       4, ps       codes, ps   100 / 75 MHz    0 to 7, ps      uW
 ======================  ==========  ==========  ==========  ==============  ==============  ========
-tt_25C_1v80             -1.9        -1.2        -13.4       448 / 448       478 to 429      128
-ss_125C_1v71            2.4         -5.5        -14.6       675 / 676       713 to 649      124
-ff_n40C_1v89            -8.0        -1.0        -12.8       304 / 304       328 to 290      118
+tt_25C_1v80             -1.9        -0.8        -14.1       445 / 445       475 to 426      116
+ss_125C_1v71            2.5         -5.1        -15.4       671 / 672       709 to 645      114
+ff_n40C_1v89            -8.1        -0.8        -13.4       302 / 302       326 to 288      121
 ======================  ==========  ==========  ==========  ==============  ==============  ========
 
 With inj_en low, inj_p stays below 10 uV and inj_n within 0.1 mV of vdd at
 every corner. The run latch figures are given next, with 80 fF on run. run
 stays below 0.1 mV through the pulse that the late wake edge races, at every
-corner.
+corner. The pulse ends about 90 ps (tt), 126 ps (ss) and 62 ps (ff) after its
+center.
 
 ======================  ================  ==================  ==================
 Run                     run rise after    run fall after      run rise after
                         pulse center, ps  ref_clk fall, ps    ref_clk fall,
                                                               inj_en low, ps
 ======================  ================  ==================  ==================
-tt_25C_1v80             66                746                 798
-ss_125C_1v71            88                971                 922
-ff_n40C_1v89            50                580                 689
+tt_25C_1v80             58                777                 814
+ss_125C_1v71            60                1016                929
+ff_n40C_1v89            60                599                 709
 ======================  ================  ==================  ==================
 
 3.4 refrx
@@ -509,7 +512,7 @@ delay section of section 1.3.
   tap0 rose early although the crossing ended up late. Requests that need
   tap0 high and tap4 low move the flip to between 20 and 30 ps at tt and
   between 0 and 20 ps at ss, where the delay given by the pulse changes
-  sign. The later request needs samp_clk about 100 ps later (448 ps at tt).
+  sign. The later request needs samp_clk about 100 ps later (445 ps at tt).
 
 Three bench faults were also met. The refrx deck first paired edges by their
 count, and at ff it paired edges of different cycles (a negative rise time),
@@ -527,11 +530,11 @@ both searches found the same edge. The goals are now numbers.
   Sokil architecture, section 3. The driver chain filters pulses under about
   100 ps, and the corners spread the range from 76 ps (ff, code 0) to 303 ps
   (ss, code 7).
-- samp_clk rises 448 ps after the pulse center at tt, not the 300 ps of
+- samp_clk rises 445 ps after the pulse center at tt, not the 300 ps of
   Sokil second loop, section 1, because the requests wait for the ring's
   crossing after the pulse and the arbiter needs about 300 ps from the first
   request to resolve a skew of 0.1 ps beyond the dead zone. It follows the
-  gate corner (304 ps at ff, 677 ps at ss).
+  gate corner (302 ps at ff, 671 ps at ss).
 - The offset is 1.8 to 3.8 ps (the shadow path is faster). Arbiter B, whose
   four inputs carry the same dummy sampler gates, shows most of it, so the
   likely cause is the lane driver dummy on the shadow mid nodes, a gate pair
