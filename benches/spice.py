@@ -21,6 +21,9 @@ FAILURE = re.compile(
     r"|unable to open|mismatched xspice/co-simulator",
     re.IGNORECASE)
 
+HOMOTOPY = re.compile(r"^\s*Warning: (gmin|source) stepping failed\s*$")
+OP_FOUND = re.compile(r"^\s*Note: Transient op finished successfully\s*$")
+
 COSIM_LOGIC = re.compile(r"sim_args\s*=\s*\[\s*\"([^\"]+)\"", re.IGNORECASE)
 
 
@@ -106,12 +109,18 @@ def run(deck, tstop=None, record=None, trace=None, trace_rows=None):
 def log_problem(text, deck_title=None):
     """First log line that shows a failed or incomplete run, else None.
 
-    The only lines excused are ngspice's echoes of the deck's own title.
+    The only lines excused are ngspice's echoes of the deck's own title, and
+    a failed gmin or source stepping that ngspice follows by finding the
+    operating point with its transient method.
     """
     echoes = {f"Circuit: {deck_title}", f"Reset re-loads circuit {deck_title}"}
-    for line in text.splitlines():
-        if FAILURE.search(line) and not (deck_title and line.strip() in echoes):
-            return line.strip()
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if not FAILURE.search(line) or (deck_title and line.strip() in echoes):
+            continue
+        if HOMOTOPY.match(line) and any(OP_FOUND.match(later) for later in lines[index + 1:]):
+            continue
+        return line.strip()
     return None
 
 

@@ -447,3 +447,21 @@ def test_preset_search_fails_when_band_code_raises_frequency(monkeypatch):
     monkeypatch.setattr(model_bench, "tuning_run", fake_tuning(lambda b, f: ring(31 - b, f)))
     with pytest.raises((model_bench.BenchError, spice.BenchError)):
         loop.block_fit({"fref": 100e6})
+
+
+# ------------------------------------------------------------------------------
+# Operating point found after a failed homotopy
+# ------------------------------------------------------------------------------
+
+STEPPING = "Note: Starting source stepping\nWarning: source stepping failed\n"
+
+
+def test_stepping_warning_excused_when_the_transient_op_succeeds():
+    text = STEPPING + "Note: Transient op started\nNote: Transient op finished successfully\n"
+    assert spice.log_problem(GOOD_LOG + text) is None
+
+
+def test_stepping_warning_fails_without_an_operating_point():
+    assert spice.log_problem(GOOD_LOG + STEPPING) == "Warning: source stepping failed"
+    text = STEPPING + "Note: Transient op started\nError: Transient op failed\n"
+    assert spice.log_problem(GOOD_LOG + text) == "Warning: source stepping failed"
