@@ -223,15 +223,23 @@ def figures(env, data, marks):
     edges = edges[edges > marks["release"]]
     chosen = pulses[(pulses > edges[0] + 2 * t_ref) & (pulses < edges[-1] - t_ref)]
 
-    errors = measure.timing_errors(edges, chosen, ratio=RATIO, settled=WINDOW)
-    verdict = measure.lock_verdict(errors["e"], errors["count"], ratio=RATIO, window=WINDOW,
-                                   limit=TE_LIMIT)
-    settled_at = measure.settling_cycle(errors["e"], TE_LIMIT)
-    t0, t1 = measure.settled_window(errors["pulse"], window=WINDOW)
+    # Spur and power need only the window. The timing error needs beta and
+    # the neutral point, whose fit fails on a ring that the pulses do not
+    # hold, and then its rows get no figure.
+    t0, t1 = measure.settled_window(chosen[:-1], window=WINDOW)
     inside = t <= t1
     spur = measure.spur_dbc(t[inside], data["v(out0)"][inside], fref, ratio=RATIO,
                             cycles=WINDOW)
     power = measure.mean_power(t, data["i(vsupply)"], vdd, t0, t1)
+    window = {"spur_dbc": spur, "spur_margin_db": -32.0 - spur, "power_mw": power * 1e3}
+    try:
+        errors = measure.timing_errors(edges, chosen, ratio=RATIO, settled=WINDOW)
+    except ValueError as error:
+        print(f"timing error not measured: {error}", file=sys.stderr)
+        return window, None
+    verdict = measure.lock_verdict(errors["e"], errors["count"], ratio=RATIO, window=WINDOW,
+                                   limit=TE_LIMIT)
+    settled_at = measure.settling_cycle(errors["e"], TE_LIMIT)
     after_step = errors["pulse"] > marks["start_step"]
     return {
         "locked": verdict["locked"],
@@ -243,9 +251,7 @@ def figures(env, data, marks):
         "start_error_deg": float(errors["e"][after_step][0]) / t_out * 360.0,
         "settled_cycle": -1 if settled_at is None else int(settled_at),
         "shift_ps": float(np.abs(errors["shift"][-WINDOW:]).max()) * 1e12,
-        "spur_dbc": spur,
-        "spur_margin_db": -32.0 - spur,
-        "power_mw": power * 1e3,
+        **window,
     }, errors
 
 
@@ -314,7 +320,8 @@ def main():
     data = measure.read_wrdata(env["work"] / "loop.txt")
     trace = logic.read_cosim_trace(env["work"])
     result, errors = figures(env, data, marks)
-    write_cycles(env["work"] / "cycles.csv", errors, trace)
+    if errors is not None:
+        write_cycles(env["work"] / "cycles.csv", errors, trace)
 
     print(f"preset_band = {fit['band']}")
     print(f"preset_fine = {fit['fine']}")
