@@ -36,14 +36,31 @@ transistor loop through ngspice's d_cosim with Icarus.
 
 ## 2 Results
 
-The sign-off run of this landing is kept in `runs/signoff`, with the printout of every bench.
-Its table is reproduced in section 2.1. Every transistor figure is from the schematic (no block
-is drawn yet), and the model figures are from the z-domain model fitted at the corner in the
-same run.
+The figures below are from the schematic (no block is drawn yet). They come from the rehearsal
+of CI that was run on a fresh clone of this landing's design (commit 5c5158d, `runs/signoff`
+keeps the printout of every bench that had finished when this page was written) and from the
+design runs named beside them. The sign-off run of the landing itself prints its own table.
 
-### 2.1 Sign-off table
+| Figure | Limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
+|---|---|---|---|---|---|
+| Lowest band frequency, fine 0 (MHz) | at most 600 | 496.2 | 446.7 | 565.4 | ring, CI rehearsal |
+| Highest band frequency, fine 63 (MHz) | at least 800 | 931.0 | 874.2 | 1009.8 | ring, CI rehearsal |
+| Least adjacent band overlap (%) | at least 3 | 4.37 | 3.32 | 5.64 | ring, CI rehearsal |
+| Largest fine step at band 16 (%) | about 0.12 | 0.113 | 0.103 | 0.124 | ring, CI rehearsal |
+| Ring core and idac power, band 16 (mW) | about 3 | 2.85 | 2.96 | 2.91 | ring, CI rehearsal |
+| Free-running spacing of the core (ps) | at most 8 | 7.29 | 8.86 | 5.78 | core, CI rehearsal |
+| Reference spur, 100 / 75 MHz (dBc) | at most -32 | -36.1 / | -32.2 / -35.3 | | loop, design run a3 (tt) and CI rehearsal (ss) |
+| Supply power, 800 MHz (mW) | at most 10 | 7.54 | | | loop, design run a3 |
+| Injection strength beta, fitted | at least 0.45 (plan) | 0.72 | 0.44 (75 MHz) | | loop |
+| Logic bench: tests, failures, unknown after reset, lint | 6, 0, 0, 0 | 22, 0, 0, 0 | | | logic, CI rehearsal |
 
-See `runs/signoff/table.md`.
+The loop at typical and 100 MHz (`runs/loop2/attempts.txt`, design run a3) holds injection and
+counts eight ring cycles in every reference cycle, but the arbiters balance with the ring about
+23 ps early, because the injected request leads the shadow's by about 17 ps at zero error
+(`doc/failures.rst`, section 9). Lock and the timing error at every corner, relock, the model
+comparison, cold start and the FTL bandwidth on the fitted model stay on the pending list with
+their reasons. The ring bench at the crossings of the operating range misses the range at three
+of its four points (`runs/crossings`).
 
 ## 3 Blocks
 
