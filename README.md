@@ -49,13 +49,15 @@ design runs named beside them. The sign-off run of the landing itself prints its
 | Largest fine step at band 16 (%) | about 0.12 | 0.113 | 0.103 | 0.124 | ring, CI rehearsal |
 | Ring core and idac power, band 16 (mW) | about 3 | 2.85 | 2.96 | 2.91 | ring, CI rehearsal |
 | Free-running spacing of the core (ps) | at most 8 | 7.29 | 8.86 | 5.78 | core, CI rehearsal |
-| Reference spur, 100 / 75 MHz (dBc) | at most -32 | -36.1 / | -32.2 / -35.3 | | loop, design run a3 (tt) and CI rehearsal (ss) |
-| Supply power, 800 MHz (mW) | at most 10 | 7.54 | | | loop, design run a3 |
-| Injection strength beta, fitted | at least 0.45 (plan) | 0.72 | 0.44 (75 MHz) | | loop |
+| Reference spur, 100 / 75 MHz (dBc) | at most -32 | -32.41 / | -32.2 / -35.3 | | loop, CI rehearsal |
+| Supply power, 800 MHz (mW) | at most 10 | 7.62 | | | loop, CI rehearsal |
+| Timing error, 100 MHz (ps); lock | at most 25; 1 | 52.0; 0 | | | loop, CI rehearsal |
+| Injection strength beta, fitted | at least 0.45 (plan) | 0.71 | 0.44 (75 MHz) | | loop, CI rehearsal |
 | Logic bench: tests, failures, unknown after reset, lint | 6, 0, 0, 0 | 22, 0, 0, 0 | | | logic, CI rehearsal |
 
-The loop at typical and 100 MHz (`runs/loop2/attempts.txt`, design run a3) holds injection and
-counts eight ring cycles in every reference cycle, but the arbiters balance with the ring about
+The loop at typical and 100 MHz holds injection and counts eight ring cycles in every reference
+cycle, but it does not lock: in the CI rehearsal the worst timing error of the last 32 cycles was
+52 ps, and in design run a3 (`runs/loop2/attempts.txt`) the arbiters balanced with the ring about
 23 ps early, because the injected request leads the shadow's by about 17 ps at zero error
 (`doc/failures.rst`, section 9). Lock and the timing error at every corner, relock, the model
 comparison, cold start and the FTL bandwidth on the fitted model stay on the pending list with
