@@ -9,7 +9,9 @@ Sokil loop with transistor blocks swapped
 1 Design
 ========
 
-The behavioural loop of ``benches/behavioural`` is closed again with the cells
+The behavioural loop of the first loop's ``benches/behavioural`` (retired with the
+first loop's controller, whose ports it used; its runs are kept in ``runs/swap``)
+was closed again with the cells
 put in one at a time, in the order sampler, injpulse, idac and ring_core, at
 tt_25C_1v80 with a 100 MHz reference (800 MHz ring). Each run uses the FTL
 logic through d_cosim as in the frequency-tracking loop note, section 5. A
