@@ -41,8 +41,8 @@ TOP = ROOT / "cells" / "sokil.spice"
 # ------------------------------------------------------------------------------
 
 class Reference:
-    """Phase of the bench's crystal source: a steady frequency with phase and
-    frequency steps, written as a piecewise-linear phase in radians."""
+    """Phase of the bench's crystal source: a steady frequency with phase
+    steps, written as a piecewise-linear phase in radians."""
 
     def __init__(self, fref):
         self.points = [(0.0, -math.pi / 2)]
@@ -71,29 +71,9 @@ class Reference:
         self.points.append((end, phase + self.rate * JUMP_TIME - self.rate * seconds))
         return start
 
-    def scale(self, t, factor):
-        """From the peak after t on, the frequency is factor times what it was."""
-        start = self.peak_after(t)
-        self.points.append((start, self.phase_at(start)))
-        self.rate *= factor
-        return start
-
     def pwl(self, tstop):
         points = self.points + [(tstop, self.phase_at(tstop))]
         return " ".join(f"{t:.6e} {phase:.9e}" for t, phase in points)
-
-    def edges(self, tstop):
-        """Times of the upward zero crossings of the sine (phase = 2 pi k)."""
-        points = self.points + [(tstop, self.phase_at(tstop))]
-        times = []
-        for (t0, p0), (t1, p1) in zip(points, points[1:]):
-            if p1 <= p0:
-                continue
-            k = math.ceil(p0 / (2 * math.pi))
-            while 2 * math.pi * k < p1:
-                times.append(t0 + (2 * math.pi * k - p0) * (t1 - t0) / (p1 - p0))
-                k += 1
-        return np.array(times)
 
 
 def schedule(fref, t_out):
