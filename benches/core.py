@@ -51,12 +51,13 @@ def deck(env, path, waves):
         lines += [f"vband{bit} band{bit}_src vss {level}",
                   f"rband{bit} band{bit}_src band{bit} {SOURCE_OHM:g}"]
     lines += [f"cload{k} ph{k} vss {NODE_LOAD:g}" for k in range(8)]
+    lines += [f"cload_{node} {node} vss {NODE_LOAD:g}" for node in ("sh0", "sh4", "sh1", "sh5")]
     tstop = (SKIP_CYCLES + MEASURE_CYCLES + 4) * PERIOD_GUESS
     step = PERIOD_GUESS / STEPS_PER_CYCLE
     saves = " ".join(f"v(ph{k})" for k in range(8))
     lines += [
         "",
-        f"xcore {nodes} sh0 sh4 inj_p inj_n {bands} run vring vdd vss ring_core",
+        f"xcore {nodes} sh0 sh4 sh1 sh5 inj_p inj_n {bands} run vring vdd vss ring_core",
         "",
         ".control",
         "set num_threads=1",

@@ -11,13 +11,21 @@ class CosimError(RuntimeError):
     pass
 
 
-def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3):
+def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3,
+            logic_delay=None):
     """The d_cosim instance of the controller with its bridges.
 
     Every input reads the analog node of the same name through an adc_bridge.
     Every output drives the analog node of the same name through driver_ohm,
     the output resistance of a small gate, from a dac_bridge. The port lists
     are highest bit first, which is how d_cosim maps Icarus vectors.
+
+    logic_delay, the delay of the logic's outputs (delay if not given), must
+    exceed the run's largest time step. d_cosim advances Icarus at the end of
+    each converged step, and an output that Icarus makes more than
+    logic_delay before that end sends the step back to just after it. If the
+    shorter step is cut again, the retry lands before the time Icarus has
+    reached, and Icarus stops with a time reversal.
 
     ngspice folds the netlist to lower case, file names in sim_args too, so
     the compiled logic is named relative to the deck, which must sit beside
@@ -28,7 +36,8 @@ def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3
         raise CosimError(f"missing compiled logic {vvp}")
     if not 1.0 < float(vdd) < 2.5:
         raise CosimError(f"vdd {vdd} is not a 1.8 V class supply")
-    if t_edge <= 0 or delay <= 0:
+    logic_delay = delay if logic_delay is None else logic_delay
+    if t_edge <= 0 or delay <= 0 or logic_delay <= 0:
         raise CosimError("bridge edges and delays must be positive")
 
     half = float(vdd) / 2
@@ -42,7 +51,7 @@ def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3
         f".model {prefix}_dac dac_bridge out_low=0 out_high={float(vdd):g}"
         f" out_undef={half:g} t_rise={t_edge:g} t_fall={t_edge:g}",
         f'.model {prefix}_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"]'
-        f" delay={delay:g}",
+        f" delay={logic_delay:g}",
         f"a{prefix}_in [{' '.join(COSIM_INPUTS)}] [{' '.join(digital_in)}] {prefix}_adc",
         f"a{prefix}_logic [{' '.join(digital_in)}] [{' '.join(digital_out)}] {prefix}_logic",
         f"a{prefix}_out [{' '.join(digital_out)}] [{' '.join(driven)}] {prefix}_dac",

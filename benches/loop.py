@@ -18,15 +18,20 @@ from model.sokil_model import Params                # noqa: E402
 
 RATIO          = 8
 WINDOW         = 32                  # settled cycles judged for lock and TE
-BIAS_WAIT      = 16                  # cycles from en_bias to the ring's release
+BIAS_WAIT      = 11                  # bias wait in cycles after the preset's restart
 WTRIM          = 6                   # pulse width trim, wide for a strong injection
 TE_LIMIT       = 25e-12
-LOOP_STEPS     = 100                 # largest time step, a ring cycle over this
+LOOP_STEPS     = 125                 # largest time step, a ring cycle over this
+TRTOL          = 7                   # transient tolerance, also with the 'A' devices
+LOGIC_DELAY    = 20e-12              # logic outputs, longer than the largest time step
 
 # schedule, in reference cycles
-PRESET_CYCLES  = 28                  # APB preset and bias start with the ring stopped
+# en_bias rises at the first ref_clk edge, and 250 ns later the gate of the
+# idac's sources is within 0.2 mV (a third of an LSB) of its final value, so
+# the release at about 26 cycles finds the bias settled.
+PRESET_CYCLES  = 23                  # APB preset and bias start with the ring stopped
 START_DEG      = 20.0                # phase step that starts the settling
-SETTLE_CYCLES  = 24
+SETTLE_CYCLES  = 40                  # the preset can land three LSB off, and tracking moves one in 16
 
 REF_AMPLITUDE  = 0.4                 # 0.8 V peak-to-peak at the pad
 REF_SOURCE_OHM = 50.0
@@ -121,6 +126,10 @@ SAVES = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)", "v(out0)", "v(ref_clk)",
 
 def write_deck(env, path, vvp, reference, standby, tstop, t_out):
     vdd = env["vdd"]
+    max_step = t_out / LOOP_STEPS
+    if LOGIC_DELAY <= max_step:
+        raise ValueError(f"logic delay {LOGIC_DELAY:g} s does not exceed the time step"
+                         f" {max_step:g} s, so Icarus could be asked to step back")
     outs = " ".join(f"out{k}" for k in range(8))
     lines = [
         f"* sokil loop bench, {env['corner']}, {env['fref'] / 1e6:g} MHz reference",
@@ -152,13 +161,18 @@ def write_deck(env, path, vvp, reference, standby, tstop, t_out):
         "",
         *lane_loads(),
         "",
-        cosim.netlist(vvp, vdd),
+        cosim.netlist(vvp, vdd, logic_delay=LOGIC_DELAY),
         ".control",
         "set num_threads=1",
         # source stepping finds the stopped ring's operating point at ff
         "option method=trap gminsteps=0",
+        # ngspice drops trtol to 1 for any 'A' device unless xtrtol is set.
+        # Over six reference cycles the ring's phase at trtol 7 and a step of
+        # a ring cycle over 125 stays within 3.8 ps of trtol 1 at 150 steps
+        # (2.4 ps at 100 steps), and the running loop takes 30% fewer iterations.
+        f"set xtrtol={TRTOL}",
         f"save {' '.join(SAVES)}",
-        f"tran {t_out / LOOP_STEPS / 4:.4g} {tstop:.6g} 0 {t_out / LOOP_STEPS:.4g}",
+        f"tran {max_step / 4:.4g} {tstop:.6g} 0 {max_step:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
@@ -252,11 +266,12 @@ def write_cycles(path, errors, trace):
 
 def block_fit(env):
     """Band and fine code for the target from free-running runs of the top at
-    the corner, as the model bench takes them: two coarse bands, then the
-    chosen band at two fine codes and its neighbours at fine 32."""
+    the corner, as the model bench takes them: three coarse bands, then the
+    chosen band at two fine codes. The neighbouring bands, which only the
+    model's fit reads, are left out."""
     nominal = Params.nominal(env["fref"])
     band, table, _, cpu_coarse = model_bench.coarse_band(env, nominal)
-    band, code, _, _, _, cpu_fine = model_bench.fine_runs(env, table, band)
+    band, code, _, _, _, cpu_fine = model_bench.fine_runs(env, table, band, neighbours=False)
     return {"band": int(band), "fine": int(min(max(round(code), 0), 63)),
             "fine_estimate": float(code), "cpu_s": cpu_coarse + cpu_fine}
 

@@ -6,8 +6,8 @@
 
 Short transistor runs at the corner measure the ring's tuning around the
 target band, the injection's correction against the ring edge error, the
-detector's offset, dead zone and capture delay, and the DAC's current at
-every code. The fit of those figures drives the cycle model, which gives the
+detector's offset, dead zone, resolving time and capture timing, and the
+DAC's current at every code. The fit of those figures drives the cycle model, which gives the
 FTL bandwidth, the cold start of the controller RTL and the loop tables.
 
 Time steps: 50 a ring cycle in the tuning runs, 100 in the injection runs
@@ -59,12 +59,16 @@ REF_AMPLITUDE    = 0.4
 REF_SOURCE_OHM   = 50.0
 PAD_CAP          = 1e-12
 DRIVER_OHM       = 1e3
-LAG_COARSE       = np.arange(-12, 12.01, 1.5) * 1e-12
+LAG_COARSE       = np.arange(-24, 24.01, 2) * 1e-12
+LAG_WIDE         = np.arange(-72, 72.01, 6) * 1e-12
 LAG_FINE_STEP    = 0.25e-12
-CAPTURE_LAG      = 15e-12
-CAPTURE_DELAYS   = np.arange(20, 300.1, 20) * 1e-12
+ROW_CYCLES       = 3           # ring cycles a lag, with captures 1.5 periods apart
 RESOLVE_GAPS     = np.array([2, 4, 8, 16]) * 1e-12
-SAMP_EDGE        = 30e-12
+ARM_SHIFTS       = np.arange(-60, 240.1, 10) * 1e-12
+ARM_GAP          = 20e-12      # past the balance, in the arming sweep
+PULSE_WIDTH      = 200e-12
+PULSE_EDGE       = 30e-12
+READ_GUARD       = 20e-12      # a capture is read this long before the next samp_clk
 PARALLEL         = 2
 EDGE_RESIDUAL    = 1e-12       # largest misfit of a free-running edge line
 
@@ -218,8 +222,8 @@ def tuning_run(env, name, segments, measured_cycles, period_guess, margin, resid
     codes = [(0.0 if index == 0 else start, band, fine)
              for index, (start, (band, fine)) in enumerate(zip(starts, segments))]
     deck = env["work"] / f"{name}.sp"
-    saves = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.sh0)", "v(xip.vring)", "v(xip.tap0)",
-             "v(xip.xdet.shtap0)"]
+    saves = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.ph1)", "v(xip.sh1)", "v(xip.vring)", "v(xip.tap1)",
+             "v(xip.xdet.shtap1)"]
     # The reference starts low, so the wake latch is open and wake releases
     # the ring at once.
     top_deck(env, deck, f"model bench {name}, {env['corner']}", codes, [(0.0, 0)],
@@ -228,8 +232,8 @@ def tuning_run(env, name, segments, measured_cycles, period_guess, margin, resid
     data = measure.read_wrdata(env["work"] / f"{name}.txt")
     t = data["time"]
     edges = ring_edges(data)
-    taps = measure.crossings(t, data["v(xip.tap0)"], env["vdd"] / 2)
-    shadows = measure.crossings(t, data["v(xip.xdet.shtap0)"], env["vdd"] / 2)
+    taps = measure.crossings(t, data["v(xip.tap1)"], env["vdd"] / 2)
+    shadows = measure.crossings(t, data["v(xip.xdet.shtap1)"], env["vdd"] / 2)
 
     points = []
     bounds = starts[1:] + [tstop]
@@ -248,8 +252,8 @@ def tuning_run(env, name, segments, measured_cycles, period_guess, margin, resid
         top = float(np.max(data["v(xip.ph0)"][window]))
         bottom = float(np.min(data["v(xip.ph0)"][window]))
         middle = (top + bottom) / 2
-        nodes = measure.crossings(t, data["v(xip.ph0)"], middle)
-        shadow_nodes = measure.crossings(t, data["v(xip.sh0)"], middle)
+        nodes = measure.crossings(t, data["v(xip.ph1)"], middle)
+        shadow_nodes = measure.crossings(t, data["v(xip.sh1)"], middle)
         low = measure.crossings(t, data["v(xip.ph0)"], bottom + 0.2 * (top - bottom))
         high = measure.crossings(t, data["v(xip.ph0)"], bottom + 0.8 * (top - bottom))
         rises = [high[high > start_low][0] - start_low for start_low in low
@@ -261,7 +265,8 @@ def tuning_run(env, name, segments, measured_cycles, period_guess, margin, resid
             tap = taps[taps > edge][:1]
             shadow = shadows[shadows > edge - period_fit / 4][:1]
             if node.size and shadow_node.size and tap.size and shadow.size:
-                skews.append((shadow_node[0] - node[0], shadow[0] - tap[0], tap[0] - edge))
+                skews.append((shadow_node[0] - node[0], shadow[0] - tap[0], tap[0] - edge,
+                              node[0] - edge))
         if not skews:
             raise BenchError(f"{name}: no shadow and tap edges in band {band} fine {fine}")
         skews = np.array(skews)
@@ -270,7 +275,8 @@ def tuning_run(env, name, segments, measured_cycles, period_guess, margin, resid
                        "rise_s": float(np.mean(rises)) / 0.6 if rises else float("nan"),
                        "shadow_skew_s": float(np.mean(skews[:, 0])),
                        "shadow_tap_skew_s": float(np.mean(skews[:, 1])),
-                       "tap_delay_s": float(np.mean(skews[:, 2]))})
+                       "tap_delay_s": float(np.mean(skews[:, 2])),
+                       "node_delay_s": float(np.mean(skews[:, 3]))})
     return points, cpu
 
 
@@ -326,7 +332,9 @@ def inject_deck(env, name, band, fine, period, shifts, tstop):
         level = target
     deck = env["work"] / f"{name}.sp"
     saves = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)", "v(xip.samp_clk)",
-             "v(early_a)", "v(late_a)", "v(early_b)", "v(late_b)", "v(level)"]
+             "v(early_a)", "v(late_a)", "v(early_b)", "v(late_b)", "v(level)",
+             "v(xip.tap1)", "v(xip.tap5)", "v(xip.xdet.shtap1)", "v(xip.xdet.shtap5)",
+             "v(xip.xdet.gae)", "v(xip.xdet.gal)", "v(xip.xdet.gbe)", "v(xip.xdet.gbl)"]
     top_deck(env, deck, f"model bench {name}, {env['corner']}", [(0.0, band, fine)], inj_en,
              [(0.0, 0), (RELEASE_S, 1)], phase, tstop, period / INJECT_STEPS, saves,
              f"{name}.txt")
@@ -353,6 +361,35 @@ def probe_run(env, band, fine, period):
         raise BenchError(f"inject_probe: edges stray {residual:.3g} s from a line")
     return {"edge0": float(free[0]), "period": period_fit,
             "delay": float(pulses[0] - first), "residual": residual}, cpu
+
+
+def capture_timing(data, vdd, tick, period, arbiter):
+    """Where samp_clk falls in the capture window of the arbiter that the
+    level picks: after the ring's and the shadow's stage-1 requests (tap1
+    high and tap5 low for arbiter A), before the first of them falls again,
+    and after the grant that it captures. None where an edge is missing."""
+    t = data["time"]
+    high, low = ("tap1", "tap5") if arbiter == "a" else ("tap5", "tap1")
+    requests = {"ring": (data[f"v(xip.{high})"] > vdd / 2) & (data[f"v(xip.{low})"] < vdd / 2),
+                "shadow": (data[f"v(xip.xdet.sh{high})"] > vdd / 2)
+                & (data[f"v(xip.xdet.sh{low})"] < vdd / 2)}
+    timing = {}
+    for side, request in requests.items():
+        level = request.astype(float)
+        rises = measure.crossings(t, level, 0.5)
+        rises = rises[(rises > tick - 0.75 * period) & (rises < tick)][-1:]
+        falls = measure.crossings(t, level, 0.5, rising=False)
+        falls = falls[falls > rises[0]][:1] if rises.size else falls[:0]
+        timing[f"request_{side}_s"] = float(tick - rises[0]) if rises.size else None
+        timing[f"release_{side}_s"] = float(falls[0] - tick) if falls.size else None
+    grants = []
+    for name in (f"g{arbiter}e", f"g{arbiter}l"):
+        wave = data[f"v(xip.xdet.{name})"]
+        if wave[np.searchsorted(t, tick)] > vdd / 2:
+            rises = measure.crossings(t, wave, vdd / 2)
+            grants += list(rises[rises < tick][-1:])
+    timing["grant_setup_s"] = float(tick - grants[0]) if grants else None
+    return timing
 
 
 def plan_shifts(probe, t_ref):
@@ -400,18 +437,26 @@ def inject_run(env, band, fine, probe):
     if list(result["index"]) != list(range(1, count + 1)):
         raise BenchError(f"inject: errors found for pulses {list(result['index'])}")
     samp = measure.crossings(t, data["v(xip.samp_clk)"], vdd / 2)
+    taps = np.sort(np.concatenate([measure.crossings(t, data["v(xip.tap1)"], vdd / 2, rising)
+                                   for rising in (True, False)]))
     points = []
     for slot, pulse in enumerate(pulses):
-        tick = samp[samp > pulse - 0.2e-9][:1]
+        tick = samp[samp > pulse][:1]
         if tick.size == 0:
             raise BenchError(f"inject: no samp_clk edge after pulse {slot}")
+        fired_by = taps[(taps < tick[0]) & (taps > pulse)][-1:]
+        if fired_by.size == 0:
+            raise BenchError(f"inject: no tap1 edge between pulse {slot} and its samp_clk")
         read = np.searchsorted(t, pulse + 0.5 * t_ref)
         grants = {name: int(data[f"v({name})"][read] > vdd / 2)
                   for name in ("early_a", "late_a", "early_b", "late_b", "level")}
         points.append({"error_s": float(result["e"][slot]),
                        "shift_s": float(result["shift"][slot]),
                        "planned_s": planned[slot],
-                       "samp_delay_s": float(tick[0] - pulse), **grants})
+                       "samp_delay_s": float(tick[0] - pulse),
+                       "samp_after_tap_s": float(tick[0] - fired_by[0]), **grants,
+                       **capture_timing(data, vdd, float(tick[0]), period,
+                                        "a" if grants["level"] else "b")})
     return {"points": points, "period_s": period, "probe": probe}, cpu
 
 
@@ -419,82 +464,131 @@ def inject_run(env, band, fine, probe):
 # Detector sweep
 # ------------------------------------------------------------------------------
 
-def sweep_deck(env, path, lags, captures, period, swing, rise, waves):
-    """Two outbufs and the detector on ideal ring-node edges. In cycle k the
-    shadow nodes lag the ring nodes by lags[k] and samp_clk rises captures[k]
-    after the ring node's rising and falling mid-swing crossings."""
+def sweep_deck(env, path, lags, shifts, period, swing, rise, waves):
+    """Two outbufs and the detector on ideal stage-1 node edges, with ideal
+    injection pulses one stage ahead of ph1, so that the detector makes its
+    own samp_clk. Row k holds sh1 and sh5 lags[k] behind ph1 and ph5 for
+    ROW_CYCLES cycles. The pulse before the rising crossing of its second
+    cycle, shifts[k] late, fires the capture of arbiter A, and the pulse
+    before the falling crossing of its third that of arbiter B. One cycle
+    without a pulse follows the last row."""
     vdd = env["vdd"]
-    ring, ring4, shadow, shadow4, clock = [(0.0, 0.0)], [(0.0, swing)], [(0.0, 0.0)], \
+    ring, ring5, shadow, shadow5, pulse = [(0.0, 0.0)], [(0.0, swing)], [(0.0, 0.0)], \
         [(0.0, swing)], [(0.0, 0.0)]
     start = 2 * period
-    for cycle, (lag, capture) in enumerate(zip(lags, captures)):
+    cycles = [(lag, shift, index % ROW_CYCLES) for lag, shift in zip(lags, shifts)
+              for index in range(ROW_CYCLES)] + [(lags[-1], 0.0, None)]
+    for cycle, (lag, shift, place) in enumerate(cycles):
         t0 = start + cycle * period
         for edge, rising in ((t0, True), (t0 + period / 2, False)):
             low, high = (0.0, swing) if rising else (swing, 0.0)
             ring += [(edge, low), (edge + rise, high)]
-            ring4 += [(edge, high), (edge + rise, low)]
+            ring5 += [(edge, high), (edge + rise, low)]
             shadow += [(edge + lag, low), (edge + lag + rise, high)]
-            shadow4 += [(edge + lag, high), (edge + lag + rise, low)]
-            tick = edge + rise / 2 + capture
-            clock += [(tick - SAMP_EDGE / 2, 0.0), (tick + SAMP_EDGE / 2, vdd),
-                      (tick + 0.15e-9, vdd), (tick + 0.15e-9 + SAMP_EDGE, 0.0)]
-    tstop = start + (len(lags) + 0.5) * period
+            shadow5 += [(edge + lag, high), (edge + lag + rise, low)]
+            if (place, rising) not in ((1, True), (2, False)):
+                continue
+            centre = edge + rise / 2 - period / 8 + (shift if rising else 0.0)
+            first, last = centre - PULSE_WIDTH / 2, centre + PULSE_WIDTH / 2
+            pulse += [(first - PULSE_EDGE / 2, 0.0), (first + PULSE_EDGE / 2, vdd),
+                      (last - PULSE_EDGE / 2, vdd), (last + PULSE_EDGE / 2, 0.0)]
+    tstop = start + len(cycles) * period
     lines = [f"* model bench detector sweep, {env['corner']}",
              f".include {env['header']}", f".include {env['netlist']}", "",
              f"vsupply vdd 0 {vdd}", "vground vss 0 0", f"vlane vdd_lane 0 {vdd}", "",
              "* ring and shadow nodes, the lag set cycle by cycle",
-             f"vph0 ph0 0 {pwl(ring)}", f"vph4 ph4 0 {pwl(ring4)}",
-             f"vsh0 sh0 0 {pwl(shadow)}", f"vsh4 sh4 0 {pwl(shadow4)}",
-             f"vsclk samp_clk 0 {pwl(clock)}", "",
-             "xbuf0 ph0 out0 tap0 vdd vss outbuf",
-             "xbuf4 ph4 out4 tap4 vdd vss outbuf",
-             "xdet sh0 sh4 tap0 tap4 samp_clk early_a late_a early_b late_b level vdd vss detector",
-             "cw_tap0 tap0 vss 4f", "cw_tap4 tap4 vss 4f", "cw_sclk samp_clk vss 10f"]
+             f"vph1 ph1 0 {pwl(ring)}", f"vph5 ph5 0 {pwl(ring5)}",
+             f"vsh1 sh1 0 {pwl(shadow)}", f"vsh5 sh5 0 {pwl(shadow5)}",
+             f"vinjp inj_p 0 {pwl(pulse)}", "",
+             "xbuf1 ph1 out1 tap1 vdd vss outbuf",
+             "xbuf5 ph5 out5 tap5 vdd vss outbuf",
+             "xdet sh1 sh5 tap1 tap5 inj_p samp_clk early_a late_a early_b late_b level vdd vss"
+             " detector",
+             "cw_tap1 tap1 vss 4f", "cw_tap5 tap5 vss 4f"]
     lines += [f"cgrant_{name} {name} vss 5f" for name in
               ("early_a", "late_a", "early_b", "late_b", "level")]
-    for phase in (0, 4):
+    for phase in (1, 5):
         lines += [f"xlin{phase} vss out{phase} vss vss sky130_fd_pr__nfet_01v8"
                   f" w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18",
                   f"xlip{phase} vdd_lane out{phase} vdd_lane vdd_lane sky130_fd_pr__pfet_01v8"
                   f" w=9.6 l=0.15 ad=2.78 as=2.78 pd=19.78 ps=19.78",
                   f"cwire{phase} out{phase} vss 80f"]
-    saves = ["v(tap0)", "v(early_a)", "v(late_a)", "v(early_b)", "v(late_b)",
-             "v(xdet.gae)", "v(xdet.gal)"]
+    saves = ["v(tap1)", "v(tap5)", "v(xdet.shtap1)", "v(xdet.shtap5)", "v(samp_clk)",
+             "v(inj_p)", "v(early_a)", "v(late_a)", "v(early_b)", "v(late_b)", "v(level)",
+             "v(xdet.gae)", "v(xdet.gal)", "v(xdet.gbe)", "v(xdet.gbl)"]
     lines += [""] + control_block(saves, waves, tstop, period / SWEEP_STEPS)
     Path(path).write_text("\n".join(lines) + "\n")
     return start, tstop
 
 
-def sweep_run(env, name, lags, captures, period, swing, rise):
+def first_after(edges, time, within):
+    chosen = edges[(edges > time) & (edges < time + within)][:1]
+    return float(chosen[0]) if chosen.size else None
+
+
+def sweep_run(env, name, lags, period, swing, rise, shifts=None):
+    """Grants and timing at each lag (and pulse shift). Times of a row are
+    taken after the tap1 edge that its capture follows."""
     deck = env["work"] / f"{name}.sp"
-    start, tstop = sweep_deck(env, deck, lags, captures, period, swing, rise, f"{name}.txt")
+    lags = np.asarray(lags, dtype=float)
+    shifts = np.zeros(lags.size) if shifts is None else np.asarray(shifts, dtype=float)
+    start, tstop = sweep_deck(env, deck, lags, shifts, period, swing, rise, f"{name}.txt")
     cpu = spice.run(deck, tstop=tstop, record=f"{name}.txt")
     data = measure.read_wrdata(env["work"] / f"{name}.txt")
     t = data["time"]
     vdd = env["vdd"]
-    taps = measure.crossings(t, data["v(tap0)"], vdd / 2)
-    grants = [measure.crossings(t, data[f"v(xdet.{node})"], vdd / 2) for node in ("gae", "gal")]
+    rises = measure.crossings(t, data["v(tap1)"], vdd / 2)
+    falls = measure.crossings(t, data["v(tap1)"], vdd / 2, rising=False)
+    samp = measure.crossings(t, data["v(samp_clk)"], vdd / 2)
+    grants = {key: [(measure.crossings(t, data[f"v(xdet.{node})"], vdd / 2),
+                     measure.crossings(t, data[f"v(xdet.{node})"], vdd / 2, rising=False))
+                    for node in nodes]
+              for key, nodes in (("a", ("gae", "gal")), ("b", ("gbe", "gbl")))}
+
+    def read(node, capture):
+        """The sampler output just before the samp_clk edge after capture."""
+        following = samp[samp > capture + READ_GUARD][:1]
+        time = following[0] - READ_GUARD if following.size else tstop
+        return int(data[f"v({node})"][min(np.searchsorted(t, time), t.size - 1)] > vdd / 2)
+
+    def grant_times(key, edge):
+        """Rise and fall of each grant in the window of the crossing, which
+        ends before the loser can take the grant as the winner's request
+        falls."""
+        times = []
+        for up, down in grants[key]:
+            rise_time = first_after(up, edge - period / 4, period / 4 + 3 * period / 8)
+            fall_time = first_after(down, rise_time, period) if rise_time is not None else None
+            times.append((rise_time - edge if rise_time is not None else None,
+                          fall_time - edge if fall_time is not None else None))
+        return times
+
     rows = []
-    for cycle, (lag, capture) in enumerate(zip(lags, captures)):
-        # each capture is read just before the next samp_clk edge, when the
-        # samplers have settled however slow they are
-        t0 = start + cycle * period
-        following = captures[min(cycle + 1, len(captures) - 1)]
-        read_a = np.searchsorted(t, t0 + period / 2 + rise / 2 + capture - SAMP_EDGE)
-        read_b = np.searchsorted(t, t0 + period + rise / 2 + following - SAMP_EDGE)
-        tap = taps[(taps > t0)][:1]
-        if tap.size == 0:
-            raise BenchError(f"{name}: no tap0 edge in cycle {cycle}")
-        resolved = [edges[(edges > t0) & (edges < t0 + period / 2)][:1] for edges in grants]
-        resolved = [float(edge[0] - tap[0]) if edge.size else None for edge in resolved]
+    for index, (lag, shift) in enumerate(zip(lags, shifts)):
+        t0 = start + (index * ROW_CYCLES + 1) * period
+        centre = t0 + rise / 2 - period / 8 + shift
+        tap = first_after(rises, t0, period / 2)
+        tap_fall = first_after(falls, t0 + 1.5 * period, period / 2)
+        if tap is None or tap_fall is None:
+            raise BenchError(f"{name}: no tap1 edges in row {index}")
+        samp_a = first_after(samp, tap, period / 2)
+        samp_b = first_after(samp, tap_fall, period / 2)
+        if samp_b is None or (samp_a is None and shift == 0):
+            raise BenchError(f"{name}: no samp_clk after the tap1 edges of row {index},"
+                             f" lag {lag * 1e12:+.2f} ps")
+        times_a = grant_times("a", tap)
         rows.append({
-            "lag_s": float(lag), "capture_s": float(capture),
-            "tap_after_node_s": float(tap[0] - t0 - rise / 2),
-            "resolve_s": resolved,
-            "a": (int(data["v(early_a)"][read_a] > vdd / 2),
-                  int(data["v(late_a)"][read_a] > vdd / 2)),
-            "b": (int(data["v(early_b)"][read_b] > vdd / 2),
-                  int(data["v(late_b)"][read_b] > vdd / 2)),
+            "lag_s": float(lag), "shift_s": float(shift),
+            "tap_after_node_s": tap - t0 - rise / 2,
+            "tap_after_centre_s": tap - centre,
+            "fired": int(samp_a is not None),
+            "samp_s": samp_a - tap if samp_a is not None else None,
+            "samp_b_s": samp_b - tap_fall,
+            "resolve_s": [time[0] for time in times_a],
+            "grant_end_s": [time[1] for time in times_a],
+            "a": (read("early_a", samp_a), read("late_a", samp_a))
+            if samp_a is not None else None,
+            "b": (read("early_b", samp_b), read("late_b", samp_b)),
         })
     return rows, cpu
 
@@ -508,6 +602,24 @@ def bracket_lags(rows, key):
             lags += list(np.arange(before["lag_s"] + LAG_FINE_STEP, after["lag_s"] - 1e-15,
                                    LAG_FINE_STEP))
     return lags
+
+
+def reaches_both(rows, key):
+    return any(row[key] == (1, 0) for row in rows) and any(row[key] == (0, 1) for row in rows)
+
+
+def unresolved(rows, key):
+    """Why an arbiter gave no decision on one side: the grant times of
+    arbiter A at the widest lags against samp_clk, all after the tap1 edge."""
+    widest = [min(rows, key=lambda row: row["lag_s"]), max(rows, key=lambda row: row["lag_s"])]
+    grants = []
+    for row in widest:
+        times = [value for value in row["resolve_s"] if value is not None]
+        grants.append(f"{min(times) * 1e12:.0f} ps" if times else "none")
+    return (f"sweep: arbiter {key.upper()} reads {sorted({row[key] for row in rows})} over lags"
+            f" {widest[0]['lag_s'] * 1e12:+.0f} to {widest[1]['lag_s'] * 1e12:+.0f} ps;"
+            f" samp_clk comes {widest[0]['samp_s'] * 1e12:.0f} ps after the tap1 edge,"
+            f" arbiter A grants at {grants[0]} and {grants[1]} at those lags")
 
 
 def arbiter_figures(rows, key):
@@ -563,16 +675,17 @@ def parallel(jobs):
         return [future.result() for future in futures]
 
 
-def fine_runs(env, table, band):
-    """Tuning at two fine codes of the band and at fine 32 of its neighbours,
-    and the fine code nearest the target. Moves one band and runs again when
-    the target lies outside the band."""
+def fine_runs(env, table, band, neighbours=True):
+    """Tuning at two fine codes of the band, with neighbours also at fine 32
+    of the bands on either side, and the fine code nearest the target. Moves
+    one band and runs again when the target lies outside the band."""
     target = RATIO * env["fref"]
     cpu = 0.0
     for attempt in range(2):
         segments = [(band, fine) for fine in FINE_CODES]
-        segments += [(band - 1, 32)] if band > 0 else []
-        segments += [(band + 1, 32)] if band < 31 else []
+        if neighbours:
+            segments += [(band - 1, 32)] if band > 0 else []
+            segments += [(band + 1, 32)] if band < 31 else []
         periods = [1 / table.frequency(b, f) for b, f in segments]
         tuning, used = tuning_run(env, f"tune_fine{attempt}", segments, FINE_CYCLES, periods,
                                   FINE_MARGIN, EDGE_RESIDUAL)
@@ -583,7 +696,11 @@ def fine_runs(env, table, band):
         code = (math.log(target) - intercept) / slope
         if FINE_LOW <= code <= FINE_HIGH:
             return band, code, slope, intercept, tuning, cpu
-        table = scaled_table(table, [point for point in tuning if point["fine"] == 32])
+        anchors = [point for point in tuning if point["fine"] == 32]
+        if not neighbours:
+            anchors = [{"band": band, "fine": 32,
+                        "frequency_hz": math.exp(intercept + slope * 32)}]
+        table = scaled_table(table, anchors)
         nearest, _ = model_loop.target_codes(table, target)
         step = 1 if code < FINE_LOW else -1
         band = nearest if (nearest - band) * step > 0 else min(max(band + step, 0), 31)
@@ -607,52 +724,71 @@ def measure_blocks(env):
             "tuning": coarse + tuning, "injection": injection, "currents": currents}, cpu
 
 
-def detector_sweeps(env, blocks, neutral, samp_delay):
+def detector_sweeps(env, blocks):
     own = [point for point in blocks["tuning"] if point["band"] == blocks["band"]]
     period = 1 / np.mean([point["frequency_hz"] for point in own])
     swing = float(np.mean([point["top_v"] for point in own]))
     rise = float(np.mean([point["rise_s"] for point in own]))
     if not math.isfinite(rise) or rise <= 0:
         raise BenchError("no rise time of ph0 was measured")
-    capture = samp_delay - neutral
     cpu = {}
-    coarse, cpu["sweep_coarse"] = sweep_run(env, "sweep_coarse", LAG_COARSE,
-                                            [capture] * LAG_COARSE.size, period, swing, rise)
+    coarse, cpu["sweep_coarse"] = sweep_run(env, "sweep_coarse", LAG_COARSE, period, swing, rise)
+
+    # An offset beyond the coarse range gets one wider run
+    if not all(reaches_both(coarse, key) for key in ("a", "b")):
+        wide, cpu["sweep_wide"] = sweep_run(env, "sweep_wide", LAG_WIDE, period, swing, rise)
+        coarse += wide
+    for key in ("a", "b"):
+        if not reaches_both(coarse, key):
+            raise BenchError(unresolved(coarse, key))
+
+    # Fine lags at each grant change, gaps about arbiter A's balance for its
+    # resolving time, and the pulse moved later until samp_clk misses the edge
     lags = np.array(sorted({round(float(lag), 15) for key in ("a", "b")
                             for lag in bracket_lags(coarse, key)}))
-    delays = CAPTURE_DELAYS
     centre = -arbiter_figures(coarse, "a")["offset_s"]
     gaps = np.concatenate([-RESOLVE_GAPS[::-1], RESOLVE_GAPS])
-    late_capture = period / 2 - rise - 100e-12
     fine_rows, cpu["sweep_fine"] = sweep_run(
         env, "sweep_fine",
-        np.concatenate([lags, np.full(delays.size, CAPTURE_LAG), centre + gaps]),
-        np.concatenate([np.full(lags.size, capture), delays, np.full(gaps.size, late_capture)]),
-        period, swing, rise)
+        np.concatenate([lags, centre + gaps, np.full(ARM_SHIFTS.size, centre + ARM_GAP)]),
+        period, swing, rise,
+        shifts=np.concatenate([np.zeros(lags.size + gaps.size), ARM_SHIFTS]))
     lag_rows = fine_rows[:lags.size]
-    capture_rows = fine_rows[lags.size:lags.size + delays.size]
-    resolve_rows = fine_rows[lags.size + delays.size:]
+    resolve_rows = fine_rows[lags.size:lags.size + gaps.size]
+    arm_rows = fine_rows[lags.size + gaps.size:]
+
     result = {key: arbiter_figures(coarse + lag_rows, key) for key in ("a", "b")}
-    result["margin_s"] = float(np.mean([row["capture_s"] - row["tap_after_node_s"]
-                                        for row in coarse + lag_rows]))
-    resolved = [{"delay_s": row["capture_s"] - row["tap_after_node_s"],
-                 "resolved": int(row["a"][1] == 1 and row["a"][0] == 0)} for row in capture_rows]
-    # The capture delay is printed for reference only, so a sweep that does
-    # not bracket it leaves it out.
-    try:
-        result["arbiter_delay_s"] = fit.fit_capture(resolved)
-    except ValueError:
-        result["arbiter_delay_s"] = None
+    captured = coarse + lag_rows + resolve_rows
+    result["samp_after_tap_s"] = float(np.mean([row["samp_s"] for row in captured]))
+    result["samp_b_after_tap_s"] = float(np.mean([row["samp_b_s"] for row in captured]))
     result["tau_s"], result["resolve"] = metastability(
         resolve_rows, centre + gaps + result["a"]["offset_s"])
+    result["arm_s"] = fit.fit_arm([{"after_centre_s": row["tap_after_centre_s"],
+                                    "fired": row["fired"]} for row in arm_rows])
+    result["pulse_after_centre_s"] = float(np.mean([row["tap_after_centre_s"]
+                                                    for row in captured]))
+
+    # samp_clk against the grant it captures, from the grant's rise to its
+    # fall as the winner's request falls half a period on
+    windows = []
+    for row in captured:
+        winner = {(1, 0): 0, (0, 1): 1}.get(row["a"])
+        if winner is not None and row["resolve_s"][winner] is not None \
+                and row["grant_end_s"][winner] is not None:
+            windows.append((row["samp_s"] - row["resolve_s"][winner],
+                            row["grant_end_s"][winner] - row["samp_s"]))
+    if not windows:
+        raise BenchError("sweep: no captured grant of arbiter A has both edges")
+    result["grant_setup_s"] = min(window[0] for window in windows)
+    result["grant_hold_s"] = min(window[1] for window in windows)
     result["rows"] = coarse + fine_rows
     return result, cpu
 
 
 def metastability(rows, gaps):
     """Time constant of arbiter A from its grant times against the input gap
-    (lag plus offset). A gap that gives no grant within half a period is left
-    out, but four must remain."""
+    (lag plus offset), and samp_clk against each grant. A gap that gives no
+    grant within the window is left out, but four must remain."""
     points = []
     for row, gap in zip(rows, gaps):
         early, late = row["resolve_s"]
@@ -664,7 +800,8 @@ def metastability(rows, gaps):
     slope, _ = np.polyfit([point[0] for point in points], [point[1] for point in points], 1)
     if slope >= 0:
         raise BenchError("arbiter A resolves no faster for wider input gaps")
-    return float(-slope), [{"gap_s": float(gap), "resolve_s": row["resolve_s"]}
+    return float(-slope), [{"gap_s": float(gap), "resolve_s": row["resolve_s"],
+                            "samp_s": row.get("samp_s"), "read": row.get("a")}
                            for gap, row in zip(gaps, rows)]
 
 
@@ -702,7 +839,27 @@ def report(env, blocks, cpu):
     target_period = blocks["injection"]["period_s"]
     shape = fit.fit_injection(injection, target_period, nominal.taper)
     samp_delay = float(np.mean([point["samp_delay_s"] for point in injection]))
-    detector, cpu_sweep = detector_sweeps(env, blocks, shape["neutral_s"], samp_delay)
+    samp_after_tap = float(np.mean([point["samp_after_tap_s"] for point in injection]))
+    own = [point for point in blocks["tuning"] if point["band"] == blocks["band"]]
+    tap_delay = float(np.mean([point["tap_delay_s"] for point in own]))
+
+    # Capture timing first, so that it is printed when the sweep fails
+    for index, point in enumerate(injection):
+        print(f"inject{index}_error_ps = {point['error_s'] * 1e12:.2f}")
+        print(f"inject{index}_shift_ps = {point['shift_s'] * 1e12:.2f}")
+        print(f"inject{index}_decision = {decision(point)}")
+        for name in ("samp_delay", "samp_after_tap", "request_ring", "request_shadow",
+                     "release_ring", "release_shadow", "grant_setup"):
+            if point.get(f"{name}_s") is not None:
+                print(f"inject{index}_{name}_ps = {point[f'{name}_s'] * 1e12:.2f}")
+    print(f"ring_neutral_ps = {shape['neutral_s'] * 1e12:.2f}")
+    print(f"ring_beta_late = {shape['beta_late']:.4f}")
+    print(f"ring_beta_early = {shape['beta_early']:.4f}")
+    print(f"ring_samp_delay_ps = {samp_delay * 1e12:.2f}")
+    print(f"ring_samp_after_tap_ps = {samp_after_tap * 1e12:.2f}")
+    print(f"ring_tap_delay_ps = {tap_delay * 1e12:.2f}")
+    sys.stdout.flush()
+    detector, cpu_sweep = detector_sweeps(env, blocks)
     cpu.update(cpu_sweep)
     def correction_of(error):
         return correction(error, target_period, shape["beta_late"], shape["beta_early"],
@@ -714,16 +871,13 @@ def report(env, blocks, cpu):
 
     # The sweep puts its lag on the nodes, so the ring's own node skew adds to
     # the arbiter offsets: a shadow node that rises late reads as a late ring.
-    own = [point for point in blocks["tuning"] if point["band"] == blocks["band"]]
     skew = float(np.mean([point["shadow_skew_s"] for point in own]))
-    tap_delay = float(np.mean([point["tap_delay_s"] for point in own]))
 
-    # The sweep captured a given time after the tap edge. The ring leaves the
-    # arbiter samp_delay - neutral - tap_delay at lock, so the dead zone is
-    # moved to that margin by the measured time constant.
-    margin_ring = samp_delay - shape["neutral_s"] - tap_delay
+    # The sweep's samp_clk came a little sooner or later after the tap1 edge
+    # than the ring's, so the dead zone is moved to the ring's capture by the
+    # measured time constant.
     dead_zone = max(detector["a"]["dead_zone_s"], detector["b"]["dead_zone_s"])
-    dead_zone *= math.exp((detector["margin_s"] - margin_ring) / detector["tau_s"])
+    dead_zone *= math.exp((detector["samp_after_tap_s"] - samp_after_tap) / detector["tau_s"])
     # Where the injected ring's decisions put the balance elsewhere, their
     # offset stands for both arbiters, as the pulses only tried arbiter A.
     offsets = (detector["a"]["offset_s"] + skew, detector["b"]["offset_s"] + skew)
@@ -735,10 +889,11 @@ def report(env, blocks, cpu):
         "dead_zone_s": dead_zone,
         "arbiter_tau_s": detector["tau_s"],
     }
-    timing = {"tap_delay_s": tap_delay, "samp_delay_s": samp_delay, "early_reach_s": reach,
-              "beyond_reach": beyond}
+    timing = {"tap_delay_s": tap_delay, "arm_s": detector["arm_s"],
+              "samp_after_tap_s": samp_after_tap, "early_reach_s": reach, "beyond_reach": beyond}
     params = fit.fit_params(env["fref"], blocks["tuning"], injection, figures_in,
-                            timing, currents=blocks["currents"], band=blocks["band"])
+                            timing, currents=blocks["currents"], band=blocks["band"],
+                            period=target_period)
     params.save(env["work"] / "params.json")
     (env["work"] / "blocks.json").write_text(json.dumps(
         {**blocks, "detector": detector, "shadow_skew_s": skew, "early_reach_s": reach,
@@ -785,13 +940,22 @@ def report(env, blocks, cpu):
     print(f"fit_sweep_offset_a_ps = {(detector['a']['offset_s'] + skew) * 1e12:.3f}")
     print(f"fit_sweep_dead_zone_ps = "
           f"{max(detector['a']['dead_zone_s'], detector['b']['dead_zone_s']) * 1e12:.3f}")
-    print(f"fit_sweep_margin_ps = {detector['margin_s'] * 1e12:.2f}")
-    if detector["arbiter_delay_s"] is not None:
-        print(f"fit_arbiter_delay_ps = {detector['arbiter_delay_s'] * 1e12:.2f}")
-    for index, point in enumerate(injection):
-        print(f"inject{index}_error_ps = {point['error_s'] * 1e12:.2f}")
-        print(f"inject{index}_shift_ps = {point['shift_s'] * 1e12:.2f}")
-        print(f"inject{index}_decision = {decision(point)}")
+    print(f"fit_sweep_offset_b_ps = {(detector['b']['offset_s'] + skew) * 1e12:.3f}")
+    print(f"fit_sweep_samp_after_tap_ps = {detector['samp_after_tap_s'] * 1e12:.2f}")
+    print(f"fit_sweep_samp_b_after_tap_ps = {detector['samp_b_after_tap_s'] * 1e12:.2f}")
+    print(f"fit_sweep_tap_after_pulse_ps = {detector['pulse_after_centre_s'] * 1e12:.2f}")
+    print(f"fit_grant_setup_ps = {detector['grant_setup_s'] * 1e12:.2f}")
+    print(f"fit_grant_hold_ps = {detector['grant_hold_s'] * 1e12:.2f}")
+    print(f"fit_arm_margin_ps = "
+          f"{(shape['neutral_s'] + tap_delay - detector['arm_s']) * 1e12:.2f}")
+    for row in detector["resolve"]:
+        early, late = row["resolve_s"]
+        grant = late if row["gap_s"] > 0 else early
+        side = "late" if row["gap_s"] > 0 else "early"
+        name = f"fit_resolve_{side}{abs(row['gap_s']) * 1e12:.0f}"
+        if grant is not None:
+            print(f"{name}_grant_ps = {grant * 1e12:.2f}")
+            print(f"{name}_setup_ps = {(row['samp_s'] - grant) * 1e12:.2f}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"spice_cpu_s = {sum(cpu.values()):.1f}")

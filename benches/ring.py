@@ -45,6 +45,9 @@ CARRIES            = (15, 31, 47)
 F_MIN_HZ           = 600e6
 F_MAX_HZ           = 800e6
 
+# detector gates on every tap, nfet and pfet widths in um
+TAP_GATES          = {"small": (0.42, 0.84), "wide": (1, 2), "clock": (0.42, 0.84)}
+
 # settling time in cycles and measured whole cycles of each kind of point; a
 # band bit that switches kicks vring through the charge of its plates, by
 # its weight
@@ -205,7 +208,7 @@ def circuit(header, netlist, vdd):
         "",
         "*---- static controls through a source resistance",
         "* wake releases the ring through injpulse, whose latch sets at once",
-        "* while inj_en is low. ref_clk is held low, so samp_clk is static.",
+        "* while inj_en is low. ref_clk is held low, so no pulse arms the capture clock.",
         f"vwake wake_src 0 pwl(0 0 {RELEASE_S:g} 0 {RELEASE_S + 50e-12:g} {vdd})",
         f"rwake wake_src wake {SOURCE_OHMS}",
         f"ven   en_src 0 {vdd}",
@@ -220,8 +223,8 @@ def circuit(header, netlist, vdd):
     lines += [
         "",
         "*---- oscillator",
-        "xinj  ref_clk inj_en wtrim0 wtrim1 wtrim2 wake inj_p inj_n samp_clk run vdd_load vss injpulse",
-        "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sh0 sh4 inj_p inj_n band0 band1 band2 band3 band4",
+        "xinj  ref_clk inj_en wtrim0 wtrim1 wtrim2 wake inj_p inj_n run vdd_load vss injpulse",
+        "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sh0 sh4 sh1 sh5 inj_p inj_n band0 band1 band2 band3 band4",
         "+     run vring vdd_ring vss ring_core",
         "xidac fine0 fine1 fine2 fine3 fine4 fine5 en run vring vdd_ring vss idac",
         "cwire_vring vring vss 20f",
@@ -236,11 +239,17 @@ def circuit(header, netlist, vdd):
         f"rhold pb_hold xidac.pb {HOLD_OHMS}",
         "",
         "*---- buffers, detector and divider",
-        "xdet  sh0 sh4 tap0 tap4 samp_clk early_a late_a early_b late_b level vdd_load vss detector",
+        "xdet  sh1 sh5 tap1 tap5 inj_p samp_clk early_a late_a early_b late_b level vdd_load vss detector",
         "xdiv  tap2 en_div div_clk vdd_load vss div8",
-        "cwire_sh0 sh0 vss 3f",
-        "cwire_sh4 sh4 vss 3f",
     ]
+    for node in (0, 4):
+        lines += [
+            f"xshn{node} vss sh{node} vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 "
+            "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"xshp{node} vdd_load sh{node} vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 "
+            "ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+        ]
+    lines += [f"cwire_sh{node} sh{node} vss 3f" for node in (0, 4, 1, 5)]
     for node in range(8):
         lines += [
             f"xbuf{node} ph{node} out{node} tap{node} vdd_load vss outbuf",
@@ -250,18 +259,18 @@ def circuit(header, netlist, vdd):
         ]
         for lane in range(4):
             lines.append(f"xlane{node}{lane} out{node} vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09")
-        if node not in (0, 4):
-            # the detector's arbiter and sampler inputs, as the top copies them
-            lines += [
-                f"xda{node} vss tap{node} vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 "
-                "ad=0.58 as=0.58 pd=4.58 ps=4.58",
-                f"xdb{node} vdd_load tap{node} vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 "
-                "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-                f"xdp{node} vdd_load tap{node} vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1 l=0.15 "
-                "ad=0.29 as=0.29 pd=2.58 ps=2.58",
-                f"xdn{node} vss tap{node} vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 "
-                "ad=0.145 as=0.145 pd=1.58 ps=1.58",
-            ]
+        # the detector's tap gates, as the top copies them
+        held = {1: ("small", "wide", "clock"), 5: ("small", "wide", "clock")}
+        for kind, (width_n, width_p) in TAP_GATES.items():
+            if kind not in held.get(node, ()):
+                lines += [
+                    f"xd{kind}n{node} vss tap{node} vss vss sky130_fd_pr__nfet_01v8 w={width_n} "
+                    f"l=0.15 ad={width_n * 0.29:.4g} as={width_n * 0.29:.4g} "
+                    f"pd={2 * width_n + 0.58:.4g} ps={2 * width_n + 0.58:.4g}",
+                    f"xd{kind}p{node} vdd_load tap{node} vdd_load vdd_load sky130_fd_pr__pfet_01v8 "
+                    f"w={width_p} l=0.15 ad={width_p * 0.29:.4g} as={width_p * 0.29:.4g} "
+                    f"pd={2 * width_p + 0.58:.4g} ps={2 * width_p + 0.58:.4g}",
+                ]
     return lines
 
 

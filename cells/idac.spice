@@ -16,7 +16,7 @@ xoffb pb    en    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xm1   nb    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58 ps=80.58  $ weak inversion at the core current
 xm2   pr    nb    ns    vss   sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58 ps=80.58 m=8  $ K = 8
 xr    ns    vss   vss   sky130_fd_pr__res_generic_nd w=1 l=96                          $ about 11 kohm, sets the core current
-xm3   pr    pr    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   $ same unit as the sources
+xm3   pr    pr    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   $ same unit as the source diode
 xm4   nb    pr    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   $ same as xm3
 
 *---- start-up
@@ -32,14 +32,20 @@ xst   pr    kick  sten  vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as
 xste  sten  vdd   vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58   $ start-up runs from power-up
 
 *---- source bias
-* The core current times 40 sets pd through a diode of 128 units. pb,
-* the gate of every source, follows pd through an RC of about 1 MHz that
-* removes the core's noise. xbyp shorts the resistor for about 0.3 us
-* after en rises, while tmr charges, so the sources start with the core.
+* The core current times 40 sets pd through a diode of 128 units. Each
+* source unit is a fifth wider than a diode unit, for the two shadow stages
+* on vring, and keeps the diode's overdrive. pb, the gate of every source,
+* follows pd through an RC that removes the core's noise. The sources' own
+* gates, about 8 pF, add to xcf, so the resistor is kept near 20 kohm for a
+* corner near 1 MHz. With 80 kohm a vring step of 20 mV at the ring's
+* release coupled 0.4 mV into pb, which took over 200 ns to settle and
+* moved the ring by four fine LSB meanwhile. xbyp shorts the resistor for
+* about 0.3 us after en rises, while tmr charges, so the sources start with
+* the core.
 xmb   pd    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58 ps=80.58 m=40  $ 40 core currents, about 260 uA
 xmd   pd    pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=128 $ low overdrive, so the units keep headroom
-xrf   pd    pb    vss   sky130_fd_pr__res_high_po w=0.69 l=40                          $ about 80 kohm with xcf
-xcf   pb    vdd   sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                  $ about 2 pF, corner near 1 MHz
+xrf   pd    pb    vss   sky130_fd_pr__res_high_po w=0.69 l=10                          $ about 20 kohm, 10 pF on pb
+xcf   pb    vdd   sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                  $ about 2 pF beside the source gates
 xbyp  pd    tmr_b kb    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ start-up bypass, an nfet passes the 0.8 V bias well
 xbye  kb    en    pb    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ in series, so the bypass is open while en is low
 xtc1  tc    en_b  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak charge of the timer, two in series
@@ -51,7 +57,7 @@ xtip  tmr_b tmr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 
 *---- base source
 * One fine LSB is one unit, 1/560 of the base current.
-xbase vring pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=560 $ low overdrive for headroom at ss
+xbase vring pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8  l=0.5  ad=1.392  as=1.392  pd=10.18 ps=10.18 m=560 $ low overdrive for headroom at ss
 
 *---- segment decode
 * fine5 and fine4 become three equal segments: t1 = fine4 or fine5,
@@ -88,25 +94,25 @@ xb2p  fb2   fine2 vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xb3n  fb3   fine3 vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
 xb3p  fb3   fine3 vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ twice the nfet
 
-xu0   fd0   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58         $ unit, 2 um2 of gate for matching
+xu0   fd0   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8  l=0.5  ad=1.392  as=1.392  pd=10.18 ps=10.18        $ unit, a fifth wider than the diode's, 2.4 um2 of gate
 xv0   vring fb0   fd0   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42         $ steering pair, one unit
 xw0   dump  fine0 fd0   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xu1   fd1   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=2
+xu1   fd1   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8  l=0.5  ad=1.392  as=1.392  pd=10.18 ps=10.18 m=2
 xv1   vring fb1   fd1   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=2
 xw1   dump  fine1 fd1   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=2
-xu2   fd2   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4
+xu2   fd2   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8  l=0.5  ad=1.392  as=1.392  pd=10.18 ps=10.18 m=4
 xv2   vring fb2   fd2   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4
 xw2   dump  fine2 fd2   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4
-xu3   fd3   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=8
+xu3   fd3   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8  l=0.5  ad=1.392  as=1.392  pd=10.18 ps=10.18 m=8
 xv3   vring fb3   fd3   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8
 xw3   dump  fine3 fd3   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8
-xus1  fs1   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=16  $ segment of 16 units
+xus1  fs1   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8  l=0.5  ad=1.392  as=1.392  pd=10.18 ps=10.18 m=16  $ segment of 16 units
 xvs1  vring t1_b  fs1   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16
 xws1  dump  t1    fs1   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16
-xus2  fs2   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=16  $ segment of 16 units
+xus2  fs2   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8  l=0.5  ad=1.392  as=1.392  pd=10.18 ps=10.18 m=16  $ segment of 16 units
 xvs2  vring t2_b  fs2   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16
 xws2  dump  fine5 fs2   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16
-xus3  fs3   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=16  $ segment of 16 units
+xus3  fs3   pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4.8  l=0.5  ad=1.392  as=1.392  pd=10.18 ps=10.18 m=16  $ segment of 16 units
 xvs3  vring t3_b  fs3   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16
 xws3  dump  t3    fs3   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16
 
@@ -117,8 +123,8 @@ xws3  dump  t3    fs3   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * and the stopped ring, whose main inverters are cut, draws nothing.
 xrun  run_b run   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
 xrup  run_b run   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ twice the nfet
-xhp   hm    vss   vring vring sky130_fd_pr__pfet_01v8 w=14   l=0.15 ad=4.06   as=4.06   pd=28.58 ps=28.58 m=2  $ the ring's pfet, set against the ring's V-I
-xhn   hm    hm    hs    vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4  $ the ring's nfet as a diode
-xhs   hs    run_b vss   vss   sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58 ps=40.58  $ switch, 20 mV at 1.3 mA
+xhp   hm    vss   vring vring sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58 m=2  $ narrowed from 17 um, where vring rose 22 mV at release
+xhn   hm    hm    hs    vss   sky130_fd_pr__nfet_01v8 w=4.8  l=0.15 ad=1.392  as=1.392  pd=10.18 ps=10.18 m=4  $ the ring's nfet as a diode
+xhs   hs    run_b vss   vss   sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58  $ switch, 20 mV at 1.6 mA
 
 .ends idac

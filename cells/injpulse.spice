@@ -1,8 +1,8 @@
 *-------------------------------------------------------------------------------
-* injpulse.spice  injection pulse, width trim, sampler clock, ring release
+* injpulse.spice  injection pulse, width trim and ring release
 *-------------------------------------------------------------------------------
 
-.subckt injpulse ref_clk inj_en wtrim0 wtrim1 wtrim2 wake inj_p inj_n samp_clk run vdd vss
+.subckt injpulse ref_clk inj_en wtrim0 wtrim1 wtrim2 wake inj_p inj_n run vdd vss
 
 * input buffer
 xni1  rb       ref_clk  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ small load on ref_clk
@@ -95,22 +95,5 @@ xbn1  rlb      rl       vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15    
 xbp1  rlb      rl       vdd   vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15      ad=1.16   as=1.16   pd=8.58  ps=8.58            $ twice the nfet
 xbn2  run      rlb      vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=0.15      ad=1.74   as=1.74   pd=12.58 ps=12.58           $ drives about 80 fF of footer and stop gates
 xbp2  run      rlb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=12   l=0.15      ad=3.48   as=3.48   pd=24.58 ps=24.58          $ twice the nfet
-
-* sampler clock
-* Its own buffer keeps the delay chain off a. Most of the delay is one
-* res_high_po and MIM section, so samp_clk tracks the pulse center less
-* steeply over the corners than a gate chain would.
-xnsa  sa       rb       vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58           $ light load on rb, drives the RC section
-xpsa  sa       rb       vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ twice the nfet
-xrs1  sa       s1       vss   sky130_fd_pr__res_high_po w=0.35 l=10                                                                     $ about 11 kohm, sets most of the delay
-xcs1  s1       vss      sky130_fd_pr__cap_mim_m3_1 w=4 l=5.5                                                                    $ samp_clk about 445 ps after the pulse center at tt
-xns2  s2       s1       vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum, small load on s1
-xps2  s2       s1       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ twice the nfet
-xns3  s3       s2       vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum
-xps3  s3       s2       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ twice the nfet
-xns4  s4       s3       vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15      ad=0.29   as=0.29   pd=2.58  ps=2.58           $ taper of about 2.5
-xps4  s4       s3       vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58  ps=4.58           $ twice the nfet
-xns5  samp_clk s4       vss   vss  sky130_fd_pr__nfet_01v8     w=2.5  l=0.15      ad=0.725  as=0.725  pd=5.58  ps=5.58           $ five sampler clocks, about 40 fF
-xps5  samp_clk s4       vdd   vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.15      ad=1.45   as=1.45   pd=10.58 ps=10.58          $ twice the nfet
 
 .ends injpulse

@@ -1,5 +1,5 @@
 *-------------------------------------------------------------------------------
-* ring_core.spice  four-stage ring, shadow stage and band bank
+* ring_core.spice  four-stage ring, shadow stages and band bank
 *-------------------------------------------------------------------------------
 
 *===============================================================================
@@ -76,15 +76,15 @@ xs4   p4    band4 vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as
 * ring_core
 *===============================================================================
 
-.subckt ring_core ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sh0 sh4 inj_p inj_n
+.subckt ring_core ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sh0 sh4 sh1 sh5 inj_p inj_n
 + band0 band1 band2 band3 band4 run vring vdd vss
 
 * Node j is driven from node j+3 (mod 8), so the loop closes with one
-* crossing. Stage 0 and the shadow take run on their header, footer and stop
-* devices. The other stages have them tied on and off.
+* crossing. Stage 0 and the shadow of stage 0 take run on their header,
+* footer and stop devices. The other stages have them tied on and off.
 
 *---- run inverter
-xrn   run_b run   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ drives three headers and two stop nfets
+xrn   run_b run   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ drives two headers and two stop nfets
 xrp   run_b run   vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ twice the nfet
 
 *---- stages
@@ -93,16 +93,19 @@ xst1  ph1 ph5 ph4 ph0 vss   vdd   vss   vdd vss   vdd vring vdd vss ring_stage
 xst2  ph2 ph6 ph5 ph1 vss   vdd   vss   vdd vss   vdd vring vdd vss ring_stage
 xst3  ph3 ph7 ph6 ph2 vss   vdd   vss   vdd vss   vdd vring vdd vss ring_stage
 
-*---- shadow of stage 0
-* Driven from ph3 and ph7 like stage 0 and never injected, so sh0 and sh4
-* cross where ph0 and ph4 would without the pulse.
+*---- shadow stages
+* Never injected, so sh0 and sh4 cross where ph0 and ph4 would without the
+* pulse, and sh1 and sh5 where ph1 and ph5 would. The detector compares
+* stage 1, whose nodes swing rail to rail again after the pulse.
 xsh   sh0 sh4 ph3 ph7 vss   vdd   run_b run run_b run vring vdd vss ring_stage
+xsh1  sh1 sh5 sh4 sh0 vss   vdd   vss   vdd vss   vdd vring vdd vss ring_stage
 
 *---- gate loads
 * Each ring node drives one main inverter of the next stage. ph3 and ph7
 * drive the shadow's inverters as well, so every other node carries a dummy
-* gate pair of the same size. The shadow nodes carry a dummy for the next
-* stage and one for the shadow's load, two pairs in one device each.
+* gate pair of the same size. sh0 and sh4 drive the second shadow stage
+* and carry one dummy pair. sh1 and sh5 carry a dummy for the next stage and
+* one for the shadow's load, two pairs in one device each.
 xgn0  vss   ph0   vss   vss   sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58   $ main nfet gate
 xgp0  vring ph0   vring vring sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58  $ main pfet gate
 xgn1  vss   ph1   vss   vss   sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
@@ -115,10 +118,14 @@ xgn5  vss   ph5   vss   vss   sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as
 xgp5  vring ph5   vring vring sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58
 xgn6  vss   ph6   vss   vss   sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
 xgp6  vring ph6   vring vring sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58
-xgn8  vss   sh0   vss   vss   sky130_fd_pr__nfet_01v8 w=7    l=0.15 ad=2.03   as=2.03   pd=14.58 ps=14.58
-xgp8  vring sh0   vring vring sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58
-xgn9  vss   sh4   vss   vss   sky130_fd_pr__nfet_01v8 w=7    l=0.15 ad=2.03   as=2.03   pd=14.58 ps=14.58
-xgp9  vring sh4   vring vring sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58
+xgn8  vss   sh0   vss   vss   sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
+xgp8  vring sh0   vring vring sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58
+xgn9  vss   sh4   vss   vss   sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
+xgp9  vring sh4   vring vring sky130_fd_pr__pfet_01v8 w=12   l=0.15 ad=3.48   as=3.48   pd=24.58 ps=24.58
+xgn10 vss   sh1   vss   vss   sky130_fd_pr__nfet_01v8 w=7    l=0.15 ad=2.03   as=2.03   pd=14.58 ps=14.58
+xgp10 vring sh1   vring vring sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58
+xgn11 vss   sh5   vss   vss   sky130_fd_pr__nfet_01v8 w=7    l=0.15 ad=2.03   as=2.03   pd=14.58 ps=14.58
+xgp11 vring sh5   vring vring sky130_fd_pr__pfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58 ps=48.58
 
 *---- band bank
 xbk0  ph0 band0 band1 band2 band3 band4 vss ring_bank
@@ -131,6 +138,8 @@ xbk6  ph6 band0 band1 band2 band3 band4 vss ring_bank
 xbk7  ph7 band0 band1 band2 band3 band4 vss ring_bank
 xbk8  sh0 band0 band1 band2 band3 band4 vss ring_bank
 xbk9  sh4 band0 band1 band2 band3 band4 vss ring_bank
+xbk10 sh1 band0 band1 band2 band3 band4 vss ring_bank
+xbk11 sh5 band0 band1 band2 band3 band4 vss ring_bank
 
 *---- ring supply decoupling
 xcdec vring vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                  $ about 1 pF

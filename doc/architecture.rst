@@ -10,67 +10,98 @@ the slow and fast corners, beta 0.46 to 0.74).
 1 Timing-error detection
 ------------------------
 
-A shadow of stage 0 is placed in ring_core on vring. It is a copy of the
-stage (main inverters, cross-coupled latch, tied-off injection pair and stop
-devices, and one node's band-bank slice on each of its two nodes, switched by
-the same band bits), driven by ph3 and ph7 and never injected. Each shadow
-node also carries the gate loads that a ring node drives (a dummy main
-inverter for the next stage and a dummy copy of the shadow's own gate load),
-so that it sees exactly the load of ph0 and ph4. Its nodes sh0
-and sh4 therefore cross where ph0 and ph4 would cross without the pulse. Its
-gate load on ph3 and ph7 (one main inverter each) is copied as a dummy
-inverter gate pair on the other six nodes, so every ring node still carries
-the same load. sh0 and sh4 are buffered by copies of the outbuf ring-node and
-tap inverters, with a dummy gate pair standing in for the lane driver's first
-stage, into shtap0 and shtap4.
+Two never-injected stages are placed in ring_core on vring. The first is a
+copy of stage 0 (main inverters, cross-coupled latch, tied-off injection pair
+and stop devices, and one node's band-bank slice on each of its two nodes,
+switched by the same band bits), driven by ph3 and ph7, whose nodes sh0 and
+sh4 cross where ph0 and ph4 would cross without the pulse. The second is a
+copy of stage 1 driven by sh0 and sh4, whose nodes sh1 and sh5 cross where
+ph1 and ph5 would. Every shadow node carries the gate loads that a ring node
+drives (the next stage's main inverter, real or dummy, and a dummy copy of
+the shadow's gate load), so it sees exactly the load of its ring node. The
+shadow's gate load on ph3 and ph7 is copied as a dummy inverter gate pair on
+the other six nodes. sh1 and sh5 are buffered by copies of the outbuf
+ring-node and tap inverters, with a dummy gate pair standing in for the lane
+driver's first stage, into shtap1 and shtap5. sh0 and sh4, which no longer
+drive a buffer, carry a dummy gate pair of the outbuf ring-node inverter in
+its place.
+
+The comparison is made one stage after the injected one. The pulse shorts
+ph0 to ph4 and holds both near the middle of the swing for its width, so any
+threshold on those nodes is crossed at a time that depends on the pulse
+shape, not only on the phase that the ring keeps. Stage 1 sees that
+disturbance only through its inputs, and its nodes swing rail to rail again.
+In an injected run at typical with fixed codes (runs/detector,
+stage1_offsets), at the neutral point (no correction) the stage-0 requests
+of the first detector differed from the shadow's by -29 ps, the differential
+stage-0 crossings by -56 ps, and the differential stage-1 crossings by
+0.0 ps, which followed 1.3 times the injection's correction over plus and
+minus 40 ps of it.
 
 A new block, detector, holds two NAND arbiters (mutual-exclusion latches with
-a metastability filter): arbiter A compares the ring's request, tap0 high and
-tap4 low, with the shadow's, shtap0 high and shtap4 low, and arbiter B the
-same pairs the other way round. A request on the rising edge of tap0 alone
-was tried first and read the wrong sign on the injected ring, because the
-pulse holds both stage-0 nodes above the tap inverter's trip point and lifts
-tap0 early. Each arbiter has two grant
-outputs, and both grants of both arbiters are captured, so that an arbiter
-that has not resolved by the capture instant gives no decision (both grants
-low) rather than a default one; the logic then holds the code for that
-cycle. The shadow taps carry the same sampler and arbiter input loads as tap0
-and tap4. Each arbiter resets while both of
-its inputs are low, which happens every ring cycle, and holds its decision for
-half a ring period after the later rising edge. Three TSPC samplers with
-static output latches, all clocked by samp_clk, capture arbiter A, arbiter B
-and the level of tap0. samp_clk is moved to about 445 ps after the pulse
-centre at typical (302 ps at the fast corner, 671 ps at the slow one) (it comes from the same reference edge through the injpulse replica
-chain and extra inverter delay), inside the window from the arbiters'
-resolution (about 100 ps after the edges) to the falling edges (half a ring
-period, 625 to 833 ps).
+a metastability filter): arbiter A compares the ring's request, tap1 high and
+tap5 low, with the shadow's, shtap1 high and shtap5 low, and arbiter B the
+same pairs the other way round. Each arbiter has two grant outputs, and both
+grants of both arbiters are captured, so that an arbiter that has not
+resolved by the capture instant gives no decision (both grants low) rather
+than a default one; the logic then holds the code for that cycle. Each
+arbiter resets while both of its inputs are low, which happens every ring
+cycle, and holds its decision for half a ring period after the earlier
+request. Five TSPC samplers with static output latches, all clocked by
+samp_clk, capture both grants of arbiter A and of arbiter B and the level of
+tap1 (taken two gates into the capture chain, so it holds until the capture
+at the slow corner).
 
-When the injection holds the rising crossing of ph0, the ring edge at tap0
-leads the shadow's edge exactly when the pulse pulled the ring earlier, which
-is when the free-running ring was late (slow). The decision is therefore the
-sign of the correction itself, beta e, and not the position of an edge
-against a delayed clock. With an arbiter offset o (mismatch of the shadow
-stage, its buffers and the arbiter, a few ps), the loop balances at
-e = -o / beta, about 10 ps for o = 3 ps at beta = 0.3. The samp_clk instant
-does not enter the lock point while the arbiter resolves before it; an
-unresolved arbiter is read as no decision. A ring edge later than the
-capture window (about (1 - beta) e + 150 ps beyond samp_clk, so e of 200 to
-300 ps at the fast corner) gives a stale grant during a large phase error;
-injection with beta of at least 0.45 removes such errors within two cycles,
-and the logic counts these cycles as no decision once the level sample is
+samp_clk is made inside the detector from the ring itself. The injection
+pulse, delayed by eight inverters, arms a latch, and the first tap1 edge
+after it (rising after a rising crossing of ph0, falling after a falling
+one) fires samp_clk through a fixed chain of gates (an edge pulse, a NAND
+and a driver, about 300 ps at typical), which also clears the latch. The
+arbiters therefore get a time to resolve that scales with the corner like
+their own delay, and the capture comes long before the requests fall half a
+ring period after they rose. A samp_clk timed from ref_clk (the first
+attempt) came before arbiter A resolved for a late ring at typical and
+before the tap1 edge at the fast corner and 75 MHz, because the pulse-to-tap
+delay and the RC delay scale differently with the corner (model bench runs
+of those cells, ``runs/detector``).
+
+Each arbiter reads the four taps through inverters of its own. A NAND
+arbiter kicks its request gates when it resets, on the very edge that the
+other arbiter compares next, which moved that edge by about 9 ps with the
+previous decision while both arbiters shared the tap gates.
+
+When the injection holds the rising crossing of ph0, the ring's ph1 edge
+leads the shadow's sh1 edge exactly when the pulse pulled the ring earlier,
+which is when the free-running ring was late (slow). The decision is
+therefore the sign of the correction itself, beta e, and not the position of
+an edge against a delayed clock. With an arbiter offset o (mismatch of the
+shadow stages, their buffers and the arbiter, a few ps), the loop balances at
+e = -o / beta, about 10 ps for o = 3 ps at beta = 0.3. A ring edge later than
+the capture window gives a stale grant during a large phase error; injection
+with beta of at least 0.45 removes such errors within two cycles, and the
+logic counts these cycles as no decision once the level sample is
 inconsistent.
 
-The tap0 level sample tells which crossing is held. At samp_clk, tap0 is high
-a quarter ring period after a rising crossing of ph0 and low after a falling
-one. The logic uses arbiter A when the level is high and arbiter B when it is
-low, so a ring that locks on the falling crossing (ph4 rising at the pulse)
-is tracked with the same sign. No decision is ever inverted.
+The tap1 level sample tells which crossing is held. At samp_clk, tap1 is high
+after a rising crossing of ph0 (one stage later) and low after a falling one. The logic uses
+arbiter A when the level is high and arbiter B when it is low, so a ring that
+locks on the falling crossing (ph4 rising at the pulse) is tracked with the
+same sign. No decision is ever inverted.
 
-Tap loads: tap0 drives the level sampler and arbiter A, tap4 drives arbiter
-B and a dummy sampler input, and every other tap carries a dummy sampler
-input and a dummy arbiter input, so the eight taps load their buffers alike
-except tap2, which also drives div8 (the spacing work that comes with the drawn core
-equalises it).
+Tap loads: tap1 and tap5 each drive a minimum and a wider inverter (one for
+each arbiter), tap1 also drives the capture clock, and every ring and
+shadow tap carries dummies for the gates that it does not drive, so the eight taps load their buffers alike except
+tap2, which also drives div8 (the spacing work that comes with the drawn
+core equalises it).
+
+The two shadow stages draw two stages' current from vring, half as much
+again as the four ring stages. Against the first shadow design (five stages)
+the second shadow adds a fifth, and the ring ran about 9% slower at the same
+DAC code (three bands at typical in the run above). Every DAC unit is made a
+fifth wider at the same gate bias, so the units keep their headroom, the
+standby holding load is scaled by the same share, and the range and overlap
+rows are measured again at every corner. Power grows by about 0.6 mW against
+the 10 mW row.
 
 Pulse gating (one pulse in 16 or 32 skipped, with a slow loop trimming
 samp_clk) was the other choice. It was not taken because it needs a
@@ -78,8 +109,7 @@ calibration loop whose convergence is far slower than any transistor run
 (one skipped sample in 16 cycles, at 2 to 3 ps a trim step over 40 steps),
 so the transistor loop would rest on a trim preset found by a separate bench,
 and because the model then carries half a trim step divided by (1 - beta)
-into the timing error. The shadow adds one stage's current to vring (about
-a quarter more ring current, 0.5 to 0.7 mW) and about 60 devices.
+into the timing error.
 
 2 Frequency-tracking logic
 --------------------------
@@ -89,8 +119,10 @@ The FTL steps the fine code once a reference cycle from the chosen decision:
 down. Acquisition steps one LSB a cycle, tracking integrates 1/16 LSB a
 decision into a 6-bit code through a first-order sigma-delta (at most one code
 step a cycle). The decision is registered on the ref_clk edge after samp_clk
-(samp_clk is about 1.3 ns after the ref_clk edge, so there is 7.5 to 12 ns of
-margin).
+(samp_clk follows the ref_clk edge through the pulse, the ring's stage-1 edge
+and the capture chain, about 2 ns at typical and under 3.5 ns at the slow
+corner with a quarter period of phase error, so there are more than 6.5 ns
+of margin).
 
 3 Ring supply and standby
 -------------------------
@@ -153,15 +185,24 @@ dead zone from a detector bench. cocotb runs the RTL against this model.
 6 Loop bench and CPU time
 -------------------------
 
-The loop bench measures the blocks at the corner (a short ring run around the
-target band, one injection run, the detector's offset), presets the codes
-from that fit through the controller's test registers, starts within two LSB
-of the settled code, then runs settle, two standby and wake cycles with the
-reference stepped by plus and minus T_out/6 from the second reference edge
-after the ring's release (the first pulse releases the ring aligned), and
-the first error sample checked against 60 degrees, and a 1% reference step
-that is compared with the model. Budget: at most 15 CPU-minutes a run, six
-runs, about 90 CPU-minutes, within a CI of 30 minutes on 8 cores and 200
-CPU-minutes in all. The cost of one reference cycle of the whole deck is
-measured first; where a corner's run would exceed 30 minutes, the
-specification's two-run fallback is built for it.
+The loop bench fits band and fine code from free-running runs of the top at
+the corner (three coarse bands, then two fine codes on the chosen band),
+presets them through the controller's test registers and starts in
+tracking. Its schedule at 100 MHz is 23 cycles of preset with the ring
+stopped, the release by the first pulse after wake (about cycle 26), a 20
+degree reference step at cycle 28.5, 16 cycles of settling and a judged
+window of 32 cycles, 78 cycles in all. The time step is at most a ring
+period over 125, at a transient tolerance of 7, which ngspice otherwise
+forces to 1 in a deck with a d_cosim device (the phase stays within 4 ps of
+a tolerance of 1 over six cycles, and the running cycles take 29% fewer
+iterations). The logic's outputs are delayed by 20 ps, longer than the
+largest step, so that Icarus is never asked to step back.
+
+Budget: at most 15 CPU-minutes a run, six runs, within a CI of 30 minutes
+on 8 cores and 200 CPU-minutes in all. The cuts above brought a run from
+about 1500 to about 1000 CPU-s with the cells of the first shadow design.
+With the second shadow stage and the capture clock the 78 cycles took 1650
+to 2000 CPU-s, and the fit another 270 to 340, on a machine shared with
+other runs (``runs/loop2``), so a run is still above 15 CPU-minutes. The standby and wake cycles and the 1%
+step would double the run, and the specification's two-run fallback that
+would serve in their place is not built yet.

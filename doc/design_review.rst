@@ -297,3 +297,151 @@ simulation. Each finding below is kept with the change made to the plan.
      - The cost of one reference cycle is measured first, and the two-run
        fallback is built for a corner over 30 minutes.
      - CPU time printed by ``loop``
+
+
+4 Findings on stage-1 detection
+-------------------------------
+
+The change of section 1 of the plan (the comparison moved from stage 0 to a
+second shadow stage copying stage 1) was read for faults before it was
+built, from the specification and the plan only, by arithmetic with no
+circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - E1
+     - samp_clk is timed from ref_clk, so after a -1% reference step at the
+       slow corner and 100 MHz the ring sits about 220 ps early and tap1 has
+       fallen before samp_clk; the FTL then gets no decisions.
+     - High
+     - samp_clk is made from the ring's tap1 edge after each pulse (see the
+       findings of section 5). The model bench then showed the ref_clk-timed samp_clk to fail at
+       typical as well.
+     - Injected runs at typical and slow with fixed codes
+       (``runs/detector``); ``loop`` 1% step (rows model_fine, model_phase,
+       not built yet)
+   * - E2
+     - The 0.0 ps neutral point was measured on differential stage-1
+       crossings at typical, not at the arbiter inputs that decide.
+     - High
+     - The arbiters' balance is measured with the injected ring at every
+       corner and both ends.
+     - ``model`` (decisions against the injected error, offset_ring);
+       ``loop`` (row te)
+   * - E3
+     - The plan's share of the extra current was wrong: two shadow stages on
+       four ring stages are a half more, not a third.
+     - Medium
+     - Text mended. Against the five-stage design the second shadow adds a
+       fifth, and every DAC unit is a fifth wider at the same bias.
+     - ``ring`` (rows range_low, range_high, band_overlap); ``loop`` (row
+       power)
+   * - E4
+     - With two shadow stages the mismatch of the shadow path doubles, and no
+       offset budget is given (25 ps at beta 0.45 allows a sigma of about
+       5 ps).
+     - Medium
+     - Open. A fixed-seed mismatch run of the injected detector comes with
+       the drawn core and its spacing bench.
+     - Not run yet (pending with spacing)
+   * - E5
+     - sh0 and sh4 lost the ring-node buffer load, and shtap1 and shtap5
+       had no level-sampler dummy.
+     - Medium
+     - Dummy outbuf inverter gates on sh0 and sh4, sampler dummies on shtap1,
+       shtap5 and tap5.
+     - ``model`` tuning runs (shadow skew printed)
+   * - E6
+     - The plan named three samplers, too few for both grants of both
+       arbiters and the level.
+     - Medium
+     - Text mended: five samplers were already built.
+     - ``model`` detector sweep (both grants low when unresolved)
+   * - E7
+     - A timing error read against the shadow would hide the shadow's own
+       offset.
+     - Medium
+     - The loop bench measures e from the ring alone, extrapolating ph0's
+       free-running crossings to the pulse centre.
+     - ``tests/test_measure.py``; ``loop`` (row te)
+   * - E8
+     - At the fast corner and 75 MHz the later samp_clk leaves only 6 to
+       32 ps for the arbiter to resolve.
+     - Low
+     - Removed with E1: the capture follows the ring's own edge through a
+       fixed gate chain.
+     - ``model`` (samp delay at each corner)
+
+
+5 Findings on the ring-timed capture
+------------------------------------
+
+The capture clock made from tap1 and the separate arbiter inputs were
+written into the cells in answer to E1 and to a model bench run that showed
+the arbiters' shared tap gates moving each other's edges. The plan with this
+change was then read for faults, from the specification and the plan only,
+by arithmetic with no circuit simulation; the cells were not committed
+before the findings below were taken in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - F1
+     - The latch is armed by the pulse delayed by eight inverters. With the
+       ring early by much of a quarter period the stage-1 edge comes before
+       the arm, samp_clk fires on the opposite edge half a period later and
+       the logic reads the other crossing.
+     - High
+     - Open. At typical and at the slow corner in lock the arm precedes the
+       firing edge by about 190 and 200 ps, so errors up to about 350 ps
+       early are captured; larger ones, and a 60 degree step at wake, are
+       not checked.
+     - Injected runs with fixed codes (``runs/detector``); ``loop`` relock
+       (row relock, not built yet)
+   * - F2
+     - The shadow taps must carry exactly the detector loads of tap1 and
+       tap5, or the loads set an offset.
+     - High
+     - Both shadow taps carry a minimum and a wide inverter and a capture
+       inverter gate, as tap1 and tap5 do.
+     - ``model`` (offsets A and B); ``loop`` (row te)
+   * - F3
+     - The level sampler read tap1 about 100 ps before its next edge at the
+       slow corner.
+     - Medium
+     - The level is read from the capture chain, two gates after the
+       firing edge, so it holds through the capture.
+     - Injected runs at slow (samp_clk 403 ps after the tap1 edge, 316 ps
+       before the next)
+   * - F4
+     - A cycle with no samp_clk (ring stopped, standby, wake) leaves the
+       previous decision in the samplers, and the arm latch has no reset.
+     - Medium
+     - Open. The logic holds the code in standby; the first cycle after a
+       wake may reuse a stale decision.
+     - ``loop`` relock (not built yet)
+   * - F5
+     - The reset kick through each arbiter's own input inverter was not
+       measured.
+     - Low
+     - Open.
+     - ``model`` sweep with repeated lags
+   * - F6
+     - The logic's timing text still gave the ref_clk-timed samp_clk.
+     - Low
+     - Text mended (samp_clk about 2 ns after the ref_clk edge, more than
+       6.5 ns of margin).
+     - ``logic``, and the flow's constraints when built

@@ -160,8 +160,45 @@ the free-running shadow, whose nodes swing from the rails. The injected
 request is therefore late by about 17 ps at zero error, and the loop parks
 the ring early by that amount divided by beta.
 
-Fix. None in the detector yet. A wider pulse (wtrim 6) raises beta and
-shrinks the parked error, and the loop bench runs at that trim. A request
-timed on the differential crossing of each node pair, as the timing error
-itself is defined, would remove the offset; it stays open with the rows lock
-and te.
+Fix. The comparison moved one stage on: a second shadow stage, a copy of
+stage 1 driven by the first shadow, is compared with ph1 and ph5 through
+their taps. In an injected run at typical with fixed codes the differential
+stage-1 crossings of ring and shadow agreed within 0.1 ps at the neutral
+point, where the stage-0 requests had differed by 29 ps
+(``runs/detector``, stage1_offsets). The extra stage on vring slowed the
+ring by about 9%, and the DAC units were made a fifth wider.
+
+10 Capture timed from the reference
+-----------------------------------
+
+With stage-1 detection and samp_clk still made from ref_clk through the
+injpulse RC, the typical loop run read every decision as early and walked
+the code down by four LSB (``runs/loop2``, a6).
+
+Cause. The stage-1 requests come a stage delay later, and the RC delay and
+the path from the pulse to tap1 scale differently over the corners. At
+typical samp_clk came before arbiter A resolved for a late ring, so only
+early decisions were captured, and at the fast corner and 75 MHz it came
+before the tap1 edge itself (model bench runs of those cells).
+
+Fix. The detector makes samp_clk from the first tap1 edge after each
+pulse, through a fixed chain of gates. In injected runs with fixed codes
+the capture came 300 ps after the tap1 edge at typical and 403 ps at the
+slow corner, with 330 and 316 ps left before the next tap1 edge, and the
+decisions changed sign within 2 ps of the injection's neutral point
+(``runs/detector``, capture_runs).
+
+11 Arbiters moving each other's edges
+-------------------------------------
+
+The model bench's sweep of the detector on ideal edges found arbiter
+offsets of -16 and +8 ps where about 3 ps was expected, and a tap5 fall
+that moved by 9 ps with arbiter B's previous decision.
+
+Cause. Both arbiters took their requests from the same tap gates. A NAND
+arbiter that resets swings its output against the request gates' overlap
+capacitance, on the edge that the other arbiter compares next, and the
+minimum tap inverter could not hold the node.
+
+Fix. Each arbiter reads every tap through inverters of its own, so a reset
+kick stays on that arbiter's inputs.

@@ -227,24 +227,24 @@ def fit_arbiter(sweep):
             "step_s": resolution}
 
 
-def fit_capture(sweep):
-    """Arbiter delay: the least time from the first tap edge to samp_clk at
-    which the grant is captured, from dicts of delay_s and resolved."""
+def fit_arm(sweep):
+    """The earliest ring tap1 edge, after the pulse centre, that fires
+    samp_clk, from dicts of after_centre_s and fired."""
     rows = []
     for index, point in enumerate(sweep):
         try:
-            rows.append((_number(f"capture[{index}].delay_s", point["delay_s"]),
-                         _flag(f"capture[{index}].resolved", point["resolved"])))
+            rows.append((_number(f"arm[{index}].after_centre_s", point["after_centre_s"]),
+                         _flag(f"arm[{index}].fired", point["fired"])))
         except (KeyError, TypeError) as error:
-            raise ValueError(f"capture[{index}]: needs delay_s and resolved") from error
+            raise ValueError(f"arm[{index}]: needs after_centre_s and fired") from error
     rows.sort()
-    resolved = [delay for delay, flag in rows if flag]
-    missed = [delay for delay, flag in rows if not flag]
-    if not resolved or not missed:
-        raise ValueError("capture: the sweep does not bracket the arbiter delay")
-    if max(missed) > min(resolved):
-        raise ValueError("capture: a later capture missed a grant that an earlier one held")
-    return (max(missed) + min(resolved)) / 2
+    fired = [time for time, flag in rows if flag]
+    missed = [time for time, flag in rows if not flag]
+    if not fired or not missed:
+        raise ValueError("arm: the sweep does not bracket the arming of samp_clk")
+    if max(missed) > min(fired):
+        raise ValueError("arm: an edge missed samp_clk after an earlier one fired it")
+    return (max(missed) + min(fired)) / 2
 
 
 def fit_decisions(points, neutral, correction_of, least_error=EARLY_LEAST_S):
@@ -315,16 +315,18 @@ def fit_decisions(points, neutral, correction_of, least_error=EARLY_LEAST_S):
 # ------------------------------------------------------------------------------
 
 def fit_params(fref_hz, tuning, injection, detector, timing, currents=None, base=None,
-               band=None):
+               band=None, period=None):
     """Params from measured figures.
 
     tuning: ring points (band, fine, frequency_hz). injection: single-pulse
     points (error_s, shift_s). detector: offset_a_s, offset_b_s,
-    dead_zone_s and optionally arbiter_tau_s. timing: tap_delay_s,
-    samp_delay_s, early_reach_s and beyond_reach.
+    dead_zone_s and optionally arbiter_tau_s. timing: tap_delay_s, arm_s,
+    samp_after_tap_s, early_reach_s and beyond_reach.
     currents: the DAC's current at every code, or None. band: the band whose
-    fine points set the fine curve, else the one with most codes. Fields not
-    measured (noise, taper, restart) come from base, or the nominal set."""
+    fine points set the fine curve, else the one with most codes. period: the
+    ring period of the injection runs, else that of the band at fine 32.
+    Fields not measured (noise, taper, restart) come from base, or the
+    nominal set."""
     base = base or Params.nominal(fref_hz)
     rows = tuning_points(tuning)
     codes = {}
@@ -333,7 +335,7 @@ def fit_params(fref_hz, tuning, injection, detector, timing, currents=None, base
     target = band if band is not None else max(codes, key=lambda key: (len(codes[key]), -key))
     fine_rel = fit_fine_curve(rows, target, currents)
     band_hz = fit_band_table(rows, fine_rel, base.band_hz)
-    period = 1 / (band_hz[target])
+    period = 1 / band_hz[target] if period is None else _number("period", period, True)
     shape = fit_injection(injection, period, base.taper)
 
     values = {}
@@ -342,7 +344,7 @@ def fit_params(fref_hz, tuning, injection, detector, timing, currents=None, base
             values[name] = _number(f"detector.{name}", detector[name])
         except KeyError as error:
             raise ValueError(f"detector: missing {name}") from error
-    for name in ("tap_delay_s", "samp_delay_s", "early_reach_s", "beyond_reach"):
+    for name in ("tap_delay_s", "arm_s", "samp_after_tap_s", "early_reach_s", "beyond_reach"):
         try:
             values[name] = _number(f"timing.{name}", timing[name], name != "beyond_reach")
         except KeyError as error:
@@ -365,20 +367,21 @@ def fit_summary(params, band):
     code = FINE_MID
     lsb = params.fine_rel[code + 1] / params.fine_rel[code] - 1
     return {
-        "fit_band":            band,
-        "fit_f_fine32_mhz":    params.band_hz[band] / 1e6,
-        "fit_fine_lsb_pct":    lsb * 100,
-        "fit_fine_span_pct":   (params.fine_rel[-1] / params.fine_rel[0] - 1) * 100,
-        "fit_band_step_pct":   (params.band_hz[max(band - 1, 0)] / params.band_hz[max(band, 1)]
-                                - 1) * 100,
-        "fit_beta_late":       params.beta_late,
-        "fit_beta_early":      params.beta_early,
-        "fit_neutral_ps":      params.neutral_s * 1e12,
-        "fit_offset_a_ps":     params.offset_a_s * 1e12,
-        "fit_offset_b_ps":     params.offset_b_s * 1e12,
-        "fit_dead_zone_ps":    params.dead_zone_s * 1e12,
-        "fit_arbiter_tau_ps":  params.arbiter_tau_s * 1e12,
-        "fit_tap_delay_ps":    params.tap_delay_s * 1e12,
-        "fit_samp_delay_ps":   params.samp_delay_s * 1e12,
-        "fit_early_reach_ps":  params.early_reach_s * 1e12,
+        "fit_band":              band,
+        "fit_f_fine32_mhz":      params.band_hz[band] / 1e6,
+        "fit_fine_lsb_pct":      lsb * 100,
+        "fit_fine_span_pct":     (params.fine_rel[-1] / params.fine_rel[0] - 1) * 100,
+        "fit_band_step_pct":     (params.band_hz[max(band - 1, 0)] / params.band_hz[max(band, 1)]
+                                  - 1) * 100,
+        "fit_beta_late":         params.beta_late,
+        "fit_beta_early":        params.beta_early,
+        "fit_neutral_ps":        params.neutral_s * 1e12,
+        "fit_offset_a_ps":       params.offset_a_s * 1e12,
+        "fit_offset_b_ps":       params.offset_b_s * 1e12,
+        "fit_dead_zone_ps":      params.dead_zone_s * 1e12,
+        "fit_arbiter_tau_ps":    params.arbiter_tau_s * 1e12,
+        "fit_tap_delay_ps":      params.tap_delay_s * 1e12,
+        "fit_arm_ps":            params.arm_s * 1e12,
+        "fit_samp_after_tap_ps": params.samp_after_tap_s * 1e12,
+        "fit_early_reach_ps":    params.early_reach_s * 1e12,
     }

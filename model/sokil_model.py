@@ -9,7 +9,8 @@ relative to the injection's neutral point, positive when the ring is late:
 g is the correction of one injection. It is linear with slope beta near the
 held crossing, saturates, and changes sign a quarter period out, where the
 other crossing of ph0 is nearer and takes over. The detector compares the
-injected tap edge with the shadow's, so its input is g(e) + o."""
+injected tap edge with the shadow's, so its input is g(e) + o, and samp_clk
+captures it a fixed delay after the ring's own tap1 edge."""
 
 import dataclasses
 import json
@@ -59,8 +60,9 @@ class Params:
     beyond_reach:     float      # read beyond it: +1 late, -1 early, 0 the offset
     dead_zone_s:      float      # no grant below this gap, nominal capture
     arbiter_tau_s:    float      # metastability time constant
-    tap_delay_s:      float      # ring node to tap
-    samp_delay_s:     float      # pulse centre to samp_clk
+    tap_delay_s:      float      # ring edge to its tap1 edge
+    arm_s:            float      # earliest tap1 edge after the pulse centre that fires samp_clk
+    samp_after_tap_s: float      # ring tap1 edge to samp_clk
     capture_error_s:  float      # samp_clk moved from where the fit found it
     jitter_s:         float      # ring edge noise a reference cycle, rms
     arbiter_noise_s:  float      # arbiter input noise, rms
@@ -82,9 +84,10 @@ class Params:
             beyond_reach    = 0.0,
             dead_zone_s     = 1e-12,
             arbiter_tau_s   = 30e-12,
-            tap_delay_s     = 80e-12,
-            samp_delay_s    = 300e-12,
-            capture_error_s = 0.0,
+            tap_delay_s      = 240e-12,
+            arm_s            = 160e-12,
+            samp_after_tap_s = 300e-12,
+            capture_error_s  = 0.0,
             jitter_s        = 0.2e-12,
             arbiter_noise_s = 0.2e-12,
             restart_s       = 0.0,
@@ -119,7 +122,7 @@ class Params:
             raise ValueError("Params.beyond_reach: -1, 0 or 1")
         if self.arbiter_tau_s <= 0:
             raise ValueError("Params.arbiter_tau_s: must be positive")
-        for name in ("early_reach_s", "dead_zone_s", "tap_delay_s", "samp_delay_s",
+        for name in ("early_reach_s", "dead_zone_s", "tap_delay_s", "arm_s", "samp_after_tap_s",
                      "jitter_s", "arbiter_noise_s"):
             if getattr(self, name) < 0:
                 raise ValueError(f"Params.{name}: negative")
@@ -223,55 +226,77 @@ class Plant:
         p = self.params
         return correction(e, period, p.beta_late, p.beta_early, p.taper)
 
-    def _grants(self, difference, resolved, dead_zone):
-        if not resolved or abs(difference) < dead_zone:
+    def _grants(self, difference, dead_zone):
+        if abs(difference) < dead_zone:
             return 0, 0
         return int(difference < 0), int(difference > 0)
 
+    def _dead_zone(self, resolve):
+        """Dead zone for a mutex given resolve seconds from its first request
+        to samp_clk, against samp_after_tap_s at the fit."""
+        p = self.params
+        extra = (resolve - p.samp_after_tap_s) / p.arbiter_tau_s
+        return p.dead_zone_s * math.exp(min(max(-extra, -50.0), 50.0))
+
     def detect(self, e, period, inj_en):
-        """Detector captures for ring edge error e, and the correction g."""
+        """Detector captures for ring edge error e, and the correction g.
+        Edge times are taken after the pulse centre."""
         p = self.params
         error, rising = held_error(e, period)
         g = self.g(e, period) if inj_en else 0.0
         noise = self.rng.normal(0.0, p.arbiter_noise_s) if p.arbiter_noise_s else 0.0
+        offset_held = p.offset_a_s if rising else p.offset_b_s
+        offset_other = p.offset_b_s if rising else p.offset_a_s
 
         # Held crossing: injected tap edge against the shadow's. An edge that
         # crossed before the pulse could reach it has passed both taps
-        # unmoved, and its arbiter reads what the fit saw there, or the
-        # offset alone.
+        # unmoved, and the pulse moves the opposite crossing instead.
         reached = error >= -p.early_reach_s
         moved = g if reached else 0.0
         tap_edge = p.neutral_s + error - moved + p.tap_delay_s
-        offset_held = p.offset_a_s if rising else p.offset_b_s
-        offset_other = p.offset_b_s if rising else p.offset_a_s
         shadow_edge = tap_edge + moved + offset_held
         first_edge = min(tap_edge, shadow_edge)
-        capture = p.samp_delay_s + p.capture_error_s
 
-        # The mutex starts to resolve at the first request. Left less time
-        # before the capture than at the fit, it needs a wider input gap, by
-        # the metastability law, and an edge past the capture gets no grant.
-        margin = p.capture_error_s - (first_edge - p.neutral_s - p.tap_delay_s)
-        dead_zone = p.dead_zone_s * math.exp(min(max(-margin / p.arbiter_tau_s, -50.0), 50.0))
-        held = self._grants(moved + offset_held + noise, True, dead_zone)
-        if not reached and p.beyond_reach:
-            held = (int(p.beyond_reach < 0), int(p.beyond_reach > 0))
+        # samp_clk follows the first ring tap1 edge after the armed pulse. An
+        # edge before the arming fires nothing, so the opposite crossing,
+        # which carries the part of the correction that the held one missed,
+        # sets the capture.
+        opposite_edge = tap_edge + period / 2 - (g - moved)
+        armed = tap_edge >= p.arm_s
+        capture = (tap_edge if armed else opposite_edge) + p.samp_after_tap_s + p.capture_error_s
 
-        # The other arbiter holds the previous crossing, which no pulse
-        # touched, until the held edges reach its inputs. Once only the
-        # ring's has, the shadow's request stands alone and takes the grant.
-        edge_late = tap_edge > capture
+        # The held arbiter resolves from its first request, and holds its
+        # grant until that request falls half a period later.
+        if capture < first_edge + period / 2:
+            held = self._grants(moved + offset_held + noise, self._dead_zone(capture - first_edge))
+        else:
+            held = (0, 0)
+
+        # The other arbiter holds the previous crossing until the held edges
+        # reach its inputs, and grants the shadow while only the ring's has.
+        # It then resets, and compares the opposite crossing.
         if capture < first_edge:
-            other = self._grants(offset_other + noise, True, p.dead_zone_s)
-        elif capture < shadow_edge:
+            other = self._grants(offset_other + noise, p.dead_zone_s)
+        elif capture < min(shadow_edge, opposite_edge):
             other = (1, 0)
         elif capture < tap_edge:
             other = (0, 1)
+        elif capture >= opposite_edge:
+            difference = g - moved + offset_other
+            other = self._grants(difference + noise,
+                                 self._dead_zone(capture - opposite_edge - min(difference, 0.0)))
         else:
             other = (0, 0)
 
-        level = int(rising != edge_late)
+        # tap1 shows the held crossing from its edge to the opposite one
+        shows_held = tap_edge <= capture < opposite_edge
+        level = int(rising == shows_held)
         grants_a, grants_b = (held, other) if rising else (other, held)
+
+        # Beyond the reach the read arbiter gives what the fit saw there
+        if not reached and p.beyond_reach:
+            forced = (int(p.beyond_reach < 0), int(p.beyond_reach > 0))
+            grants_a, grants_b = (forced, grants_b) if level else (grants_a, forced)
         return grants_a + grants_b + (level,), g, rising
 
     def cycle(self, band, fine, inj_en, run, t_ref=None):

@@ -97,14 +97,43 @@ def test_dead_zone_gives_no_decision():
     assert sample.decision == 0
 
 
-def test_edge_past_the_capture_reads_the_other_arbiters_offset():
+def test_capture_follows_the_ring_tap_edge_however_late():
     params = quiet(offset_a_s=3 * PS, offset_b_s=-3 * PS, beta_late=0.3, beta_early=0.3)
     period = params.period(3, 40)
-    late = 280 * PS
-    plant = Plant(params, 3, 40, phase=late / period * 360)
+    plant = Plant(params, 3, 40, phase=280 * PS / period * 360)
     sample = plant.cycle(3, 40, 1, 1)
-    assert sample.level == 0
+    assert sample.level == 1
+    assert sample.decision == 1
+
+
+def test_edge_before_the_arming_is_read_on_the_opposite_crossing():
+    params = quiet(offset_a_s=3 * PS, offset_b_s=-3 * PS, early_reach_s=250 * PS,
+                   arm_s=250 * PS)
+    period = params.period(3, 40)
+    plant = Plant(params, 3, 40, phase=-200 * PS / period * 360)
+    sample = plant.cycle(3, 40, 1, 1)
+    assert (sample.early_a, sample.late_a, sample.level) == (0, 0, 0)
     assert sample.decision == -1
+
+
+def test_capture_past_half_a_period_reads_the_opposite_crossing():
+    params = quiet(samp_after_tap_s=700 * PS, offset_b_s=10 * PS, arbiter_tau_s=400 * PS)
+    period = params.period(3, 40)
+    assert params.samp_after_tap_s > period / 2
+    plant = Plant(params, 3, 40, phase=20 * PS / period * 360)
+    sample = plant.cycle(3, 40, 1, 1)
+    assert (sample.early_a, sample.late_a, sample.early_b, sample.late_b) == (0, 0, 0, 1)
+    assert sample.level == 0
+
+
+def test_dead_zone_widens_as_the_capture_comes_sooner():
+    params = quiet(offset_a_s=0.0, offset_b_s=0.0, dead_zone_s=1 * PS, neutral_s=0.0,
+                   beta_late=0.5, beta_early=0.5, arbiter_tau_s=30 * PS)
+    period = params.period(3, 40)
+    phase = 4 * PS / period * 360
+    assert Plant(params, 3, 40, phase=phase).cycle(3, 40, 1, 1).decision == 1
+    sooner = params.replace(capture_error_s=-60 * PS)
+    assert Plant(sooner, 3, 40, phase=phase).cycle(3, 40, 1, 1).decision == 0
 
 
 def test_ring_cycles_add_up_to_the_ratio_in_lock():
@@ -221,7 +250,8 @@ def synthetic_measurements(params, band=3):
         injection.append(dict(error_s=error, shift_s=-g))
     detector = dict(offset_a_s=params.offset_a_s, offset_b_s=params.offset_b_s,
                     dead_zone_s=params.dead_zone_s)
-    timing = dict(tap_delay_s=params.tap_delay_s, samp_delay_s=params.samp_delay_s,
+    timing = dict(tap_delay_s=params.tap_delay_s, arm_s=params.arm_s,
+                  samp_after_tap_s=params.samp_after_tap_s,
                   early_reach_s=params.early_reach_s, beyond_reach=params.beyond_reach)
     return tuning, injection, detector, timing
 
@@ -273,9 +303,15 @@ def test_arbiter_sweep_with_interleaved_grants_fails():
         fit.fit_arbiter(sweep)
 
 
-def test_capture_sweep_gives_the_arbiter_delay():
-    sweep = [dict(delay_s=d * PS, resolved=int(d >= 60)) for d in range(20, 120, 10)]
-    assert fit.fit_capture(sweep) == pytest.approx(55 * PS)
+def test_arm_sweep_gives_the_earliest_edge_that_fires():
+    sweep = [dict(after_centre_s=d * PS, fired=int(d >= 160)) for d in range(100, 300, 10)]
+    assert fit.fit_arm(sweep) == pytest.approx(155 * PS)
+
+
+def test_arm_sweep_that_fires_everywhere_fails():
+    sweep = [dict(after_centre_s=d * PS, fired=1) for d in range(100, 300, 10)]
+    with pytest.raises(ValueError, match="bracket"):
+        fit.fit_arm(sweep)
 
 
 def test_loop_settles_from_two_lsb_at_nominal():
@@ -352,8 +388,8 @@ def test_decisions_with_a_miss_between_read_edges_fail():
         fit.fit_decisions(points, 0.0, linear(0.5))
 
 
-def test_edge_before_the_pulse_reach_reads_the_offset():
-    params = quiet(offset_a_s=2 * PS, early_reach_s=100 * PS, neutral_s=0.0)
+def test_armed_edge_before_the_pulse_reach_reads_the_offset():
+    params = quiet(offset_a_s=2 * PS, early_reach_s=100 * PS, neutral_s=0.0, arm_s=50 * PS)
     plant = Plant(params, 3, 40, phase=-150 * PS / params.period(3, 40) * 360)
     sample = plant.cycle(3, 40, 1, 1)
     assert sample.level == 1
@@ -365,3 +401,11 @@ def test_edge_beyond_the_reach_reads_as_the_fit_found():
     params = quiet(offset_a_s=-2 * PS, early_reach_s=100 * PS, neutral_s=0.0, beyond_reach=1.0)
     plant = Plant(params, 3, 40, phase=-150 * PS / params.period(3, 40) * 360)
     assert plant.cycle(3, 40, 1, 1).decision == 1
+
+
+def test_unarmed_edge_before_the_pulse_reach_reads_the_missed_correction():
+    params = quiet(offset_b_s=2 * PS, early_reach_s=100 * PS, neutral_s=0.0, arm_s=160 * PS)
+    plant = Plant(params, 3, 40, phase=-150 * PS / params.period(3, 40) * 360)
+    sample = plant.cycle(3, 40, 1, 1)
+    assert sample.level == 0
+    assert (sample.early_b, sample.late_b) == (1, 0)

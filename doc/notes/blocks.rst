@@ -7,14 +7,15 @@ Reference, injection, detector, sampler, divider and buffer blocks
 
 The reference path starts at refrx, which squares the crystal signal into ref_clk.
 injpulse turns each rising edge of ref_clk into one injection pulse (inj_p, with
-inj_n as its complement) for the transmission gate of ring stage 0. It also
-makes samp_clk for the detector and run, which releases the ring. Every ring
-node drives one outbuf, whose lane output goes to the phase interpolators and
-whose tap goes to the detector (tap0 and tap4), the divider (tap2) or a dummy
-load. The detector compares the injected ring with an uninjected shadow of
-stage 0 and gives the early and late decisions and the held crossing to the
-logic, and div8 gives div_clk for the band search and the watchdog. All blocks
-are transistor-level subcircuits on the SKY130 PDK, one block a file in
+inj_n as its complement) for the transmission gate of ring stage 0, and it makes
+run, which releases the ring. Every ring node drives one outbuf, whose lane
+output goes to the phase interpolators and whose tap goes to the detector (tap1
+and tap5), the divider (tap2) or a dummy load. ring_core also holds two shadow
+stages that are never injected. The detector compares stage 1 of the injected
+ring with the second shadow stage (sh1 and sh5), makes its own capture clock
+samp_clk from tap1, and gives the early and late decisions and the held crossing
+to the logic. div8 gives div_clk for the band search and the watchdog. All
+blocks are transistor-level subcircuits on the SKY130 PDK, one block a file in
 ``cells/``, and cells/sokil.spice connects them into the analog top.
 
 1.1 outbuf
@@ -46,27 +47,20 @@ switched MIM loads of 1, 2 and 4 units (wtrim0 to wtrim2). A NOR of d1 and the
 inverted inj_en gives b. The NAND of a and b is low from the rising edge of a
 until b falls. Three inverters make inj_p from it, and an always-on pass gate
 and two inverters make inj_n, so both see three stages. inj_en low holds b low,
-so inj_p stays low and inj_n high.
-
-samp_clk comes from the same rb edge through its own buffer, a res_high_po and
-MIM section (about 11 kohm and 44 fF) and four inverters, the last of which
-drives the five sampler clocks of the detector. It rises about 445 ps after
-the pulse center at typical and code 4. The instant needs no ps alignment. It
-must fall after the arbiters have resolved on the ring's crossing after the
-pulse and before the ring's next falling edges reach the taps (section 1.6).
-samp_clk does not follow the width trim, so it moves by half the width step
-against the pulse center.
+so inj_p stays low and inj_n high. inj_p drives the injection nfet of stage 0
+and the first inverter of the detector's pulse delay (0.42/0.84 um). injpulse
+makes no sampler clock.
 
 The ring release latch makes run for ring_core and idac. wake passes a
 transmission-gate latch that is transparent while ref_clk is low, so the
 latched wake can only change between pulses. run is set when the latched wake
 is high and either the pulse NAND output is low or inj_en is low, and it is
 cleared while the latched wake is low. The latch sets within one pulse only
-on a light node, so two inverters (6/12 um at the output) buffer it onto run,
-which drives the footers and stop devices of stage 0 and the shadow and the
-run inverters of ring_core and the idac (about 80 fF estimated). The logic
-changes wake just after a ref_clk rising edge, which would race the pulse of
-that same edge without the latch. The table below gives the resulting
+on a light node, so two inverters (6/12 um at the output) buffer it onto run.
+run drives the footers and stop pfets of stage 0 and of the first shadow stage
+and the run inverters of ring_core and the idac (about 80 fF estimated). The
+logic changes wake just after a ref_clk rising edge, which would race the pulse
+of that same edge without the latch. The table below gives the resulting
 behaviour.
 
 ==================================  ==================================================
@@ -91,8 +85,8 @@ stage) with a static latch on its output. A weak pfet holds the precharged
 node high while the output is low, so the evaluate stage does not float for
 the whole high half of samp_clk. samp follows d at the rising edge of samp_clk
 and holds. The d input is one 1 um pfet and one 0.5 um nfet gate. The detector
-uses five of them, and the same d gates serve as the tap dummies of the analog
-top.
+uses five of them, with d on its grant outputs and on its capture chain, so no
+tap carries a sampler input.
 
 1.5 div8
 --------
@@ -107,36 +101,67 @@ then divides by 8.
 1.6 detector
 ------------
 
-The detector compares the crossing of stage 0 in the injected ring with that
-of a shadow of stage 0, which ring_core drives from ph3 and ph7 and never
-injects.
-Its nodes sh0 and sh4 therefore cross where ph0 and ph4 would cross without the
-pulse. The detector holds the shadow buffers, two arbiters and five samplers.
+The detector compares stage 1 of the injected ring with a copy that is never
+injected. ring_core holds two shadow stages on vring: a copy of stage 0 driven
+by ph3 and ph7 (nodes sh0 and sh4), and a copy of stage 1 driven by sh4 and sh0
+(nodes sh1 and sh5). sh1 and sh5 therefore cross where ph1 and ph5 would cross
+without the pulse. The comparison is made one stage after the injected one
+because the pulse holds ph0 and ph4 near the middle of the swing for its width,
+so a threshold on those nodes is crossed at a time set by the pulse shape.
+Stage 1 sees the pulse only through its inputs and swings rail to rail again
+(Sokil second loop, section 1). The detector holds the shadow buffers, the
+arbiter input inverters, two arbiters, the capture clock and five samplers.
 
 The shadow buffers are copies of the outbuf ring-node inverter (2/0.84 um) and
-tap inverter (0.42/0.84 um). A gate pair of the lane driver's first stage
-(1/2 um) sits on each shadow mid node, so sh0, sh4 and the mid nodes see the
-loads of ph0, ph4 and their buffers. Their outputs are shtap0 and shtap4.
+tap inverter (0.42/0.84 um), with outputs shtap1 and shtap5. A gate pair of the
+lane driver's first stage (1/2 um) sits on each shadow mid node, so sh1, sh5
+and the mid nodes see the loads of ph1, ph5 and their buffers. sh0 and sh4
+drive no buffer, and the analog top places a gate pair of the outbuf ring-node
+inverter on each of them instead.
+
+Each arbiter reads every tap through inverters of its own. On each of tap1,
+tap5, shtap1 and shtap5, a minimum inverter (0.42/0.84 um) followed by a
+1/2 um inverter gives the non-inverted request input of one arbiter, and a
+1/2 um inverter gives the inverted input of the other. A NAND arbiter kicks its
+request gates as it resets, on the edge that the other arbiter compares next,
+and with shared tap gates this moved that edge by about 9 ps with the previous
+decision (section 4).
 
 Each arbiter is a NAND mutual-exclusion latch (three series nfets of 2 um and
 three parallel pfets of 1.5 um in each NAND) with a metastability filter on
 each output. A filter pfet passes a grant only when the two NAND outputs differ
 by more than a threshold, so a latch that has not resolved reads as no grant.
-The request of arbiter A is tap0 high and tap4 low for the ring, and shtap0
-high and shtap4 low for the shadow. Arbiter B uses the same pair the other way
+The ring request of arbiter A is tap1 high and tap5 low, and its shadow request
+is shtap1 high and shtap5 low. Arbiter B uses the same pairs the other way
 round. A request therefore rises with the later of the two transitions of its
-stage. During the pulse both ring nodes of stage 0 are pulled to one level,
-which lies above the trip point of the tap inverter, so tap0 alone would rise
-early even when the ring's crossing ends up late. Both NAND outputs are high
-while neither request is up, so each arbiter clears itself every ring cycle.
-When the winner's request falls first, the grant passes to the other request,
-which bounds the capture window on the early side.
+stage. Both NAND outputs are high while neither request is up, so each arbiter
+clears itself every ring cycle. When the winner's request falls first, the
+grant passes to the other request, which ends the capture window half a ring
+period after the earlier edge.
 
-Every arbiter input (tap0, tap4, shtap0, shtap4) carries one arbiter gate
-pair, one minimum inverter and one sampler d gate pair (tap0 the level
-sampler, the other three a dummy pair), and the shadow taps carry a 4 fF wire
-estimate equal to that of the tap routes in the analog top. The layout must
-match the shadow tap routes to those of tap0 and tap4.
+samp_clk is made from the ring's own tap1 edge. The injection pulse, delayed by
+eight minimum inverters, sets a NOR latch. tap1 runs through a chain of seven
+inverters, and an XOR of tap1 two and six gates into the chain gives a pulse
+of about five gate delays on either edge of tap1. A three-input NAND of that
+pulse, the latch and the ninth inverter of the pulse delay (which holds it off
+until the delayed pulse has ended) drives samp_clk through a 2.5/5 um inverter
+that carries the five sampler clocks (about 40 fF). samp_clk clears the latch,
+so only the first tap1 edge after each pulse fires it. tap1 rises after a
+rising crossing of ph0 and falls after a falling one, so either held crossing
+serves. Because samp_clk follows a fixed chain of gates after the ring edge,
+the time left to the arbiters scales with the corner like their own delay, and
+the capture comes well before the requests fall half a ring period later. In
+injected runs of the analog top samp_clk rose about 300 ps after the tap1 edge
+at typical and 403 ps at the slow corner (section 3.6). The level sampler reads
+tap1 four inverters into the chain, so its input holds for the whole chain
+delay after the edge that fired samp_clk.
+
+tap1 drives the first inverter of the capture chain (0.42/0.84 um), so tap5,
+shtap1 and shtap5 each carry a dummy gate pair of that inverter. Each of the
+four taps of the detector therefore carries a minimum inverter, a wide inverter
+and a capture inverter input. shtap1 and shtap5 are short inside the cell and
+carry a 4 fF wire estimate equal to that of the tap routes in the analog top.
+The layout must match the shadow tap routes to those of tap1 and tap5.
 
 The five samplers, all clocked by samp_clk, capture the outputs listed in the
 following table.
@@ -150,7 +175,8 @@ late_a    the ring request of arbiter A came first, so the ring was late and the
           fine code must go up
 early_b   as early_a for arbiter B
 late_b    as late_a for arbiter B
-level     tap0 is high, so the rising crossing of ph0 is held
+level     tap1 is high (read four gates into the capture chain), so the
+          rising crossing of ph0 is held
 ========  ==========================================================================
 
 The logic takes (early_a, late_a) when level is high and (early_b, late_b) when
@@ -182,13 +208,24 @@ vdd, vss                           supply     1.8 V supply and ground
 =================================  =========  ==================================================
 
 injpulse makes run for ring_core and idac, and idac takes en_bias as its
-enable. tap0 and tap4 drive the detector. The six other taps each carry the
-detector's input gates (arbiter gate pair nfet 2 um, pfet 1.5 um, inverter
-gate pair nfet 0.42 um, pfet 0.84 um, and sampler gate pair pfet 1 um, nfet
-0.5 um) with drains and sources on the rails, so the eight taps load their
-buffers alike except tap2, which also drives div8. The estimated wire loads
-are 3 fF on each ring and shadow node, 4 fF on each tap, 8 fF on each pulse
-line, and 10 fF on samp_clk, run and ref_clk.
+enable. ring_core brings out the eight ring nodes and the four shadow nodes.
+sh1 and sh5 go to the detector, and sh0 and sh4 each carry the gate pair of
+the outbuf ring-node inverter (nfet 2 um, pfet 0.84 um) in place of a buffer.
+tap1 and tap5 drive the detector. The six other taps each carry the detector's
+tap gates (minimum inverter nfet 0.42 um and pfet 0.84 um, wide inverter nfet
+1 um and pfet 2 um, capture inverter nfet 0.42 um and pfet 0.84 um) with drains
+and sources on the rails, so the eight taps and the two shadow taps load their
+buffers alike except tap2, which also drives div8. samp_clk stays inside the
+detector. The estimated wire loads are 3 fF on each ring and shadow node, 4 fF
+on each tap, 8 fF on each pulse line, 10 fF on run and ref_clk and 20 fF on
+vring.
+
+idac feeds vring for the four ring stages and the two shadow stages. Its
+source units are 4.8 um wide, a fifth wider than the units of its diode, so
+that they carry the shadow stages' current at the same gate bias. The gates of
+the sources add about 8 pF to the 2 pF MIM on their bias node, so the filter
+resistor is about 20 kohm. In standby the current flows into a holding load of
+two 16 um pfets in series with an nfet diode.
 
 2 Testbenches
 =============
@@ -223,6 +260,15 @@ detector.sp     four 800 MHz ring-node stand-ins (ph0, ph4 and the shadow   outb
                 samp_clk from injpulse at code 4 driven by a kit inverter
 ==============  ==========================================================  ==========================================================
 
+The decks were written for the previous cells, in which injpulse made
+samp_clk and the detector compared stage 0 (tap0 and tap4 against sh0 and
+sh4). The injpulse, refrx and detector decks still instantiate those ports and
+do not run on the current cells. The sampler deck drives samp_clk with the
+last two inverters of the former injpulse chain, whose output inverter
+(2.5/5 um) is the same as the detector's samp_clk driver, and loads d with the
+former tap gates. The outbuf deck loads the tap with a sampler d input, not
+with the three inverter inputs that every tap now carries.
+
 A deck runs at tt_25C_1v80 as written::
 
     ngspice -b benches/blocks/div8.sp
@@ -242,7 +288,8 @@ the corner header with its ``.temp`` and ``.param vdd`` lines changed.
 
 All figures are from the schematic (kit devices with junction areas and the
 estimated loads named above), run with the decks of section 2 at the three
-corners and the two crossings. No extracted layout exists.
+corners and the two crossings. No extracted layout exists. Sections 3.3, 3.6
+and 3.7 name where the cells have changed since their runs.
 
 3.1 outbuf
 ----------
@@ -289,7 +336,9 @@ ff_n40C_1v89            18.9             -67.7             139
 ------------
 
 Pulse width is measured at inj_p between its vdd/2 crossings. The figures come
-from injpulse.sp at the three corners, with samp_clk as built (MIM 4 x 5.5 um).
+from injpulse.sp at the three corners, run on the previous injpulse, in which
+rb also drove the samp_clk chain (a 1/2 um inverter). That chain has since been
+removed, and the deck has not been run on the current cell.
 
 ======================  ====  ====  ====  ====  ====  ====  ====  ====
 Width in ps at code     0     1     2     3     4     5     6     7
@@ -300,18 +349,19 @@ ff_n40C_1v89            75    92    104   115   125   134   144   153
 ======================  ====  ====  ====  ====  ====  ====  ====  ====
 
 The skews are inj_n minus inj_p at vdd/2 (a negative value means inj_n
-switches first). The samp_clk delay is its rising edge at vdd/2 minus the
-pulse center. Power is the injpulse supply over a reference cycle.
+switches first). Power is the injpulse supply over a reference cycle. It
+includes the former samp_clk chain and its five sampler clocks and 10 fF wire,
+so the current cell draws less.
 
-======================  ==========  ==========  ==========  ==============  ==============  ========
-Run                     skew at     skew at     worst       samp_clk after  samp_clk after  power at
-                        rise, code  fall, code  skew, all   center, code 4  center, codes   100 MHz
-                        4, ps       4, ps       codes, ps   100 / 75 MHz    0 to 7, ps      uW
-======================  ==========  ==========  ==========  ==============  ==============  ========
-tt_25C_1v80             -1.9        -0.8        -14.1       445 / 445       475 to 426      116
-ss_125C_1v71            2.5         -5.1        -15.4       671 / 672       709 to 645      114
-ff_n40C_1v89            -8.1        -0.8        -13.4       302 / 302       326 to 288      121
-======================  ==========  ==========  ==========  ==============  ==============  ========
+======================  ==========  ==========  ==========  ========
+Run                     skew at     skew at     worst       power at
+                        rise, code  fall, code  skew, all   100 MHz
+                        4, ps       4, ps       codes, ps   uW
+======================  ==========  ==========  ==========  ========
+tt_25C_1v80             -1.9        -0.8        -14.1       116
+ss_125C_1v71            2.5         -5.1        -15.4       114
+ff_n40C_1v89            -8.1        -0.8        -13.4       121
+======================  ==========  ==========  ==========  ========
 
 With inj_en low, inj_p stays below 10 uV and inj_n within 0.1 mV of vdd at
 every corner. The run latch figures are given next, with 80 fF on run. run
@@ -373,7 +423,32 @@ rises.
 3.6 detector
 ------------
 
-The skew is the rising crossing of the shadow node at vring/2 minus that of
+The current detector has not been run on a deck. Its figures come from
+injected runs of the analog top (schematic, 100 MHz, width code 6, fixed band
+and fine codes) at typical and at the slow corner, with the level sampler
+reading tap1 directly (it now reads the capture chain). The capture time runs
+from the tap1 edge that fired samp_clk to samp_clk, and the margin from
+samp_clk to the next tap1 edge.
+
+======================  ===============  ===============
+Run                     capture after    margin to next
+                        tap1 edge, ps    tap1 edge, ps
+======================  ===============  ===============
+tt_25C_1v80             300              330
+ss_125C_1v71            403              316
+======================  ===============  ===============
+
+In these runs the decisions changed sign within 2 ps of the injection's
+neutral point, the error at which the pulse does not move the ring. In an
+earlier injected run at typical, the differential stage-1 crossings of ring
+and shadow agreed within 0.1 ps at that point, where the stage-0 requests had
+differed by 29 ps. The offset, dead zone and resolution time of the current
+arbiters and the fast corner were not measured.
+
+The figures below were taken on the previous detector, which compared stage 0
+(tap0 and tap4 against sh0 and sh4) with both arbiters on shared tap gates and
+was clocked by the samp_clk of injpulse. They are kept as its record and do
+not describe the current cell. The skew is the rising crossing of the shadow node at vring/2 minus that of
 the ring node, so a positive skew means a late ring. The offset is the center
 of the skew range in which neither grant is captured and the dead zone its
 width, both found by bisection on the two grant edges. The resolution time runs
@@ -399,39 +474,40 @@ from the falling edges at samp_clk. The logic does not read it.
 3.7 Detection on the transistor ring
 ------------------------------------
 
-This is a design check, not a deck of section 2. It joins ring_core and idac
+This is a design check, not a deck of section 2, run with the previous
+detector of section 3.6. It joins ring_core (with one shadow stage) and idac
 as they stood at the time of each run (both were being revised), injpulse at
-code 4, eight outbufs and the detector, with ref_clk from a kit inverter, the
-fine code held at 32 and the ring started from preset node voltages. The
-error e is the free-running ring's rising crossing of ph0 minus the pulse
+code 4 with its samp_clk, eight outbufs and the detector, with ref_clk from
+a kit inverter, the fine code held at 32 and the ring started from preset
+node voltages. The error e is the free-running ring's rising crossing of ph0 minus the pulse
 center, set by the reference phase, so a positive e means a late ring. The
 shift is the ring's crossing two cycles after the pulse minus that of the
 free run. The decisions (E early, L late, N none) against e are listed below.
 The ff runs stopped with a time step too small at an idac node and gave no
 figures.
 
-======================  ===========  ======  ========  ========
-Run                     ring, MHz    e, ps   shift, ps decision
-======================  ===========  ======  ========  ========
-tt_25C_1v80             864          -200    +76       E
-tt_25C_1v80             864          -175    +87       E
-tt_25C_1v80             818          -150    +91       E
-tt_25C_1v80             818          0       +20       E
-tt_25C_1v80             818          10      +12       E
-tt_25C_1v80             818          20      +5        E
-tt_25C_1v80             818          30      -2        L
-tt_25C_1v80             818          60      -22       L
-tt_25C_1v80             864          150     -54       L
-tt_25C_1v80             864          250     -4        N
-ss_125C_1v71            839          -192    +68       E
-ss_125C_1v71            839          -150    +76       E
-ss_125C_1v71            839          -50     +43       E
-ss_125C_1v71            839          0       +14       E
-ss_125C_1v71            839          20      +2        L
-ss_125C_1v71            839          40      -8        L
-ss_125C_1v71            839          150     -44       L
-ss_125C_1v71            839          199     -39       L
-======================  ===========  ======  ========  ========
+======================  ===========  ======  ==========  ========
+Run                     ring, MHz    e, ps   shift, ps   decision
+======================  ===========  ======  ==========  ========
+tt_25C_1v80             864          -200    +76         E
+tt_25C_1v80             864          -175    +87         E
+tt_25C_1v80             818          -150    +91         E
+tt_25C_1v80             818          0       +20         E
+tt_25C_1v80             818          10      +12         E
+tt_25C_1v80             818          20      +5          E
+tt_25C_1v80             818          30      -2          L
+tt_25C_1v80             818          60      -22         L
+tt_25C_1v80             864          150     -54         L
+tt_25C_1v80             864          250     -4          N
+ss_125C_1v71            839          -192    +68         E
+ss_125C_1v71            839          -150    +76         E
+ss_125C_1v71            839          -50     +43         E
+ss_125C_1v71            839          0       +14         E
+ss_125C_1v71            839          20      +2          L
+ss_125C_1v71            839          40      -8          L
+ss_125C_1v71            839          150     -44         L
+ss_125C_1v71            839          199     -39         L
+======================  ===========  ======  ==========  ========
 
 The decision follows the sign of the shift from -200 to +200 ps at both
 corners, and it flips within a few ps of the error at which the pulse stops
@@ -444,8 +520,9 @@ gave 0.16 to 0.23 and 0.32 to 0.41.
 =================
 
 Each failure met during the design passes is kept here with its cause and
-its fix. The samp_clk replica of the first pass was later replaced by the
-delay section of section 1.3.
+its fix. The samp_clk of injpulse (first a replica of the pulse path, then an
+RC section) was later replaced by the capture clock of the detector
+(section 1.6), and the stage-0 detector by the stage-1 detector.
 
 - outbuf, lane edges. A two-stage first cut (ring-node inverter into a
   6/12 um lane driver) gave an 86 ps rise at tt, too slow for the slow
@@ -513,6 +590,30 @@ delay section of section 1.3.
   tap0 high and tap4 low move the flip to between 20 and 30 ps at tt and
   between 0 and 20 ps at ss, where the delay given by the pulse changes
   sign. The later request needs samp_clk about 100 ps later (445 ps at tt).
+- detector, stage-0 requests late. In the typical loop run the decisions
+  balanced with the ring 17 to 27 ps early. After the pulse ph0 and ph4 leave
+  a common level near the middle of vring, so the fall of ph4 through the tap
+  inverter's trip point came about 17 ps later than that of the shadow at
+  zero error. The comparison moved to stage 1, with a second shadow stage
+  driven by the first (Sokil design failures, section 9).
+- detector, capture timed from the reference. With stage-1 requests and
+  samp_clk still made from ref_clk through the injpulse RC section, the
+  typical loop read every decision as early. samp_clk came before arbiter A
+  resolved for a late ring, and at the fast corner and 75 MHz before the tap1
+  edge itself, because the RC delay and the path from the pulse to tap1 scale
+  differently over the corners. samp_clk is now made from the first tap1 edge
+  after each pulse (Sokil design failures, section 10).
+- detector, arbiters moving each other's edges. With both arbiters on the
+  same tap gates, a sweep on ideal edges gave offsets of -16 and +8 ps and a
+  tap5 fall that moved by 9 ps with arbiter B's previous decision. A
+  resetting NAND swings its output against the overlap capacitance of the
+  request gates, and the minimum tap inverter could not hold the node. Each
+  arbiter now has inverters of its own on every tap (Sokil design failures,
+  section 11).
+- idac, bias step at release. With an 80 kohm filter resistor, the 20 mV
+  step of vring at the ring's release coupled 0.4 mV into the source bias,
+  which took over 200 ns to settle and moved the ring by four fine LSB. The
+  resistor is now about 20 kohm, with about 10 pF on the node.
 
 Three bench faults were also met. The refrx deck first paired edges by their
 count, and at ff it paired edges of different cycles (a negative rise time),
@@ -526,38 +627,33 @@ both searches found the same edge. The goals are now numbers.
 5 Open items
 ============
 
+- The injpulse, refrx and detector decks still instantiate the previous
+  ports, so injpulse has not been run since its samp_clk chain was removed
+  and the current detector has not been run on a deck. Its offset, dead zone
+  and resolution time, and samp_clk at the fast corner, are not known.
 - The width range is 120 to 215 ps at tt, against the 60 to 200 ps of the
   Sokil architecture, section 3. The driver chain filters pulses under about
   100 ps, and the corners spread the range from 76 ps (ff, code 0) to 303 ps
-  (ss, code 7).
-- samp_clk rises 445 ps after the pulse center at tt, not the 300 ps of
-  Sokil second loop, section 1, because the requests wait for the ring's
-  crossing after the pulse and the arbiter needs about 300 ps from the first
-  request to resolve a skew of 0.1 ps beyond the dead zone. It follows the
-  gate corner (302 ps at ff, 671 ps at ss).
-- The offset is 1.8 to 3.8 ps (the shadow path is faster). Arbiter B, whose
-  four inputs carry the same dummy sampler gates, shows most of it, so the
-  likely cause is the lane driver dummy on the shadow mid nodes, a gate pair
-  without the Miller load of the real first lane stage. A real inverter with
-  the next taper stage's gates as its load was not tried.
-- The ff runs of the design check of section 3.7 stopped with a time step
-  too small at an idac node (xidac.en_b) and gave no figures.
-- At +250 ps (tt) no grant is captured. Larger late errors leave tap0 low
-  at samp_clk, so the logic reads arbiter B, whose grant is then stale (early
-  was seen at +300 ps with the first detector and samp_clk at 308 ps).
-  Errors earlier than -200 ps were not run with the final detector.
+  (ss, code 7). These widths were taken with the samp_clk chain on rb.
+- The previous detector's shadow path was 1.8 to 3.8 ps faster than the ring
+  path (section 3.6). A likely cause, which the current shadow buffers share,
+  is the lane driver dummy on the shadow mid nodes, a gate pair without the
+  Miller load of the real first lane stage. A real inverter with the next
+  taper stage's gates as its load was not tried.
+- The behaviour for errors beyond the range of section 3.6, where a ring edge
+  can fall outside the capture window and leave a stale grant, was not run
+  with the current detector.
 - No width code gives a beta of 0.45 at 60 degrees (section 3.7). The late
   side is the weaker one (0.16 to 0.23), and the code moves it by less than
   0.05. Small errors see more (0.6 at -150 ps at tt).
-- The tap load is now an arbiter gate pair, an inverter, a sampler gate pair
-  and 4 fF, so the tap delays of section 3.1 (taken with a sampler dummy) are
-  low. The detector deck sees about 150 ps from the ring-node stand-in to
-  tap0 at tt.
-- The refrx deck instantiates injpulse with its earlier ports and was not
-  updated here.
+- The ff runs of the design check of section 3.7 stopped with a time step
+  too small at an idac node (xidac.en_b) and gave no figures.
+- Every tap now carries a minimum inverter, a wide inverter and a capture
+  inverter input and 4 fF, so the tap delays of section 3.1 (taken with a
+  sampler dummy) are low.
 - outbuf x8 takes 4.05 mW at typical against the 3.5 mW budget.
-- The offset of the shadow path and the arbiters under device mismatch, the
-  sampler aperture (sigma_ap), the added jitter of refrx and injpulse, and
-  div8 with a stopped clock and en high (its dynamic nodes then float) were
-  not simulated. injpulse, sampler and detector were run at the three
-  corners only, not at the two crossings.
+- The offset of the shadow stages, their buffers and the arbiters under
+  device mismatch, the sampler aperture (sigma_ap), the added jitter of refrx
+  and injpulse, and div8 with a stopped clock and en high (its dynamic nodes
+  then float) were not simulated. injpulse, sampler and the previous detector
+  were run at the three corners only, not at the two crossings.

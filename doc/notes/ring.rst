@@ -8,8 +8,9 @@ Oscillator: ring_core and idac
 The oscillator is a four-stage pseudo-differential inverter ring on the supply
 node vring, which idac feeds with a current, so the frequency follows the
 current over the node capacitance. The band code adds MIM capacitance to every
-node (lower frequency) and the fine code adds current (higher frequency). A
-fifth stage, the shadow, copies stage 0 and is never injected. Both blocks are
+node (lower frequency) and the fine code adds current (higher frequency). Two
+more stages, the shadows, copy stages 0 and 1 and are never injected. Both
+blocks are
 hand-written transistor-level subcircuits on the SKY130 PDK in
 ``cells/ring_core.spice`` and ``cells/idac.spice``.
 
@@ -38,20 +39,22 @@ node small. The flicker noise of the short nfets lies inside the injection's
 lock range. The latch is 0.4 of the main inverter, because at a third the
 ring was seen to settle with ph k equal to ph k+4 after a release.
 
-1.2 Shadow and gate loads
--------------------------
+1.2 Shadows and gate loads
+--------------------------
 
-The shadow is a copy of ``ring_stage`` driven from ph3 and ph7 with its
-injection gate tied off, and its header, footer and stop devices on run like
-stage 0. Its nodes sh0 and sh4 therefore cross where ph0 and ph4 would cross
-without the pulse. Every node of the ring drives one main inverter of the
-next stage. ph3 and ph7 also drive the shadow's main inverters, so every
-other ring node carries a dummy gate pair of one main inverter (drains and
-sources on the rails). Each shadow node carries two such pairs, one for the
-next stage and one for the shadow's own load. All ten nodes carry one band
-bank slice, and the analog top loads the eight ring nodes with an outbuf and
-the two shadow nodes with the copies of its ring-node inverter in the
-detector.
+The first shadow is a copy of ``ring_stage`` driven from ph3 and ph7 with
+its injection gate tied off, and its header, footer and stop devices on run
+like stage 0. Its nodes sh0 and sh4 therefore cross where ph0 and ph4 would
+cross without the pulse. The second shadow is a copy of stage 1 driven from
+sh4 and sh0, so sh1 and sh5 cross where ph1 and ph5 would. Every node of the
+ring drives one main inverter of the next stage. ph3 and ph7 also drive the
+first shadow's main inverters, so every other ring node carries a dummy gate
+pair of one main inverter (drains and sources on the rails). sh0 and sh4
+drive the second shadow and carry one dummy pair, and sh1 and sh5 carry two,
+one for the next stage and one for the shadow's own load. All twelve nodes
+carry one band bank slice. The analog top loads the eight ring nodes with an
+outbuf, sh1 and sh5 with the copies of its ring-node inverter in the
+detector, and sh0 and sh4 with dummy gates of that inverter.
 
 1.3 Band bank
 -------------
@@ -115,7 +118,8 @@ The ports are listed in the table below (buses LSB first).
 Block      Port       Function
 =========  =========  ===================================================
 ring_core  ph0..ph7   ring nodes, each loaded by one outbuf
-ring_core  sh0, sh4   shadow of ph0 and ph4, loaded by the detector
+ring_core  sh0, sh4   shadow of ph0 and ph4, drives the second shadow
+ring_core  sh1, sh5   shadow of ph1 and ph5, loaded by the detector
 ring_core  inj_p      injection pulse, active high (stage 0)
 ring_core  inj_n      complement of inj_p
 ring_core  band0..4   band code, up adds capacitance

@@ -10,23 +10,28 @@ Cycled IoT Radios", sections 2.6.1 and 4.1). A frequency-tracking loop in the co
 the ring's fine current code once per reference cycle, so that each injection corrects only a
 small timing error.
 
-The timing error is detected without a delay tuned at one corner. A shadow of stage 0, driven
-by ph3 and ph7 and never injected, crosses where ph0 would cross without the pulse. Two
-arbiters compare the injected tap edges with the shadow's, so each decision is the sign of the
-correction that the pulse made, whatever the corner, the injection strength or the crossing
-of ph0 that the injection holds.
+The timing error is detected without a delay tuned at one corner. Two shadow stages on the ring
+supply are never injected: a copy of stage 0 driven from ph3 and ph7, and a copy of stage 1
+driven from the first. Their nodes sh1 and sh5 cross where ph1 and ph5 would cross without the
+pulse. Two arbiters compare the ring's tap1 and tap5 edges with the buffered sh1 and sh5 edges,
+one stage after the injected one, where the nodes swing rail to rail again. The detector
+captures the grants with a clock made from the first tap1 edge after each pulse, so the arbiters
+get a resolution time that follows the corner. Each decision is the sign of the correction that
+the pulse made, whatever the corner, the injection strength or the crossing of ph0 that the
+injection holds.
 
 ## 1 Block diagram
 
 ```
- ref_in ─► refrx ──ref_clk──────────────────────────────────────────► sokil_ctrl (rtl/)
-             │                                                       ▲    ▲    │
-             ▼                                              div_clk  │    │    │ band[4:0]
-          injpulse ──inj_p/inj_n──► ring_core ──► outbuf x8 ──► out[7:0]   │    │ fine[5:0]
-  wtrim[2:0] │ samp_clk, run          ▲    ▲  sh0/sh4   │ tap2 ──► div8 ──┘    │    │ wake, inj_en
-             └──────────► detector ◄──┼────┼───────────┘ tap0, tap4         │    │ en_bias, en_div
-                              └ early/late a, b, level ┼──────────────────────┘    │
-                        idac ─vring───┘    └── band[4:0] ◄─────────────────────────┘
+ ref_in ─► refrx ──ref_clk─────────────────────────────────────────────► sokil_ctrl (rtl/)
+             │                                                           ▲    ▲   │
+             ▼                                                  div_clk  │    │   │ band[4:0]
+          injpulse ──inj_p/inj_n──► ring_core ──► outbuf x8 ──► out[7:0] │    │   │ fine[5:0]
+  wtrim[2:0] │  │ run                ▲  ▲   │ sh1/sh5  │ tap2 ──► div8 ──┘    │   │ wake, inj_en
+             │  └──► idac ──vring────┘  │   ▼          │                      │   │ en_bias, en_div
+             └── inj_p ─────────────────┼─► detector ◄─┘ tap1, tap5           │   │
+                                        │     └ early/late a, b, level ───────┘   │
+                                        └── band[4:0] ◄───────────────────────────┘
 ```
 
 The blocks are hand-written SPICE in `cells/`, one file each, on the PDK's devices. The
@@ -72,10 +77,10 @@ results are in its note in `doc/notes`.
 | Block     | File                    | Function                                                        |
 |-----------|-------------------------|-----------------------------------------------------------------|
 | refrx     | `cells/refrx.spice`     | AC-coupled self-biased inverter and squarer                     |
-| injpulse  | `cells/injpulse.spice`  | NAND pulse generator with 3-bit width trim, samp_clk, ring release latch |
-| ring_core | `cells/ring_core.spice` | four pseudo-differential stages, injection gate on each, shadow of stage 0, 5-bit MIM bank |
+| injpulse  | `cells/injpulse.spice`  | NAND pulse generator with 3-bit width trim, ring release latch  |
+| ring_core | `cells/ring_core.spice` | four pseudo-differential stages, injection gate on each, shadows of stages 0 and 1, 5-bit MIM bank |
 | idac      | `cells/idac.spice`      | filtered bias, 6-bit current DAC with thermometer top bits, standby load |
-| detector  | `cells/detector.spice`  | shadow buffers, two arbiters, five TSPC samplers                |
+| detector  | `cells/detector.spice`  | shadow buffers, two arbiters, capture clock from tap1, five TSPC samplers |
 | sampler   | `cells/sampler.spice`   | TSPC flip-flop with static output latch                         |
 | div8      | `cells/div8.spice`      | three TSPC divide-by-two stages with enable                     |
 | outbuf    | `cells/outbuf.spice`    | ring-node inverter, lane driver and tap inverter                |
