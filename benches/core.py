@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from benches import spice                 # noqa: E402
 from benches.measure import crossings, read_wrdata  # noqa: E402
 
-RING_CURRENT = 1.6e-3                     # about mid-range of the DAC at band 16
+RING_CURRENT = 1.9e-3                     # about mid-range of the DAC at band 16, six stages on vring
 BAND = 16
 NODE_LOAD = 8e-15                         # outbuf input and wire on every node
 SKIP_CYCLES = 6

@@ -42,32 +42,42 @@ transistor loop through ngspice's d_cosim with Icarus.
 ## 2 Results
 
 The figures below are from the schematic (no block is drawn yet). They come from the rehearsal
-of CI that was run on a fresh clone of this landing's design (commit 5c5158d, `runs/signoff`
-keeps the printout of every bench that had finished when this page was written) and from the
-design runs named beside them. The sign-off run of the landing itself prints its own table.
+of CI that was run on a fresh clone of this landing's design (commit dfd3ecb, `runs/signoff`
+keeps the printout of every bench). The sign-off run of the landing itself prints its own table.
+Each pair gives the 100 MHz figure first and the 75 MHz one second. The core spacing comes from
+runs of the core bench made after the rehearsal with its bench current raised to 1.9 mA, the
+DAC's mid-range with six stages on vring (at 1.6 mA the rehearsal gave 9.43 ps at tt and 10.04 ps
+at ff, and the slow ring ran too few cycles to be measured).
 
 | Figure | Limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency, fine 0 (MHz) | at most 600 | 496.2 | 446.7 | 565.4 | ring, CI rehearsal |
-| Highest band frequency, fine 63 (MHz) | at least 800 | 931.0 | 874.2 | 1009.8 | ring, CI rehearsal |
-| Least adjacent band overlap (%) | at least 3 | 4.37 | 3.32 | 5.64 | ring, CI rehearsal |
-| Largest fine step at band 16 (%) | about 0.12 | 0.113 | 0.103 | 0.124 | ring, CI rehearsal |
-| Ring core and idac power, band 16 (mW) | about 3 | 2.85 | 2.96 | 2.91 | ring, CI rehearsal |
-| Free-running spacing of the core (ps) | at most 8 | 7.29 | 8.86 | 5.78 | core, CI rehearsal |
-| Reference spur, 100 / 75 MHz (dBc) | at most -32 | -32.41 / | -32.2 / -35.3 | | loop, CI rehearsal |
-| Supply power, 800 MHz (mW) | at most 10 | 7.62 | | | loop, CI rehearsal |
-| Timing error, 100 MHz (ps); lock | at most 25; 1 | 52.0; 0 | | | loop, CI rehearsal |
-| Injection strength beta, fitted | at least 0.45 (plan) | 0.71 | 0.44 (75 MHz) | | loop, CI rehearsal |
+| Lowest band frequency, fine 0 (MHz) | at most 600 | 479.9 | 436.2 | 537.9 | ring, CI rehearsal |
+| Highest band frequency, fine 63 (MHz) | at least 800 | 903.1 | 855.6 | 963.8 | ring, CI rehearsal |
+| Least adjacent band overlap (%) | at least 3 | 4.44 | 3.36 | 5.59 | ring, CI rehearsal |
+| Mean fine LSB at band 16 (%) | about 0.1 | 0.107 | 0.094 | 0.115 | ring, CI rehearsal |
+| Ring core and idac power, band 16 (mW) | about 3 | 3.17 | 3.33 | 3.19 | ring, CI rehearsal |
+| Free-running spacing of the core (ps) | at most 8 | 7.69 | 7.85 | 7.99 | core, signoff sim while designing |
+| Reference spur, 100 / 75 MHz (dBc) | at most -32 | -45.25 / -44.63 | -35.17 / -42.19 | -48.94 / -46.60 | loop, CI rehearsal |
+| Timing error, 100 / 75 MHz (ps) | at most 25 | 24.8 / 20.0 | 44.1 / 15.1 | 14.8 / 16.4 | loop, CI rehearsal |
+| Lock held over the window, 100 / 75 MHz | 1 | 1 / 1 | 0 / 1 | 1 / 1 | loop, CI rehearsal |
+| Injection strength beta, 100 / 75 MHz | at least 0.45 (plan) | 0.65 / 0.64 | 0.52 / 0.52 | 0.71 / 0.69 | loop, CI rehearsal |
+| Supply power, 800 MHz (mW) | at most 10 | 8.20 |  |  | loop, CI rehearsal |
+| Loop run CPU time, 100 / 75 MHz (s) | 900 (plan) | 3296 / 3421 | 3256 / 3180 | 3549 / 3831 | loop, CI rehearsal |
+| Cold start, 75 MHz (us) | at most 10 | 4.03 | 5.89 | 3.84 | model, CI rehearsal |
+| FTL bandwidth, 100 / 75 MHz (MHz) | at most 2 | 1.63 / 1.31 | 1.57 / 1.30 | 1.64 / 1.27 | model, CI rehearsal |
+| Model bench CPU time, 100 / 75 MHz (s) |  | 1340 / 1543 | 1083 / 1171 | 1262 / 1712 | model, CI rehearsal |
 | Logic bench: tests, failures, unknown after reset, lint | 6, 0, 0, 0 | 22, 0, 0, 0 | | | logic, CI rehearsal |
 
-The loop at typical and 100 MHz holds injection and counts eight ring cycles in every reference
-cycle, but it does not lock: in the CI rehearsal the worst timing error of the last 32 cycles was
-52 ps, and in design run a3 (`runs/loop2/attempts.txt`) the arbiters balanced with the ring about
-23 ps early, because the injected request leads the shadow's by about 17 ps at zero error
-(`doc/failures.rst`, section 9). Lock and the timing error at every corner, relock, the model
-comparison, cold start and the FTL bandwidth on the fitted model stay on the pending list with
-their reasons. The ring bench at the crossings of the operating range misses the range at three
-of its four points (`runs/crossings`).
+The loop locks at five of the six points. At typical and 100 MHz the worst timing error of the
+judged window was 24.8 ps against 25, because the fit's preset lands about three LSB above the
+injected lock code and the error settles only 37 cycles after the start step
+(`runs/loop2/attempts.txt`, a8 and a9). At the slow corner and 100 MHz the error settled only 62
+cycles after the step, and the window's worst was 44.1 ps. A loop run takes 3200 to 3800 CPU-s
+and the whole CI took 76 minutes and 502 CPU-minutes on this machine, against the 30 minutes and
+200 CPU-minutes that CI is allowed. Lock and the timing error at every point, relock, the model
+comparison and the jitter estimate stay on the pending list with their reasons. The ring bench
+at the crossings of the operating range misses the range at three of its four points
+(`runs/crossings`, with the first shadow design).
 
 ## 3 Blocks
 

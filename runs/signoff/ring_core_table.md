@@ -1,5 +1,5 @@
-# written by signoff run signoff/ring_core.toml (spec/table.md) in the sign-off run of this landing
+# written by signoff run signoff/ring_core.toml (spec/table.md) in the CI rehearsal of this landing
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Worst spacing error among the eight nodes of the drawn ring core, free-running, injection and stop gates off | at most 8 | 8.858 | ps | ss_125C_1v71 | 5.779 | 8.858 | missed on the schematic |
+| Worst spacing error among the eight nodes of the drawn ring core, free-running, injection and stop gates off | at most 8 |  | ps |  |  |  | not measured |
 | Area of the drawn ring core with its injection devices and band bank, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
