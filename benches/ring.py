@@ -259,10 +259,9 @@ def circuit(header, netlist, vdd):
         ]
         for lane in range(4):
             lines.append(f"xlane{node}{lane} out{node} vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09")
-        # the detector's tap gates, as the top copies them
-        held = {1: ("small", "wide", "clock"), 5: ("small", "wide", "clock")}
-        for kind, (width_n, width_p) in TAP_GATES.items():
-            if kind not in held.get(node, ()):
+        # the detector's tap gates on the taps it does not read, as the top copies them
+        if node not in (1, 5):
+            for kind, (width_n, width_p) in TAP_GATES.items():
                 lines += [
                     f"xd{kind}n{node} vss tap{node} vss vss sky130_fd_pr__nfet_01v8 w={width_n} "
                     f"l=0.15 ad={width_n * 0.29:.4g} as={width_n * 0.29:.4g} "
