@@ -202,3 +202,22 @@ minimum tap inverter could not hold the node.
 
 Fix. Each arbiter reads every tap through inverters of its own, so a reset
 kick stays on that arbiter's inputs.
+
+12 Bias kicked at the ring's release
+------------------------------------
+
+In the typical loop run with the ring-timed capture clock every decision
+read early and the code walked down by three LSB while the timing error
+stayed at -50 to -60 ps (``runs/loop2``, a7).
+
+Cause. At release vring rose 22 mV from the level of the standby holding
+load, which coupled 0.4 mV into the gate of the DAC sources. Their filter
+(80 kohm on the sources' own gates and xcf) took over 200 ns to recover,
+so the running ring sped up by about four fine LSB over 300 ns, and the
+fit, taken soon after release, put the preset high.
+
+Fix. The filter resistor is about 20 kohm and the holding pfet 16 um. The
+step is about 10 mV and the ring still speeds up by about 0.4% over 100 ns
+(free-running run at typical, ``runs/loop2``, a8), so the preset still lands
+three to four LSB high and the loop bench settles for 40 cycles. A closer
+holding load or a cascode on the sources stays open.
