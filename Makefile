@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt_25C_1v80
 FREF    ?= 100
 
-.PHONY: deps tools run inject headers blocks logic model fm-sweep crossings test pytest \
+.PHONY: deps tools run headers blocks logic model fm-sweep crossings test pytest \
         signoff clean
 
 # Python packages and the tools on PATH
@@ -25,13 +25,8 @@ run: deps
 	signoff sim signoff/sokil.toml loop --corner $(CORNER) --at fref_mhz=$(FREF) \
 	  --out build/run/loop | tee build/run/loop.log
 	signoff sim signoff/sokil.toml ring --out build/run/ring | tee build/run/ring.log
-	$(PYTHON) model/plot_lock.py build/run/loop/spec/loop/*/cycles.csv -o doc/lock_transient.png
+	$(PYTHON) model/plot_lock.py build/run/loop/spec/loop/*/inlock/cycles.csv -o doc/lock_transient.png
 	$(PYTHON) model/plot_tuning.py build/run/ring/spec/ring/*/tuning.csv -o doc/tuning_curves.png
-
-# Injection strength for an early and a late ring, at one corner
-inject: deps
-	signoff sim signoff/sokil.toml inject --corner $(CORNER) --at fref_mhz=$(FREF) \
-	  --out build/run/inject | tee build/run/inject.log
 
 # Model headers for plain ngspice runs, and the block decks at typical
 headers:

@@ -12,7 +12,7 @@ class CosimError(RuntimeError):
 
 
 def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3,
-            logic_delay=None):
+            logic_delay=None, inputs=COSIM_INPUTS, outputs=COSIM_OUTPUTS, ring=None):
     """The d_cosim instance of the controller with its bridges.
 
     Every input reads the analog node of the same name through an adc_bridge.
@@ -30,6 +30,12 @@ def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3
     ngspice folds the netlist to lower case, file names in sim_args too, so
     the compiled logic is named relative to the deck, which must sit beside
     it and be run from its folder.
+
+    ring, for the behavioural ring of the settling run, is a dict of the
+    ring outputs (names, after outputs in the wrapper), their swing (high)
+    and full-swing ramp (edge). They drive their nodes straight from a
+    dac_bridge of their own, since a driver resistance would delay them by
+    the load of each node.
     """
     vvp = Path(vvp).resolve()
     if not vvp.is_file():
@@ -41,9 +47,10 @@ def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3
         raise CosimError("bridge edges and delays must be positive")
 
     half = float(vdd) / 2
-    digital_in = [f"{prefix}_{name}_d" for name in COSIM_INPUTS]
-    digital_out = [f"{prefix}_{name}_d" for name in COSIM_OUTPUTS]
-    driven = [f"{prefix}_{name}_a" for name in COSIM_OUTPUTS]
+    ring_names = list(ring["names"]) if ring else []
+    digital_in = [f"{prefix}_{name}_d" for name in inputs]
+    digital_out = [f"{prefix}_{name}_d" for name in list(outputs) + ring_names]
+    driven = [f"{prefix}_{name}_a" for name in outputs]
     lines = [
         f"* {prefix}: controller through d_cosim",
         f".model {prefix}_adc adc_bridge in_low={half:g} in_high={half:g}"
@@ -52,10 +59,40 @@ def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3
         f" out_undef={half:g} t_rise={t_edge:g} t_fall={t_edge:g}",
         f'.model {prefix}_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"]'
         f" delay={logic_delay:g}",
-        f"a{prefix}_in [{' '.join(COSIM_INPUTS)}] [{' '.join(digital_in)}] {prefix}_adc",
+        f"a{prefix}_in [{' '.join(inputs)}] [{' '.join(digital_in)}] {prefix}_adc",
         f"a{prefix}_logic [{' '.join(digital_in)}] [{' '.join(digital_out)}] {prefix}_logic",
-        f"a{prefix}_out [{' '.join(digital_out)}] [{' '.join(driven)}] {prefix}_dac",
+        f"a{prefix}_out [{' '.join(digital_out[:len(outputs)])}] [{' '.join(driven)}]"
+        f" {prefix}_dac",
     ]
-    for name, node in zip(COSIM_OUTPUTS, driven):
+    for name, node in zip(outputs, driven):
         lines.append(f"r{prefix}_{name} {node} {name} {driver_ohm:g}")
+    if ring:
+        if not 0 < float(ring["high"]) <= float(vdd) or float(ring["edge"]) <= 0:
+            raise CosimError("ring outputs need a swing within the supply and a positive edge")
+        lines += [
+            f".model {prefix}_ring dac_bridge out_low=0 out_high={float(ring['high']):g}"
+            f" out_undef={float(ring['high']) / 2:g} t_rise={float(ring['edge']):g}"
+            f" t_fall={float(ring['edge']):g}",
+            f"a{prefix}_ring [{' '.join(digital_out[len(outputs):])}] [{' '.join(ring_names)}]"
+            f" {prefix}_ring",
+        ]
     return "\n".join(lines) + "\n"
+
+
+def control(saves, record, tstop, max_step, xtrtol):
+    """The control block of a transient deck with a d_cosim device. ngspice
+    drops trtol to 1 for any 'A' device unless xtrtol is set."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "option method=trap gminsteps=0",
+        f"set xtrtol={xtrtol}",
+        f"save {' '.join(saves)}",
+        f"tran {max_step / 4:.4g} {tstop:.6g} 0 {max_step:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        f"wrdata {record} {' '.join(saves)}",
+        "quit",
+        ".endc",
+    ]

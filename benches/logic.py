@@ -158,6 +158,8 @@ def lint_warnings(work):
 # ------------------------------------------------------------------------------
 
 COSIM_WRAPPER = "sokil_ctrl_cosim"
+RESET_WTRIM   = 4                    # reset values of the registers, sokil_regs.sv
+RESET_WINDOW  = 64
 COSIM_TRACE   = "ctrl_trace.txt"
 COSIM_HEADER  = ("# cycle time_ns early_a late_a early_b late_b level band fine inj_en wake "
                  "state lock lol rail cal_fail")
@@ -171,19 +173,18 @@ COSIM_OUTPUTS = (["en_bias", "wake", "en_div", "inj_en"]
                  + [f"fine{bit}" for bit in (5, 4, 3, 2, 1, 0)]
                  + ["lock", "lol"])
 
-# The wrapper is bench code. Its APB master writes the preset in the first
-# 12 cycles after reset, restarts the sequencer from it before the default
-# bias wait ends, and then keeps STATUS on prdata for the trace (the state
-# column reads 0 until then). The trace is written at each falling edge of
-# ref_clk.
+# The wrapper is bench code. Its APB master writes the preset, two cycles a
+# register, restarts the sequencer from it before the default bias wait
+# ends, and then keeps STATUS on prdata for the trace
+# (the state column reads 0 until then). The trace is written at each
+# falling edge of ref_clk.
 COSIM_TEMPLATE = """\
 `timescale 1ns / 1ps
 
 module {wrapper} (
     input  logic       ref_clk,
     input  logic       rst_n,
-    input  logic       div_clk,
-    input  logic       early_a,
+{div_port}    input  logic       early_a,
     input  logic       late_a,
     input  logic       early_b,
     input  logic       late_b,
@@ -197,10 +198,10 @@ module {wrapper} (
     output logic [4:0] band,
     output logic [5:0] fine,
     output logic       lock,
-    output logic       lol
+    output logic       lol{extra_ports}
 );
 
-    localparam int WRITES = 6;
+    localparam int WRITES = {writes};
 
     logic       psel, penable, pwrite;
     logic [3:0] paddr;
@@ -212,15 +213,9 @@ module {wrapper} (
     integer     cycle;
 
     sokil_ctrl ctrl (.*);
-
+{extra_body}
     initial begin
-        script[0] = {{4'h8, 8'd{band}}};
-        script[1] = {{4'h9, 8'd{fine}}};
-        script[2] = {{4'h4, 8'd{wtrim}}};
-        script[3] = {{4'h5, 8'd{window}}};
-        script[4] = {{4'h0, 8'h{control:02x}}};
-        script[5] = {{4'h6, 8'd{bias_wait}}};
-        cycle = 0;
+{script}        cycle = 0;
         trace = $fopen("{trace}", "w");
         if (trace == 0) begin
             $display("cannot open {trace}");
@@ -273,11 +268,13 @@ endmodule
 
 
 def compile_cosim(run_dir, band, fine, track=True, wtrim=4, window=64, bias_wait=1,
-                  name="sokil_ctrl"):
+                  name="sokil_ctrl", oscillator=None):
     """Compile sokil_ctrl with a wrapper that presets it through its registers.
 
     Returns run_dir/name.vvp. The wrapper has the ports COSIM_INPUTS and
-    COSIM_OUTPUTS, and logs one line a reference cycle to COSIM_TRACE."""
+    COSIM_OUTPUTS, and logs one line a reference cycle to COSIM_TRACE.
+    oscillator, a behavioural ring for the settling run, adds its ports after
+    these, its instance and sources, and makes div_clk internal."""
     checks = [(0 <= int(band) < 32, "band"), (0 <= int(fine) < 64, "fine"),
               (0 <= int(wtrim) < 8, "wtrim"), (8 <= int(window) < 256, "window"),
               (0 <= int(bias_wait) < 256, "bias_wait")]
@@ -296,16 +293,35 @@ def compile_cosim(run_dir, band, fine, track=True, wtrim=4, window=64, bias_wait
         trace.unlink()
     control = 0x01 | 0x04 | 0x80 | (0x08 if track else 0)
     wrapper = run_dir / f"{COSIM_WRAPPER}.sv"
+    div_port = "    input  logic       div_clk,\n"
+    extra_ports, extra_body, extra_sources, includes = "", "", [], []
+    if oscillator is not None:
+        div_port = ""
+        extra_ports = oscillator.ports
+        extra_body = oscillator.body
+        extra_sources = list(oscillator.sources)
+        includes = [f"-I{oscillator.include_dir}"]
+    # Registers left at their reset value are not written, so the preset
+    # takes as few reference cycles as it can. The bias wait is written after
+    # the restart: written before it, a short wait would let the default
+    # sequence start the ring.
+    writes = [(0x8, int(band)), (0x9, int(fine))]
+    writes += [(0x4, int(wtrim))] if int(wtrim) != RESET_WTRIM else []
+    writes += [(0x5, int(window))] if int(window) != RESET_WINDOW else []
+    writes += [(0x0, control), (0x6, int(bias_wait))]
+    script = "".join(f"        script[{index}] = {{4'h{address:x}, 8'h{value:02x}}};\n"
+                     for index, (address, value) in enumerate(writes))
     wrapper.write_text(COSIM_TEMPLATE.format(
-        wrapper=COSIM_WRAPPER, band=int(band), fine=int(fine), wtrim=int(wtrim),
-        window=int(window), bias_wait=int(bias_wait), control=control, trace=trace,
-        header=COSIM_HEADER))
+        wrapper=COSIM_WRAPPER, writes=len(writes), script=script, trace=trace,
+        header=COSIM_HEADER, div_port=div_port, extra_ports=extra_ports,
+        extra_body=extra_body))
 
     vvp = run_dir / f"{name}.vvp"
     if vvp.exists():
         vvp.unlink()
-    code, text = quiet_run([iverilog, "-g2012", "-s", COSIM_WRAPPER, "-o", vvp, *RTL_FILES,
-                            wrapper], run_dir / f"{name}.compile.log")
+    code, text = quiet_run([iverilog, "-g2012", *includes, "-s", COSIM_WRAPPER, "-o", vvp,
+                            *RTL_FILES, *extra_sources, wrapper],
+                           run_dir / f"{name}.compile.log")
     # any message from iverilog is a failure, warnings included
     if code != 0 or text.strip() or not vvp.is_file():
         raise LogicError(f"iverilog failed (exit {code}):\n{text}")

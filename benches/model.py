@@ -9,6 +9,8 @@ target band, the injection's correction against the ring edge error, the
 detector's offset, dead zone, resolving time and capture timing, and the
 DAC's current at every code. The fit of those figures drives the cycle model, which gives the
 FTL bandwidth, the cold start of the controller RTL and the loop tables.
+The fit is made once for each corner and reference and shared with the loop
+bench through benches/fitcache.py.
 
 Time steps: 50 a ring cycle in the tuning runs, 100 in the injection runs
 (edges are fitted over six free-running cycles), and 200 a cycle in the
@@ -27,6 +29,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import fitcache           # noqa: E402
 from benches import measure            # noqa: E402
 from benches import spice              # noqa: E402
 from model import figures, fit         # noqa: E402
@@ -40,21 +43,22 @@ INJECT_STEPS     = 100
 SWEEP_STEPS      = 200
 START_CYCLES     = 4           # ring cycles from the release to a steady swing
 SETTLE_CYCLES    = 3           # after a code change
-COARSE_CYCLES    = 3           # measured a coarse segment
+COARSE_CYCLES    = 2           # measured a coarse segment
 FINE_CYCLES      = 4           # measured a fine segment
 COARSE_BANDS     = (4, 16, 28) # spread so that the target band is interpolated
-COARSE_MARGIN    = 1.4         # the coarse run allows a ring this much slower
+COARSE_MARGIN    = 1.2         # the coarse run allows a ring this much slower
 FINE_MARGIN      = 1.1
 COARSE_RESIDUAL  = 5e-12
 FINE_CODES       = (8, 56)
 FINE_LOW         = -2          # fine code range, extrapolated, that keeps a band
 FINE_HIGH        = 65
 RELEASE_S        = 0.1e-9      # wake, with the reference low
-FIRST_PULSE_EDGE = 1           # reference edge of the first pulse, after the phase
+FIRST_PULSE_EDGE = 2           # first pulse two cycles after release, past the bias's fastest settling
 ERRORS_QUARTER   = (0.05, -0.05, 0.2, 0.5, -0.5)   # planned, over T/4
 GUESS_BETA       = 0.55
 GUESS_NEUTRAL    = 50e-12
 TAIL_CYCLES      = 10          # ring cycles run after the last pulse
+PROBE_TAIL       = 0.25        # reference cycles run after the first pulse edge
 REF_AMPLITUDE    = 0.4
 REF_SOURCE_OHM   = 50.0
 PAD_CAP          = 1e-12
@@ -66,11 +70,15 @@ ROW_CYCLES       = 3           # ring cycles a lag, with captures 1.5 periods ap
 RESOLVE_GAPS     = np.array([2, 4, 8, 16]) * 1e-12
 ARM_SHIFTS       = np.arange(-60, 240.1, 10) * 1e-12
 ARM_GAP          = 20e-12      # past the balance, in the arming sweep
+ARM_COARSE_STEP  = 3           # of ARM_SHIFTS, in the coarse sweep
 PULSE_WIDTH      = 200e-12
 PULSE_EDGE       = 30e-12
 READ_GUARD       = 20e-12      # a capture is read this long before the next samp_clk
 PARALLEL         = 2
 EDGE_RESIDUAL    = 1e-12       # largest misfit of a free-running edge line
+TRTOL            = 1           # transient tolerance, see control_block
+COARSE_TRTOL     = 7
+INJECT_TRTOL     = 7
 
 
 class BenchError(RuntimeError):
@@ -118,16 +126,18 @@ def driver(name, points):
             f"r{name}_drv {name}_src {name} {DRIVER_OHM:g}"]
 
 
-def control_block(saves, waves, tstop, tmax):
+def control_block(saves, waves, tstop, tmax, trtol):
     # Gmin stepping fails on the stopped ring at ff, where source stepping
     # finds the operating point, so the solver goes straight to the latter.
-    # The loop deck runs at the transient tolerance that ngspice forces for
-    # XSPICE devices, and a fit at the default one puts the ring about 0.4%
-    # off the loop's, so every fit deck runs at the loop's tolerance.
+    # The fine tuning runs keep trtol at 1, because the default of 7 lengthens
+    # the ring period by 0.05 to 0.2% at tt. The coarse run, which picks the
+    # band and anchors the far bands, runs at 7, and so do the injection runs,
+    # which read each edge against a line through its neighbours in the same
+    # run: at 7, beta moved by 0.003 and the neutral point by 0.3 ps.
     return [
         ".control",
         "set num_threads=1",
-        "option method=trap gminsteps=0 trtol=1",
+        f"option method=trap gminsteps=0 trtol={trtol}",
         f"save {' '.join(saves)}",
         f"tran {tmax / 4:.4g} {tstop:.6g} 0 {tmax:.4g}",
         "set wr_singlescale",
@@ -157,7 +167,8 @@ def lane_loads():
 # Analog top decks
 # ------------------------------------------------------------------------------
 
-def top_deck(env, path, title, codes, inj_en, wake, phase_points, tstop, tmax, saves, waves):
+def top_deck(env, path, title, codes, inj_en, wake, phase_points, tstop, tmax, trtol, saves,
+             waves):
     """The analog top with codes [(t, band, fine)], inj_en and wake [(t, bit)]
     and the reference phase program [(t, radians)]. The run starts in standby,
     so the operating point holds the stopped ring and wake releases it."""
@@ -188,7 +199,7 @@ def top_deck(env, path, title, codes, inj_en, wake, phase_points, tstop, tmax, s
               "+ wtrim0 wtrim1 wtrim2 en_bias wake en_div inj_en ref_clk",
               "+ early_a late_a early_b late_b level div_clk vdd vss sokil", ""]
     lines += lane_loads()
-    lines += [""] + control_block(saves, waves, tstop, tmax)
+    lines += [""] + control_block(saves, waves, tstop, tmax, trtol)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -214,7 +225,7 @@ def tuning_run(env, name, segments, measured_cycles, period_guess, margin, resid
     for each with the frequency, vring and the shadow's skew. Each segment
     lasts margin times its guessed length, so a slower ring still fills it."""
     step = min(period_guess) / TUNE_STEPS
-    starts, time = [], RELEASE_S + START_CYCLES * max(period_guess) * margin
+    starts, time = [], RELEASE_S + START_CYCLES * period_guess[0] * margin
     for index, period in enumerate(period_guess):
         starts.append(time)
         time += (SETTLE_CYCLES + measured_cycles + 1) * period * margin
@@ -225,9 +236,11 @@ def tuning_run(env, name, segments, measured_cycles, period_guess, margin, resid
     saves = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.ph1)", "v(xip.sh1)", "v(xip.vring)", "v(xip.tap1)",
              "v(xip.xdet.shtap1)"]
     # The reference starts low, so the wake latch is open and wake releases
-    # the ring at once.
+    # the ring at once. The coarse run is told apart by its name, which keeps
+    # the signature that the preset tests replace.
     top_deck(env, deck, f"model bench {name}, {env['corner']}", codes, [(0.0, 0)],
-             [(0.0, 0), (RELEASE_S, 1)], [(0.0, math.pi)], tstop, step, saves, f"{name}.txt")
+             [(0.0, 0), (RELEASE_S, 1)], [(0.0, math.pi)], tstop, step,
+             COARSE_TRTOL if name == "tune_coarse" else TRTOL, saves, f"{name}.txt")
     cpu = spice.run(deck, tstop=tstop, record=f"{name}.txt")
     data = measure.read_wrdata(env["work"] / f"{name}.txt")
     t = data["time"]
@@ -334,10 +347,11 @@ def inject_deck(env, name, band, fine, period, shifts, tstop):
     saves = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)", "v(xip.samp_clk)",
              "v(early_a)", "v(late_a)", "v(early_b)", "v(late_b)", "v(level)",
              "v(xip.tap1)", "v(xip.tap5)", "v(xip.xdet.shtap1)", "v(xip.xdet.shtap5)",
-             "v(xip.xdet.gae)", "v(xip.xdet.gal)", "v(xip.xdet.gbe)", "v(xip.xdet.gbl)"]
+             "v(xip.xdet.gae)", "v(xip.xdet.gal)", "v(xip.xdet.gbe)", "v(xip.xdet.gbl)",
+             "v(xip.run)"]
     top_deck(env, deck, f"model bench {name}, {env['corner']}", [(0.0, band, fine)], inj_en,
-             [(0.0, 0), (RELEASE_S, 1)], phase, tstop, period / INJECT_STEPS, saves,
-             f"{name}.txt")
+             [(0.0, 0), (RELEASE_S, 1)], phase, tstop, period / INJECT_STEPS, INJECT_TRTOL,
+             saves, f"{name}.txt")
     return deck
 
 
@@ -345,7 +359,7 @@ def probe_run(env, band, fine, period):
     """Free run up to the first pulse: the ring's edge line and the pulse delay."""
     t_ref = 1 / env["fref"]
     first = (FIRST_PULSE_EDGE + 0.5) * t_ref
-    tstop = first + 0.4 * t_ref
+    tstop = first + PROBE_TAIL * t_ref
     deck = inject_deck(env, "inject_probe", band, fine, period, [], tstop)
     cpu = spice.run(deck, tstop=tstop, record="inject_probe.txt")
     data = measure.read_wrdata(env["work"] / "inject_probe.txt")
@@ -356,11 +370,19 @@ def probe_run(env, band, fine, period):
     free = edges[(edges > pulses[0] - t_ref + 2 * period) & (edges < pulses[0] - period / 2)]
     if free.size < RATIO - 3:
         raise BenchError(f"inject_probe: {free.size} free-running edges before the pulse")
-    period_fit, _, residual = line_fit(free)
+    period_fit, intercept, residual = line_fit(free)
     if residual > EDGE_RESIDUAL:
         raise BenchError(f"inject_probe: edges stray {residual:.3g} s from a line")
+
+    # The first cycle after the release is longer than the rest, so the lead
+    # is to the line's first edge after run rises, not to the first actual edge.
+    runs = measure.crossings(data["time"], data["v(xip.run)"], env["vdd"] / 2)
+    if runs.size != 1:
+        raise BenchError(f"inject_probe: run rose {runs.size} times, once expected")
+    lead = intercept + math.ceil((runs[0] - intercept) / period_fit) * period_fit - runs[0]
     return {"edge0": float(free[0]), "period": period_fit,
-            "delay": float(pulses[0] - first), "residual": residual}, cpu
+            "delay": float(pulses[0] - first), "residual": residual,
+            "run_rise_s": float(runs[0]), "release_lead_s": float(lead)}, cpu
 
 
 def capture_timing(data, vdd, tick, period, arbiter):
@@ -516,7 +538,7 @@ def sweep_deck(env, path, lags, shifts, period, swing, rise, waves):
     saves = ["v(tap1)", "v(tap5)", "v(xdet.shtap1)", "v(xdet.shtap5)", "v(samp_clk)",
              "v(inj_p)", "v(early_a)", "v(late_a)", "v(early_b)", "v(late_b)", "v(level)",
              "v(xdet.gae)", "v(xdet.gal)", "v(xdet.gbe)", "v(xdet.gbl)"]
-    lines += [""] + control_block(saves, waves, tstop, period / SWEEP_STEPS)
+    lines += [""] + control_block(saves, waves, tstop, period / SWEEP_STEPS, TRTOL)
     Path(path).write_text("\n".join(lines) + "\n")
     return start, tstop
 
@@ -708,6 +730,8 @@ def fine_runs(env, table, band, neighbours=True):
 
 
 def measure_blocks(env):
+    """Tuning, then the injection runs beside the detector sweeps, which need
+    only the tuning of the chosen band."""
     nominal = Params.nominal(env["fref"])
     cpu = {}
     band, table, coarse, cpu["tune_coarse"] = coarse_band(env, nominal)
@@ -716,12 +740,22 @@ def measure_blocks(env):
     period = 1 / math.exp(intercept + slope * fine)
     own = [point for point in tuning if point["band"] == band]
     vring = float(np.mean([point["vring_v"] for point in own]))
+    blocks = {"band": band, "fine": fine, "fine_estimate": code, "coarse": coarse,
+              "tuning": coarse + tuning}
 
-    (currents, cpu["dac"]), (probe, cpu["inject_probe"]) = parallel([
-        (dac_run, env, vring), (probe_run, env, band, fine, period)])
-    injection, cpu["inject"] = inject_run(env, band, fine, probe)
-    return {"band": band, "fine": fine, "fine_estimate": code, "coarse": coarse,
-            "tuning": coarse + tuning, "injection": injection, "currents": currents}, cpu
+    def injection_lane():
+        used = {}
+        currents, used["dac"] = dac_run(env, vring)
+        probe, used["inject_probe"] = probe_run(env, band, fine, period)
+        injection, used["inject"] = inject_run(env, band, fine, probe)
+        return {"injection": injection, "currents": currents}, used
+
+    (injection, cpu_injection), (detector, cpu_sweep) = parallel([
+        (injection_lane,), (detector_sweeps, env, blocks)])
+    blocks.update(injection)
+    cpu.update(cpu_injection)
+    cpu.update(cpu_sweep)
+    return blocks, detector, cpu
 
 
 def detector_sweeps(env, blocks):
@@ -732,7 +766,14 @@ def detector_sweeps(env, blocks):
     if not math.isfinite(rise) or rise <= 0:
         raise BenchError("no rise time of ph0 was measured")
     cpu = {}
-    coarse, cpu["sweep_coarse"] = sweep_run(env, "sweep_coarse", LAG_COARSE, period, swing, rise)
+
+    # Coarse lags, then the pulse moved later in coarse steps until samp_clk
+    # misses the edge
+    arm_coarse = ARM_SHIFTS[::ARM_COARSE_STEP]
+    rows, cpu["sweep_coarse"] = sweep_run(
+        env, "sweep_coarse", np.concatenate([LAG_COARSE, np.full(arm_coarse.size, ARM_GAP)]),
+        period, swing, rise, shifts=np.concatenate([np.zeros(LAG_COARSE.size), arm_coarse]))
+    coarse, arm_coarse_rows = rows[:LAG_COARSE.size], rows[LAG_COARSE.size:]
 
     # An offset beyond the coarse range gets one wider run
     if not all(reaches_both(coarse, key) for key in ("a", "b")):
@@ -743,19 +784,24 @@ def detector_sweeps(env, blocks):
             raise BenchError(unresolved(coarse, key))
 
     # Fine lags at each grant change, gaps about arbiter A's balance for its
-    # resolving time, and the pulse moved later until samp_clk misses the edge
+    # resolving time, and the arming shifts between the last coarse one that
+    # fired samp_clk and the first that missed
     lags = np.array(sorted({round(float(lag), 15) for key in ("a", "b")
                             for lag in bracket_lags(coarse, key)}))
     centre = -arbiter_figures(coarse, "a")["offset_s"]
     gaps = np.concatenate([-RESOLVE_GAPS[::-1], RESOLVE_GAPS])
+    fired = [row["shift_s"] for row in arm_coarse_rows if row["fired"]]
+    missed = [row["shift_s"] for row in arm_coarse_rows if not row["fired"]]
+    arm_fine = ARM_SHIFTS[(ARM_SHIFTS > max(fired, default=np.inf))
+                          & (ARM_SHIFTS < min(missed, default=-np.inf))]
     fine_rows, cpu["sweep_fine"] = sweep_run(
         env, "sweep_fine",
-        np.concatenate([lags, centre + gaps, np.full(ARM_SHIFTS.size, centre + ARM_GAP)]),
+        np.concatenate([lags, centre + gaps, np.full(arm_fine.size, centre + ARM_GAP)]),
         period, swing, rise,
-        shifts=np.concatenate([np.zeros(lags.size + gaps.size), ARM_SHIFTS]))
+        shifts=np.concatenate([np.zeros(lags.size + gaps.size), arm_fine]))
     lag_rows = fine_rows[:lags.size]
     resolve_rows = fine_rows[lags.size:lags.size + gaps.size]
-    arm_rows = fine_rows[lags.size + gaps.size:]
+    arm_rows = arm_coarse_rows + fine_rows[lags.size + gaps.size:]
 
     result = {key: arbiter_figures(coarse + lag_rows, key) for key in ("a", "b")}
     captured = coarse + lag_rows + resolve_rows
@@ -781,7 +827,7 @@ def detector_sweeps(env, blocks):
         raise BenchError("sweep: no captured grant of arbiter A has both edges")
     result["grant_setup_s"] = min(window[0] for window in windows)
     result["grant_hold_s"] = min(window[1] for window in windows)
-    result["rows"] = coarse + fine_rows
+    result["rows"] = coarse + arm_coarse_rows + fine_rows
     return result, cpu
 
 
@@ -823,44 +869,18 @@ def detector_check(params, band, fine, points):
     return agree
 
 
-def main():
-    env = environment()
-    cpu_start = cpu_seconds()
-    blocks, cpu = measure_blocks(env)
-    report(env, blocks, cpu)
-    print(f"cpu_s = {cpu_seconds() - cpu_start:.1f}")
-    return 0
-
-
-def report(env, blocks, cpu):
-    """Detector sweeps, the fit and the model's figures, printed."""
+def corner_fit(env):
+    """The blocks measured at the corner and the Params fitted to them, with
+    the CPU seconds of each ngspice run."""
     nominal = Params.nominal(env["fref"])
+    blocks, detector, cpu = measure_blocks(env)
     injection = blocks["injection"]["points"]
     target_period = blocks["injection"]["period_s"]
     shape = fit.fit_injection(injection, target_period, nominal.taper)
-    samp_delay = float(np.mean([point["samp_delay_s"] for point in injection]))
     samp_after_tap = float(np.mean([point["samp_after_tap_s"] for point in injection]))
     own = [point for point in blocks["tuning"] if point["band"] == blocks["band"]]
     tap_delay = float(np.mean([point["tap_delay_s"] for point in own]))
 
-    # Capture timing first, so that it is printed when the sweep fails
-    for index, point in enumerate(injection):
-        print(f"inject{index}_error_ps = {point['error_s'] * 1e12:.2f}")
-        print(f"inject{index}_shift_ps = {point['shift_s'] * 1e12:.2f}")
-        print(f"inject{index}_decision = {decision(point)}")
-        for name in ("samp_delay", "samp_after_tap", "request_ring", "request_shadow",
-                     "release_ring", "release_shadow", "grant_setup"):
-            if point.get(f"{name}_s") is not None:
-                print(f"inject{index}_{name}_ps = {point[f'{name}_s'] * 1e12:.2f}")
-    print(f"ring_neutral_ps = {shape['neutral_s'] * 1e12:.2f}")
-    print(f"ring_beta_late = {shape['beta_late']:.4f}")
-    print(f"ring_beta_early = {shape['beta_early']:.4f}")
-    print(f"ring_samp_delay_ps = {samp_delay * 1e12:.2f}")
-    print(f"ring_samp_after_tap_ps = {samp_after_tap * 1e12:.2f}")
-    print(f"ring_tap_delay_ps = {tap_delay * 1e12:.2f}")
-    sys.stdout.flush()
-    detector, cpu_sweep = detector_sweeps(env, blocks)
-    cpu.update(cpu_sweep)
     def correction_of(error):
         return correction(error, target_period, shape["beta_late"], shape["beta_early"],
                           nominal.taper)
@@ -894,10 +914,56 @@ def report(env, blocks, cpu):
     params = fit.fit_params(env["fref"], blocks["tuning"], injection, figures_in,
                             timing, currents=blocks["currents"], band=blocks["band"],
                             period=target_period)
+    return {"blocks": blocks, "detector": detector, "params": params, "cpu": cpu,
+            "injection_fit": shape, "shadow_skew_s": skew, "early_reach_s": reach,
+            "early_reach_bounded": reach_bounded, "offset_from_pulses": offset_ring is not None}
+
+
+def main():
+    env = environment()
+    cpu_start = cpu_seconds()
+    corner, source = fitcache.shared(lambda: corner_fit(env))
+    print(f"fit_shared = {int(source == 'shared')}")
+    print(f"fit_cpu_s = {sum(corner['cpu'].values()):.1f}")
+    report(env, corner, source)
+    print(f"cpu_s = {cpu_seconds() - cpu_start:.1f}")
+    return 0
+
+
+def report(env, corner, source):
+    """The fit's figures and those of the model it drives, printed."""
+    blocks, detector, params = corner["blocks"], corner["detector"], corner["params"]
+    shape, skew = corner["injection_fit"], corner["shadow_skew_s"]
+    injection = blocks["injection"]["points"]
+    probe = blocks["injection"]["probe"]
+    samp_delay = float(np.mean([point["samp_delay_s"] for point in injection]))
+    samp_after_tap = float(np.mean([point["samp_after_tap_s"] for point in injection]))
+    own = [point for point in blocks["tuning"] if point["band"] == blocks["band"]]
+    tap_delay = float(np.mean([point["tap_delay_s"] for point in own]))
     params.save(env["work"] / "params.json")
     (env["work"] / "blocks.json").write_text(json.dumps(
-        {**blocks, "detector": detector, "shadow_skew_s": skew, "early_reach_s": reach,
-         "early_reach_bounded": reach_bounded, "cpu": cpu}, indent=1, default=float) + "\n")
+        {**blocks, "detector": detector, "shadow_skew_s": skew,
+         "early_reach_s": corner["early_reach_s"],
+         "early_reach_bounded": corner["early_reach_bounded"], "cpu": corner["cpu"]},
+        indent=1, default=float) + "\n")
+
+    # Injection pulses and capture timing
+    for index, point in enumerate(injection):
+        print(f"inject{index}_error_ps = {point['error_s'] * 1e12:.2f}")
+        print(f"inject{index}_shift_ps = {point['shift_s'] * 1e12:.2f}")
+        print(f"inject{index}_decision = {decision(point)}")
+        for name in ("samp_delay", "samp_after_tap", "request_ring", "request_shadow",
+                     "release_ring", "release_shadow", "grant_setup"):
+            if point.get(f"{name}_s") is not None:
+                print(f"inject{index}_{name}_ps = {point[f'{name}_s'] * 1e12:.2f}")
+    print(f"ring_neutral_ps = {shape['neutral_s'] * 1e12:.2f}")
+    print(f"ring_beta_late = {shape['beta_late']:.4f}")
+    print(f"ring_beta_early = {shape['beta_early']:.4f}")
+    print(f"ring_samp_delay_ps = {samp_delay * 1e12:.2f}")
+    print(f"ring_samp_after_tap_ps = {samp_after_tap * 1e12:.2f}")
+    print(f"ring_tap_delay_ps = {tap_delay * 1e12:.2f}")
+    print(f"ring_release_lead_ps = {probe['release_lead_s'] * 1e12:.2f}")
+    sys.stdout.flush()
 
     # Figures of the fitted model
     # A figure the model cannot reach is left out, so its row fails as
@@ -935,8 +1001,8 @@ def report(env, blocks, cpu):
     print(f"fit_fine_target = {blocks['fine']}")
     print(f"fit_shadow_skew_ps = {skew * 1e12:.3f}")
     print(f"fit_injection_residual_ps = {shape['residual_s'] * 1e12:.3f}")
-    print(f"fit_early_reach_bounded = {int(reach_bounded)}")
-    print(f"fit_offset_from_pulses = {int(offset_ring is not None)}")
+    print(f"fit_early_reach_bounded = {int(corner['early_reach_bounded'])}")
+    print(f"fit_offset_from_pulses = {int(corner['offset_from_pulses'])}")
     print(f"fit_sweep_offset_a_ps = {(detector['a']['offset_s'] + skew) * 1e12:.3f}")
     print(f"fit_sweep_dead_zone_ps = "
           f"{max(detector['a']['dead_zone_s'], detector['b']['dead_zone_s']) * 1e12:.3f}")
@@ -958,7 +1024,10 @@ def report(env, blocks, cpu):
             print(f"{name}_setup_ps = {(row['samp_s'] - grant) * 1e12:.2f}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"spice_cpu_s = {sum(cpu.values()):.1f}")
+
+    # ngspice time spent by this bench, none when the fit was read
+    spent = sum(corner["cpu"].values()) if source == "computed" else 0.0
+    print(f"spice_cpu_s = {spent:.1f}")
 
 
 def cpu_seconds():

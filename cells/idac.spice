@@ -36,24 +36,24 @@ xste  sten  vdd   vss   vss   sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as
 * source unit is a fifth wider than a diode unit, for the two shadow stages
 * on vring, and keeps the diode's overdrive. pb, the gate of every source,
 * follows pd through an RC that removes the core's noise. The sources' own
-* gates, about 8 pF, add to xcf, so the resistor is kept near 20 kohm for a
-* corner near 1 MHz. With 80 kohm a vring step of 20 mV at the ring's
-* release coupled 0.4 mV into pb, which took over 200 ns to settle and
-* moved the ring by four fine LSB meanwhile. xbyp shorts the resistor for
-* about 0.3 us after en rises, while tmr charges, so the sources start with
-* the core.
+* gates, about 8 pF, add to xcf. The resistor is about 5 kohm by the
+* kit's model (325 ohm a square), so the corner is near 3 MHz.
+* The ring's release steps vring by up to 10 mV, which couples about 0.2 mV
+* into pb through the sources' drain-gate capacitance, and the RC alone
+* takes about 200 ns to remove it. xbyp therefore holds pb on pd whenever
+* en is high and run is low, and for about 1 us after run rises. tmr then
+* falls at about 0.35 mV/ns from a copy of the core current, so the switch
+* opens slowly and its gate charge moves pb by about 0.01 mV.
 xmb   pd    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58 ps=80.58 m=40  $ 40 core currents, about 260 uA
 xmd   pd    pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=128 $ low overdrive, so the units keep headroom
-xrf   pd    pb    vss   sky130_fd_pr__res_high_po w=0.69 l=10                          $ about 20 kohm, 10 pF on pb
+xrf   pd    pb    vss   sky130_fd_pr__res_high_po w=0.69 l=10                          $ about 5 kohm, 10 pF on pb
 xcf   pb    vdd   sky130_fd_pr__cap_mim_m3_1 w=32 l=32                                  $ about 2 pF beside the source gates
-xbyp  pd    tmr_b kb    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ start-up bypass, an nfet passes the 0.8 V bias well
-xbye  kb    en    pb    vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58   $ in series, so the bypass is open while en is low
-xtc1  tc    en_b  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak charge of the timer, two in series
-xtc2  tmr   en_b  tc    vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ one long device fails the model check at ss
-xtr   tmr   en_b  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ resets the timer while en is low
-xtcap tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                  $ about 0.55 pF
-xtin  tmr_b tmr   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ tmr_b falls once tmr crosses
-xtip  tmr_b tmr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum
+xbyp  pd    tmr   pb    vss   sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58 ps=32.58  $ pb follows pd within about 8 ns at ss, wider injects more
+xtre  tc    en_b  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum, tmr rises in about 20 ns
+xtrr  tmr   run   tc    vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ holds tmr high while run is low
+xtr   tmr   en_b  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ bypass open while en is low
+xtd   tmr   nb    vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ about 160 nA, never switched, so nb sees no step
+xtcap tmr   vss   sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                  $ about 0.4 pF, sets the slope with xtd
 
 *---- base source
 * One fine LSB is one unit, 1/560 of the base current.

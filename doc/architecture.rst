@@ -185,24 +185,77 @@ dead zone from a detector bench. cocotb runs the RTL against this model.
 6 Loop bench and CPU time
 -------------------------
 
-The loop bench fits band and fine code from free-running runs of the top at
-the corner (three coarse bands, then two fine codes on the chosen band),
-presets them through the controller's test registers and starts in
-tracking. Its schedule at 100 MHz is 23 cycles of preset with the ring
-stopped, the release by the first pulse after wake (about cycle 26), a 20
-degree reference step at cycle 28.5, 16 cycles of settling and a judged
-window of 32 cycles, 78 cycles in all. The time step is at most a ring
-period over 125, at a transient tolerance of 7, which ngspice otherwise
-forces to 1 in a deck with a d_cosim device (the phase stays within 4 ps of
-a tolerance of 1 over six cycles, and the running cycles take 29% fewer
-iterations). The logic's outputs are delayed by 20 ps, longer than the
-largest step, so that Icarus is never asked to step back.
+The closed loop on transistors costs 13 to 28 CPU-s a reference cycle on
+this machine (about 1000 time points a cycle at a step of a ring period over
+125, ``runs/loop2``). The figures of the loop rows need a 32-cycle window,
+two wakes of about 28 cycles each and 64 cycles after a 1% reference step,
+about 150 cycles or 33 to 70 CPU-minutes a point, which is over the 30
+minutes at which the specification's two-run fallback applies. The loop
+bench therefore makes two runs at every corner and reference end, side by
+side, and every figure that it prints names its run (settle_* and tran_*).
 
-Budget: at most 15 CPU-minutes a run, six runs, within a CI of 30 minutes
-on 8 cores and 200 CPU-minutes in all. The cuts above brought a run from
-about 1500 to about 1000 CPU-s with the cells of the first shadow design.
-With the second shadow stage and the capture clock the 78 cycles took 1650
-to 2000 CPU-s, and the fit another 270 to 340, on a machine shared with
-other runs (``runs/loop2``), so a run is still above 15 CPU-minutes. The standby and wake cycles and the 1%
-step would double the run, and the specification's two-run fallback that
-would serve in their place is not built yet.
+Both runs take the corner fit of the model bench (tuning of the target band,
+beta for early and late errors, the neutral point, the taper, the ring's
+release, the shadow's skew). The fit is made once for each corner and
+reference end and stored under ``build/fits`` by a hash of the header, the
+netlist, the sources of the cells and benches and the point's settings,
+under a file lock, so whichever bench asks first pays for it and the other
+reads it.
+
+The settling run simulates refrx, injpulse, the two phase buffers that feed
+tap1 and tap5, the detector with its shadow tap gates and the gate loads of
+the ring and the DAC on inj_p, inj_n and run, all on transistors, with the
+controller in d_cosim. The ring with its DAC and div8 is a behavioural model
+in SystemVerilog beside the controller in the same d_cosim instance
+(``benches/behavioural/sokil_dco.sv``). It keeps the ring's phase in time
+at femtosecond resolution, runs at the fitted ``T(band, fine)`` of the code
+in force, and drives ph1, ph5 and the shadow's sh1, sh5 through dac_bridges
+with the fitted node swing and rise time. At each pulse it takes the error
+e of the crossing of ph0 nearer the neutral point and moves every edge from
+the first stage-0 crossing after the pulse's start by the fitted g(e), with
+the taper and both slopes. The one stage-1 crossing after that edge is where
+the shadow, driven from stage 3, still shows the unmoved edge. Because the
+d_cosim output delay and half the node ramp are sent ahead of every edge,
+the pull is put in at the ref_clk edge from the centre that the previous
+pulse's lead predicts, and the pulse then corrects it (or takes it back when
+no pulse comes). A low run stops the model, and a rising run starts it with
+the release lead that the fit measures on transistors. div_clk counts ph2 as
+div8 does and is held low while en_div is low. The model's period follows a
+code change at once, so the DAC's settling after a step is not in this run.
+
+The settling run's schedule at every reference frequency, in reference
+cycles: preset with the ring stopped (about 15), a 20 degree reference step
+5.5 cycles after the release, 10 cycles of settling and the 32-cycle window
+(settle_locked, settle_te_ps), two standby periods of two cycles, each
+followed by a reference step of plus and then minus T_out/6 at the first
+reference peak after the releasing pulse and 26 judged cycles, of which the
+last six must hold lock (relock_cycles, relock0_initial_deg and
+relock1_initial_deg), and a 1%
+reference step with 64 cycles after it, which the cycle model predicts from
+the run's own state at the step (e, fine code and the FTL integrator), with
+the same fit (model_phase_err_pct, model_fine_err_pct). The fine trajectory
+is compared as the integrator's code with its fraction, because the fine
+code itself dithers by one LSB around it. The errors are the ring model's
+own, which are exact; the relock count runs from the standby pin's fall to
+the first cycle of the in-lock stretch that ends the segment.
+
+The transistor run simulates the whole analog top with the controller in
+d_cosim, preset to the fit's code, and released by the first pulse after
+wake, preset through the controller's registers in about 15 cycles with
+the ring stopped. It holds 4 cycles for the release to settle, a 16-cycle window
+(tran_te_ps, tran_spur_dbc, tran_power_mw), then reference steps of plus and
+minus 20 degrees. Every reference cycle must hold exactly eight ring cycles
+(tran_count_ok, edges counted in windows that start half a ring period
+after each pulse), and every decision that the controller reads must have
+the sign of the measured error where that error exceeds the fit's offset
+and dead zone over beta plus 3 ps (tran_sign_ok, tran_sign_judged).
+
+The rows take their figures as follows. locked is 1 when the settling run
+locks and the transistor run holds the count and the sign. te_ps is the
+worse of settle_te_ps and tran_te_ps. relock_cycles and the model rows come
+from the settling run, spur_dbc and power_mw from the transistor run (the
+analog top's supply; the controller draws nothing in d_cosim).
+
+Budget: at most 15 CPU-minutes a loop run, six runs, within a CI of 30
+minutes on 8 cores and 200 CPU-minutes in all. The CPU of each run is
+printed with its figures.

@@ -445,3 +445,124 @@ before the findings below were taken in.
      - Text mended (samp_clk about 2 ns after the ref_clk edge, more than
        6.5 ns of margin).
      - ``logic``, and the flow's constraints when built
+
+6 Findings on the loop bench's two-run fallback
+-----------------------------------------------
+
+The plan for the loop bench's two runs (a settling run with a behavioural
+ring beside the controller, and a short run of the whole transistor top)
+and for the fit shared between the model and loop benches was read for
+faults from the specification and the plan only, before it was built. The
+findings and what was done with each follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - G1
+     - The model comparison after the 1% step is partly circular: the
+       settling run's ring uses the tuning and the correction of the same
+       fit as the model, so a fault in the ring or the injection that the
+       fit picks up moves both alike. The fine code moves about 3 LSB in
+       64 cycles, so a dither of one LSB is a large share of it.
+     - High
+     - Kept as the figure that the specification's fallback allows, named
+       for its run. What it still tests is the detector, pulse generator,
+       receiver and buffers on transistors and the controller RTL, against
+       the model's detector and FTL. The fine trajectory is compared as the
+       integrator's code with its fraction, which the sigma-delta dither
+       does not move. A comparison on transistors alone over the first
+       cycles after a step is not built; this stays open.
+     - ``loop`` model_phase_err_pct, model_fine_err_pct (settling run)
+   * - G2
+     - A reference step made before the ring's release moves the releasing
+       pulse and the ring together, so relock starts from the release's
+       own offset, not from 60 degrees.
+     - High
+     - The step is made at the first reference peak after the releasing
+       pulse (5.1 cycles after the standby pin falls), and
+       relock_initial_deg is read at the next pulse. The ring's release
+       delay is measured on transistors by the fit. The release transient
+       of the bias is handled in the DAC (section 12 of the design failures).
+     - ``loop`` relock0/1_initial_deg, relock_cycles (settling run)
+   * - G3
+     - A decision near the balance point (e within the offset and dead
+       zone over beta) has either sign in a healthy loop, so a sign check
+       with a fixed 5 ps bound fails a good circuit.
+     - High
+     - The transistor run judges a decision only where the error exceeds
+       (offset + dead zone) / beta of the corner's fit plus 3 ps, and
+       reads the error against the fitted neutral point.
+     - ``loop`` tran_sign_ok, tran_sign_judged; unit tests of the judgement
+   * - G4
+     - Twelve runs at the 15 CPU-minute cap fill the 200 CPU-minute budget,
+       the settling run's cost was not measured, and presetting the
+       transistor run from the settling run chains the two.
+     - High
+     - The transistor run is preset from the fit, so the runs are
+       independent. Both runs print their CPU and CPU a cycle. Measured
+       cost is in the runs record; the budget is not met (section 6 of
+       the architecture).
+     - ``loop`` settle_cpu_s, tran_cpu_s; CI record in ``runs/signoff``
+   * - G5
+     - Through the adc_bridge and the d_cosim output delay the behavioural
+       ring learns a pulse too late to move an early stage-1 edge.
+     - High
+     - The pull is put in at the ref_clk edge from the centre that the last
+       pulse's lead predicts, applied from the first stage-0 crossing after
+       the pulse starts; the pulse then corrects it and a missing pulse
+       takes it back. Bridge input delay is 1 ps and is taken off; every
+       edge is sent early by the output delay and half its ramp. Stage-1
+       edges sent late are counted and printed.
+     - Icarus check of the ring model (pulses on time, late, early and
+       missing); ``loop`` settle_late_edges
+   * - G6
+     - Injection alone holds eight cycles a pulse, so the transistor run
+       cannot catch an FTL of the wrong sign; counting between reference
+       edges reads 9 and 7 after a step.
+     - Medium
+     - The settling run closes the controller's FTL around the transistor
+       detector and would not settle with a wrong sign; the logic bench
+       tests the FTL's direction. Edges are counted in windows that start
+       half a ring period after each pulse centre.
+     - ``loop`` settle_locked; ``logic``; tran_count_ok
+   * - G7
+     - A shared fit can be missing, stale, half written or from another
+       netlist.
+     - Medium
+     - One fit per key, the key a hash of header and netlist (comment
+       lines dropped), the cell and bench sources and the point's
+       settings; written under a temporary name and renamed, under a file
+       lock; a failed fit is stored and fails every bench that asks.
+     - Unit tests of the key, the store, the lock and the failure path
+   * - G8
+     - The behavioural ring leaves out the DAC's settling after a code
+       step (up to 15 units at a segment boundary), and drives its nodes
+       from ideal sources, so a kick from the arbiters' request gates
+       cannot move them.
+     - Medium
+     - Open. The ring bench prints the DAC's steps at every code; the
+       transistor run sits at one code.
+     - Not covered
+   * - G9
+     - A spur over a few cycles after a release or a step, and power
+       without the controller, are not the rows' figures.
+     - Medium
+     - spur_dbc and power_mw come from a 16-cycle window of the
+       transistor run after the release has settled and before the steps.
+       Power is the analog top's; the controller draws nothing in d_cosim,
+       which is said beside the figure.
+     - ``loop`` tran_spur_dbc, tran_power_mw
+   * - G10
+     - Settling from a preset with a 20 degree error takes a few cycles,
+       so lock could come from transistors directly.
+     - Medium
+     - Not taken. The figures that the rows read need a 32-cycle window,
+       two wakes of about 28 cycles each and 64 cycles after the 1% step,
+       about 150 cycles, or 33 to 70 CPU-minutes a point on transistors.
+     - ``runs/loop2`` cost record

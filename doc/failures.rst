@@ -221,3 +221,54 @@ step is about 10 mV and the ring still speeds up by about 0.4% over 100 ns
 (free-running run at typical, ``runs/loop2``, a8), so the preset still lands
 three to four LSB high and the loop bench settles for 40 cycles. A closer
 holding load or a cascode on the sources stays open.
+
+Fix, second step. pb is now held on pd through a 16 um nfet whenever en is
+high and run is low, and for about 1 us after release. The switch's gate
+falls at about 0.35 mV/ns from a copy of the core current, so its opening
+moves pb by about 0.01 mV. pb settles within 20 ns at the typical and fast
+corners and within 30 to 50 ns at the slow corner, and the ring's offset 20
+ns after release fell from -0.32 to -0.15% at typical, -0.28 to -0.25% at
+ss and -0.12 to -0.08% at ff (free-running runs of the ring and DAC,
+``runs/idac/release_kick.txt``). A slower settling of about 0.08% at 20 to
+50 ns after release remains at every corner with pb already settled, so
+its cause lies outside the DAC and stays open. The filter resistor is about
+5 kohm by the kit's model, not 20 kohm as the cell said, so the filter
+corner is near 3 MHz, not the 1 MHz of the plan. The bias's faster early
+settling also bent the fit's free-running line before the first pulse by
+1.1 ps, so the model bench's first pulse now comes one reference cycle
+later.
+
+13 Behavioural ring pulled too late
+-----------------------------------
+
+In the first whole settling runs at typical (``runs/loop3/settling_runs.txt``,
+r4) the ring model applied each pull when it saw the pulse start. Every edge
+is sent ahead of its time by the d_cosim output delay and half its node ramp,
+about 200 ps, so an early stage-1 edge more than about 60 ps before the
+pulse centre was already sent, and 33 edges went out late over the run.
+
+Cause. The pulse reaches the model through the adc_bridge only when it
+starts, which is less time before the edges it must move than the model
+needs to send them.
+
+Fix. The model puts the pull in at the ref_clk edge, about 550 ps ahead of
+the pulse, from the centre that the last pulse's lead predicts, moves only
+the edges from the first stage-0 crossing after the pulse's start, corrects
+the pull when the pulse comes elsewhere and takes it back when no pulse
+comes. No stage-1 edge was late in the next runs (r5, r6).
+
+14 Seven ring cycles in the release cycle
+-----------------------------------------
+
+In the loop bench's transistor run every reference cycle from the release
+on was to hold eight ring cycles, and the release cycle held seven at
+typical and at ss 75 MHz, with or without the bias nodes initialised
+(``runs/loop3/inlock_attempts.txt``).
+
+Cause. The first ring period after the releasing pulse is about 1.75 ns
+against 1.25 ns at typical, and the next pulse holds the edge before it, so
+one cycle is dropped once. Every later cycle holds eight.
+
+Fix. The run counts from its 16-cycle window on, when it is in lock, and
+prints the release cycle's count beside it. The first cycle after a wake is
+the ring's restart, which the relock count covers.

@@ -11,9 +11,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import cosim, logic, loop, spice
+from benches import cosim, logic, spice
 from benches import model as model_bench
 from benches.measure import read_wrdata
+from model.sokil_model import Params
 
 CASES = Path(__file__).resolve().parent / "cases"
 LOGS = CASES / "spice"
@@ -432,21 +433,29 @@ def fake_tuning(frequency):
     return tuning_run
 
 
+def preset_search(fref):
+    """Band and fine code of the fit's search, as measure_blocks makes them."""
+    env = {"fref": fref}
+    band, table, _, _ = model_bench.coarse_band(env, Params.nominal(fref))
+    band, code, *_ = model_bench.fine_runs(env, table, band)
+    return band, int(min(max(round(code), 0), 63))
+
+
 @pytest.mark.parametrize("fref", [75e6, 87.5e6, 100e6])
 def test_preset_band_code_up_is_lower_frequency(monkeypatch, fref):
     monkeypatch.setattr(model_bench, "tuning_run", fake_tuning(ring))
-    fit = loop.block_fit({"fref": fref})
+    band, fine = preset_search(fref)
 
     target = 8 * fref
-    assert abs(ring(fit["band"], fit["fine"]) / target - 1) < 0.001
-    nearest = min(range(32), key=lambda band: abs(ring(band, 32) - target))
-    assert abs(fit["band"] - nearest) <= 1
+    assert abs(ring(band, fine) / target - 1) < 0.001
+    nearest = min(range(32), key=lambda candidate: abs(ring(candidate, 32) - target))
+    assert abs(band - nearest) <= 1
 
 
 def test_preset_search_fails_when_band_code_raises_frequency(monkeypatch):
     monkeypatch.setattr(model_bench, "tuning_run", fake_tuning(lambda b, f: ring(31 - b, f)))
     with pytest.raises((model_bench.BenchError, spice.BenchError)):
-        loop.block_fit({"fref": 100e6})
+        preset_search(100e6)
 
 
 # ------------------------------------------------------------------------------

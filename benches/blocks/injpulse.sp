@@ -1,11 +1,10 @@
-injpulse block bench: width per trim code, output skew, sampler clock delay, ring release
+injpulse block bench: width and delay per trim code, output skew, ring release
 *-------------------------------------------------------------------------------
-* injpulse.sp  Injection pulse, sampler clock and run latch bench
+* injpulse.sp  Injection pulse and ring release bench
 *-------------------------------------------------------------------------------
 .include ../../build/headers/tt_25C_1v80.spice
 .include ../../cells/refrx.spice
 .include ../../cells/injpulse.spice
-.include ../../cells/sampler.spice
 
 .param vring  = 1.4
 .param fref   = 100e6
@@ -13,9 +12,9 @@ injpulse block bench: width per trim code, output skew, sampler clock delay, rin
 .param enable = 1
 .param seq    = 0
 .param twake  = 10.7n
-.param b0 = {vdd*(code-2*floor(code/2))}
-.param b1 = {vdd*(floor(code/2)-2*floor(code/4))}
-.param b2 = {vdd*floor(code/4)}
+.param b0     = {vdd*(code-2*floor(code/2))}
+.param b1     = {vdd*(floor(code/2)-2*floor(code/4))}
+.param b2     = {vdd*floor(code/4)}
 
 * supplies
 vvdd  vdd  0 {vdd}
@@ -30,7 +29,7 @@ xrx   pad vdd ref_clk vdd 0 refrx
 cref  ref_clk 0 20f   $ estimated logic clock input and wire
 
 * static controls through a logic gate's output resistance
-* seq = 1 steps wake and inj_en for the run latch checks
+* seq = 1 steps wake and inj_en for the run latch checks.
 ven   ens    0 pwl(0 {vdd*enable} 41n {vdd*enable} 41.05n {vdd*enable*(1-seq)})
 ren   ens    inj_en 1k
 vwk   wakes  0 pwl(0 {vdd*(1-seq)} {twake} {vdd*(1-seq)} {twake+50p} {vdd}
@@ -41,26 +40,43 @@ vw1   wtrim1 0 {b1}
 vw2   wtrim2 0 {b2}
 
 * device under test
-xdut  ref_clk inj_en wtrim0 wtrim1 wtrim2 wake inj_p inj_n samp_clk run vinj 0 injpulse
+xdut  ref_clk inj_en wtrim0 wtrim1 wtrim2 wake inj_p inj_n run vinj 0 injpulse
 
-* stage 0 injection pair of ring_core as the load
-xtn   ph0 inj_p ph4 0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtp   ph0 inj_n ph4 vrng sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+*---- pulse loads
+* Stage 0's injection pair across ph0 and ph4, with the nodes held apart as
+* at a crossing, so the gates see a formed channel.
+xinn  ph0 inj_p ph4 0    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xinp  ph0 inj_n ph4 vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
 rph0  ph0 vrng 5k
-rph4  ph4 0 5k
-cph0  ph0 0 100f   $ estimated ring-node load
-cph4  ph4 0 100f   $ estimated ring-node load
+rph4  ph4 0    5k
+cph0  ph0 0    100f   $ estimated ring-node load
+cph4  ph4 0    100f   $ estimated ring-node load
+xdpn  pd1 inj_p 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ detector delayed-pulse inverter
+xdpp  pd1 inj_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdqn  pd2 pd1   0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdqp  pd2 pd1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cwp   inj_p 0 8f   $ estimated wire across the ring
 cwn   inj_n 0 8f   $ estimated wire across the ring
 
-* five sampler clocks of the detector
-xsm1  samp_clk 0 q1 vdd 0 sampler
-xsm2  samp_clk 0 q2 vdd 0 sampler
-xsm3  samp_clk 0 q3 vdd 0 sampler
-xsm4  samp_clk 0 q4 vdd 0 sampler
-xsm5  samp_clk 0 q5 vdd 0 sampler
-cws   samp_clk 0 10f   $ estimated wire
-crun  run 0 80f        $ estimated footers and stop gates of ring_core, run inverters and wire
+*---- run loads
+* ring_core: footers and stop pfets of stage 0 and its shadow, and the run
+* inverter with the headers and stop nfets it drives
+xftr0 0    run   0    0    sky130_fd_pr__nfet_01v8 w=40   l=0.15 ad=11.6   as=11.6   pd=80.58  ps=80.58
+xftr8 0    run   0    0    sky130_fd_pr__nfet_01v8 w=40   l=0.15 ad=11.6   as=11.6   pd=80.58  ps=80.58
+xstp0 vrng run   vrng vrng sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xstp8 vrng run   vrng vrng sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xrrn  rbr  run   0    0    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xrrp  rbr  run   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xhdr0 vrng rbr   vrng vrng sky130_fd_pr__pfet_01v8 w=120  l=0.15 ad=34.8   as=34.8   pd=240.6  ps=240.6
+xhdr8 vrng rbr   vrng vrng sky130_fd_pr__pfet_01v8 w=120  l=0.15 ad=34.8   as=34.8   pd=240.6  ps=240.6
+xstn0 0    rbr   0    0    sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
+xstn8 0    rbr   0    0    sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58
+* idac: run inverter with its standby switch, and the bypass timer pfet
+xirn  rbi  run   0    0    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xirp  rbi  run   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xihs  0    rbi   0    0    sky130_fd_pr__nfet_01v8 w=24   l=0.15 ad=6.96   as=6.96   pd=48.58  ps=48.58
+xitr  vdd  run   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+cwr   run  0 10f   $ estimated wire
 
 .csparam vsup = {vdd}
 .control
@@ -73,62 +89,47 @@ set nfail = 0
 * The receiver settles during the first reference cycle, so every edge is
 * taken from the second cycle on (td).
 
-*---- width, skew and sampler clock per code at 100 MHz
+*---- width, delay and skew per code at 100 MHz
+* Every code must widen the pulse.
+set wlast = 0
 foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
   tran 1p 12.4n 0
+  let trf = -1
   let tpr = -1
   let tpf = -1
   let tnf = -1
   let tnr = -1
-  let tsc = -1
-  let trf = -1
   meas tran trf when v(ref_clk)=$vh rise=1 td=9n
   meas tran tpr when v(inj_p)=$vh rise=1 td=9n
   meas tran tpf when v(inj_p)=$vh fall=1 td=9n
   meas tran tnf when v(inj_n)=$vh fall=1 td=9n
   meas tran tnr when v(inj_n)=$vh rise=1 td=9n
-  meas tran tsc when v(samp_clk)=$vh rise=1 td=9n
-  let bad = (tpr lt 0) or (tpf lt 0) or (tnf lt 0) or (tnr lt 0) or (tsc lt 0) or (trf lt 0)
+  let bad = (trf lt 0) or (tpr lt 0) or (tpf lt 0) or (tnf lt 0) or (tnr lt 0)
   if bad
     set nfail = 1
   end
   let width  = (tpf - tpr)*1e12
+  let delay  = (tpr - trf)*1e12
+  let center = ((tpr + tpf)/2 - trf)*1e12
   let skewr  = (tnf - tpr)*1e12
   let skewf  = (tnr - tpf)*1e12
-  let center = (tpr + tpf)/2
-  let samp   = (tsc - center)*1e12
-  let cdelay = (center - trf)*1e12
   echo "width_code{$c}_ps = $&width"
+  echo "delay_code{$c}_ps = $&delay"
+  echo "center_after_ref_code{$c}_ps = $&center"
   echo "skew_rise_code{$c}_ps = $&skewr"
   echo "skew_fall_code{$c}_ps = $&skewf"
-  echo "samp_after_center_code{$c}_ps = $&samp"
-  echo "center_after_ref_code{$c}_ps = $&cdelay"
+  if width le $wlast
+    set nfail = 1
+  end
+  set wlast = $&width
 end
-
-*---- sampler clock at 75 MHz, code 4
-alterparam code = 4
-alterparam fref = 75e6
-reset
-tran 1p 15.8n 0
-let tpr = -1
-let tpf = -1
-let tsc = -1
-meas tran tpr when v(inj_p)=$vh rise=1 td=12n
-meas tran tpf when v(inj_p)=$vh fall=1 td=12n
-meas tran tsc when v(samp_clk)=$vh rise=1 td=12n
-let bad = (tpr lt 0) or (tpf lt 0) or (tsc lt 0)
-if bad
-  set nfail = 1
-end
-let samp = (tsc - (tpr + tpf)/2)*1e12
-echo "samp_after_center_75mhz_ps = $&samp"
 
 *---- supply power over the third reference cycle at 100 MHz, code 4
 * run is set by the pulse of the second cycle, so the third is the first
 * cycle without its edge.
-alterparam fref = 100e6
+alterparam code = 4
 reset
 tran 2p 30n 0
 let iinj = 1
@@ -143,6 +144,8 @@ end
 alterparam enable = 0
 reset
 tran 2p 12.4n 0
+let pmax = 1
+let nmin = -1
 meas tran pmax max v(inj_p) from=9n to=12.4n
 meas tran nmin min v(inj_n) from=9n to=12.4n
 echo "off_inj_p_max_v = $&pmax"
@@ -153,6 +156,9 @@ if bad
 end
 let trf = -1
 meas tran trf when v(ref_clk)=$vh rise=1 td=9n
+if trf lt 0
+  set nfail = 1
+end
 let twake = trf + 150e-12
 set twake = $&twake
 
@@ -168,14 +174,15 @@ alterparam seq = 1
 alterparam twake = $twake
 reset
 tran 2p 48n 0 5p
-let t3  = -1
-let pr3 = -1
-let pf3 = -1
-let ff4 = -1
-let ff5 = -1
-let rr1 = -1
-let rf1 = -1
-let rr2 = -1
+let t3    = -1
+let pr3   = -1
+let pf3   = -1
+let ff4   = -1
+let ff5   = -1
+let rr1   = -1
+let rf1   = -1
+let rr2   = -1
+let rmax1 = 1
 meas tran t3  when v(ref_clk)=$vh rise=1 td=19n
 meas tran pr3 when v(inj_p)=$vh rise=1 td=19n
 meas tran pf3 when v(inj_p)=$vh fall=1 td=19n
@@ -192,6 +199,10 @@ echo "run_rise_after_center_ps = $&run_pulse"
 echo "run_fall_after_ref_fall_ps = $&run_clear"
 echo "run_rise_after_ref_fall_no_inj_ps = $&run_direct"
 echo "run_max_before_third_edge_v = $&rmax1"
+let bad = (t3 lt 0) or (pr3 lt 0) or (pf3 lt 0) or (ff4 lt 0) or (ff5 lt 0)
+if bad
+  set nfail = 1
+end
 let bad = (rr1 lt t3) or (rr1 gt pf3) or (rf1 lt ff4) or (rf1 gt ff4 + 4e-9) or (rr2 lt ff5) or (rr2 gt ff5 + 4e-9) or (rmax1 gt 0.1*vsup)
 if bad
   set nfail = 1

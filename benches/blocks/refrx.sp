@@ -24,11 +24,10 @@ ven   en   0 {vdd*enable}
 xdut  pad en ref_clk vrx 0 refrx
 
 * loads, injpulse and the logic clock input
-xinj  ref_clk vdd 0 0 vdd 0 inj_p inj_n samp_clk run vdd 0 injpulse
+xinj  ref_clk vdd 0 0 vdd 0 inj_p inj_n run vdd 0 injpulse
 cref  ref_clk 0 20f   $ estimated logic clock input and wire
 cinp  inj_p   0 15f   $ estimated injection gate and wire
 cinn  inj_n   0 25f   $ estimated injection gate and wire
-csmp  samp_clk 0 10f  $ estimated sampler clock input and wire
 
 .csparam vsup = {vdd}
 .control

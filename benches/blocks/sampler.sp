@@ -18,9 +18,9 @@ vvdd  vdd  0 {vdd}
 vsmp  vsmp 0 {vdd}
 vrng  vrng 0 {vring}
 
-* sampler clock as injpulse drives it
-* The last two inverters of the injpulse clock chain drive the five
-* sampler clocks of the detector and the estimated wire.
+* sampler clock as the detector drives it
+* The last two inverters of the detector's capture chain drive its five
+* sampler clocks and the estimated wire.
 vck   ck  0 pulse(0 {vdd} 0.2n 40p 40p 0.96n 2n)
 rck   ck  ckr 200
 xcn1  s4  ckr 0   0   sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58

@@ -137,7 +137,7 @@ The tests and the whole sign-off run, as in CI:
 
     make test
 
-Further targets run the injection bench (`make inject`), the block decks at typical (`make
+Further targets run the block decks at typical (`make
 blocks`), the logic bench (`make logic`), the model bench at one corner (`make model`), the
 FTL bandwidth against the FM amplitude (`make fm-sweep`) and the ring bench at the crossings
 of the operating range (`make crossings`).
