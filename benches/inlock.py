@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# inlock.py  short transistor run of the whole top started in lock
+# inlock.py  short transistor run of the whole top, locked in its window
 # ------------------------------------------------------------------------------
 
 import math
@@ -16,7 +16,7 @@ from benches import cosim, logic, loop, measure, spice   # noqa: E402
 from model.sokil_model import Sample                      # noqa: E402
 
 RATIO           = 8
-SETTLE          = 4                  # cycles after the release before the window
+SETTLE          = 24                 # cycles from the first pulse to the window: acquisition and hand-over
 WINDOW          = 16                 # cycles of TE, spur and power
 STEP_DEG        = 20.0               # reference steps, degrees of the output period
 STEP_CYCLES     = 3                  # cycles after each step
@@ -37,9 +37,12 @@ REF_SOURCE_OHM  = 50.0
 PAD_CAP         = 1e-12
 
 # The wrapper's control write restarts the sequencer at reference edge 10
-# and BIASWAIT lands two edges later, so wake rises at edge 12 + BIASWAIT,
-# never before edge 14, and the pulse of the next edge releases the ring.
+# and BIASWAIT lands two edges later. Preset without tracking, wake then
+# releases the ring at once, it runs free for the controller's RING_WAIT
+# cycles, and the first pulse comes at edge 17 + BIASWAIT, never before 19
+# (typical, 100 MHz: ring released at 13.9 cycles, first pulse at 19.3).
 RELEASE_EDGE    = 13
+RING_WAIT       = 4
 BIAS_WAIT_MIN   = 2
 
 # The bias needs no wait beyond the register writes. enable resets high,
@@ -61,7 +64,8 @@ RECORD = "inlock.txt"
 # ------------------------------------------------------------------------------
 
 def release_edge(bias_wait):
-    return RELEASE_EDGE + max(int(bias_wait), BIAS_WAIT_MIN)
+    """Reference edge of the first pulse."""
+    return RELEASE_EDGE + max(int(bias_wait), BIAS_WAIT_MIN) + RING_WAIT
 
 
 def schedule(fref, t_out, bias_wait):
@@ -274,10 +278,17 @@ def figures(env, data, trace, marks, params, work):
                                               pulses)
     if rising.size == 0 or falling.size == 0:
         raise ValueError("the ring never ran")
+    # the ring runs free from wake, and the first pulse after its first edge
+    # starts the injected run
     first_edge = min(rising[0], falling[0])
-    release = int(np.argmin(np.abs(pulses - first_edge)))
-    if abs(pulses[release] - marks["release"]) > 0.5 * t_ref:
-        raise ValueError(f"the ring started at {pulses[release] * 1e9:.2f} ns, "
+    release = int(np.searchsorted(pulses, first_edge))
+    if release >= pulses.size:
+        raise ValueError("no pulse after the ring started")
+    # A first pulse a cycle early only lengthens the wait before the steps;
+    # a late one would put the steps inside the window.
+    early = marks["release"] - pulses[release]
+    if not -0.5 * t_ref <= early <= 1.5 * t_ref:
+        raise ValueError(f"the first pulse came at {pulses[release] * 1e9:.2f} ns, "
                          f"the schedule planned {marks['release'] * 1e9:.2f} ns")
     pulses = pulses[release:]
     if pulses.size < SETTLE + WINDOW + 2 * STEP_CYCLES + 2:
@@ -305,7 +316,7 @@ def figures(env, data, trace, marks, params, work):
     # spur and power over the window
     window_start = pulses[SETTLE]
     window_end = pulses[SETTLE + WINDOW]
-    if abs(window_end - marks["window_end"]) > 0.5 * t_ref:
+    if not -0.5 * t_ref <= marks["window_end"] - window_end <= 1.5 * t_ref:
         raise ValueError("the window does not end at the planned cycle")
     inside = t <= window_end
     values["spur_dbc"] = measure.spur_dbc(t[inside], data["v(out0)"][inside], env["fref"],
@@ -385,7 +396,9 @@ def run(env, band, fine, params, wtrim, bias_wait):
     t_out = t_ref / RATIO
 
     reference, marks, tstop = schedule(env["fref"], t_out, bias_wait)
-    vvp = logic.compile_cosim(work, band, fine, track=True, wtrim=wtrim, bias_wait=bias_wait)
+    # Acquisition from the fit's code, a few LSB from the lock code, hands
+    # over to tracking within the settle cycles.
+    vvp = logic.compile_cosim(work, band, fine, track=False, wtrim=wtrim, bias_wait=bias_wait)
     deck = work / "inlock.sp"
     write_deck(env, deck, vvp, reference, tstop, t_out)
     cpu = spice.run(deck, tstop=tstop, record=RECORD, trace=logic.COSIM_TRACE,

@@ -5,10 +5,10 @@
 """The whole loop on transistors costs 13 to 28 CPU-s a reference cycle, so
 the bench makes the two runs that stand in for it: the settling run with a
 behavioural ring (benches/settling.py) and a short run of the whole
-transistor top started in lock (benches/inlock.py). Both take the corner fit
-that the model bench shares. Figures of the settling run are named settle_*
-and those of the transistor run tran_*; the rows' figures are printed under
-their own names with the run that made them."""
+transistor top, locked from its window on (benches/inlock.py). Both take
+the corner fit that the model bench shares. Figures of the settling run are
+named settle_* and those of the transistor run tran_*; the rows' figures
+are printed under their own names with the run that made them."""
 
 import concurrent.futures
 import math

@@ -129,8 +129,10 @@ of margin).
 
 - idac: the top two fine bits are thermometer-coded into three equal
   segments of 16 units, so no code step moves more than 16 units. The source
-  bias is filtered by a res_high_po and MIM RC (corner near 1 MHz) with a
-  start-up bypass switch. The bias's temperature slope is set so that the
+  bias is filtered by a res_high_po and MIM RC with a bypass switch that
+  holds it through start-up, standby and the first microsecond after the
+  ring's release. The plan's corner was near 1 MHz; the resistor is about 5
+  kohm by the kit's model, so the corner is near 3 MHz. The bias's temperature slope is set so that the
   bands cover 600 to 800 MHz at the three corners and at the crossings
   (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V).
 - The pulse width trim keeps beta at 0.45 or more at every corner, so that a
@@ -240,15 +242,22 @@ own, which are exact; the relock count runs from the standby pin's fall to
 the first cycle of the in-lock stretch that ends the segment.
 
 The transistor run simulates the whole analog top with the controller in
-d_cosim, preset to the fit's code, and released by the first pulse after
-wake, preset through the controller's registers in about 15 cycles with
-the ring stopped. It holds 4 cycles for the release to settle, a 16-cycle window
-(tran_te_ps, tran_spur_dbc, tran_power_mw), then reference steps of plus and
-minus 20 degrees. Every reference cycle must hold exactly eight ring cycles
-(tran_count_ok, edges counted in windows that start half a ring period
-after each pulse), and every decision that the controller reads must have
-the sign of the measured error where that error exceeds the fit's offset
-and dead zone over beta plus 3 ps (tran_sign_ok, tran_sign_judged).
+d_cosim, preset to the fit's code through the controller's registers without
+tracking, so that it starts as a cold start does after the band search: wake
+releases the ring at once, it runs free for four cycles, and injection
+starts with the FTL in acquisition. The fit's code lands one to five LSB from
+the code at which the released ring holds the pulse, because the fit's
+tuning runs see the ring soon after its release, and acquisition removes
+that offset before the window. Acquisition settles into a limit cycle of
+four to ten codes and hands over to tracking after its fourth reversal, 18
+to 22 cycles after the first pulse at typical and ss 100 MHz, so the run
+holds 24 cycles after the first pulse, a 16-cycle window (tran_te_ps, tran_spur_dbc, tran_power_mw), then
+reference steps of plus and minus 20 degrees. Every reference cycle from
+the window on must hold exactly eight ring cycles (tran_count_ok, edges
+counted in windows that start half a ring period after each pulse), and
+every decision that the controller reads must have the sign of the measured
+error where that error exceeds the fit's offset and dead zone over beta plus
+3 ps (tran_sign_ok, tran_sign_judged).
 
 The rows take their figures as follows. locked is 1 when the settling run
 locks and the transistor run holds the count and the sign. te_ps is the

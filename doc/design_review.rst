@@ -554,7 +554,10 @@ findings and what was done with each follow.
        without the controller, are not the rows' figures.
      - Medium
      - spur_dbc and power_mw come from a 16-cycle window of the
-       transistor run after the release has settled and before the steps.
+       transistor run after 24 cycles of acquisition from the fit's code,
+       and before the steps. In the first whole run the window came 4
+       cycles after a release into tracking, and at ss 100 MHz the fit's
+       code five LSB from lock gave -31.8 dBc (design failures, section 16).
        Power is the analog top's; the controller draws nothing in d_cosim,
        which is said beside the figure.
      - ``loop`` tran_spur_dbc, tran_power_mw

@@ -272,3 +272,42 @@ one cycle is dropped once. Every later cycle holds eight.
 Fix. The run counts from its 16-cycle window on, when it is in lock, and
 prints the release cycle's count beside it. The first cycle after a wake is
 the ring's restart, which the relock count covers.
+
+15 Acquisition that never ended
+-------------------------------
+
+In the CI rehearsal of this landing the model bench's cold start at ss 75 MHz
+never asserted lock at one of its eight target scales, so coldstart_us was
+not printed (``runs/signoff``). The code sat at 38 of band 15 with the error
+steady at 8 ps for 1700 cycles.
+
+Cause. The ring at that code was so close to the target that the injection
+alone held it at the balance point, where the detector gives no decision.
+Acquisition ended only at the fourth sign change of the decisions, so with
+no decisions the controller stayed in acquisition and never looked for lock.
+
+Fix. Acquisition also ends after 16 injected cycles in a row without a
+decision, with the integrator at the code in force (``sokil_ftl.sv``, and
+``model/ftl.py`` bit-exact). The cold start at the same fit then locked at
+all eight scales, worst 5.88 us (build run of the model's cold start on the
+rehearsal's ss 75 MHz fit).
+
+16 Reference spur of a run that was not in lock
+-----------------------------------------------
+
+In the CI rehearsal of this landing the reference spur at ss 100 MHz read
+-31.79 dBc against -32, in the loop bench's transistor run, whose window
+started four cycles after a release straight into tracking
+(``runs/signoff``). The error in the window averaged -55 ps.
+
+Cause. The fit's code was five LSB above the code at which the released
+ring holds the pulse, because the fit's tuning runs see the ring 10 to 30 ns
+after its release, while it is still slow (design failures, section 12).
+Tracking moves a sixteenth of an LSB a decision, so the code could not come
+back within the run, and every pulse pulled the ring by about 25 ps.
+
+Fix. The transistor run is preset without tracking, so the FTL acquires
+from the fit's code at one LSB a cycle and hands over to tracking at the
+midpoint of its limit cycle. Acquisition overshoots into a limit cycle of
+four to ten codes and ends after 18 to 22 cycles, so the window starts 24
+cycles after the first pulse (``runs/loop3/inlock_acquisition.txt``).

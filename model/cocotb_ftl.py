@@ -21,6 +21,7 @@ async def ftl_matches_reference(dut):
 
     dut.rst_n.value = 1
     dut.step.value = 0
+    dut.hold.value = 0
     dut.up.value = 0
     dut.load.value = 0
     dut.load_track.value = 0
@@ -33,9 +34,13 @@ async def ftl_matches_reference(dut):
     model.reset()
 
     # Decisions come in runs so that acquisition ends, tracking drifts and
-    # the rails are reached, with presets and gaps mixed in.
+    # the rails are reached, with presets and gaps mixed in, and now and
+    # then a quiet run long enough to end acquisition without a reversal.
     bias = 0.5
+    quiet = 0
     for cycle in range(cycles):
+        if quiet == 0 and rng.random() < 0.01:
+            quiet = rng.choice([12, 20, 24])
         if rng.random() < 0.02:
             bias = rng.choice([0.1, 0.5, 0.5, 0.9])
         choice = rng.random()
@@ -43,11 +48,15 @@ async def ftl_matches_reference(dut):
         load_track = 0.004 <= choice < 0.008
         preset = rng.choice([0, 1, 2, 31, 32, 61, 62, 63, rng.randrange(64)])
         decision = 0 if rng.random() < 0.1 else (1 if rng.random() < bias else -1)
+        if quiet:
+            quiet -= 1
+            decision = 0
 
         dut.load.value = int(load)
         dut.load_track.value = int(load_track)
         dut.preset_fine.value = preset
         dut.step.value = int(decision != 0)
+        dut.hold.value = int(decision == 0)
         dut.up.value = int(decision > 0)
         await Timer(1, unit="ns")
         if not (load or load_track):

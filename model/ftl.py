@@ -17,6 +17,7 @@ FINE_MAX   = (1 << FINE_BITS) - 1
 class Ftl:
     frac_bits:  int = 4
     reversals:  int = 4
+    quiet:      int = 16
     reset_fine: int = 32
 
     def __post_init__(self):
@@ -41,6 +42,7 @@ class Ftl:
         self.turn_fine = 0
         self.acc = self.fine << self.frac_bits if tracking else 0
         self.sd_error = 1 << (self.frac_bits - 1) if tracking else 0
+        self.quiet_count = 0
 
     def push_rail(self, decision):
         """Whether this decision pushes against a rail, before it is applied."""
@@ -55,8 +57,21 @@ class Ftl:
         if decision not in (-1, 0, 1):
             raise ValueError(f"decision must be -1, 0 or 1, got {decision!r}")
         self.rail = enable and self.push_rail(decision)
+        if enable and decision == 0 and not self.tracking:
+            # no decision in acquisition: the injection holds the ring
+            # inside the dead zone, and after quiet such cycles the code
+            # in force is taken as the lock code
+            if self.quiet_count == self.quiet - 1:
+                self.tracking = True
+                self.acc = self.fine << self.frac_bits
+                self.sd_error = 1 << (self.frac_bits - 1)
+                self.quiet_count = 0
+            else:
+                self.quiet_count += 1
+            return self.fine
         if not enable or decision == 0:
             return self.fine
+        self.quiet_count = 0
 
         early = decision < 0
         fine = self.fine

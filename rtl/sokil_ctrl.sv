@@ -201,6 +201,7 @@ module sokil_ctrl #(
     logic looping;
     logic decided;
     logic step;
+    logic hold;
     logic up;
 
     assign early   = level ? early_a : early_b;
@@ -213,6 +214,7 @@ module sokil_ctrl #(
     assign injecting = inj_en && wake;
     assign looping   = (state == S_ACQUIRE || state == S_TRACK) && !force_codes;
     assign step      = looping && injecting && injecting_last && decided;
+    assign hold      = looping && injecting && injecting_last && !decided;
     assign up        = late;
 
     // -------------------------------------------------------------------------
@@ -229,6 +231,7 @@ module sokil_ctrl #(
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
         .step        (step),
+        .hold        (hold),
         .up          (up),
         .load        (ftl_load),
         .load_track  (ftl_load_track),

@@ -8,11 +8,13 @@ module sokil_ftl #(
     parameter int                   FINE_BITS  = 6,
     parameter int                   FRAC_BITS  = 4,  // tracking gain 2^-FRAC_BITS LSB a decision
     parameter int                   REVERSALS  = 4,  // sign changes that end acquisition
+    parameter int                   QUIET      = 16, // cycles without a decision that end it
     parameter logic [FINE_BITS-1:0] RESET_FINE = FINE_BITS'(32)
 ) (
     input  logic                 ref_clk,
     input  logic                 rst_n,
     input  logic                 step,
+    input  logic                 hold,
     input  logic                 up,
     input  logic                 load,
     input  logic                 load_track,
@@ -24,6 +26,7 @@ module sokil_ftl #(
 
     localparam int ACC_BITS   = FINE_BITS + FRAC_BITS;
     localparam int COUNT_BITS = $clog2(REVERSALS + 1);
+    localparam int QUIET_BITS = $clog2(QUIET + 1);
 
     localparam logic [FINE_BITS-1:0] FINE_MAX = {FINE_BITS{1'b1}};
     localparam logic [ACC_BITS-1:0]  ACC_MAX  = {FINE_MAX, {FRAC_BITS{1'b0}}};
@@ -36,6 +39,7 @@ module sokil_ftl #(
     logic [FINE_BITS-1:0]  turn_fine;
     logic [ACC_BITS-1:0]   acc;
     logic [FRAC_BITS-1:0]  sd_error;
+    logic [QUIET_BITS-1:0] quiet;
 
     assign early = !up;
 
@@ -124,6 +128,7 @@ module sokil_ftl #(
             turn_fine  <= '0;
             acc        <= '0;
             sd_error   <= '0;
+            quiet      <= '0;
         end else if (load || load_track) begin
             fine       <= preset_fine;
             tracking   <= load_track;
@@ -133,9 +138,23 @@ module sokil_ftl #(
             turn_fine  <= '0;
             acc        <= load_track ? {preset_fine, {FRAC_BITS{1'b0}}} : '0;
             sd_error   <= load_track ? SD_HALF : '0;
+            quiet      <= '0;
+        end else if (hold && !tracking) begin
+            // The injection holds a small frequency error inside the
+            // detector's dead zone and no decision comes, so there is no
+            // reversal to end acquisition: the quiet code is the lock code.
+            if (quiet == QUIET_BITS'(QUIET - 1)) begin
+                tracking <= 1'b1;
+                acc      <= {fine, {FRAC_BITS{1'b0}}};
+                sd_error <= SD_HALF;
+                quiet    <= '0;
+            end else begin
+                quiet <= quiet + QUIET_BITS'(1);
+            end
         end else if (step) begin
             last_early <= early;
             primed     <= 1'b1;
+            quiet      <= '0;
 
             if (!tracking) begin
                 fine <= step_fine;

@@ -179,6 +179,31 @@ def test_ftl_acquires_one_lsb_a_cycle_and_holds_without_a_decision():
     assert ftl.step(-1) == 22
 
 
+def test_ftl_quiet_acquisition_hands_over_at_the_code_in_force():
+    ftl = Ftl()
+    ftl.load(20)
+    ftl.step(1)
+    for _ in range(15):
+        assert ftl.step(0) == 21
+    assert not ftl.tracking
+    ftl.step(0)
+    assert ftl.tracking
+    assert ftl.acc == 21 << ftl.frac_bits
+    assert ftl.step(1) == 21
+
+
+def test_ftl_quiet_count_restarts_at_a_decision():
+    ftl = Ftl()
+    ftl.load(40)
+    for _ in range(15):
+        ftl.step(0)
+    ftl.step(-1)
+    for _ in range(15):
+        ftl.step(0)
+    assert not ftl.tracking
+    assert ftl.fine == 39
+
+
 def test_ftl_tracking_moves_one_lsb_in_sixteen_decisions():
     ftl = Ftl()
     ftl.load(30)

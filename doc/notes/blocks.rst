@@ -223,9 +223,11 @@ vring.
 idac feeds vring for the four ring stages and the two shadow stages. Its
 source units are 4.8 um wide, a fifth wider than the units of its diode, so
 that they carry the shadow stages' current at the same gate bias. The gates of
-the sources add about 8 pF to the 2 pF MIM on their bias node, so the filter
-resistor is about 20 kohm. In standby the current flows into a holding load of
-two 16 um pfets in series with an nfet diode.
+the sources add about 8 pF to the 2 pF MIM on their bias node, and the filter
+resistor is about 5 kohm (a corner near 3 MHz). In standby the current flows
+into a holding load of two 16 um pfets in series with an nfet diode, and a
+bypass holds the bias node on the diode through standby and for about 1 us
+after the release.
 
 2 Testbenches
 =============
@@ -613,7 +615,9 @@ RC section) was later replaced by the capture clock of the detector
 - idac, bias step at release. With an 80 kohm filter resistor, the 20 mV
   step of vring at the ring's release coupled 0.4 mV into the source bias,
   which took over 200 ns to settle and moved the ring by four fine LSB. The
-  resistor is now about 20 kohm, with about 10 pF on the node.
+  resistor was shortened, and it is about 5 kohm by the kit's model, with
+  about 10 pF on the node; a bypass now holds the node through standby and
+  the first microsecond after the release (Sokil design failures, section 12).
 
 Three bench faults were also met. The refrx deck first paired edges by their
 count, and at ff it paired edges of different cycles (a negative rise time),

@@ -139,7 +139,10 @@ The FTL (``sokil_ftl``) has two states.
 
 * **Acquisition.** The code moves one LSB for each decision. A sign-only loop
   with the two-cycle delay settles into a limit cycle of three to four codes.
-  Acquisition ends at the fourth sign change of the decisions after a load.
+  Acquisition ends at the fourth sign change of the decisions after a load,
+  or after 16 injected cycles in a row without a decision (``hold``): the
+  injection then holds a frequency error small enough to keep the detector
+  inside its dead zone, and the code in force is the lock code.
 * **Tracking.** A fractional integrator of 6 + FRAC_BITS bits moves by one
   fractional LSB for each decision (1/16 LSB with FRAC_BITS = 4). Its fraction
   drives a first-order sigma-delta at the reference rate, so the code is the
@@ -168,8 +171,11 @@ taken before the edge. ``model/ftl.py`` is its bit-exact Python reference.
    ``tracking = load_track``, and the other registers are cleared, except
    that ``load_track`` sets ``acc = preset_fine << FRAC_BITS`` and
    ``sd_error = 2^(FRAC_BITS - 1)``.
-3. ``step`` low: every register holds.
-4. With a decision: ``last_early = !up`` and ``primed = 1``.
+3. ``hold`` high in acquisition (an injected cycle without a decision):
+   ``quiet`` counts up, and at the sixteenth ``tracking = 1``,
+   ``acc = fine << FRAC_BITS``, ``sd_error = 2^(FRAC_BITS - 1)`` and
+   ``quiet = 0``. Otherwise, with ``step`` low, every register holds.
+4. With a decision: ``last_early = !up``, ``primed = 1`` and ``quiet = 0``.
 5. Acquisition: ``fine`` steps by one toward the decision (held at a rail).
    On a sign change (``primed`` and ``!up != last_early``) ``reversals``
    counts up and ``turn_fine = fine``. If that change is the fourth, then

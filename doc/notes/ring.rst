@@ -84,10 +84,12 @@ takes out part of the PTAT slope. The core runs from power-up. kick pulls pr
 down until a sense copy of twelve core currents lifts the sense node against
 a sink of about 10 uA, and then turns fully off. The core current times 40
 sets the diode pd of 128 units, and the gate pb of every source unit follows
-pd through an RC of about 80 kohm (res_high_po) and 2 pF (MIM), a corner near
-1 MHz. With en low pb is held at vdd. When en rises, an nfet bypass shorts
-the filter resistor while a timer capacitor charges (about 0.3 us), so the
-sources start with the core. After a 100 ns supply ramp the DAC current is
+pd through an RC of about 5 kohm (res_high_po, 325 ohm a square by the
+kit's model) and 10 pF (the MIM and the sources' gates), a corner near 3 MHz.
+With en low pb is held at vdd. A 16 um nfet holds pb on pd whenever en is
+high and run is low (start-up and standby) and for about 1 us after the
+ring's release, while a timer node falls slowly from a copy of the core
+current, so the step of vring at release does not reach the sources. After a 100 ns supply ramp the DAC current is
 within 0.5% of its final value after 2 us at the five corners checked.
 
 The base source is 560 units (4 / 0.5 um pfets) and one fine LSB is one
