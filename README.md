@@ -42,42 +42,51 @@ transistor loop through ngspice's d_cosim with Icarus.
 ## 2 Results
 
 The figures below are from the schematic (no block is drawn yet). They come from the rehearsal
-of CI that was run on a fresh clone of this landing's design (commit dfd3ecb, `runs/signoff`
+of CI that was run on a fresh clone of this landing's design (commit c95c6c8, `runs/signoff`
 keeps the printout of every bench). The sign-off run of the landing itself prints its own table.
-Each pair gives the 100 MHz figure first and the 75 MHz one second. The core spacing comes from
-runs of the core bench made after the rehearsal with its bench current raised to 1.9 mA, the
-DAC's mid-range with six stages on vring (at 1.6 mA the rehearsal gave 9.43 ps at tt and 10.04 ps
-at ff, and the slow ring ran too few cycles to be measured).
+Each pair gives the 100 MHz figure first and the 75 MHz one second.
+
+The closed loop is judged by the specification's two-run fallback, because the whole loop on
+transistors costs 13 to 28 CPU-s a reference cycle. The settling run simulates the reference
+receiver, the pulse generator, the tap buffers and the detector on transistors with the
+controller RTL and a behavioural ring fitted at the corner. The transistor run simulates the
+whole analog top with the controller, from the fit's codes through acquisition into a 16-cycle
+window. Each loop figure below names its run.
+
+The figures of the rehearsal are listed below.
 
 | Figure | Limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency, fine 0 (MHz) | at most 600 | 479.9 | 436.2 | 537.9 | ring, CI rehearsal |
-| Highest band frequency, fine 63 (MHz) | at least 800 | 903.1 | 855.6 | 963.8 | ring, CI rehearsal |
-| Least adjacent band overlap (%) | at least 3 | 4.44 | 3.36 | 5.59 | ring, CI rehearsal |
-| Mean fine LSB at band 16 (%) | about 0.1 | 0.107 | 0.094 | 0.115 | ring, CI rehearsal |
-| Ring core and idac power, band 16 (mW) | about 3 | 3.17 | 3.33 | 3.19 | ring, CI rehearsal |
-| Free-running spacing of the core (ps) | at most 8 | 7.69 | 7.85 | 7.99 | core, signoff sim while designing |
-| Reference spur, 100 / 75 MHz (dBc) | at most -32 | -45.25 / -44.63 | -35.17 / -42.19 | -48.94 / -46.60 | loop, CI rehearsal |
-| Timing error, 100 / 75 MHz (ps) | at most 25 | 24.8 / 20.0 | 44.1 / 15.1 | 14.8 / 16.4 | loop, CI rehearsal |
-| Lock held over the window, 100 / 75 MHz | 1 | 1 / 1 | 0 / 1 | 1 / 1 | loop, CI rehearsal |
-| Injection strength beta, 100 / 75 MHz | at least 0.45 (plan) | 0.65 / 0.64 | 0.52 / 0.52 | 0.71 / 0.69 | loop, CI rehearsal |
-| Supply power, 800 MHz (mW) | at most 10 | 8.20 |  |  | loop, CI rehearsal |
-| Loop run CPU time, 100 / 75 MHz (s) | 900 (plan) | 3296 / 3421 | 3256 / 3180 | 3549 / 3831 | loop, CI rehearsal |
-| Cold start, 75 MHz (us) | at most 10 | 4.03 | 5.89 | 3.84 | model, CI rehearsal |
-| FTL bandwidth, 100 / 75 MHz (MHz) | at most 2 | 1.63 / 1.31 | 1.57 / 1.30 | 1.64 / 1.27 | model, CI rehearsal |
-| Model bench CPU time, 100 / 75 MHz (s) |  | 1340 / 1543 | 1083 / 1171 | 1262 / 1712 | model, CI rehearsal |
-| Logic bench: tests, failures, unknown after reset, lint | 6, 0, 0, 0 | 22, 0, 0, 0 | | | logic, CI rehearsal |
+| Lowest band frequency, fine 0 (MHz) | at most 600 | 479.95 | 436.19 | 537.86 | ring |
+| Highest band frequency, fine 63 (MHz) | at least 800 | 902.98 | 855.54 | 963.86 | ring |
+| Least adjacent band overlap (%) | at least 3 | 4.441 | 3.369 | 5.633 | ring |
+| Lock held (1 = held) | 1 | 1 / 1 | 0 / 0 | 0 / - | loop: settling run and transistor run |
+| Timing error, worse of the two runs (ps) | at most 25 | 15.9 / 20.0 | 25.5 / 29.7 | 18.5 / - | loop |
+| Timing error, settling run (ps) |  | 15.9 / 20.0 | 25.5 / 29.7 | 18.5 / - | loop, settling run |
+| Timing error, transistor run window (ps) |  | 7.9 / 19.3 | 22.4 / 8.0 | 16.9 / - | loop, transistor run |
+| Relock from standby, worse wake (cycles) | at most 20 | 10 / 19 | 13 / - | 11 / - | loop, settling run |
+| Reference spur (dBc) | at most -32 | -41.2 / -52.6 | -37.9 / -42.3 | -42.3 / - | loop, transistor run |
+| Model against run, fine trajectory (%) | at most 20 | 5.1 / 2.6 | 4.1 / 27.6 | 0.6 / - | loop, settling run |
+| Model against run, timing error trajectory (%) | at most 20 | 39.6 / 42.8 | 34.0 / 73.1 | 25.7 / - | loop, settling run |
+| Supply power of the analog top (mW) | at most 10 (tt, 100 MHz) | 8.20 / 6.95 | 8.11 / 6.92 | 8.51 / - | loop, transistor run |
+| Cold start, 75 MHz (us) | at most 10 | 4.05 | 5.88 | 3.81 | model |
+| FTL bandwidth (MHz) | at most 2 | 1.59 / 1.12 | 1.78 / 1.33 | 1.78 / 1.25 | model |
+| Fit CPU time (s) |  | 948 / 1117 | 1029 / 880 | 1087 / 1203 | loop (fit shared with model) |
+| Settling run CPU time (s) |  | 911 / 1037 | 820 / 861 | 1111 / - | loop |
+| Transistor run CPU time (s) |  | 2005 / 2109 | 1982 / 2023 | 2028 / - | loop |
 
-The loop locks at five of the six points. At typical and 100 MHz the worst timing error of the
-judged window was 24.8 ps against 25, because the fit's preset lands about three LSB above the
-injected lock code and the error settles only 37 cycles after the start step
-(`runs/loop2/attempts.txt`, a8 and a9). At the slow corner and 100 MHz the error settled only 62
-cycles after the step, and the window's worst was 44.1 ps. A loop run takes 3200 to 3800 CPU-s
-and the whole CI took 76 minutes and 502 CPU-minutes on this machine, against the 30 minutes and
-200 CPU-minutes that CI is allowed. Lock and the timing error at every point, relock, the model
-comparison and the jitter estimate stay on the pending list with their reasons. The ring bench
-at the crossings of the operating range misses the range at three of its four points
-(`runs/crossings`, with the first shadow design).
+The rehearsal ended SIGNOFF FAIL. The loop bench at ff and 75 MHz ran past its 60-minute
+time-out on the loaded machine, so that point has no loop figures; the time-out was set back to
+90 minutes afterwards, which was not rehearsed. Cold start and the spur met their limits at every
+point. The loop locks at typical, and at the slow corner the settling run's window reads 25.5
+and 29.7 ps, where the fine LSB over the slow corner's injection strength parks the error near
+the limit. At ff and 100 MHz one decision of 30 judged in the transistor run had the wrong sign,
+so that point reads unlocked. Relock took 10 to 19 cycles where it was measured; at ss and 75
+MHz the second wake did not settle within its window. The model follows the fine trajectory
+after a 1% reference step within 6% at four points, but not the timing error, because the step
+makes both the run and the model slip a cycle at different times. CI took 66 minutes and about
+412 CPU-minutes on this machine, against the 30 minutes and 200 CPU-minutes that it is allowed
+(`runs/signoff/ci_summary.txt`). The rows not met stay on the pending list with their reasons.
 
 ## 3 Blocks
 
@@ -137,7 +146,7 @@ The tests and the whole sign-off run, as in CI:
 
     make test
 
-Further targets run the block decks at typical (`make
-blocks`), the logic bench (`make logic`), the model bench at one corner (`make model`), the
-FTL bandwidth against the FM amplitude (`make fm-sweep`) and the ring bench at the crossings
-of the operating range (`make crossings`).
+Further targets run the block decks at typical (`make blocks`), the logic bench (`make
+logic`), the model bench at one corner (`make model`), the FTL bandwidth against the FM
+amplitude (`make fm-sweep`) and the ring bench at the crossings of the operating range (`make
+crossings`).
