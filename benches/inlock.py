@@ -32,10 +32,6 @@ LOOP_STEPS      = 125                # largest time step, a ring cycle over this
 TRTOL           = 7
 LOGIC_DELAY     = 20e-12             # longer than the largest time step
 
-REF_AMPLITUDE   = 0.4
-REF_SOURCE_OHM  = 50.0
-PAD_CAP         = 1e-12
-
 # The wrapper's control write restarts the sequencer at reference edge 10
 # and BIASWAIT lands two edges later. Preset without tracking, wake then
 # releases the ring at once, it runs free for the controller's RING_WAIT
@@ -112,9 +108,9 @@ def write_deck(env, path, vvp, reference, tstop, t_out):
         "",
         "* crystal reference with two phase steps, through the pad",
         f"vphase ref_phase 0 pwl({reference.pwl(tstop)})",
-        f"bref ref_src vss v = {REF_AMPLITUDE} * sin(v(ref_phase))",
-        f"rref ref_src ref_pad {REF_SOURCE_OHM}",
-        f"cpad ref_pad vss {PAD_CAP:g}",
+        f"bref ref_src vss v = {loop.REF_AMPLITUDE} * sin(v(ref_phase))",
+        f"rref ref_src ref_pad {loop.REF_SOURCE_OHM}",
+        f"cpad ref_pad vss {loop.PAD_CAP:g}",
         "",
         "* system pins of the logic",
         f"vstandby standby vss pwl({loop.standby_pwl([], vdd, tstop)})",

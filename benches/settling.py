@@ -317,7 +317,7 @@ def segment(pulses, start, end):
     return {name: values[chosen] for name, values in pulses.items()}
 
 
-def relock(pulses, params, t_ref, t_out, deassert, end, step_time):
+def relock(pulses, t_ref, t_out, deassert, end, step_time):
     """Cycles from the standby deassertion to the start of the in-lock stretch
     that ends the segment, and the error after the reference step, in degrees."""
     part = segment(pulses, deassert, end)
@@ -360,7 +360,7 @@ def figures(pulses, params, marks, t_ref, t_out, te_limit=25e-12):
     # two wakes
     counts_relock = []
     for index in (0, 1):
-        count, initial = relock(pulses, params, t_ref, t_out, marks[f"wake{index}"],
+        count, initial = relock(pulses, t_ref, t_out, marks[f"wake{index}"],
                                 marks[f"relock_end{index}"], marks[f"relock_step{index}"])
         result[f"relock{index}_initial_deg"] = initial
         result[f"relock{index}_cycles"] = -1 if count is None else count

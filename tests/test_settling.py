@@ -76,20 +76,18 @@ def test_a_slip_reads_in_the_count():
 
 
 def test_relock_counts_to_the_start_of_the_held_stretch():
-    params = flat_params()
     deassert = 100e-9 - 0.4 * T_REF
     # ring stopped for three cycles, then errors that fall within the limit
     trace = pulses([200, 80, 30, 10, 5, 3, 2, 1, 1, 1, 1, 1, 1, 1], start=100e-9 + 3 * T_REF)
-    count, initial = settling.relock(trace, params, T_REF, T_OUT, deassert,
+    count, initial = settling.relock(trace, T_REF, T_OUT, deassert,
                                      deassert + 17 * T_REF, 100e-9 + 3.5 * T_REF)
     assert count == 6
     assert initial == pytest.approx(80e-12 / T_OUT * 360)
 
 
 def test_relock_none_without_a_held_stretch():
-    params = flat_params()
     trace = pulses([200, 80, 60, 50, 40, 30, 40, 30, 40, 30])
-    count, _ = settling.relock(trace, params, T_REF, T_OUT, 95e-9, 195e-9, 96e-9)
+    count, _ = settling.relock(trace, T_REF, T_OUT, 95e-9, 195e-9, 96e-9)
     assert count is None
 
 
