@@ -17,20 +17,24 @@ from model.sokil_model import Sample                      # noqa: E402
 
 RATIO           = 8
 SETTLE          = 24                 # cycles from the first pulse to the window: acquisition and hand-over
-WINDOW          = 16                 # cycles of TE, spur and power
+WINDOW          = 10                 # cycles of TE, spur and power
 STEP_DEG        = 20.0               # reference steps, degrees of the output period
-STEP_CYCLES     = 3                  # cycles after each step
+STEP_CYCLES     = 2                  # cycles after each step
 SIGN_MARGIN     = 3e-12              # added to the detector's own bound
 SIGN_JUDGED_MIN = 4
+STATE_TRACK     = 5                  # sequencer state of tracking in STATUS
 
 # A window fit further than this from the corner fit has fitted the release
 # transient rather than the injection, so the corner fit's beta and c stand.
 FIT_BETA_RATIO  = 2.0
 FIT_NEUTRAL_S   = 25e-12
 
-LOOP_STEPS      = 125                # largest time step, a ring cycle over this
+# 60 steps a ring cycle hold every cycle's timing error within 1.1 ps of
+# 125 steps at ss 100 MHz and halve the rows; below 60 the error control
+# sets the rows and each costs more (runs/loop4/inlock_steps.txt).
+LOOP_STEPS      = 60                 # largest time step, a ring cycle over this
 TRTOL           = 7
-LOGIC_DELAY     = 20e-12             # longer than the largest time step
+LOGIC_DELAY     = 40e-12             # longer than the largest time step at 600 MHz
 
 # The wrapper's control write restarts the sequencer at reference edge 10
 # and BIASWAIT lands two edges later. Preset without tracking, wake then
@@ -164,10 +168,12 @@ def cycle_counts(edges, pulses, offset, record_end):
 
 def sign_bound(params):
     """Least |e| at which the detector must read the sign of e. The loop
-    balances at e = -offset / beta and dithers within the dead zone."""
-    offset = max(abs(params.offset_a_s), abs(params.offset_b_s))
+    balances where detect_gain g - detect_offset + offset = 0 and dithers
+    within the dead zone around it."""
+    offset = max(abs(params.detect_offset_s - params.offset_a_s),
+                 abs(params.detect_offset_s - params.offset_b_s))
     beta = min(params.beta_late, params.beta_early)
-    return (offset + params.dead_zone_s) / beta + SIGN_MARGIN
+    return (offset + params.dead_zone_s) / (params.detect_gain * beta) + SIGN_MARGIN
 
 
 def judge_signs(e, decisions, bound, reach=(-math.inf, math.inf)):
@@ -359,6 +365,12 @@ def figures(env, data, trace, marks, params, work):
     values["sign_judged"] = judged
     values["sign_agreed"] = agreed
     values["sign_ok"] = int(judged >= SIGN_JUDGED_MIN and agreed == judged)
+
+    # the window's figures are those of tracking only if acquisition has ended
+    window_states = states[in_window]
+    values["track_window"] = int(np.all(window_states == STATE_TRACK))
+    values["track_first_cycle"] = int(np.argmax(states == STATE_TRACK)) \
+        if np.any(states == STATE_TRACK) else -1
 
     fine = np.asarray(trace["fine"])[rows]
     values["fine_start"] = int(fine[0])

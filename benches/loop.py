@@ -192,7 +192,8 @@ def write_trajectories(path, trajectories):
 def rows(settle, tran):
     """The rows' figures from the run that makes each."""
     figures = {}
-    locked = settle["settle_locked"] and tran["tran_count_ok"] and tran["tran_sign_ok"]
+    locked = (settle["settle_locked"] and tran["tran_count_ok"] and tran["tran_sign_ok"]
+              and tran.get("tran_track_window", 0))
     figures["locked"] = int(bool(locked))
     te = [settle["settle_te_ps"]]
     if "tran_te_ps" in tran:

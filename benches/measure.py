@@ -168,6 +168,27 @@ def crossings(t, v, level, rising=True):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def request_edges(high_edges, low_edges, window):
+    """Times at which one input rises and the other has fallen: each rising
+    crossing of the first input paired with the falling crossing of the
+    second nearest to it within window, taking the later of the two."""
+    high_edges = np.asarray(high_edges, dtype=float)
+    low_edges = np.asarray(low_edges, dtype=float)
+    window = _scalar("window", window)
+    if window <= 0:
+        raise ValueError("request_edges: window must be positive")
+    if high_edges.ndim != 1 or low_edges.ndim != 1:
+        raise ValueError("request_edges: edges must be 1-D")
+    if low_edges.size == 0:
+        return np.array([])
+    requests = []
+    for edge in high_edges:
+        partner = low_edges[np.argmin(np.abs(low_edges - edge))]
+        if abs(partner - edge) <= window:
+            requests.append(max(edge, partner))
+    return np.array(requests)
+
+
 def frequency(t, v, level, skip_cycles=3):
     """Mean frequency over the whole cycles after the first skip_cycles."""
     skip_cycles = _integer("skip_cycles", skip_cycles, 0)

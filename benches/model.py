@@ -414,6 +414,36 @@ def capture_timing(data, vdd, tick, period, arbiter):
     return timing
 
 
+def request_times(data, vdd, period, arbiter, side):
+    """Rises of one arbiter's request from the ring (side "") or the shadow
+    (side "sh"): tap1 high and tap5 low for arbiter A, the other way for B."""
+    t = data["time"]
+    high, low = ("tap1", "tap5") if arbiter == "a" else ("tap5", "tap1")
+    node = (lambda tap: f"v(xip.{tap})") if side == "" else (lambda tap: f"v(xip.xdet.sh{tap})")
+    return measure.request_edges(measure.crossings(t, data[node(high)], vdd / 2),
+                                 measure.crossings(t, data[node(low)], vdd / 2, rising=False),
+                                 period / 4)
+
+
+def detection_lag(data, vdd, period, pulse, free_from, arbiter):
+    """The ring's first request after the pulse against the shadow's,
+    less their free-running difference from free_from to the first pulse."""
+    ring = request_times(data, vdd, period, arbiter, "")
+    shadow = request_times(data, vdd, period, arbiter, "sh")
+    if ring.size == 0 or shadow.size == 0:
+        raise BenchError(f"inject: no request of arbiter {arbiter.upper()}")
+
+    def lag(edge):
+        return float(edge - shadow[np.argmin(np.abs(shadow - edge))])
+
+    free = [lag(edge) for edge in ring[(ring > free_from[0]) & (ring < free_from[1])]]
+    after = ring[ring > pulse][:1]
+    if len(free) < 2 or after.size == 0:
+        raise BenchError(f"inject: arbiter {arbiter.upper()} requests missing around the "
+                         f"pulse at {pulse * 1e9:.2f} ns")
+    return lag(after[0]) - float(np.mean(free))
+
+
 def plan_shifts(probe, t_ref):
     """Reference edge shifts that meet the planned errors (small ones first,
     while the guessed correction has moved the edge least), with the edge
@@ -461,6 +491,8 @@ def inject_run(env, band, fine, probe):
     samp = measure.crossings(t, data["v(xip.samp_clk)"], vdd / 2)
     taps = np.sort(np.concatenate([measure.crossings(t, data["v(xip.tap1)"], vdd / 2, rising)
                                    for rising in (True, False)]))
+    # free-running requests in the cycle before the first pulse
+    free_from = (pulses[0] - t_ref, pulses[0] - 0.1 * t_ref)
     points = []
     for slot, pulse in enumerate(pulses):
         tick = samp[samp > pulse][:1]
@@ -477,6 +509,8 @@ def inject_run(env, band, fine, probe):
                        "planned_s": planned[slot],
                        "samp_delay_s": float(tick[0] - pulse),
                        "samp_after_tap_s": float(tick[0] - fired_by[0]), **grants,
+                       "detect_s": detection_lag(data, vdd, period, float(pulse), free_from,
+                                                 "a" if grants["level"] else "b"),
                        **capture_timing(data, vdd, float(tick[0]), period,
                                         "a" if grants["level"] else "b")})
     return {"points": points, "period_s": period, "probe": probe}, cpu
@@ -911,6 +945,12 @@ def corner_fit(env):
     }
     timing = {"tap_delay_s": tap_delay, "arm_s": detector["arm_s"],
               "samp_after_tap_s": samp_after_tap, "early_reach_s": reach, "beyond_reach": beyond}
+    # what the arbiters see of a pulse's correction, on a line near lock
+    try:
+        timing.update(fit.fit_detection([(point["shift_s"], point["detect_s"])
+                                         for point in injection], 0.0))
+    except ValueError as error:
+        raise BenchError(f"inject: {error}") from error
     params = fit.fit_params(env["fref"], blocks["tuning"], injection, figures_in,
                             timing, currents=blocks["currents"], band=blocks["band"],
                             period=target_period)
@@ -953,7 +993,7 @@ def report(env, corner, source):
         print(f"inject{index}_shift_ps = {point['shift_s'] * 1e12:.2f}")
         print(f"inject{index}_decision = {decision(point)}")
         for name in ("samp_delay", "samp_after_tap", "request_ring", "request_shadow",
-                     "release_ring", "release_shadow", "grant_setup"):
+                     "release_ring", "release_shadow", "grant_setup", "detect"):
             if point.get(f"{name}_s") is not None:
                 print(f"inject{index}_{name}_ps = {point[f'{name}_s'] * 1e12:.2f}")
     print(f"ring_neutral_ps = {shape['neutral_s'] * 1e12:.2f}")

@@ -295,6 +295,8 @@ def deck(header, netlist, vdd, points, times, record, title, step):
     lines += code_sources(points, times, vdd)
     lines += [
         "",
+        "* only the recorded vectors, not about 3700 of 19000 points each",
+        f".save {' '.join(f'v(ph{node})' for node in range(8))} i(vring_supply) v(vring)",
         ".options method=trap klu",
         ".control",
         "set num_threads=1",

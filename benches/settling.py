@@ -32,6 +32,9 @@ STEPS        = 10                # largest time step, a ring cycle over this
 LOGIC_DELAY  = 180e-12           # longer than the largest step at 600 MHz
 INPUT_DELAY  = 1e-12             # adc_bridge, taken off inside the ring model
 TRTOL        = 7
+LOCATED      = ["inj_p", "ref_clk", "run"]
+LADDER       = [0.1, 0.3, 0.7, 0.9]    # coarse thresholds, fractions of the supply
+LOCATE_GAIN  = 10                # fine threshold, volts of control a volt of node
 FRACTION     = 1 << Ftl().frac_bits    # integrator steps a fine LSB
 
 
@@ -77,6 +80,7 @@ def oscillator(run_dir, params, blocks, skew):
         "beta_late": params.beta_late, "beta_early": params.beta_early,
         "taper": params.taper, "neutral_ps": params.neutral_s * 1e12,
         "release_ps": float(release) * 1e12, "skew_ps": skew * 1e12,
+        "detect_gain": params.detect_gain, "detect_offset_ps": params.detect_offset_s * 1e12,
     }
     overrides = ", ".join(f".{name}({value:.6f})" for name, value in settings.items())
     trace = (run_dir / DCO_TRACE).resolve()
@@ -168,6 +172,28 @@ cw_ref   ref_clk vss 10f
 """
 
 
+def locators(vdd, nodes=LOCATED):
+    """Switches that steer the time steps onto the bridge threshold of each node.
+
+    An adc_bridge reports a crossing at the first time point past it. On
+    inj_p that was up to 38 ps late at tt_25C_1v80, which moved the pulse
+    centres that the ring model reads. A switch limits each step to three quarters of the way to
+    its threshold at the last step's slope, so a ladder of them, the last one
+    at mid-supply with its control amplified, puts a time point within 0.1 ps
+    of the crossing. The switches load nothing."""
+    half = float(vdd) / 2
+    lines = [".model locate_fine sw vt=0 vh=0 ron=1k roff=1meg"]
+    lines += [f".model locate_{index} sw vt={fraction * float(vdd):.4g} vh=0 ron=1k roff=1meg"
+              for index, fraction in enumerate(LADDER)]
+    lines.append("rlocate locate_load vss 1k")
+    for node in nodes:
+        lines.append(f"blocate_{node} locate_{node} vss v = {LOCATE_GAIN} * (v({node}) - {half:g})")
+        lines.append(f"slocate_{node} locate_load vss locate_{node} vss locate_fine")
+        lines += [f"slocate{index}_{node} locate_load vss {node} vss locate_{index}"
+                  for index in range(len(LADDER))]
+    return lines
+
+
 SAVES = ["v(inj_p)", "v(run)", "v(ph1)", "v(sh1)", "v(xst.tap1)", "v(xst.samp_clk)"]
 
 
@@ -206,6 +232,11 @@ def write_deck(env, path, vvp, reference, standby, tstop, t_out, swing, rise, la
         "xst ref_pad out1 out5 ph1 ph5 sh1 sh5 wtrim0 wtrim1 wtrim2 wake inj_en",
         "+ ref_clk inj_p run early_a late_a early_b late_b level vdd vss settle_top",
         *[line for line in lane_loads() if re.search(r"out[15]\b", line)],
+        "",
+        "* bridge crossings",
+        *locators(vdd),
+        "",
+        ".options klu",
         "",
         cosim.netlist(vvp, vdd, delay=INPUT_DELAY, logic_delay=LOGIC_DELAY, inputs=INPUTS,
                       outputs=all_outputs,

@@ -173,8 +173,8 @@ registers through which a bench presets band, fine and the state.
 One sample a reference cycle:
 
     e[n+1] = (1 - beta) e[n] + N T(b, c[n]) - T_ref
-    s[n]   = sign(g(e[n]) + o + w[n]), or no decision while |g(e[n]) + o| is
-             inside the arbiter's dead zone
+    s[n]   = sign(k g(e[n]) - d + o + w[n]), or no decision while
+             |k g(e[n]) - d + o| is inside the arbiter's dead zone
     c[n+1] = FTL(s[0..n])
 
 where g(e) is the correction that one injection gives, fitted against e from
@@ -183,6 +183,21 @@ quarter period, so the model can slip to the other crossing), e is wrapped to
 one ring period, and the decision outside the capture window is that of the
 offset alone. T(b, c) comes from the ring bench at the corner, o and the
 dead zone from a detector bench. cocotb runs the RTL against this model.
+
+k and d describe what the detector sees of a correction. The first request
+of the held arbiter after a pulse (tap1 high and tap5 low for arbiter A)
+moves k times the ring's lasting shift g, and at g = 0 it stands d from the
+shadow's request beyond their free-running difference. Both are fitted at
+the corner from the five pulses of the injection run, on a line through
+those whose shift lies within 40 ps, which must hold both signs and span at
+least 20 ps. On the CI rehearsal's injection records k was 1.18 to 1.32,
+and d was -4.4 and -2.6 ps at ss, 0.2 and 1.5 ps at tt and 2.1 and 1.7 ps
+at ff (100 and 75 MHz). Without them the model and the settling run
+balanced up to 16 ps later than the transistor loop at ss, because each ps
+of d moves the balance by about 1 / (k beta) ps
+(``runs/loop4/settle_lock_point.txt``). The settling run's behavioural
+shadow shows the same edge: the first stage-1 crossing after a pulse stands
+k g - d from the ring's.
 
 6 Loop bench and CPU time
 -------------------------
@@ -215,12 +230,17 @@ in force, and drives ph1, ph5 and the shadow's sh1, sh5 through dac_bridges
 with the fitted node swing and rise time. At each pulse it takes the error
 e of the crossing of ph0 nearer the neutral point and moves every edge from
 the first stage-0 crossing after the pulse's start by the fitted g(e), with
-the taper and both slopes. The one stage-1 crossing after that edge is where
-the shadow, driven from stage 3, still shows the unmoved edge. Because the
+the taper and both slopes. At the one stage-1 crossing after that edge the
+shadow, driven from stage 3, stands k g - d later than the ring's crossing
+(section 5), with g positive for a ring pulled earlier. Because the
 d_cosim output delay and half the node ramp are sent ahead of every edge,
 the pull is put in at the ref_clk edge from the centre that the previous
 pulse's lead predicts, and the pulse then corrects it (or takes it back when
-no pulse comes). A low run stops the model, and a rising run starts it with
+no pulse comes). The adc_bridges into d_cosim report a crossing at the
+first time point after it, up to 38 ps late at a tenth of a ring cycle, so
+a ladder of voltage switches on a node of their own, controlled by inj_p,
+ref_clk and run, puts a time point within 0.1 ps of each crossing
+(``runs/loop4/settle_cost.txt``). A low run stops the model, and a rising run starts it with
 the release lead that the fit measures on transistors. div_clk counts ph2 as
 div8 does and is held low while en_div is low. The model's period follows a
 code change at once, so the DAC's settling after a step is not in this run.
@@ -251,8 +271,12 @@ tuning runs see the ring soon after its release, and acquisition removes
 that offset before the window. Acquisition settles into a limit cycle of
 four to ten codes and hands over to tracking after its fourth reversal, 18
 to 22 cycles after the first pulse at typical and ss 100 MHz, so the run
-holds 24 cycles after the first pulse, a 16-cycle window (tran_te_ps, tran_spur_dbc, tran_power_mw), then
-reference steps of plus and minus 20 degrees. Every reference cycle from
+holds 24 cycles after the first pulse, a 10-cycle window (tran_te_ps,
+tran_spur_dbc, tran_power_mw), then reference steps of plus and minus 20
+degrees, each followed by two cycles. The
+largest time step is a sixtieth of a ring cycle, which holds each cycle's
+error within about 1 ps of 125 steps at half the time points
+(``runs/loop4/inlock_steps.txt``). Every reference cycle from
 the window on must hold exactly eight ring cycles (tran_count_ok, edges
 counted in windows that start half a ring period after each pulse), and
 every decision that the controller reads must have the sign of the measured
@@ -265,6 +289,7 @@ worse of settle_te_ps and tran_te_ps. relock_cycles and the model rows come
 from the settling run, spur_dbc and power_mw from the transistor run (the
 analog top's supply; the controller draws nothing in d_cosim).
 
-Budget: at most 15 CPU-minutes a loop run, six runs, within a CI of 30
-minutes on 8 cores and 200 CPU-minutes in all. The CPU of each run is
-printed with its figures.
+Budget: at most 15 CPU-minutes a loop run, twelve runs (a settling and a
+transistor run at each of six points) beside six corner fits and three ring
+runs, within a CI of 30 minutes on 8 cores and 200 CPU-minutes in all. The
+CPU of each run and of the fit is printed with its figures.

@@ -553,7 +553,7 @@ findings and what was done with each follow.
      - A spur over a few cycles after a release or a step, and power
        without the controller, are not the rows' figures.
      - Medium
-     - spur_dbc and power_mw come from a 16-cycle window of the
+     - spur_dbc and power_mw come from a 10-cycle window of the
        transistor run after 24 cycles of acquisition from the fit's code,
        and before the steps. In the first whole run the window came 4
        cycles after a release into tracking, and at ss 100 MHz the fit's
@@ -569,3 +569,125 @@ findings and what was done with each follow.
        two wakes of about 28 cycles each and 64 cycles after the 1% step,
        about 150 cycles, or 33 to 70 CPU-minutes a point on transistors.
      - ``runs/loop2`` cost record
+
+7 Findings on the detection line and the shorter transistor run
+---------------------------------------------------------------
+
+The detection line of the model (k and d of the first tap edge after a
+pulse, in the model and in the settling run's shadow) and the shorter
+transistor run (10-cycle window, two cycles after each step, a sixtieth of
+a ring cycle as the largest step) were read for faults from the
+specification and the plan only, before they were built into the benches.
+The findings and what was done with each follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - H1
+     - The transistor run judges a decision against the sign of e beyond
+       (offset + dead zone) / beta + 3 ps, but with d the loop balances
+       at (d - o) / (k beta), so near that balance a correct detector
+       reads against the sign of e.
+     - High
+     - The bound is now (|d - o| + dead zone) / (k beta) + 3 ps, over
+       both arbiters. In the CI rehearsal at ff 100 MHz the transistor
+       window averaged +8.8 ps where d put the balance at +5 to +9 ps, and
+       the one decision judged wrong (none at e = +11.35 ps against a bound
+       of 9.7 ps) lies inside the new bound of about 14.7 ps.
+     - ``tests/test_inlock.py`` (bound in both arbiter orders),
+       ``runs/loop4/falling_crossing.txt``
+   * - H2
+     - A fixed window start can hold acquisition at a corner where the
+       hand-over comes late, and its figures are then not those of
+       tracking.
+     - High
+     - The run prints tran_track_window, 1 only when the controller is
+       in tracking at every window cycle, and locked needs it. The
+       hand-over is already at the midpoint of the limit cycle (design
+       failures, section 16).
+     - ``tests/test_loop_rows.py``; ``loop`` tran_track_window,
+       tran_track_first_cycle
+   * - H3
+     - k and d are undefined with one pulse near lock, or badly placed
+       with two pulses close together or on one side.
+     - Medium
+     - The fit fails without pulses of both signs within 40 ps of shift,
+       with less than 20 ps between the outer two, or with k outside 0.8
+       to 2. The five pulses' errors are planned from the probe, and at
+       every point of the CI rehearsal two or three of them fell within
+       40 ps of shift, of both signs.
+     - ``tests/test_detection.py``; ``model`` fit_detect_gain,
+       fit_detect_offset_ps
+   * - H4
+     - The plan's loop-bench section still said that the shadow shows the
+       unmoved edge, against the model section's k g - d.
+     - Medium
+     - Both sections now give the shadow's first stage-1 crossing after a
+       pulse as the ring's plus k g - d, with g positive for a ring pulled
+       earlier. The model's sign is tested in both directions.
+     - ``tests/test_detection.py``
+   * - H5
+     - Each arbiter compares a two-tap request (tap1 and tap5), and
+       arbiter B serves a held falling crossing, while k and d are fitted
+       from tap1 alone.
+     - Medium
+     - The fit takes the first request of the arbiter that the level
+       picks after each pulse (the later of its two tap edges, for the ring
+       and for the shadow), less that arbiter's free-running difference in
+       the cycle before the first pulse. One k and one d still stand for
+       both arbiters, and at every point of the rehearsal the five pulses
+       held the rising crossing, so arbiter B's line is not measured.
+     - ``tests/test_detection.py`` (request of two taps); ``model``
+       inject*_detect_ps
+   * - H6
+     - The largest d explains at most about 10 ps of the 16 ps between
+       the settling and transistor runs at ss.
+     - Medium
+     - With k and d in the settling run's shadow the run's mean error at
+       ss 100 and 75 MHz moved toward the transistor run's; the remaining
+       difference is printed by the next sign-off run.
+     - ``runs/loop4/settle_lock_point.txt``
+   * - H7
+     - The window falls inside the first microsecond after the release,
+       while the bias filter's bypass still holds, so the bypass opening
+       is in no loop run.
+     - Medium
+     - Not done; listed under release_settling on signoff/pending.
+     - Not covered
+   * - H8
+     - At a sixtieth of a ring cycle a whole transistor loop might fit in
+       30 minutes a corner, so the fallback's reason should be recomputed.
+     - Medium
+     - The settling schedule needs about 187 cycles, 9 to 15 CPU-s a
+       cycle on transistors at a sixtieth, so 28 to 47 CPU-minutes a point
+       and twice that a corner; the fallback stands.
+     - ``runs/loop4/inlock_steps.txt``
+   * - H9
+     - The budget counted six loop runs where there are twelve, and did
+       not name the cost of the fits.
+     - Medium
+     - The plan now counts twelve runs and the fits, and each run prints
+       its CPU time.
+     - ``loop`` settle_cpu_s, tran_cpu_s, fit_cpu_s
+   * - H10
+     - The sixtieth was checked only against a 125th, in lock, at two
+       points, and trap's frequency error grows at fewer steps.
+     - Low
+     - The step sets the transistor run only; its figures are the count,
+       the sign and the window's spur and power. At ss 100 MHz every
+       cycle's error followed the 125-step run within 1.1 ps.
+     - ``runs/loop4/inlock_steps.txt``
+   * - H11
+     - The last count window and decision after the minus step can fall
+       at the record's end.
+     - Low
+     - The run stops one pulse after the last stepped cycle; a decision
+       without a trace row within a cycle fails the run, and count
+       windows are taken only up to the record's end.
+     - ``tests/test_inlock.py``

@@ -311,3 +311,43 @@ from the fit's code at one LSB a cycle and hands over to tracking at the
 midpoint of its limit cycle. Acquisition overshoots into a limit cycle of
 four to ten codes and ends after 18 to 22 cycles, so the window starts 24
 cycles after the first pulse (``runs/loop3/inlock_acquisition.txt``).
+
+17 Pulse centres read late in the settling run
+----------------------------------------------
+
+The settling run's behavioural ring reads each pulse's centre from inj_p
+through an adc_bridge. In the rehearsal's tt 100 MHz deck the rising
+crossings of inj_p reached the ring model 12 ps late on average and 38 ps
+at worst, and the centres 9.8 ps late with a spread of 7 ps, which went
+straight into te, relock and the model errors (``runs/loop4/settle_cost.txt``).
+
+Cause. An adc_bridge reports a crossing at the first accepted time point
+after it, and with a largest step of a tenth of a ring cycle that point can
+fall tens of ps late.
+
+Fix. Voltage switches on a node of their own, with thresholds at a ladder
+of fractions of the supply and a fine one at mid-supply, make ngspice place
+a time point on each crossing of inj_p, ref_clk and run, within 0.04 ps.
+They load nothing. The run then costs 25% more time points, and KLU takes
+back about as much.
+
+18 Settling run balanced later than the transistor loop at ss
+------------------------------------------------------------
+
+In the CI rehearsal the settling run's mean error in lock was +9.6 and
++11.0 ps at ss 100 and 75 MHz, while the transistor runs' windows averaged
+-6.1 and -3.2 ps, so the settling run missed te at ss (25.49 and 29.67 ps)
+where the transistor loop met it (``runs/loop4/settle_lock_point.txt``).
+
+Cause. The behavioural shadow showed the first stage-1 edge after a pulse
+moved by exactly the ring's lasting shift g. On transistors the first tap1
+edge moves 1.25 to 1.32 times g, and at g = 0 it stands 4 to 6 ps early
+against the shadow's at ss and 3.5 to 4 ps late at ff, so the detector
+balances at another error. Read at the arbiters' requests, which take the
+later of two taps, the figures are 1.18 to 1.32 and -4.4 to +2.1 ps.
+
+Fix. The fit draws a line through the pulses within 40 ps of shift (k and
+d, from the requests), and the model and the settling run's shadow both
+use it. With the tap1 figures put into the rehearsal's fits the settling
+run locked at ss with te 17.7 and 22.5 ps.
+

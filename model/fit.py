@@ -12,6 +12,9 @@ from model.sokil_model import BANDS, FINE_CODES, FINE_MID, Params
 
 NEUTRAL_STEP_S = 0.1e-12
 EARLY_LEAST_S  = 20e-12
+DETECT_SHIFT_S = 40e-12            # pulses near the lock point set the detection line
+DETECT_SPREAD_S = 20e-12           # least span of their shifts
+DETECT_GAIN    = (0.8, 2.0)
 
 
 # ------------------------------------------------------------------------------
@@ -314,6 +317,38 @@ def fit_decisions(points, neutral, correction_of, least_error=EARLY_LEAST_S):
 # Whole fit
 # ------------------------------------------------------------------------------
 
+def fit_detection(points, free_s, max_shift=DETECT_SHIFT_S):
+    """detect_gain and detect_offset_s from single pulses.
+
+    points: (shift_s, tap_s), the ring's lasting shift (positive early) and
+    the first tap1 edge after the pulse against the shadow's tap. free_s is
+    that difference free-running. The line is fitted on the pulses whose
+    shift lies within max_shift, which must hold both signs."""
+    free_s = _number("free_s", free_s)
+    rows = []
+    for index, point in enumerate(points):
+        if len(point) != 2:
+            raise ValueError(f"detection point {index}: (shift_s, tap_s) needed")
+        rows.append((_number(f"detection point {index} shift", point[0]),
+                     _number(f"detection point {index} tap", point[1])))
+    near = [(shift, tap) for shift, tap in rows if abs(shift) <= max_shift]
+    if not any(shift > 0 for shift, _ in near) or not any(shift < 0 for shift, _ in near):
+        raise ValueError(f"detection: no pulses of both signs within "
+                         f"{max_shift * 1e12:.0f} ps of shift")
+    shifts = np.array([shift for shift, _ in near])
+    taps = np.array([tap for _, tap in near])
+    if np.ptp(shifts) < DETECT_SPREAD_S:
+        raise ValueError(f"detection: the pulses near lock span {np.ptp(shifts) * 1e12:.1f} ps "
+                         f"of shift, {DETECT_SPREAD_S * 1e12:.0f} needed")
+    gain, intercept = np.polyfit(shifts, taps, 1)
+    if not DETECT_GAIN[0] <= gain <= DETECT_GAIN[1]:
+        raise ValueError(f"detection: gain {gain:.3f} outside {DETECT_GAIN[0]} to "
+                         f"{DETECT_GAIN[1]}")
+    # tap = gain * shift + intercept, and the model's shadow-minus-tap is
+    # gain * g - detect_offset_s with g = -shift
+    return {"detect_gain": float(gain), "detect_offset_s": float(intercept - free_s)}
+
+
 def fit_params(fref_hz, tuning, injection, detector, timing, currents=None, base=None,
                band=None, period=None):
     """Params from measured figures.
@@ -356,6 +391,9 @@ def fit_params(fref_hz, tuning, injection, detector, timing, currents=None, base
     if "arbiter_tau_s" in detector:
         values["arbiter_tau_s"] = _number("detector.arbiter_tau_s", detector["arbiter_tau_s"],
                                           True)
+    for name in ("detect_gain", "detect_offset_s"):
+        if name in timing:
+            values[name] = _number(f"timing.{name}", timing[name], name == "detect_gain")
 
     return base.replace(fref_hz=float(fref_hz), band_hz=band_hz, fine_rel=fine_rel,
                         beta_late=shape["beta_late"], beta_early=shape["beta_early"],
@@ -378,6 +416,8 @@ def fit_summary(params, band):
         "fit_neutral_ps":        params.neutral_s * 1e12,
         "fit_offset_a_ps":       params.offset_a_s * 1e12,
         "fit_offset_b_ps":       params.offset_b_s * 1e12,
+        "fit_detect_gain":       params.detect_gain,
+        "fit_detect_offset_ps":  params.detect_offset_s * 1e12,
         "fit_dead_zone_ps":      params.dead_zone_s * 1e12,
         "fit_arbiter_tau_ps":    params.arbiter_tau_s * 1e12,
         "fit_tap_delay_ps":      params.tap_delay_s * 1e12,

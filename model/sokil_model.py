@@ -56,6 +56,8 @@ class Params:
     neutral_s:        float      # neutral point after the pulse centre
     offset_a_s:       float      # arbiter A offset, positive reads late
     offset_b_s:       float      # arbiter B offset
+    detect_gain:      float      # move of the first tap edge after a pulse over g
+    detect_offset_s:  float      # shadow tap against the ring's at g = 0, beyond free-running
     early_reach_s:    float      # earliest edge whose crossing the pulse still moves
     beyond_reach:     float      # read beyond it: +1 late, -1 early, 0 the offset
     dead_zone_s:      float      # no grant below this gap, nominal capture
@@ -80,6 +82,8 @@ class Params:
             neutral_s       = 20e-12,
             offset_a_s      = 3e-12,
             offset_b_s      = 3e-12,
+            detect_gain     = 1.0,
+            detect_offset_s = 0.0,
             early_reach_s   = 150e-12,
             beyond_reach    = 0.0,
             dead_zone_s     = 1e-12,
@@ -118,6 +122,8 @@ class Params:
                 raise ValueError(f"Params.{name}: {getattr(self, name)} outside 0 to 1.5")
         if self.taper < 1:
             raise ValueError("Params.taper: at least 1")
+        if not 0.3 < self.detect_gain < 3:
+            raise ValueError(f"Params.detect_gain: {self.detect_gain} outside 0.3 to 3")
         if self.beyond_reach not in (-1, 0, 1):
             raise ValueError("Params.beyond_reach: -1, 0 or 1")
         if self.arbiter_tau_s <= 0:
@@ -250,11 +256,14 @@ class Plant:
 
         # Held crossing: injected tap edge against the shadow's. An edge that
         # crossed before the pulse could reach it has passed both taps
-        # unmoved, and the pulse moves the opposite crossing instead.
+        # unmoved, and the pulse moves the opposite crossing instead. The
+        # first tap edge after a pulse moves detect_gain times the ring's
+        # lasting shift, less detect_offset_s.
         reached = error >= -p.early_reach_s
         moved = g if reached else 0.0
+        seen = p.detect_gain * moved - p.detect_offset_s if reached else 0.0
         tap_edge = p.neutral_s + error - moved + p.tap_delay_s
-        shadow_edge = tap_edge + moved + offset_held
+        shadow_edge = tap_edge + seen + offset_held
         first_edge = min(tap_edge, shadow_edge)
 
         # samp_clk follows the first ring tap1 edge after the armed pulse. An
@@ -268,7 +277,7 @@ class Plant:
         # The held arbiter resolves from its first request, and holds its
         # grant until that request falls half a period later.
         if capture < first_edge + period / 2:
-            held = self._grants(moved + offset_held + noise, self._dead_zone(capture - first_edge))
+            held = self._grants(seen + offset_held + noise, self._dead_zone(capture - first_edge))
         else:
             held = (0, 0)
 

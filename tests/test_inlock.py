@@ -127,6 +127,15 @@ def test_sign_bound_from_worst_arbiter():
     assert sign_bound(params) == pytest.approx((3 * PS) / 0.4 + 3 * PS)
 
 
+@pytest.mark.parametrize("offsets", [(-2, 1), (1, -2)])
+def test_sign_bound_around_the_detection_balance(offsets):
+    # the balance sits at (d - o) / (k beta): 5 ps from arbiter -2 ps, 2 from 1 ps
+    params = Params.nominal(100e6, offset_a_s=offsets[0] * PS, offset_b_s=offsets[1] * PS,
+                            dead_zone_s=1 * PS, beta_late=0.5, beta_early=0.4,
+                            detect_gain=1.5, detect_offset_s=3 * PS)
+    assert sign_bound(params) == pytest.approx(6 * PS / (1.5 * 0.4) + 3 * PS)
+
+
 # ------------------------------------------------------------------------------
 # trace_decisions
 # ------------------------------------------------------------------------------

@@ -2,13 +2,13 @@
 # test_settling.py  settling run: ring model trace, counts, relock, step error
 # ------------------------------------------------------------------------------
 
-import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from benches import logic, settling
+from benches import logic, settling, spice
+from benches.measure import crossings, read_wrdata
 from model.sokil_model import Params
 
 T_REF = 10e-9
@@ -118,6 +118,67 @@ def test_trajectory_error_refuses_flat_short_or_unequal(model, run):
 
 
 # ------------------------------------------------------------------------------
+# Crossing locators
+# ------------------------------------------------------------------------------
+
+EDGE_DECK = """\
+* bridge crossing of a fast edge
+vsupply vdd 0 1.8
+vground vss 0 0
+vstep src vss pwl(0 0 1n 0 1.03n 1.8 3n 1.8 3.03n 0)
+rdrive src inj_p 1k
+cload inj_p vss 100f
+{locators}
+.control
+set num_threads=1
+option method=trap
+tran 25p 4n 0 100p
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata edge.txt v(inj_p)
+quit
+.endc
+.end
+"""
+
+
+def crossing_lateness(tmp_path, locators):
+    """Time from each mid-supply crossing of the edge to the first time
+    point past it, from an ngspice run."""
+    (tmp_path / "edge.sp").write_text(EDGE_DECK.format(locators="\n".join(locators)))
+    run = subprocess.run(["ngspice", "-b", "edge.sp"], cwd=tmp_path, check=True,
+                         capture_output=True, text=True)
+    assert spice.log_problem(run.stdout + run.stderr, "* bridge crossing of a fast edge") is None
+    data = read_wrdata(tmp_path / "edge.txt")
+    time, value = data["time"], data["v(inj_p)"]
+    above = value >= 0.9
+    after = np.flatnonzero(above[1:] != above[:-1]) + 1
+    crossing = crossings(time, value, 0.9)
+    crossing = np.sort(np.concatenate([crossing, crossings(time, value, 0.9, rising=False)]))
+    assert after.size == crossing.size == 2
+    return time[after] - crossing
+
+
+def test_locators_put_a_time_point_on_each_crossing(tmp_path):
+    bare = crossing_lateness(tmp_path, [])
+    located = crossing_lateness(tmp_path, settling.locators(1.8, nodes=["inj_p"]))
+    assert bare.max() > 10e-12
+    assert located.max() < 0.5e-12
+
+
+def test_locators_ladder_within_the_supply():
+    lines = settling.locators(1.71)
+    thresholds = [float(line.split("vt=")[1].split()[0]) for line in lines
+                  if line.startswith(".model locate_") and "fine" not in line]
+    assert len(thresholds) == len(settling.LADDER)
+    assert all(0 < value < 1.71 for value in thresholds)
+    assert any("v = 10 * (v(inj_p) - 0.855)" in line for line in lines)
+    for node in settling.LOCATED:
+        assert sum(f" {node} vss locate_" in line for line in lines) == len(settling.LADDER)
+
+
+# ------------------------------------------------------------------------------
 # Ring model in Icarus
 # ------------------------------------------------------------------------------
 
@@ -150,7 +211,6 @@ endmodule
 """
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
 def test_ring_model_pulls_by_the_model_correction(tmp_path):
     """800 MHz ring, pulses 10 ns apart: on time, 60 ps late, 200 ps early,
     one missing. The first pull is 0.5 e (1 - (e / T/4)^6) of the release's
@@ -182,7 +242,6 @@ def test_ring_model_pulls_by_the_model_correction(tmp_path):
     assert any(abs(m - pull[3]) < 0.01 for m in moved)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
 def test_controller_compiles_with_the_ring_model(tmp_path):
     params = Params.nominal(100e6)
     blocks = {"band": 4, "tuning": [{"band": 4, "top_v": 1.3, "rise_s": 200e-12}],

@@ -16,7 +16,9 @@ module sokil_dco #(
     parameter real taper       = 6.0,
     parameter real neutral_ps  = 30.0,
     parameter real release_ps  = 100.0,    // run edge to the first ph0 rising crossing
-    parameter real skew_ps     = 0.0       // shadow stage-1 node against the ring's
+    parameter real skew_ps     = 0.0,      // shadow stage-1 node against the ring's
+    parameter real detect_gain = 1.0,      // first stage-1 edge after a pulse, over g
+    parameter real detect_offset_ps = 0.0  // and its offset at g = 0
 ) (
     input  logic       run,
     input  logic       ref_clk,
@@ -97,14 +99,15 @@ module sokil_dco #(
         return (index % 4) == 1;
     endfunction
 
-    // The pulse moves stage 0 and all that follows it, so the one stage-1
-    // crossing after the first moved stage-0 crossing is where the shadow,
-    // driven from stage 3 ahead of the pulse, still shows the unmoved edge.
+    // The pulse moves stage 0 and all that follows it. At the one stage-1
+    // crossing after the first moved stage-0 crossing the shadow, driven
+    // from stage 3 ahead of the pulse, stands detect_gain * shift -
+    // detect_offset_ps from the ring's, as the fit found on transistors.
     function automatic real shadow_time(input integer index);
         real base;
         base = (index >= next_index) ? edge_time(index) : pair1_time[(index % 8) / 4];
         if (index - first_moved == 1)
-            base = base + shift;
+            base = base + detect_gain * shift - detect_offset_ps;
         return base + skew_ps;
     endfunction
 

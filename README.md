@@ -50,7 +50,7 @@ The closed loop is judged by the specification's two-run fallback, because the w
 transistors costs 13 to 28 CPU-s a reference cycle. The settling run simulates the reference
 receiver, the pulse generator, the tap buffers and the detector on transistors with the
 controller RTL and a behavioural ring fitted at the corner. The transistor run simulates the
-whole analog top with the controller, from the fit's codes through acquisition into a 16-cycle
+whole analog top with the controller, from the fit's codes through acquisition into a 10-cycle
 window. Each loop figure below names its run.
 
 The figures of the rehearsal are listed below.
