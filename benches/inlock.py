@@ -16,7 +16,7 @@ from benches import cosim, logic, loop, measure, spice   # noqa: E402
 from model.sokil_model import Sample                      # noqa: E402
 
 RATIO           = 8
-SETTLE          = 24                 # cycles from the first pulse to the window: acquisition and hand-over
+SETTLE          = 34                 # cycles from the first pulse to the window: acquisition and hand-over
 WINDOW          = 10                 # cycles of TE, spur and power
 STEP_DEG        = 20.0               # reference steps, degrees of the output period
 STEP_CYCLES     = 2                  # cycles after each step

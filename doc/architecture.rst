@@ -269,11 +269,13 @@ starts with the FTL in acquisition. The fit's code lands one to five LSB from
 the code at which the released ring holds the pulse, because the fit's
 tuning runs see the ring soon after its release, and acquisition removes
 that offset before the window. Acquisition settles into a limit cycle of
-four to ten codes and hands over to tracking after its fourth reversal, 18
-to 22 cycles after the first pulse at typical and ss 100 MHz, so the run
-holds 24 cycles after the first pulse, a 10-cycle window (tran_te_ps,
-tran_spur_dbc, tran_power_mw), then reference steps of plus and minus 20
-degrees, each followed by two cycles. The
+four to ten codes and hands over to tracking after its fourth reversal, 16
+to 29 cycles after the first pulse (29 at ss 100 MHz in the CI rehearsal of
+this landing), so the run holds 34 cycles after the first pulse, then a
+10-cycle window (tran_te_ps, tran_spur_dbc, tran_power_mw) in which the
+controller must be tracking (tran_track_window, which locked needs), then
+reference steps of plus and minus 20 degrees, each followed by two cycles.
+The
 largest time step is a sixtieth of a ring cycle, which holds each cycle's
 error within about 1 ps of 125 steps at half the time points
 (``runs/loop4/inlock_steps.txt``). Every reference cycle from

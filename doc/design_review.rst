@@ -554,7 +554,7 @@ findings and what was done with each follow.
        without the controller, are not the rows' figures.
      - Medium
      - spur_dbc and power_mw come from a 10-cycle window of the
-       transistor run after 24 cycles of acquisition from the fit's code,
+       transistor run after 34 cycles of acquisition from the fit's code,
        and before the steps. In the first whole run the window came 4
        cycles after a release into tracking, and at ss 100 MHz the fit's
        code five LSB from lock gave -31.8 dBc (design failures, section 16).
@@ -608,11 +608,13 @@ The findings and what was done with each follow.
        tracking.
      - High
      - The run prints tran_track_window, 1 only when the controller is
-       in tracking at every window cycle, and locked needs it. The
-       hand-over is already at the midpoint of the limit cycle (design
-       failures, section 16).
+       in tracking at every window cycle, and locked needs it. In the CI
+       rehearsal of this landing ss 100 MHz handed over at cycle 29 and
+       failed it, so the settle is now 34 cycles; one transistor run on
+       that fit then tracked from cycle 25. The hand-over is already at
+       the midpoint of the limit cycle (design failures, section 16).
      - ``tests/test_loop_rows.py``; ``loop`` tran_track_window,
-       tran_track_first_cycle
+       tran_track_first_cycle; ``runs/loop4/inlock_settle.txt``
    * - H3
      - k and d are undefined with one pulse near lock, or badly placed
        with two pulses close together or on one side.

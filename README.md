@@ -42,16 +42,18 @@ transistor loop through ngspice's d_cosim with Icarus.
 ## 2 Results
 
 The figures below are from the schematic (no block is drawn yet). They come from the rehearsal
-of CI that was run on a fresh clone of this landing's design (commit c95c6c8, `runs/signoff`
-keeps the printout of every bench). The sign-off run of the landing itself prints its own table.
-Each pair gives the 100 MHz figure first and the 75 MHz one second.
+of CI that was run on a fresh clone of commit 2422b5a (`runs/signoff` keeps the printout of
+every bench), and the table is written from those printouts by `tools/results_table.py`. The
+sign-off run of the landing itself prints its own table. Each pair gives the 100 MHz figure first
+and the 75 MHz one second.
 
 The closed loop is judged by the specification's two-run fallback, because the whole loop on
-transistors costs 13 to 28 CPU-s a reference cycle. The settling run simulates the reference
-receiver, the pulse generator, the tap buffers and the detector on transistors with the
-controller RTL and a behavioural ring fitted at the corner. The transistor run simulates the
-whole analog top with the controller, from the fit's codes through acquisition into a 10-cycle
-window. Each loop figure below names its run.
+transistors costs 9 to 15 CPU-s a reference cycle even at a sixtieth of a ring cycle a step, and
+its figures need about 187 cycles. The settling run simulates the reference receiver, the pulse
+generator, the tap buffers and the detector on transistors with the controller RTL and a
+behavioural ring fitted at the corner. The transistor run simulates the whole analog top with the
+controller, from the fit's codes through acquisition into a 10-cycle window. Each loop figure
+below names its run.
 
 The figures of the rehearsal are listed below.
 
@@ -60,33 +62,34 @@ The figures of the rehearsal are listed below.
 | Lowest band frequency, fine 0 (MHz) | at most 600 | 479.95 | 436.19 | 537.86 | ring |
 | Highest band frequency, fine 63 (MHz) | at least 800 | 902.98 | 855.54 | 963.86 | ring |
 | Least adjacent band overlap (%) | at least 3 | 4.441 | 3.369 | 5.633 | ring |
-| Lock held (1 = held) | 1 | 1 / 1 | 0 / 0 | 0 / - | loop: settling run and transistor run |
-| Timing error, worse of the two runs (ps) | at most 25 | 15.9 / 20.0 | 25.5 / 29.7 | 18.5 / - | loop |
-| Timing error, settling run (ps) |  | 15.9 / 20.0 | 25.5 / 29.7 | 18.5 / - | loop, settling run |
-| Timing error, transistor run window (ps) |  | 7.9 / 19.3 | 22.4 / 8.0 | 16.9 / - | loop, transistor run |
-| Relock from standby, worse wake (cycles) | at most 20 | 10 / 19 | 13 / - | 11 / - | loop, settling run |
-| Reference spur (dBc) | at most -32 | -41.2 / -52.6 | -37.9 / -42.3 | -42.3 / - | loop, transistor run |
-| Model against run, fine trajectory (%) | at most 20 | 5.1 / 2.6 | 4.1 / 27.6 | 0.6 / - | loop, settling run |
-| Model against run, timing error trajectory (%) | at most 20 | 39.6 / 42.8 | 34.0 / 73.1 | 25.7 / - | loop, settling run |
-| Supply power of the analog top (mW) | at most 10 (tt, 100 MHz) | 8.20 / 6.95 | 8.11 / 6.92 | 8.51 / - | loop, transistor run |
-| Cold start, 75 MHz (us) | at most 10 | 4.05 | 5.88 | 3.81 | model |
-| FTL bandwidth (MHz) | at most 2 | 1.59 / 1.12 | 1.78 / 1.33 | 1.78 / 1.25 | model |
-| Fit CPU time (s) |  | 948 / 1117 | 1029 / 880 | 1087 / 1203 | loop (fit shared with model) |
-| Settling run CPU time (s) |  | 911 / 1037 | 820 / 861 | 1111 / - | loop |
-| Transistor run CPU time (s) |  | 2005 / 2109 | 1982 / 2023 | 2028 / - | loop |
+| Lock held (1 = held) | 1 | 1 / 1 | 0 / 1 | 1 / 1 | loop: settling run and transistor run |
+| Timing error, worse of the two runs (ps) | at most 25 | 12.1 / 18.0 | 30.5 / 18.9 | 18.2 / 16.3 | loop |
+| Timing error, settling run (ps) |  | 12.1 / 18.0 | 22.3 / 12.1 | 18.2 / 16.2 | loop, settling run |
+| Timing error, transistor run window (ps) |  | 8.4 / 14.9 | 30.5 / 18.9 | 7.8 / 16.3 | loop, transistor run |
+| Relock from standby, worse wake (cycles) | at most 20 | 8 / 11 | 11 / 11 | 7 / 15 | loop, settling run |
+| Reference spur (dBc) | at most -32 | -40.9 / -56.8 | -36.9 / -42.4 | -43.2 / -53.8 | loop, transistor run |
+| Model against run, fine trajectory (%) | at most 20 | 4.5 / 3.4 | 4.7 / 8.2 | 0.0 / 2.5 | loop, settling run |
+| Model against run, timing error trajectory (%) | at most 20 | 50.5 / 36.1 | 35.8 / 47.7 | 2.8 / 42.9 | loop, settling run |
+| Supply power of the analog top (mW) | at most 10 (tt, 100 MHz) | 8.21 / 6.96 | 8.11 / 6.93 | 8.51 / 7.20 | loop, transistor run |
+| Cold start, 75 MHz (us) | at most 10 | 4.05 | 5.91 | 3.81 | model |
+| FTL bandwidth (MHz) | at most 2 | 1.68 / 1.28 | 1.51 / 1.29 | 1.74 / 1.28 | model |
+| Detection gain k, fit |  | 1.29 / 1.32 | 1.18 / 1.20 | 1.29 / 1.32 | model (fit) |
+| Detection offset d, fit (ps) |  | 0.2 / 1.4 | -4.4 / -2.6 | 2.0 / 1.7 | model (fit) |
+| Fit CPU time (s) |  | 700 / 780 | 745 / 650 | 898 / 863 | loop (fit shared with model) |
+| Settling run CPU time (s) |  | 676 / 761 | 641 / 654 | 746 / 1037 | loop |
+| Transistor run CPU time (s) |  | 998 / 1123 | 834 / 887 | 995 / 1452 | loop |
 
-The rehearsal ended SIGNOFF FAIL. The loop bench at ff and 75 MHz ran past its 60-minute
-time-out on the loaded machine, so that point has no loop figures; the time-out was set back to
-90 minutes afterwards, which was not rehearsed. Cold start and the spur met their limits at every
-point. The loop locks at typical, and at the slow corner the settling run's window reads 25.5
-and 29.7 ps, where the fine LSB over the slow corner's injection strength parks the error near
-the limit. At ff and 100 MHz one decision of 30 judged in the transistor run had the wrong sign,
-so that point reads unlocked. Relock took 10 to 19 cycles where it was measured; at ss and 75
-MHz the second wake did not settle within its window. The model follows the fine trajectory
-after a 1% reference step within 6% at four points, but not the timing error, because the step
-makes both the run and the model slip a cycle at different times. CI took 66 minutes and about
-412 CPU-minutes on this machine, against the 30 minutes and 200 CPU-minutes that it is allowed
-(`runs/signoff/ci_summary.txt`). The rows not met stay on the pending list with their reasons.
+The rehearsal ended SIGNOFF FAIL only because the pending rows relock and model_fine were met at
+all six points, so they have left the list. The loop locked at five points. At ss and 100 MHz
+the transistor run's acquisition handed over to tracking at cycle 29, after its window had begun,
+so that window read 30.5 ps and the point reads unlocked; the settle is 34 cycles since, which
+one transistor run at that point has shown (`runs/loop4/inlock_settle.txt`) and no whole
+sign-off run yet. The detection line (k and d, in the architecture's section on the model) brought the
+settling run's balance at ss to that of the transistor loop. The model follows the fine
+trajectory after the 1% step within 8.2% at every point, but the timing error only at ff and
+100 MHz. CI took 43 minutes and 282 CPU-minutes on this machine, against the 30 minutes and 200
+CPU-minutes that it is allowed (`runs/signoff/ci_summary.txt`). The rows not met stay on the
+pending list with their reasons.
 
 ## 3 Blocks
 
