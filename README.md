@@ -87,7 +87,9 @@ one transistor run at that point has shown (`runs/loop4/inlock_settle.txt`) and 
 sign-off run yet. The detection line (k and d, in the architecture's section on the model) brought the
 settling run's balance at ss to that of the transistor loop. The model follows the fine
 trajectory after the 1% step within 8.2% at every point, but the timing error only at ff and
-100 MHz. CI took 43 minutes and 282 CPU-minutes on this machine, against the 30 minutes and 200
+100 MHz: the step needs about ten fine LSB while tracking moves a sixteenth of one a decision, so
+run and model both slip ring cycles, and a slip one cycle apart dominates the figure
+(`runs/loop4/model_phase_step.txt`). CI took 43 minutes and 282 CPU-minutes on this machine, against the 30 minutes and 200
 CPU-minutes that it is allowed (`runs/signoff/ci_summary.txt`). The rows not met stay on the
 pending list with their reasons.
 
