@@ -425,11 +425,11 @@ def request_times(data, vdd, period, arbiter, side):
                                  period / 4)
 
 
-def detection_lag(data, vdd, period, pulse, free_from, arbiter):
+def detection_lag(requests, pulse, free_from, arbiter):
     """The ring's first request after the pulse against the shadow's,
-    less their free-running difference from free_from to the first pulse."""
-    ring = request_times(data, vdd, period, arbiter, "")
-    shadow = request_times(data, vdd, period, arbiter, "sh")
+    less their free-running difference from free_from to the first pulse.
+    requests holds the ring's and the shadow's request times of each arbiter."""
+    ring, shadow = requests[arbiter]
     if ring.size == 0 or shadow.size == 0:
         raise BenchError(f"inject: no request of arbiter {arbiter.upper()}")
 
@@ -491,7 +491,11 @@ def inject_run(env, band, fine, probe):
     samp = measure.crossings(t, data["v(xip.samp_clk)"], vdd / 2)
     taps = np.sort(np.concatenate([measure.crossings(t, data["v(xip.tap1)"], vdd / 2, rising)
                                    for rising in (True, False)]))
-    # free-running requests in the cycle before the first pulse
+    # requests of both arbiters, and the free-running ones in the cycle
+    # before the first pulse
+    requests = {arbiter: (request_times(data, vdd, period, arbiter, ""),
+                          request_times(data, vdd, period, arbiter, "sh"))
+                for arbiter in ("a", "b")}
     free_from = (pulses[0] - t_ref, pulses[0] - 0.1 * t_ref)
     points = []
     for slot, pulse in enumerate(pulses):
@@ -509,7 +513,7 @@ def inject_run(env, band, fine, probe):
                        "planned_s": planned[slot],
                        "samp_delay_s": float(tick[0] - pulse),
                        "samp_after_tap_s": float(tick[0] - fired_by[0]), **grants,
-                       "detect_s": detection_lag(data, vdd, period, float(pulse), free_from,
+                       "detect_s": detection_lag(requests, float(pulse), free_from,
                                                  "a" if grants["level"] else "b"),
                        **capture_timing(data, vdd, float(tick[0]), period,
                                         "a" if grants["level"] else "b")})

@@ -321,8 +321,8 @@ def fit_detection(points, free_s, max_shift=DETECT_SHIFT_S):
     """detect_gain and detect_offset_s from single pulses.
 
     points: (shift_s, tap_s), the ring's lasting shift (positive early) and
-    the first tap1 edge after the pulse against the shadow's tap. free_s is
-    that difference free-running. The line is fitted on the pulses whose
+    the held arbiter's first ring request after the pulse against the
+    shadow's. free_s is that difference free-running. The line is fitted on the pulses whose
     shift lies within max_shift, which must hold both signs."""
     free_s = _number("free_s", free_s)
     rows = []
