@@ -351,3 +351,38 @@ d, from the requests), and the model and the settling run's shadow both
 use it. With the tap1 figures put into the rehearsal's fits the settling
 run locked at ss with te 17.7 and 22.5 ps.
 
+19 Transistor window still in acquisition
+-----------------------------------------
+
+In the CI rehearsal of commit 2422b5a the transistor run at ss 100 MHz read
+te 30.47 ps and the point read unlocked, while the settling run locked
+there (``runs/loop4/inlock_settle.txt``).
+
+Cause. Acquisition from the fit's code swung the fine code over ten codes
+and ended at its fourth reversal, which came after the fixed 24-cycle
+settle, so the first cycles of the 10-cycle window were still acquiring.
+
+Fix. The run now prints tran_track_window, 1 only when the controller
+tracks at every window cycle, and locked needs it. The settle is 34 cycles.
+One transistor run on the rehearsal's fit then tracked from the 26th cycle
+after the first pulse and read te 19.05 ps; no whole sign-off run has the
+34-cycle settle yet.
+
+20 Decisions judged against the wrong balance
+---------------------------------------------
+
+In the CI rehearsal of commit c95c6c8 the transistor run at ff 100 MHz gave
+no decision at e = +11.35 ps, beyond its sign bound of 9.67 ps, so the sign
+check failed and the point read unlocked (``runs/loop4/falling_crossing.txt``).
+
+Cause. The bound assumed that the detector balances at the arbiter offset
+over beta. At ff the first request after a pulse stands about 2 ps late of
+the shadow's at zero correction (section 18), so the loop balances at +5 to
++9 ps, and the window's mean error there was +8.8 ps. A decision 2 to 6 ps
+from that balance lies inside the dead zone.
+
+Fix. The bound is taken around the balance that the fitted detection line
+sets, (|d - o| + dead zone) / (k beta) + 3 ps, over both arbiters. It is
+tighter than before at ss (12.4 against 18.4 ps at 100 MHz) and wider at ff
+(11.6 against 9.7 ps).
+
