@@ -295,3 +295,162 @@ Budget: at most 15 CPU-minutes a loop run, twelve runs (a settling and a
 transistor run at each of six points) beside six corner fits and three ring
 runs, within a CI of 30 minutes on 8 cores and 200 CPU-minutes in all. The
 CPU of each run and of the fit is printed with its figures.
+
+7 Repairs of the second loop
+----------------------------
+
+The second loop locked at five of six points. Its bias moves against the
+ring at the legal crossings, its wake latch does not set when cold, a 1%
+reference step slips whole ring cycles while lock stays asserted, and its
+loop rows took figures from a behavioural ring. This section plans the
+repairs.
+
+7.1 Bias that follows the ring
+..............................
+
+The ring bench at the seven crossing points (``runs/crossings``) gives, for
+each point, the window of DAC base current (fine 0) in which one current
+reaches both 582 and 824 MHz over the bands. The windows, in mA, are listed
+below.
+
+============================  ===========  ==================
+Point                         Window       Resistor bias gave
+============================  ===========  ==================
+tt 25 C 1.80 V                0.93-1.46    1.137
+ss 125 C 1.71 V, rc high      1.12-1.99    1.255
+ff -40 C 1.89 V, rc low       0.81-1.14    1.089
+ss -40 C 1.71 V               1.06-1.79    0.823
+ff 125 C 1.71 V               0.81-1.13    1.465
+ss 125 C 1.71 V, rc low       0.95-1.33    1.487
+ff -40 C 1.89 V, rc high      0.89-1.56    0.897
+============================  ===========  ==================
+
+The ring needs about 40% more current with high cap and slow devices than
+with low cap and fast ones, and almost no change with temperature. A
+resistor-referenced core moves with the resistor corner and with
+temperature, and the seven windows share only 1.12 to 1.13 mA.
+
+The new reference is a switched-MIM resistor clocked by ref_clk. A MIM
+capacitor Cs is charged to a node X and discharged to vss once a reference
+cycle by two non-overlapping phases made from ref_clk, so it draws
+Cs Vx f_ref from X. A five-transistor amplifier holds X at Vr, a fraction of
+vdd set by a res_high_po divider, by driving the gate of the pfet that feeds
+X, and that gate is the diode reference of the DAC sources (through the
+existing RC filter and its bypass). The core current is therefore
+Cs r vdd f_ref with r the divider ratio. It follows the MIM corner and the
+supply, has no temperature term beyond the MIM's, and is proportional to the
+reference frequency, so the ring's free-running frequency follows 8 f_ref
+and the band that holds the target is nearly the same at 75 and 100 MHz.
+
+With the current proportional to f_ref, each window above widens at its top
+by 100/75, since a current I at 100 MHz becomes 0.75 I at 75 MHz: the low end
+must still reach 824 MHz at 100 MHz, and the high end only 582 MHz at
+75 MHz. Expressed as the current at 100 MHz and nominal MIM and supply, and
+with the MIM taken at plus or minus 10% and the supply at 1.71 and 1.89 V
+where each point has them, the seven windows then share 1.12 to 1.59 mA.
+The design centre is 1.33 mA at 100 MHz, about 17% from either edge. Slow and
+fast devices are not followed by the reference. The windows show that the
+band bank covers them once the temperature and resistor terms are gone.
+
+Numbers for the first cut: Cs about 1 pF, Vr about 0.5 vdd, so the core
+carries about 90 uA at 100 MHz and the DAC mirrors it about 15 times. A
+reservoir MIM on X of about 20 pF keeps the ripple at X within about 5%, the
+amplifier's bandwidth of about 2 MHz attenuates it about 40 times at 75 MHz,
+and the RC filter on pb (corner near 3 MHz) by as much again, so the
+reference ripple on the ring current stays below 1e-4 of it and the spur
+row keeps its margin. The loop settles to 0.1% in about 0.6 us, so the
+sequencer's bias wait (BIASWAIT) is raised to cover it, about 64 reference
+cycles, which the cold start budget (750 cycles at 75 MHz) carries.
+
+The phases run only while en_bias is high. Without reference edges the
+capacitor stops drawing current, X rises and the amplifier turns the source
+off within about 100 ns. The div_clk watchdog fires after four div_clk
+cycles (about 40 ns), before the ring slows appreciably, and the restarted
+search waits for the bias again.
+
+The ring bench measures the range rows at the reference end that sets each
+of them: the lowest frequency with a 75 MHz reference and the highest with
+a 100 MHz reference, and the band overlap at both ends over the bands that
+reach 600 to 800 MHz at that end.
+
+The alternative, a coarse current range stepped by the band search when it
+runs out of bands, was not taken. It leaves the temperature term of a
+resistor reference in place, so a ring tracked across a drift from -40 to
+125 C would leave the fine range and re-band.
+
+The DAC keeps its headroom at 1.71 V and 125 C with room for the extracted
+ring. nfet_01v8_lvt may be used for the ring's main nfets where that is
+needed for speed, which also lowers vring.
+
+7.2 Wake latch
+..............
+
+The wake latch of injpulse is made non-ratioed: its feedback is cut while it
+is transparent, so the pass gate never fights a keeper. It must set at
+-40 C and 1.71 V at ss and tt, and release the ring at every crossing point.
+
+7.3 Tracking gear and lock
+..........................
+
+After a 1% reference step (about ten fine LSB) the injection alone holds
+0.6 to 0.9% while tracking moves a sixteenth of an LSB a decision, so the ring
+slips from about the seventh cycle on. Tracking gains a gear: after a run of
+G equal decisions the integrator steps whole LSBs, one a decision, and the
+first reversal returns it to the fine rate. The gear never steps past a rail.
+
+The gear must not widen the FTL bandwidth past 2 MHz at one LSB peak FM. At
+fm near the bandwidth the decisions run in one sign for half the modulation
+period, 25 cycles at 100 MHz for 2 MHz, so a gear that engages after fewer
+cycles lifts the response above 0.707 there. G is therefore chosen with the
+model between the slip at the step (which wants G small) and the bandwidth
+(which wants G at least the half period at 2 MHz), and where no G serves
+both, the late side of the injection is strengthened (a wider default pulse
+trim) until the step is held for G cycles. The model must show a 1% step of
+either sign without a slip at every corner fit and both reference ends.
+
+Lock falls when the ring slips: a window whose decisions do not balance
+clears lock. WINDOW is clamped to 24 or more, where W plus or minus 1 still
+separates a seventh or ninth harmonic. The watchdog is armed in the band
+search, and the search restarts on its alarm. Standby is honoured in every
+state, the failed one included. The watchdog is cleared while wake is low,
+and STATUS reads synchronized flags only.
+
+7.4 Detector offset under mismatch
+..................................
+
+A fixed-seed run of 30 mismatch samples of the detection path (shadow
+stages with their ring stages, the tap and shadow buffers, the arbiters) at
+typical gives the spread of the arbiter offset o. The loop balances at
+TE = o / (k beta), so the worst corner's TE from three sigma of o must stay
+within the te row's margin, or the path is sized up.
+
+7.5 Loop bench on transistors
+.............................
+
+Every loop row that names transistors takes its figure from one transistor
+run of the whole top with the controller in d_cosim, at each corner and
+reference end. The bench makes its own corner fit (no store, no other
+bench's results) at most 3 CPU-minutes a point, and presets the codes
+through the controller's registers in tracking. The schedule, in reference
+cycles:
+
+=====================================  ======  ==========================================
+Segment                                Cycles  Figures
+=====================================  ======  ==========================================
+release and settle in tracking          12     settling judged, not assumed
+window                                  10     te, beta, spur, power by block, count, sign
+neutral-point steps, both signs         12     neutral point c and its uncertainty
+standby, wake at +60 degrees            24     relock_cycles, relock0_initial_deg
+standby, wake at -60 degrees            24     relock_cycles, relock1_initial_deg
+1% reference step                       30     model_fine, model_phase
+=====================================  ======  ==========================================
+
+The neutral point is fitted on this run's own pulses from reference phase
+steps of 15 to 30 ps of both signs, and te and the sign of each decision are
+judged against it. A wake whose error at its first pulse is outside 60 plus
+or minus 10 degrees fails the bench. The model's prediction after the step
+starts from the run's own state at the step, with the run's own fit.
+
+At about 12 CPU-s a reference cycle, 112 cycles cost about 22 CPU-minutes a
+point. With six points, twelve fits (model and loop bench each make their
+own) and three ring runs, CI is about 190 CPU-minutes.
