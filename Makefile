@@ -19,14 +19,24 @@ tools:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 
-# Closed loop at one corner and reference, tuning curves at every corner, plots
+# Closed loop and tuning curves at one corner, plots in doc/
+# Keep each bench's exit status past tee and judge it after the plots, so that
+# a bench that fails or misses a row still leaves its plot and fails the target.
 run: deps
 	mkdir -p build/run
-	signoff sim signoff/sokil.toml loop --corner $(CORNER) --at fref_mhz=$(FREF) \
-	  --out build/run/loop | tee build/run/loop.log
-	signoff sim signoff/sokil.toml ring --out build/run/ring | tee build/run/ring.log
-	$(PYTHON) model/plot_lock.py build/run/loop/spec/loop/*/inlock/cycles.csv -o doc/lock_transient.png
-	$(PYTHON) model/plot_tuning.py build/run/ring/spec/ring/*/tuning.csv -o doc/tuning_curves.png
+	rm -f build/run/loop.status build/run/ring.status
+	{ signoff sim signoff/sokil.toml loop --corner $(CORNER) --at fref_mhz=$(FREF) \
+	  --out build/run/loop 2>&1; echo $$? > build/run/loop.status; } | tee build/run/loop.log
+	{ signoff sim signoff/sokil.toml ring --corner $(CORNER) --out build/run/ring 2>&1; \
+	  echo $$? > build/run/ring.status; } | tee build/run/ring.log
+	$(PYTHON) model/plot_lock.py build/run/loop/spec/loop/$(CORNER)_fref_mhz_*/inlock/cycles.csv \
+	  -o doc/lock_transient.png
+	$(PYTHON) model/plot_tuning.py build/run/ring/spec/ring/$(CORNER)*/tuning.csv \
+	  -o doc/tuning_curves.png
+	@for bench in loop ring; do \
+	  status=$$(cat build/run/$$bench.status); \
+	  [ "$$status" = 0 ] || { echo "signoff sim $$bench exited $$status, see build/run/$$bench.log"; exit 1; }; \
+	done
 
 # Model headers for plain ngspice runs, and the block decks at typical
 headers:
