@@ -29,10 +29,10 @@ run: deps
 	  --out build/run/loop 2>&1; echo $$? > build/run/loop.status; } | tee build/run/loop.log
 	{ signoff sim signoff/sokil.toml ring --corner $(CORNER) --out build/run/ring 2>&1; \
 	  echo $$? > build/run/ring.status; } | tee build/run/ring.log
-	$(PYTHON) model/plot_lock.py build/run/loop/spec/loop/$(CORNER)_fref_mhz_*/inlock/cycles.csv \
-	  -o doc/lock_transient.png
 	$(PYTHON) model/plot_tuning.py build/run/ring/spec/ring/$(CORNER)*/tuning.csv \
 	  -o doc/tuning_curves.png
+	$(PYTHON) model/plot_lock.py build/run/loop/spec/loop/$(CORNER)_fref_mhz_*/inlock/cycles.csv \
+	  -o doc/lock_transient.png
 	@for bench in loop ring; do \
 	  status=$$(cat build/run/$$bench.status); \
 	  [ "$$status" = 0 ] || { echo "signoff sim $$bench exited $$status, see build/run/$$bench.log"; exit 1; }; \

@@ -121,7 +121,7 @@ def plot(axes, table, name, color):
     if others:
         axes.scatter([band for band, _ in others], [table[key] for key in others], s=10,
                      marker="_", color=color, linewidths=1.0,
-                     label=f"{name}, fine group at band {', '.join(sorted({str(b) for b, _ in others}))}")
+                     label=f"{name}, fine group at band {', '.join(map(str, sorted({band for band, _ in others})))}")
 
 
 def main():
