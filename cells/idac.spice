@@ -11,11 +11,13 @@ xoffb pb    en    vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 
 *---- reference
 * Weak-inversion beta multiplier, so the core current is kT/q ln(K) over
-* the resistor. An n-diffusion resistor rises by a quarter from -40 to 125 C
-* and takes out most of the PTAT slope, which a poly resistor left at 1.7.
+* the resistor. The poly resistor rises by 8.5% from -40 to 125 C, so the
+* current keeps most of its PTAT slope. Its resistor corner moves the other
+* way at the slow and fast corners, where the current lands within 2% of
+* that of the n-diffusion resistor it replaces, but not at the crossings.
 xm1   nb    nb    vss   vss   sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58 ps=80.58  $ weak inversion at the core current
 xm2   pr    nb    ns    vss   sky130_fd_pr__nfet_01v8 w=40   l=0.5  ad=11.6   as=11.6   pd=80.58 ps=80.58 m=8  $ K = 8
-xr    ns    vss   vss   sky130_fd_pr__res_generic_nd w=1 l=96                          $ about 11 kohm, sets the core current
+xr    ns    vss   vss   sky130_fd_pr__res_high_po w=0.69 l=22.9                        $ 11.3 kohm at typical, sets the core current
 xm3   pr    pr    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   $ same unit as the source diode
 xm4   nb    pr    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  m=4   $ same as xm3
 
