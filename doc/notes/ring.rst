@@ -78,9 +78,14 @@ cycles, longer for the heavier bits. Frequencies that differ by up to
 --------
 
 A weak-inversion beta multiplier (K = 8) sets a core current of kT/q ln(K)
-over an n-diffusion resistor (w = 1 um, l = 96 um, about 11 kohm at
-typical). The resistor's rise with temperature (a quarter from -40 to 125 C)
-takes out part of the PTAT slope. The core runs from power-up. kick pulls pr
+over a res_high_po resistor (w = 0.69 um, l = 22.9 um, 11.3 kohm at
+typical). The resistor rises by 8.5% from -40 to 125 C, so the current keeps
+most of its PTAT slope. An n-diffusion resistor, which rises by a quarter and
+took out more of the slope, was used before, but it is not among the
+specification's devices. At the three sign-off corners the poly resistor's
+corner spread moves the other way and the current lands within 2% of the
+old one (``runs/osc/poly_resistor.txt``), but at the crossings it moves
+further from what the ring needs. The core runs from power-up. kick pulls pr
 down until a sense copy of twelve core currents lifts the sense node against
 a sink of about 10 uA, and then turns fully off. The core current times 40
 sets the diode pd of 128 units, and the gate pb of every source unit follows
