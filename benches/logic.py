@@ -28,6 +28,7 @@ RESET_TB    = TESTS / "reset_tb.sv"
 # cocotb module and the build it runs on
 SUITES = [
     ("ctrl_cases", "rtl_sync"),
+    ("gear_cases", "rtl_sync"),
     ("sync_cases", "random_sync"),
 ]
 

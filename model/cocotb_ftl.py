@@ -17,7 +17,9 @@ async def ftl_matches_reference(dut):
     config = settings()
     cycles = int(config.get("cycles", 4000))
     rng = random.Random(int(config.get("seed", 1)))
-    model = Ftl(frac_bits=int(config.get("frac_bits", 4)))
+    model = Ftl(frac_bits=int(config.get("frac_bits", 4)),
+                gear_run=int(config.get("gear_run", Ftl.gear_run)),
+                backoff=int(config.get("backoff", Ftl.backoff)))
 
     dut.rst_n.value = 1
     dut.step.value = 0
@@ -38,11 +40,12 @@ async def ftl_matches_reference(dut):
     # then a quiet run long enough to end acquisition without a reversal.
     bias = 0.5
     quiet = 0
+    geared = 0
     for cycle in range(cycles):
         if quiet == 0 and rng.random() < 0.01:
             quiet = rng.choice([12, 20, 24])
         if rng.random() < 0.02:
-            bias = rng.choice([0.1, 0.5, 0.5, 0.9])
+            bias = rng.choice([0.0, 0.1, 0.5, 0.5, 0.9, 1.0])
         choice = rng.random()
         load = choice < 0.004
         load_track = 0.004 <= choice < 0.008
@@ -69,7 +72,10 @@ async def ftl_matches_reference(dut):
         if load or load_track:
             model.load(preset, tracking=load_track)
         else:
+            geared += int(model.geared and decision != 0)
             model.step(decision)
         got = (int(dut.fine.value), int(dut.tracking.value))
         want = (model.fine, int(model.tracking))
         assert got == want, f"cycle {cycle}: RTL (fine, tracking) {got}, reference {want}"
+
+    assert geared > 0, "the gear never engaged"

@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import loop                                 # noqa: E402
-from model.sokil_model import FINE_CODES, RATIO, Params  # noqa: E402
+from model.sokil_model import BANDS, FINE_CODES, FINE_MID, RATIO, Params  # noqa: E402
 
 TE_LIMIT       = 25e-12
 SETTLE_CYCLES  = 400      # tracking reached and settled before a stimulus
@@ -29,6 +29,83 @@ FM_LOW         = 1e-3     # lowest modulation searched, over f_ref
 TE_CYCLES      = 700
 TE_WINDOW      = 256      # settled cycles read for TE
 STEP_CYCLES    = 500
+
+
+# ------------------------------------------------------------------------------
+# Corner fit from a model bench printout
+# ------------------------------------------------------------------------------
+
+PRINTOUT_FIELDS = {
+    "fit_beta_late":         ("beta_late", 1.0),
+    "fit_beta_early":        ("beta_early", 1.0),
+    "fit_neutral_ps":        ("neutral_s", 1e-12),
+    "fit_offset_a_ps":       ("offset_a_s", 1e-12),
+    "fit_offset_b_ps":       ("offset_b_s", 1e-12),
+    "fit_detect_gain":       ("detect_gain", 1.0),
+    "fit_detect_offset_ps":  ("detect_offset_s", 1e-12),
+    "fit_dead_zone_ps":      ("dead_zone_s", 1e-12),
+    "fit_arbiter_tau_ps":    ("arbiter_tau_s", 1e-12),
+    "fit_tap_delay_ps":      ("tap_delay_s", 1e-12),
+    "fit_arm_ps":            ("arm_s", 1e-12),
+    "fit_samp_after_tap_ps": ("samp_after_tap_s", 1e-12),
+    "fit_early_reach_ps":    ("early_reach_s", 1e-12),
+}
+PRINTOUT_TABLE = ("fit_band", "fit_f_fine32_mhz", "fit_fine_lsb_pct", "fit_fine_span_pct",
+                  "fit_band_step_pct")
+
+
+def read_printout(path):
+    """name = value lines of a bench printout, as floats where they parse."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            continue
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            values[name.strip()] = value.strip()
+    return values
+
+
+def printout_params(path, fref_hz):
+    """Params of the fitted figures in a model bench printout."""
+    return fitted_params(read_printout(path), fref_hz, str(path))
+
+
+def fitted_params(values, fref_hz, source="fit"):
+    """Params.nominal with the fitted figures of a model bench printout,
+    given as a dict of its fit_* lines.
+
+    The printout holds the fitted band, its frequency at fine 32, the fine
+    LSB and span there and the step to the next band, not the whole tables.
+    The fine curve is taken as quadratic through the LSB at 32 and the span,
+    and the band periods keep the nominal curvature with the slope of the
+    printed step. beyond_reach and the noise terms stay nominal."""
+    missing = [name for name in (*PRINTOUT_FIELDS, *PRINTOUT_TABLE) if name not in values]
+    if missing:
+        raise ValueError(f"{source}: missing {', '.join(missing)}")
+    band = int(values["fit_band"])
+    lsb = values["fit_fine_lsb_pct"] / 100
+    span = values["fit_fine_span_pct"] / 100
+
+    # r(x) = 1 + a x + b x^2 about fine 32, with r(1) = 1 + lsb and
+    # r(31) / r(-32) = 1 + span
+    low, high = -FINE_MID, FINE_CODES - 1 - FINE_MID
+    matrix = np.array([[1.0, 1.0],
+                       [high - (1 + span) * low, high ** 2 - (1 + span) * low ** 2]])
+    a, b = np.linalg.solve(matrix, [lsb, span])
+    codes = np.arange(FINE_CODES) - FINE_MID
+    fine_rel = [float(1 + a * x + b * x * x) for x in codes]
+
+    centre = 1 / (values["fit_f_fine32_mhz"] * 1e6)
+    curve = -0.4017e-12
+    slope = centre - centre / (1 + values["fit_band_step_pct"] / 100) + curve
+    offsets = np.arange(BANDS) - band
+    band_hz = [float(1 / (centre + slope * x + curve * x * x)) for x in offsets]
+
+    changes = {field: values[name] * scale for name, (field, scale) in PRINTOUT_FIELDS.items()}
+    return Params.nominal(fref_hz, band_hz=band_hz, fine_rel=fine_rel, **changes)
 
 
 # ------------------------------------------------------------------------------
@@ -187,6 +264,7 @@ def reference_step(params, step=0.01, cycles=STEP_CYCLES, seed=1):
         "rising":  [bool(value) for value in trace.rising[after]],
         "peak_ps": float(np.max(np.abs(tail.held))) * 1e12,
         "slipped": not bool(tail.rising.all()),
+        "slips":   int(np.sum(tail.rising[:-1] & ~tail.rising[1:])),
         "settle":  loop.settle_cycle(tail, TE_LIMIT),
     }
 
@@ -262,10 +340,38 @@ def cpu_seconds():
     return total
 
 
+def points(args):
+    """(tag, Params) of every point the command line asks for."""
+    frefs = args.fref_mhz or [75.0, 100.0]
+    found = []
+    if args.fits:
+        for path in sorted(Path(args.fits).glob("*_fref_mhz_*.txt")):
+            corner, _, fref = path.stem.partition("_fref_mhz_")
+            if float(fref) in frefs:
+                found.append((f"{corner}_fref_{float(fref):g}",
+                              printout_params(path, float(fref) * 1e6)))
+        if not found:
+            raise SystemExit(f"no model bench printouts in {args.fits}")
+    for fref_mhz in frefs if not args.fits else []:
+        if args.params:
+            params = Params.load(args.params).replace(fref_hz=fref_mhz * 1e6)
+        else:
+            params = Params.nominal(fref_mhz * 1e6)
+        found.append((f"fref_{fref_mhz:g}", params))
+    if args.beta_scale != 1.0:
+        found = [(tag, params.replace(beta_late=params.beta_late * args.beta_scale,
+                                      beta_early=params.beta_early * args.beta_scale))
+                 for tag, params in found]
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model figures of the Sokil loop")
     parser.add_argument("what", choices=["fm-sweep", "te", "phases", "step", "coldstart", "all"])
     parser.add_argument("--params", help="fitted parameters (JSON); nominal without")
+    parser.add_argument("--fits", help="folder of model bench printouts, one corner fit each")
+    parser.add_argument("--beta-scale", type=float, default=1.0,
+                        help="both injection slopes scaled, as a wider pulse trim would")
     parser.add_argument("--fref-mhz", type=float, action="append",
                         help="reference, repeatable (default 75 and 100)")
     parser.add_argument("--out", required=True, help="folder for the JSON records")
@@ -273,12 +379,7 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    for fref_mhz in args.fref_mhz or [75.0, 100.0]:
-        if args.params:
-            params = Params.load(args.params).replace(fref_hz=fref_mhz * 1e6)
-        else:
-            params = Params.nominal(fref_mhz * 1e6)
-        tag = f"fref_{fref_mhz:g}"
+    for tag, params in points(args):
         started = cpu_seconds()
         results = {}
         if args.what in ("fm-sweep", "all"):
@@ -306,7 +407,7 @@ def main(argv=None):
             results["step_down"] = reference_step(params, -0.01)
             for name in ("step_up", "step_down"):
                 row = results[name]
-                print(f"{tag} {name}: peak {row['peak_ps']:.1f} ps, slipped {row['slipped']},"
+                print(f"{tag} {name}: peak {row['peak_ps']:.1f} ps, slips {row['slips']},"
                       f" settle {row['settle']}")
                 write_trajectory(out / f"{name}_{tag}.csv", row)
         if args.what in ("coldstart", "all"):

@@ -5,7 +5,12 @@
 edge. decision is +1 (late, code up), -1 (early, code down) or 0 (none). A
 cycle without a decision holds every register. rail is the push against a
 rail of the last decision: the code in acquisition, the integrator in
-tracking."""
+tracking.
+
+In tracking a run of gear_run equal decisions engages the gear, which moves
+the integrator a whole LSB a decision. The reversal that ends a geared run
+moves it backoff whole LSB and returns it to the fine rate. gear_run 0
+leaves the gear out."""
 
 import dataclasses
 
@@ -19,10 +24,14 @@ class Ftl:
     reversals:  int = 4
     quiet:      int = 16
     reset_fine: int = 32
+    gear_run:   int = 48
+    backoff:    int = 2
 
     def __post_init__(self):
         if self.frac_bits < 2:
             raise ValueError("frac_bits: at least 2")
+        if not 0 <= self.gear_run < 64:
+            raise ValueError("gear_run: 0 to 63")
         self.acc_max = FINE_MAX << self.frac_bits
         self.reset()
 
@@ -43,6 +52,12 @@ class Ftl:
         self.acc = self.fine << self.frac_bits if tracking else 0
         self.sd_error = 1 << (self.frac_bits - 1) if tracking else 0
         self.quiet_count = 0
+        self.run = 0
+
+    @property
+    def geared(self):
+        """Whether a decision in the sign of the last one steps a whole LSB."""
+        return self.tracking and self.gear_run > 0 and self.run >= self.gear_run
 
     def push_rail(self, decision):
         """Whether this decision pushes against a rail, before it is applied."""
@@ -77,6 +92,7 @@ class Ftl:
         fine = self.fine
         at_top, at_bottom = fine == FINE_MAX, fine == 0
         sign_change = self.primed and early != self.last_early
+        geared = self.geared
         self.last_early = early
         self.primed = True
 
@@ -98,10 +114,24 @@ class Ftl:
             self.fine = new_fine
             return self.fine
 
-        if early:
-            acc = self.acc if self.acc == 0 else self.acc - 1
+        # run length and gear
+        if sign_change:
+            self.run = 1
+        elif self.run < self.gear_run:
+            self.run += 1
+
+        # The reversal that ends a geared run finds the code past its target
+        # by about the loop delay, so it steps back backoff whole LSB at once.
+        if geared and sign_change:
+            delta = self.backoff << self.frac_bits
+        elif geared:
+            delta = 1 << self.frac_bits
         else:
-            acc = self.acc_max if self.acc >= self.acc_max else self.acc + 1
+            delta = 1
+        if early:
+            acc = max(self.acc - delta, 0)
+        else:
+            acc = min(self.acc + delta, self.acc_max)
         mask = (1 << self.frac_bits) - 1
         total = self.sd_error + (acc & mask)
         target = (acc >> self.frac_bits) + (total >> self.frac_bits)

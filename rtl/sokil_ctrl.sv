@@ -56,6 +56,14 @@ module sokil_ctrl #(
     localparam logic [4:0] BAND_MAX = 5'd31;
     localparam logic [5:0] FINE_MID = 6'd32;
 
+    // where wake leaves standby
+    typedef enum logic [1:0] {
+        R_BIAS    = 2'd0,
+        R_ACQUIRE = 2'd1,
+        R_TRACK   = 2'd2,
+        R_FAIL    = 2'd3
+    } resume_t;
+
     // -------------------------------------------------------------------------
     // Registers
     // -------------------------------------------------------------------------
@@ -79,7 +87,12 @@ module sokil_ctrl #(
     logic       rail_flag;
     logic       cal_fail;
 
-    assign status = {state, cal_fail, rail_flag, lol, lock};
+    logic lock_held;
+    logic lol_held;
+    logic alarm_seen;
+
+    // STATUS reads the synchronized alarm, never the pins' raw one
+    assign status = {state, cal_fail, rail_flag, lol_held || alarm_seen, lock_held && !alarm_seen};
 
     sokil_regs regs (
         .ref_clk     (ref_clk),
@@ -124,7 +137,6 @@ module sokil_ctrl #(
     logic [EDGE_BITS-1:0]  edges;
     logic [COUNT_BITS-1:0] count;
     logic                  alarm;
-    logic                  alarm_seen;
     logic                  standby_pin;
     logic                  standby_req;
 
@@ -141,6 +153,7 @@ module sokil_ctrl #(
         .rst_n      (rst_n),
         .ref_gray   (ref_gray),
         .arm        (arm),
+        .run        (wake),
         .count_gray (div_gray),
         .alarm      (alarm)
     );
@@ -198,6 +211,7 @@ module sokil_ctrl #(
     logic late;
     logic injecting;
     logic injecting_last;
+    logic captured;
     logic looping;
     logic decided;
     logic step;
@@ -212,10 +226,34 @@ module sokil_ctrl #(
     // They count only when the ring ran and injection was on for the whole
     // of it, which a change of inj_en or wake at the last edge cannot show.
     assign injecting = inj_en && wake;
+    assign captured  = injecting && injecting_last;
     assign looping   = (state == S_ACQUIRE || state == S_TRACK) && !force_codes;
-    assign step      = looping && injecting && injecting_last && decided;
-    assign hold      = looping && injecting && injecting_last && !decided;
+    assign step      = looping && captured && decided;
+    assign hold      = looping && captured && !decided;
     assign up        = late;
+
+    // -------------------------------------------------------------------------
+    // Slip
+    // -------------------------------------------------------------------------
+
+    // level shows which crossing of ph0 the pulses hold, so a change between
+    // two captured pulses is a slip of half a ring cycle or more.
+    logic level_last;
+    logic level_known;
+    logic slip;
+
+    assign slip = (state == S_TRACK) && captured && level_known && (level != level_last);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            level_last  <= 1'b0;
+            level_known <= 1'b0;
+        end else begin
+            level_known <= captured;
+            if (captured)
+                level_last <= level;
+        end
+    end
 
     // -------------------------------------------------------------------------
     // Frequency-tracking loop, band search and lock windows
@@ -263,6 +301,7 @@ module sokil_ctrl #(
     );
 
     logic lock_good;
+    logic lock_bad;
     logic lock_lost;
 
     sokil_lock #(.COUNT_BITS(COUNT_BITS)) lock_window (
@@ -273,7 +312,9 @@ module sokil_ctrl #(
         .window     (window),
         .step       (step),
         .up         (up),
+        .slip       (slip),
         .good       (lock_good),
+        .bad        (lock_bad),
         .lost       (lock_lost),
         .last_count (last_count)
     );
@@ -290,8 +331,8 @@ module sokil_ctrl #(
     logic       wake_next;
     logic       en_div_next;
     logic       inj_en_next;
-    logic       resume_track;
-    logic       resume_next;
+    resume_t    resume;
+    resume_t    resume_next;
     logic [2:0] steps;
     logic [2:0] steps_next;
     logic [5:0] rail_hold;
@@ -318,7 +359,7 @@ module sokil_ctrl #(
         wake_next      = wake;
         en_div_next    = en_div;
         inj_en_next    = inj_en;
-        resume_next    = resume_track;
+        resume_next    = resume;
         steps_next     = steps;
         rail_hold_next = rail_hold;
         cal_fail_next  = cal_fail;
@@ -354,14 +395,17 @@ module sokil_ctrl #(
 
                 // bias settling, then the ring runs and the divider counts
                 S_BIAS: begin
-                    if (timer >= bias_wait) begin
+                    if (standby_req) begin
+                        resume_next = R_BIAS;
+                        state_next  = S_STANDBY;
+                    end else if (timer >= bias_wait) begin
                         band_next   = preset ? test_band : BAND_MID;
                         en_div_next = 1'b1;
                         ftl_preset  = preset ? test_fine : FINE_MID;
                         if (preset && track) begin
                             ftl_load_track = 1'b1;
                             inj_en_next    = 1'b1;
-                            resume_next    = 1'b1;
+                            resume_next    = R_TRACK;
                             state_next     = S_WAKE;
                         end else begin
                             ftl_load   = 1'b1;
@@ -373,7 +417,11 @@ module sokil_ctrl #(
                 end
 
                 S_RING: begin
-                    if (timer >= 8'(RING_WAIT)) begin
+                    if (standby_req) begin
+                        wake_next   = 1'b0;
+                        resume_next = R_BIAS;
+                        state_next  = S_STANDBY;
+                    end else if (timer >= 8'(RING_WAIT)) begin
                         if (preset) begin
                             inj_en_next = 1'b1;
                             steps_next  = '0;
@@ -384,8 +432,20 @@ module sokil_ctrl #(
                     end
                 end
 
+                // A stopped reference spoils the counts and, with the
+                // switched-capacitor bias, the ring current, so the search
+                // starts again from the bias wait.
                 S_SEARCH: begin
-                    if (search_done) begin
+                    if (standby_req) begin
+                        wake_next   = 1'b0;
+                        resume_next = R_BIAS;
+                        state_next  = S_STANDBY;
+                    end else if (alarm_seen) begin
+                        wake_next   = 1'b0;
+                        en_div_next = 1'b0;
+                        timer_next  = '0;
+                        state_next  = S_BIAS;
+                    end else if (search_done) begin
                         if (search_fail) begin
                             cal_fail_next = 1'b1;
                             state_next    = S_FAIL;
@@ -403,8 +463,11 @@ module sokil_ctrl #(
                     if (standby_req) begin
                         inj_en_next = 1'b0;
                         wake_next   = 1'b0;
-                        resume_next = (state == S_TRACK);
                         state_next  = S_STANDBY;
+                        if (state == S_TRACK)
+                            resume_next = R_TRACK;
+                        else
+                            resume_next = R_ACQUIRE;
                     end else if (force_codes) begin
                         band_next      = test_band;
                         ftl_preset     = test_fine;
@@ -441,24 +504,50 @@ module sokil_ctrl #(
                     end
                 end
 
-                // the first pulse after wake releases the ring
+                // Codes stored before a search completed are not a lock's,
+                // so such a standby ends in the bias wait. The first pulse
+                // after wake releases the ring.
                 S_STANDBY: begin
                     if (!standby_req) begin
-                        inj_en_next = 1'b1;
-                        state_next  = S_WAKE;
+                        case (resume)
+                            R_TRACK, R_ACQUIRE: begin
+                                inj_en_next = 1'b1;
+                                state_next  = S_WAKE;
+                            end
+                            R_FAIL: begin
+                                wake_next  = 1'b1;
+                                state_next = S_FAIL;
+                            end
+                            default: begin
+                                en_div_next = 1'b0;
+                                timer_next  = '0;
+                                state_next  = S_BIAS;
+                            end
+                        endcase
                     end
                 end
 
                 S_WAKE: begin
-                    wake_next = 1'b1;
-                    if (resume_track)
-                        state_next = S_TRACK;
-                    else
-                        state_next = S_ACQUIRE;
+                    if (standby_req) begin
+                        inj_en_next = 1'b0;
+                        state_next  = S_STANDBY;
+                    end else begin
+                        wake_next = 1'b1;
+                        if (resume == R_TRACK)
+                            state_next = S_TRACK;
+                        else
+                            state_next = S_ACQUIRE;
+                    end
                 end
 
+                // held until restart, reset or enable low
                 default: begin
                     inj_en_next = 1'b0;
+                    if (standby_req) begin
+                        wake_next   = 1'b0;
+                        resume_next = R_FAIL;
+                        state_next  = S_STANDBY;
+                    end
                 end
             endcase
         end
@@ -473,7 +562,7 @@ module sokil_ctrl #(
             wake           <= 1'b0;
             en_div         <= 1'b0;
             inj_en         <= 1'b0;
-            resume_track   <= 1'b0;
+            resume         <= R_BIAS;
             steps          <= '0;
             rail_hold      <= '0;
             cal_fail       <= 1'b0;
@@ -488,22 +577,20 @@ module sokil_ctrl #(
             wake           <= wake_next;
             en_div         <= en_div_next;
             inj_en         <= inj_en_next;
-            resume_track   <= resume_next;
+            resume         <= resume_next;
             steps          <= steps_next;
             rail_hold      <= rail_hold_next;
             cal_fail       <= cal_fail_next;
             rail_flag      <= rail_flag_next;
             injecting_last <= injecting;
-            arm            <= (state_next == S_ACQUIRE || state_next == S_TRACK);
+            arm            <= (state_next == S_SEARCH || state_next == S_ACQUIRE
+                               || state_next == S_TRACK);
         end
     end
 
     // -------------------------------------------------------------------------
     // Lock and loss of lock
     // -------------------------------------------------------------------------
-
-    logic lock_held;
-    logic lol_held;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -513,7 +600,7 @@ module sokil_ctrl #(
             lock_held <= 1'b0;
             lol_held  <= 1'b0;
         end else begin
-            if (state != S_TRACK || state_next != S_TRACK || alarm_seen || lock_lost)
+            if (state != S_TRACK || state_next != S_TRACK || alarm_seen || lock_bad)
                 lock_held <= 1'b0;
             else if (lock_good)
                 lock_held <= 1'b1;

@@ -12,6 +12,7 @@ module sokil_divclk #(
     input  logic                  rst_n,
     input  logic [1:0]            ref_gray,
     input  logic                  arm,
+    input  logic                  run,
     output logic [COUNT_BITS-1:0] count_gray,
     output logic                  alarm
 );
@@ -57,6 +58,25 @@ module sokil_divclk #(
     // Watchdog
     // -------------------------------------------------------------------------
 
+    // The watchdog is held clear while the ring is stopped, because div_clk
+    // then stops with the last reference code in its flops, and a stop of a
+    // multiple of four reference cycles would show that code unchanged after
+    // the restart. The clear is released through two div_clk flops.
+    logic       hold_n;
+    logic [1:0] watch_pipe;
+    logic       watch_rst_n;
+
+    assign hold_n = rst_n && run;
+
+    always_ff @(posedge div_clk or negedge hold_n) begin
+        if (!hold_n)
+            watch_pipe <= '0;
+        else
+            watch_pipe <= {watch_pipe[0], 1'b1};
+    end
+
+    assign watch_rst_n = watch_pipe[1];
+
     logic [1:0] ref_seen;
     logic [1:0] ref_last;
     logic       arm_seen;
@@ -66,14 +86,14 @@ module sokil_divclk #(
 
     sokil_sync #(.WIDTH(2)) ref_sync (
         .clk   (div_clk),
-        .rst_n (local_rst_n),
+        .rst_n (watch_rst_n),
         .d     (ref_gray),
         .q     (ref_seen)
     );
 
     sokil_sync #(.WIDTH(1)) arm_sync (
         .clk   (div_clk),
-        .rst_n (local_rst_n),
+        .rst_n (watch_rst_n),
         .d     (arm),
         .q     (arm_seen)
     );
@@ -85,8 +105,8 @@ module sokil_divclk #(
     // included, so two unchanged samples in a row mean a stopped reference.
     // The arm is delayed one more edge, so that a ring restarted together with
     // the arm never compares a code left in the synchronizer when it stopped.
-    always_ff @(posedge div_clk or negedge local_rst_n) begin
-        if (!local_rst_n) begin
+    always_ff @(posedge div_clk or negedge watch_rst_n) begin
+        if (!watch_rst_n) begin
             ref_last <= '0;
             armed    <= 1'b0;
             idle     <= '0;

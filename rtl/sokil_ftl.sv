@@ -9,6 +9,8 @@ module sokil_ftl #(
     parameter int                   FRAC_BITS  = 4,  // tracking gain 2^-FRAC_BITS LSB a decision
     parameter int                   REVERSALS  = 4,  // sign changes that end acquisition
     parameter int                   QUIET      = 16, // cycles without a decision that end it
+    parameter int                   GEAR_RUN   = 48, // equal decisions that engage whole-LSB steps
+    parameter int                   BACKOFF    = 2,  // LSBs taken back at the reversal after them
     parameter logic [FINE_BITS-1:0] RESET_FINE = FINE_BITS'(32)
 ) (
     input  logic                 ref_clk,
@@ -27,10 +29,13 @@ module sokil_ftl #(
     localparam int ACC_BITS   = FINE_BITS + FRAC_BITS;
     localparam int COUNT_BITS = $clog2(REVERSALS + 1);
     localparam int QUIET_BITS = $clog2(QUIET + 1);
+    localparam int RUN_BITS   = $clog2(GEAR_RUN + 1);
 
     localparam logic [FINE_BITS-1:0] FINE_MAX = {FINE_BITS{1'b1}};
     localparam logic [ACC_BITS-1:0]  ACC_MAX  = {FINE_MAX, {FRAC_BITS{1'b0}}};
     localparam logic [FRAC_BITS-1:0] SD_HALF  = {1'b1, {(FRAC_BITS-1){1'b0}}};
+    localparam logic [ACC_BITS-1:0]  WHOLE    = ACC_BITS'(1) << FRAC_BITS;
+    localparam logic [ACC_BITS-1:0]  BACK     = ACC_BITS'(BACKOFF) << FRAC_BITS;
 
     logic                  early;
     logic                  last_early;
@@ -40,6 +45,7 @@ module sokil_ftl #(
     logic [ACC_BITS-1:0]   acc;
     logic [FRAC_BITS-1:0]  sd_error;
     logic [QUIET_BITS-1:0] quiet;
+    logic [RUN_BITS-1:0]   run;
 
     assign early = !up;
 
@@ -68,6 +74,36 @@ module sokil_ftl #(
     end
 
     // -------------------------------------------------------------------------
+    // Gear
+    // -------------------------------------------------------------------------
+
+    logic                geared;
+    logic [ACC_BITS-1:0] delta;
+    logic [RUN_BITS-1:0] run_next;
+
+    assign geared = (run == RUN_BITS'(GEAR_RUN));
+
+    // The reversal that ends a geared run finds the code past its target by
+    // about the loop delay, so it steps back BACKOFF whole LSBs at once.
+    always_comb begin
+        if (geared && sign_change)
+            delta = BACK;
+        else if (geared)
+            delta = WHOLE;
+        else
+            delta = ACC_BITS'(1);
+    end
+
+    always_comb begin
+        if (sign_change)
+            run_next = RUN_BITS'(1);
+        else if (run == RUN_BITS'(GEAR_RUN))
+            run_next = run;
+        else
+            run_next = run + RUN_BITS'(1);
+    end
+
+    // -------------------------------------------------------------------------
     // Tracking integrator and first-order sigma-delta
     // -------------------------------------------------------------------------
 
@@ -76,11 +112,12 @@ module sokil_ftl #(
     logic [FINE_BITS-1:0] modulated;
     logic [FINE_BITS-1:0] track_fine;
 
+    // never past a rail
     always_comb begin
         if (early)
-            acc_next = (acc == '0) ? acc : acc - ACC_BITS'(1);
+            acc_next = (acc < delta) ? '0 : acc - delta;
         else
-            acc_next = (acc >= ACC_MAX) ? ACC_MAX : acc + ACC_BITS'(1);
+            acc_next = (acc >= ACC_MAX - delta) ? ACC_MAX : acc + delta;
     end
 
     // The integrator stops at FINE_MAX with a zero fraction, so the carry can
@@ -129,6 +166,7 @@ module sokil_ftl #(
             acc        <= '0;
             sd_error   <= '0;
             quiet      <= '0;
+            run        <= '0;
         end else if (load || load_track) begin
             fine       <= preset_fine;
             tracking   <= load_track;
@@ -139,6 +177,7 @@ module sokil_ftl #(
             acc        <= load_track ? {preset_fine, {FRAC_BITS{1'b0}}} : '0;
             sd_error   <= load_track ? SD_HALF : '0;
             quiet      <= '0;
+            run        <= '0;
         end else if (hold && !tracking) begin
             // The injection holds a small frequency error inside the
             // detector's dead zone and no decision comes, so there is no
@@ -176,6 +215,7 @@ module sokil_ftl #(
                 acc      <= acc_next;
                 sd_error <= sd_sum[FRAC_BITS-1:0];
                 fine     <= track_fine;
+                run      <= run_next;
             end
         end
     end

@@ -5,7 +5,8 @@
 `timescale 1ns / 1ps
 
 module sokil_lock #(
-    parameter int COUNT_BITS = 10
+    parameter int COUNT_BITS = 10,
+    parameter int MIN_WINDOW = 24   // W +/- 1 still tells 7 W / 8 and 9 W / 8 apart
 ) (
     input  logic                  ref_clk,
     input  logic                  rst_n,
@@ -14,7 +15,9 @@ module sokil_lock #(
     input  logic [7:0]            window,
     input  logic                  step,
     input  logic                  up,
+    input  logic                  slip,
     output logic                  good,
+    output logic                  bad,
     output logic                  lost,
     output logic [7:0]            last_count
 );
@@ -26,6 +29,7 @@ module sokil_lock #(
     logic [COUNT_BITS-1:0] origin;
     logic signed [8:0]     balance;
     logic                  bad_last;
+    logic                  slipped;
 
     // -------------------------------------------------------------------------
     // Window result
@@ -40,7 +44,7 @@ module sokil_lock #(
     logic                  balanced;
     logic signed [8:0]     vote;
 
-    assign length    = (window < 8'd8) ? 8'd8 : window;
+    assign length    = (window < 8'(MIN_WINDOW)) ? 8'(MIN_WINDOW) : window;
     assign measured  = count - origin;
     assign target    = COUNT_BITS'(length);
     assign ended     = !settling && (timer == length);
@@ -49,7 +53,9 @@ module sokil_lock #(
     assign balanced  = (imbalance <= 9'(length >> 2));
     assign vote      = !step ? 9'sd0 : up ? 9'sd1 : -9'sd1;
 
-    assign good = ended && in_range && balanced;
+    // A slip of the held crossing spoils its window, whatever the balance.
+    assign good = ended && in_range && balanced && !slipped && !slip;
+    assign bad  = slip || (ended && !good);
     assign lost = ended && !in_range && bad_last;
 
     // -------------------------------------------------------------------------
@@ -63,18 +69,21 @@ module sokil_lock #(
             origin     <= '0;
             balance    <= '0;
             bad_last   <= 1'b0;
+            slipped    <= 1'b0;
             last_count <= '0;
         end else if (restart) begin
             settling <= 1'b1;
             timer    <= '0;
             balance  <= '0;
             bad_last <= 1'b0;
+            slipped  <= 1'b0;
         end else if (settling) begin
             if (timer == 8'(SETTLE)) begin
                 settling <= 1'b0;
                 origin   <= count;
                 timer    <= 8'd1;
                 balance  <= vote;
+                slipped  <= slip;
             end else begin
                 timer <= timer + 8'd1;
             end
@@ -82,11 +91,13 @@ module sokil_lock #(
             origin     <= count;
             timer      <= 8'd1;
             balance    <= vote;
+            slipped    <= 1'b0;
             bad_last   <= !in_range;
             last_count <= (measured > COUNT_BITS'(255)) ? 8'd255 : measured[7:0];
         end else begin
             timer   <= timer + 8'd1;
             balance <= balance + vote;
+            slipped <= slipped || slip;
         end
     end
 

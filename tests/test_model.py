@@ -211,9 +211,47 @@ def test_ftl_tracking_moves_one_lsb_in_sixteen_decisions():
         ftl.step(decision)
     assert ftl.tracking
     start = ftl.fine
-    codes = [ftl.step(1) for _ in range(64)]
+    codes = [ftl.step(1 if index % 2 else -1) for index in range(20)]
+    codes += [ftl.step(1) for _ in range(32)]
     assert max(np.diff([start, *codes])) <= 1
-    assert codes[-1] - start == pytest.approx(4, abs=1)
+    assert codes[-1] - start == pytest.approx(2, abs=1)
+    assert not ftl.geared
+
+
+def test_ftl_gear_engages_after_a_run_and_backs_off_at_the_reversal():
+    ftl = Ftl()
+    ftl.load(20, tracking=True)
+    codes = [ftl.step(1) for _ in range(ftl.gear_run)]
+    assert ftl.geared
+    assert codes[-1] - 20 == pytest.approx(ftl.gear_run / 16, abs=1)
+    acc = ftl.acc
+    codes += [ftl.step(1) for _ in range(10)]
+    assert ftl.acc - acc == 10 << ftl.frac_bits
+    assert max(np.diff(codes)) <= 1
+    acc = ftl.acc
+    ftl.step(-1)
+    assert ftl.acc == acc - (ftl.backoff << ftl.frac_bits)
+    assert not ftl.geared
+    acc = ftl.acc
+    ftl.step(-1)
+    assert ftl.acc == acc - 1
+
+
+def test_ftl_gear_stops_at_both_rails():
+    for preset, decision, rail in ((50, 1, 63), (13, -1, 0)):
+        ftl = Ftl()
+        ftl.load(preset, tracking=True)
+        codes = [ftl.step(decision) for _ in range(ftl.gear_run + 40)]
+        assert codes[-1] == rail and ftl.rail
+        assert ftl.acc == (rail << ftl.frac_bits)
+        assert min(codes) >= 0 and max(codes) <= 63
+
+
+def test_ftl_without_gear_keeps_the_fine_rate():
+    ftl = Ftl(gear_run=0)
+    ftl.load(20, tracking=True)
+    codes = [ftl.step(1) for _ in range(96)]
+    assert codes[-1] - 20 == pytest.approx(6, abs=1)
 
 
 def test_ftl_reference_matches_the_rtl(tmp_path):
@@ -221,6 +259,23 @@ def test_ftl_reference_matches_the_rtl(tmp_path):
     tests = rtl_sim.run("sokil_ftl", [rtl_sim.RTL / "sokil_ftl.sv"], "model.cocotb_ftl",
                         tmp_path / "ftl", settings={"cycles": 3000, "seed": 7})
     assert tests == 1
+
+
+def test_fitted_params_follow_the_printout():
+    values = {"fit_band": 2, "fit_f_fine32_mhz": 790.186, "fit_fine_lsb_pct": 0.0930854,
+              "fit_fine_span_pct": 6.05307, "fit_band_step_pct": 2.94777,
+              "fit_beta_late": 0.35, "fit_beta_early": 0.49, "fit_neutral_ps": 17.3,
+              "fit_offset_a_ps": -2.7, "fit_offset_b_ps": -3.3, "fit_detect_gain": 1.18,
+              "fit_detect_offset_ps": -4.4, "fit_dead_zone_ps": 2.1, "fit_arbiter_tau_ps": 45.2,
+              "fit_tap_delay_ps": 319.3, "fit_arm_ps": 173.9, "fit_samp_after_tap_ps": 397.1,
+              "fit_early_reach_ps": 136.9}
+    params = figures.fitted_params(values, 100e6)
+    summary = fit.fit_summary(params, 2)
+    for name in ("fit_f_fine32_mhz", "fit_fine_lsb_pct", "fit_fine_span_pct",
+                 "fit_band_step_pct", "fit_beta_late", "fit_detect_offset_ps"):
+        assert summary[name] == pytest.approx(values[name], rel=1e-6)
+    with pytest.raises(ValueError, match="fit_arm_ps"):
+        figures.fitted_params({k: v for k, v in values.items() if k != "fit_arm_ps"}, 100e6)
 
 
 def test_ftl_rails():

@@ -14,10 +14,12 @@ power-up to lock without software. It enables the bias, releases the ring and
 the divider, finds the band by counting ``div_clk`` against the reference,
 presets the fine code from that count, and then turns injection on and hands
 the fine code to the frequency-tracking loop (FTL). The FTL moves the fine
-code once a reference cycle from the detector's decision. Lock windows count
-``div_clk`` and the decisions, a watchdog in the ``div_clk`` domain reports a
-stopped reference, and standby stops the ring with both codes kept. An APB
-register block gives control, status and a test path that presets the codes.
+code once a reference cycle from the detector's decision, and shifts to
+whole-LSB steps after a long run of equal decisions. Lock windows count
+``div_clk`` and the decisions and watch the held crossing, a watchdog in the
+``div_clk`` domain reports a stopped reference, and standby stops the ring
+with both codes kept. An APB register block gives control, status and a test
+path that presets the codes.
 
 The RTL is split into the modules below.
 
@@ -25,9 +27,9 @@ The RTL is split into the modules below.
 Module            Contents
 ================  ==============================================================
 sokil_ctrl        top level, sequencer, decision select, lock and lol flags
-sokil_ftl         fine-code acquisition, tracking integrator and sigma-delta
+sokil_ftl         fine-code acquisition, tracking integrator, gear and sigma-delta
 sokil_search      successive approximation, band walk and fine preset
-sokil_lock        lock windows on the count and the decision balance
+sokil_lock        lock windows on the count, the decision balance and slips
 sokil_divclk      Gray counter and reference watchdog, clocked by div_clk
 sokil_regs        APB registers
 sokil_sync        two-flop synchronizer
@@ -45,9 +47,9 @@ Code   State     en_bias  wake  en_div  inj_en  Leaves when
 0      OFF       0        0     0       0       enable is set
 1      BIAS      1        0     0       0       BIASWAIT + 1 cycles have passed
 2      RING      1        1     1       0       five cycles have passed
-3      SEARCH    1        1     1       0       the fine preset is known
+3      SEARCH    1        1     1       0       the fine preset is known, or a watchdog alarm
 4      ACQUIRE   1        1     1       1       the FTL enters tracking
-5      TRACK     1        1     1       1       standby, loss of lock or a held rail
+5      TRACK     1        1     1       1       loss of lock or a held rail
 6      STANDBY   1        0     1       0       the standby request falls
 7      WAKE      1        0     1       1       after one cycle
 8      FAIL      1        1     1       0       restart or enable low
@@ -70,7 +72,10 @@ A loss of lock in tracking (two bad count windows) restarts the band search
 with injection off. A code held at a rail in tracking steps the band and
 restarts acquisition. A target beyond every band ends in FAIL with the ring
 running, injection off and ``cal_fail`` set, and the sequence only leaves it
-on restart or enable low.
+on restart, reset or enable low. A watchdog alarm during the search returns
+to BIAS, because a stopped reference spoils the counts and stops the
+switched-capacitor bias, and the search then starts again after the bias
+wait. Standby is taken in every state from BIAS on (section 5).
 
 1.2 Decision
 ------------
@@ -148,6 +153,28 @@ The FTL (``sokil_ftl``) has two states.
   drives a first-order sigma-delta at the reference rate, so the code is the
   integer part plus the modulator's carry, and it never moves more than one
   step a cycle.
+* **Gear.** After GEAR_RUN (48) equal decisions in a row in tracking, each
+  further decision of that sign moves the integrator a whole LSB. The
+  reversal that ends such a run moves it BACKOFF (2) whole LSBs the other way
+  and returns it to the fine rate. The integrator stops at 0 and at 63 with a
+  zero fraction, so no step of the gear passes a rail.
+
+The gear serves large frequency steps. After a 1 % reference step (about ten
+fine LSBs) the fine rate needs about 160 decisions, and the gear brings the
+code within a few LSBs of its target in about 50 cycles. The loop delay of
+two cycles and the injection's own lag leave the code two to three LSBs past
+its target when the decisions turn, which the fine rate would take 32 to 48
+decisions to undo, long enough to engage the gear again the other way. The
+back-off removes that overshoot, so the gear does not hunt. GEAR_RUN is
+longer than the runs of equal decisions that a frequency modulation of one
+LSB peak gives at the fine rate, which reach 40 near 0.6 MHz at the slow
+corner fit (section 12), so the gear stays out of the bandwidth row.
+
+The gear cannot keep a weak injection from slipping. The first slip after a
+1 % step comes about seven cycles after it, before any run of decisions can
+engage a gear that stays out of the bandwidth, and each slip then reverses
+the decisions and restarts the run. A 1 % step is held without a slip only
+when the late side of the injection is strong enough (section 13).
 
 At the hand-over from acquisition the integrator takes the midpoint of the
 last two turning codes and the modulator error half scale. A load into
@@ -168,9 +195,9 @@ taken before the edge. ``model/ftl.py`` is its bit-exact Python reference.
 
 1. ``rst_n`` low: ``fine = 32`` and every other register is cleared.
 2. ``load`` or ``load_track`` high: ``fine = preset_fine``,
-   ``tracking = load_track``, and the other registers are cleared, except
-   that ``load_track`` sets ``acc = preset_fine << FRAC_BITS`` and
-   ``sd_error = 2^(FRAC_BITS - 1)``.
+   ``tracking = load_track``, and the other registers (``run`` included) are
+   cleared, except that ``load_track`` sets ``acc = preset_fine << FRAC_BITS``
+   and ``sd_error = 2^(FRAC_BITS - 1)``.
 3. ``hold`` high in acquisition (an injected cycle without a decision):
    ``quiet`` counts up, and at the sixteenth ``tracking = 1``,
    ``acc = fine << FRAC_BITS``, ``sd_error = 2^(FRAC_BITS - 1)`` and
@@ -182,22 +209,43 @@ taken before the edge. ``model/ftl.py`` is its bit-exact Python reference.
    instead ``tracking = 1``, ``fine`` holds,
    ``acc = (fine + turn_fine) << (FRAC_BITS - 1)`` and
    ``sd_error = 2^(FRAC_BITS - 1)``.
-6. Tracking: ``acc`` moves by one toward the decision, limited to
-   0 .. 63 << FRAC_BITS. With ``sum = sd_error + frac(acc)`` (from the new
-   ``acc``), ``sd_error = sum mod 2^FRAC_BITS`` and the target is
+6. Tracking: with ``geared = (run == GEAR_RUN)`` before the edge, the step
+   is ``BACKOFF << FRAC_BITS`` when geared on a sign change,
+   ``1 << FRAC_BITS`` when geared otherwise, and 1 when not geared. ``acc``
+   moves by the step toward the decision, limited to 0 .. 63 << FRAC_BITS.
+   ``run`` becomes 1 on a sign change and otherwise counts up, stopping at
+   GEAR_RUN. With ``sum = sd_error + frac(acc)`` (from the new ``acc``),
+   ``sd_error = sum mod 2^FRAC_BITS`` and the target is
    ``int(acc) + (sum >> FRAC_BITS)``. ``fine`` moves one step toward the
    target, or holds when it equals it.
 
 4 Lock and loss of lock
 =======================
 
-Lock windows run only in TRACK, with WINDOW cycles (64) a window. A window
-opens two cycles after TRACK is entered, after a wake and after a watchdog
-alarm, and the next one opens as each closes. Over a window the logic counts
-``div_clk`` and the balance of up and down decisions. ``lock`` is set at the
-end of a window whose count is WINDOW plus or minus 1 and whose imbalance is
-at most WINDOW / 4. It is cleared on leaving TRACK (standby included), on a
-watchdog alarm and on a loss of lock.
+Lock windows run only in TRACK, with WINDOW cycles (64) a window, and
+WINDOW values below 24 act as 24. At 24 cycles the count limit of plus or
+minus 1 still rejects a ring at seven or nine times the reference (21 and
+27). A window opens two cycles after TRACK is entered, after a wake and
+after a watchdog alarm, and the next one opens as each closes. Over a window
+the logic counts ``div_clk`` and the balance of up and down decisions, and
+it watches the held crossing. A window is good when its count is WINDOW plus
+or minus 1, its imbalance (up less down decisions, in magnitude) is at most
+WINDOW / 4 and no slip was seen in it. ``lock`` is set at the end of a good
+window and cleared at the end of any other one. It is also cleared at once
+by a slip, on leaving TRACK (standby included), on a watchdog alarm and on a
+loss of lock.
+
+A slip is a change of ``level`` between two captured pulses in tracking.
+``level`` is the tap1 sample that tells which crossing of ph0 the pulses
+hold, so it changes when the error passes a quarter period, on the way to a
+slip of half or a whole ring cycle. A slip is seen the cycle after its pulse
+and clears ``lock`` on that edge.
+
+The balance tolerance of WINDOW / 4 does not tell a held frequency step from
+a slip. A 1 % step that the injection holds gives a run of 48 or more equal
+decisions before the gear ends it, so the window that holds the step reads
+unbalanced and clears ``lock`` for one or two windows without a slip, and
+``lol`` stays low. The slip itself is marked by the level change.
 
 ``lol`` is set by two windows in a row whose count is off by more than 1, by
 a code held at a rail in tracking, and by the watchdog. A ring locked on the
@@ -211,28 +259,51 @@ on every ``ref_clk`` edge, through a two-flop synchronizer, and raises its
 alarm when two samples in a row show no change. For any ratio of the two clocks
 below two, a running reference changes the synchronized code at least every
 second ``div_clk`` edge, metastable samples included. The alarm is armed in
-ACQUIRE and TRACK only, one ``div_clk`` edge after its synchronized arm, so
+SEARCH, ACQUIRE and TRACK, one ``div_clk`` edge after its synchronized arm, so
 that a ring restarted together with the arm never compares a stale sample. It
 acts at once on the pins, because ``ref_clk`` may have stopped, as
 ``lock = lock_held & !alarm`` and ``lol = lol_held | alarm``. With a locked
 ring it rises no later than four ``div_clk`` cycles after the first missing
 reference edge (30 ns, three periods, in the bench at 100 MHz). When the
-reference returns the synchronized alarm sets ``lol_held``, a fresh window
-opens, and the loop locks again on the stored codes.
+reference returns the synchronized alarm sets ``lol_held``. In tracking a
+fresh window then opens and the loop locks again on the stored codes, and in
+the search the sequence returns to BIAS.
+
+While ``wake`` is low the watchdog is held clear, and the clear is released
+through two ``div_clk`` flops. A stopped ring also stops ``div_clk``, which
+would otherwise keep the last reference code in the watchdog's flops and
+compare it with a code that a stop of a multiple of four reference cycles
+brings back unchanged. STATUS reads ``lock_held & !alarm_seen`` and
+``lol_held | alarm_seen``, from the synchronized alarm, so that a read never
+samples the raw alarm.
 
 5 Standby
 =========
 
 Standby is requested by the ``standby`` pin (synchronized by two flops) or by
-the CTRL standby bit. It is taken in ACQUIRE and TRACK, and a request made
-earlier waits until acquisition starts. On entry ``inj_en`` and ``wake`` fall
-together, ``lock`` is cleared, and band and fine hold. The bias and the
-divider enable stay on. When the request falls, ``inj_en`` rises first (WAKE)
-and ``wake`` follows one reference cycle later, so the injection pulser
-releases the ring on the first pulse after ``wake``. The loop then resumes in
-the state it left with the stored codes, without acquisition, and a fresh
-lock window opens. A request that the synchronizer holds for one cycle runs
-the whole sequence, with the ring stopped for at least one cycle.
+the CTRL standby bit, and it is taken in every state from BIAS on, WAKE and
+FAIL included. On entry ``inj_en`` and ``wake`` fall together, ``lock`` is
+cleared, and band and fine hold. The bias and the divider enable stay on.
+When the request falls, ``inj_en`` rises first (WAKE) and ``wake`` follows
+one reference cycle later, so the injection pulser releases the ring on the
+first pulse after ``wake``. The loop then resumes in the state it left with
+the stored codes, without acquisition, and a fresh lock window opens. A
+request that the synchronizer holds for one cycle runs the whole sequence,
+with the ring stopped for at least one cycle.
+
+Only ACQUIRE and TRACK hold codes from a completed search or a preset. The
+state that standby will resume is kept in a register (``resume``) on entry,
+and wake acts on it as listed below.
+
+===========================  ============================================
+Standby taken in             Wake
+===========================  ============================================
+TRACK                        WAKE, then TRACK on the stored codes
+ACQUIRE                      WAKE, then ACQUIRE on the stored codes
+WAKE                         as the standby before it
+FAIL                         FAIL with the ring running, ``cal_fail`` kept
+BIAS, RING or SEARCH         BIAS, and the whole start-up again
+===========================  ============================================
 
 6 Ports
 =======
@@ -289,8 +360,8 @@ Address  Name      Access  Reset  Bits    Function
                                           TBAND and TFINE and decisions are ignored
                                   7       restart, writing 1 restarts from BIAS and clears the
                                           flags, reads 0
-0x1      STATUS    r, w1c  0x00   0       lock, as the pin
-                                  1       lol, as the pin
+0x1      STATUS    r, w1c  0x00   0       lock, as the pin with the synchronized alarm
+                                  1       lol, as the pin with the synchronized alarm
                                   2       rail, a code was held at a rail in tracking, sticky,
                                           cleared by writing 1
                                   3       cal_fail, the target lies beyond every band
@@ -298,7 +369,7 @@ Address  Name      Access  Reset  Bits    Function
 0x2      BAND      r       16     4:0     band code in force
 0x3      FINE      r       32     5:0     fine code in force
 0x4      WTRIM     rw      4      2:0     pulse width trim, drives wtrim
-0x5      WINDOW    rw      64     7:0     lock window in reference cycles, values below 8 act as 8
+0x5      WINDOW    rw      64     7:0     lock window in reference cycles, values below 24 act as 24
 0x6      BIASWAIT  rw      16     7:0     bias settling, the ring is released BIASWAIT + 1 cycles
                                           after en_bias
 0x7      FSCALE    rw      13     7:0     fine LSBs per edge of the 128-cycle long count, in
