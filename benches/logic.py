@@ -277,7 +277,7 @@ def compile_cosim(run_dir, band, fine, track=True, wtrim=4, window=64, bias_wait
     oscillator, a behavioural ring for the settling run, adds its ports after
     these, its instance and sources, and makes div_clk internal."""
     checks = [(0 <= int(band) < 32, "band"), (0 <= int(fine) < 64, "fine"),
-              (0 <= int(wtrim) < 8, "wtrim"), (8 <= int(window) < 256, "window"),
+              (0 <= int(wtrim) < 8, "wtrim"), (24 <= int(window) < 256, "window"),
               (0 <= int(bias_wait) < 256, "bias_wait")]
     for ok, field in checks:
         if not ok:

@@ -347,9 +347,9 @@ module sokil_ctrl #(
     // Kept out of the sequencer's process. The search answers start at once
     // and the sequencer reads the answer, and Icarus loops forever in one time
     // step when such a process writes start as a default and then overrides it.
-    assign search_start = enable && !restart
+    assign search_start = enable && !restart && !standby_req
         && ((state == S_RING && timer >= 8'(RING_WAIT) && !preset)
-         || (state == S_TRACK && !standby_req && !force_codes && lock_lost));
+         || (state == S_TRACK && !force_codes && lock_lost));
 
     always_comb begin
         state_next     = state;

@@ -407,17 +407,23 @@ and ``lol`` mix the alarm in combinationally and are asynchronous outputs.
 
 ``yosys -p "read_slang rtl/*.sv --top sokil_ctrl; synth -top sokil_ctrl"``
 elaborates the design with no warning from slang, and ``check -assert``
-passes. The generic netlist has 266 flip-flops (all with asynchronous reset),
-no latches and 2637 cells in all, of which the fine-preset multiply of the
+passes. The generic netlist has 284 flip-flops (all with asynchronous reset),
+no latches and 2870 cells in all, of which the fine-preset multiply of the
 search is the largest single block. ``verilator --lint-only -Wall`` gives no
 warning. The OpenROAD flow has not been run.
+
+The watchdog's clear is an asynchronous reset made from ``rst_n`` and
+``wake``, a ``ref_clk`` flop. It is asserted at once and released through two
+``div_clk`` flops, and ``div_clk`` only runs again after the ring is
+released, one pulse after ``wake`` rises.
 
 9 Logic bench
 =============
 
 ``python3 benches/logic.py`` runs the cocotb tests of ``tests/logic`` in
 Icarus against the cycle model of ``model/sokil_model.py``, used as
-the plant, then the reset test and Verilator lint. It works in
+the plant, then the reset test and Verilator lint. The gear, lock-rule,
+watchdog and standby cases are in ``gear_cases``. It works in
 ``$SIGNOFF_DIR`` or ``build/rtl/logic`` (``--out`` overrides), takes
 ``--test NAME`` for one test, and prints these figures:
 
@@ -499,6 +505,31 @@ sync_window_sweep               div_clk edge swept from -145 to +155 ps about th
                                 one, lock held, no lol
 sync_cold_start                 search and lock at three divider phases with the    pass
                                 random synchronizers
+gear_run_and_reversal           forced decisions from fine 20 up and fine 44 down:  pass
+                                at most 4 LSB in the first 48 decisions, then one
+                                LSB a cycle, 2 to 3 LSB back at the reversal and
+                                the fine rate after it, the code stops at 63 and
+                                at 0, bit-exact with the reference FTL
+gear_step_ss_fit                1 % reference step of either sign on the slow       pass
+                                corner fit at 100 MHz: lock low within three
+                                cycles of every slip of the held crossing, code
+                                moved 7 LSB or more, lock again, no lol
+slip_clears_lock                a change of level with balanced decisions clears    pass
+                                lock within three cycles, a window with three
+                                decisions in four one way clears it without lol,
+                                relock after each
+harmonic_ninth_short_window     WINDOW 8 acts as 24: ring at 9 x fref counts 27,    pass
+                                no lock, lol, search again and lock
+harmonic_seventh_short_window   the same at 7 x fref, count 21                      pass
+reference_loss_in_search        reference stopped 1 us in the search: alarm on      pass
+                                lol, BIAS then a new search, lock near the best
+                                band, lol cleared
+short_stops                     standby pulses stopping the ring 2 to 9 cycles      pass
+                                (4 and 8 included): no lol, relock
+standby_every_state             standby in BIAS, RING and SEARCH returns to BIAS,   pass
+                                in ACQUIRE and TRACK resumes them on the stored
+                                codes, in WAKE is taken again, in FAIL returns to
+                                FAIL with the ring running and cal_fail kept
 ==============================  ==================================================  ======
 
 The last two tests replace ``sokil_sync`` with ``tests/logic/sokil_sync_random.sv``,
@@ -511,12 +542,19 @@ The last run gave the results below.
 =======================  =====
 Figure                   Value
 =======================  =====
-tests                    22
+tests                    30
 failures                 0
 reset_unknown_outputs    0
 lint_warnings            0
-cpu_s                    30
+cpu_s                    48
 =======================  =====
+
+In ``gear_step_ss_fit`` the fitted plant slipped seven times after the +1 %
+step (cycles 7 to 73) and lock was low within three cycles of each, and it
+did not slip after the -1 % step. The ``short_stops`` case also passes on
+the watchdog without the clear, because two unchanged samples in a row never
+came after the bench's restarts, so it guards the rule rather than
+reproducing a failure.
 
 10 Cold start
 =============
@@ -609,3 +647,42 @@ FRAC_BITS   f_ref (MHz)  Bound (MHz)
 
 The default FRAC_BITS = 4 keeps the bound below the specification's 2 MHz at
 both reference ends, with 10 % margin at 100 MHz.
+
+The bound holds only while the gear stays out, that is while the runs of
+equal decisions stay shorter than GEAR_RUN. With the fine rate alone and one
+LSB peak of modulation, the longest runs in the model on the corner fits
+(model bench printouts of the last sign-off run) are listed below.
+
+=====================  =============  ===================
+Corner fit, f_ref      Longest run    Near (MHz)
+=====================  =============  ===================
+tt, 100 MHz            37             0.64 to 0.74
+tt, 75 MHz             37             0.64 to 1.01
+ss, 100 MHz            40             0.47 to 0.87
+ss, 75 MHz             37             0.64 to 1.01
+ff, 100 MHz            32             1.36
+ff, 75 MHz             40             0.74 to 0.87
+=====================  =============  ===================
+
+A gear that engages at 20 to 26 decisions lifts the response near 1.5 to
+2 MHz and moves the -3 dB point up to 2.5 MHz, over the limit at 20 and
+within 2 % of it at 24. One that engages at 28 to 40 decisions works in the
+band and dents the response there (down to 0.71 at 0.7 MHz on the ff fit at
+75 MHz with 30). At 44 and 48 the response at one LSB equals that of the fine
+rate alone at every frequency of the sweep. The -3 dB points with the gear
+at 48, from ``python3 -m model.figures fm-sweep --fits`` on the six corner
+fits, are listed below in MHz.
+
+=====================  ======  ======  ======  ======
+Corner fit, f_ref      0.5     1       2       4 LSB
+=====================  ======  ======  ======  ======
+tt, 100 MHz            3.07    1.59    0.99    0.93
+tt, 75 MHz             2.40    1.28    0.73    0.69
+ss, 100 MHz            3.53    1.48    0.96    0.92
+ss, 75 MHz             2.29    1.32    0.74    0.70
+ff, 100 MHz            3.08    1.72    0.95    0.93
+ff, 75 MHz             2.30    1.28    0.74    0.70
+=====================  ======  ======  ======  ======
+
+At 2 and 4 LSB the gear engages and the -3 dB point lies above the slew
+bound (0.90 and 0.45 MHz at 100 MHz), which only the row at one LSB limits.
