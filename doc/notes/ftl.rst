@@ -160,8 +160,10 @@ The FTL (``sokil_ftl``) has two states.
   zero fraction, so no step of the gear passes a rail.
 
 The gear serves large frequency steps. After a 1 % reference step (about ten
-fine LSBs) the fine rate needs about 160 decisions, and the gear brings the
-code within a few LSBs of its target in about 50 cycles. The loop delay of
+fine LSBs) the fine rate needs about 160 decisions. Where the injection holds
+the step, the model's error settles within 25 ps 52 to 66 cycles after it
+with the gear and 113 to 158 cycles without (corner fits with both slopes
+scaled by 1.5, section 13). The loop delay of
 two cycles and the injection's own lag leave the code two to three LSBs past
 its target when the decisions turn, which the fine rate would take 32 to 48
 decisions to undo, long enough to engage the gear again the other way. The
@@ -686,3 +688,52 @@ ff, 75 MHz             2.30    1.28    0.74    0.70
 
 At 2 and 4 LSB the gear engages and the -3 dB point lies above the slew
 bound (0.90 and 0.45 MHz at 100 MHz), which only the row at one LSB limits.
+
+13 Reference step and injection strength
+========================================
+
+A 1 % reference step moves the free-running edge by T_ref / 100 a cycle
+(100 ps at 100 MHz, 133 ps at 75 MHz). Until the code follows, the injection
+alone must hold that drift. In the cycle model its correction peaks at about
+0.62 beta T/4, so the late slope needs 0.52 at 800 MHz and 0.51 at 600 MHz
+to hold a step of +1 % indefinitely, and the fine rate's first few decisions
+lower that to 0.47 to 0.52. The gear does not change it, since the first
+slip comes 6 to 11 cycles after the step, before any run that a gear within
+the bandwidth could use. The late slope needed in the model (G 48, no slip
+of either sign over three seeds) is listed below against the corner fits of
+the last sign-off run (schematic, WTRIM 4).
+
+=====================  ==========  ==========  ===========
+Corner fit, f_ref      Late fit    Early fit   Late needed
+=====================  ==========  ==========  ===========
+tt, 100 MHz            0.422       0.643       0.47
+tt, 75 MHz             0.387       0.615       0.49
+ss, 100 MHz            0.351       0.493       0.48
+ss, 75 MHz             0.346       0.479       0.52
+ff, 100 MHz            0.463       0.796       0.50
+ff, 75 MHz             0.418       0.695       0.49
+=====================  ==========  ==========  ===========
+
+With the fitted slopes the +1 % step slips at every point (one to five
+slips) and the -1 % step at none. With both slopes scaled by 1.4 neither
+step slips at any point, the error settles within 25 ps 52 to 65 cycles
+after the step, and the bandwidth at one LSB is 1.26 to 1.59 MHz.
+
+The pulse width trim does not supply the late side. Model bench runs at the
+slow corner and 100 MHz with the trim at 0 and 7 (schematic) gave the
+slopes below.
+
+=====  ==========  ===========  ============
+WTRIM  Late        Early        Neutral (ps)
+=====  ==========  ===========  ============
+0      0.374       0.345        2.0
+4      0.351       0.493        17.3
+7      0.293       0.542        30.0
+=====  ==========  ===========  ============
+
+A wider pulse moves the neutral point later and strengthens the early side
+at the expense of the late one, so no default trim holds the step at the
+slow corner. The model's taper also saturates more gently than the fit's
+largest late pulse (0.29 of a 153 ps error against 0.345 in the model), so
+the needed slopes above are a lower bound. The runs and figures are in
+``runs/model/gear.txt``.
