@@ -241,7 +241,9 @@ A slip is a change of ``level`` between two captured pulses in tracking.
 ``level`` is the tap1 sample that tells which crossing of ph0 the pulses
 hold, so it changes when the error passes a quarter period, on the way to a
 slip of half or a whole ring cycle. A slip is seen the cycle after its pulse
-and clears ``lock`` on that edge.
+and clears ``lock`` on that edge. ``level`` also changes when an early error
+of more than about 150 ps puts the tap1 edge before the capture is armed, so
+that the opposite edge fires ``samp_clk``. Lock then falls without a slip.
 
 The balance tolerance of WINDOW / 4 does not tell a held frequency step from
 a slip. A 1 % step that the injection holds gives a run of 48 or more equal
@@ -288,8 +290,8 @@ FAIL included. On entry ``inj_en`` and ``wake`` fall together, ``lock`` is
 cleared, and band and fine hold. The bias and the divider enable stay on.
 When the request falls, ``inj_en`` rises first (WAKE) and ``wake`` follows
 one reference cycle later, so the injection pulser releases the ring on the
-first pulse after ``wake``. The loop then resumes in the state it left with
-the stored codes, without acquisition, and a fresh lock window opens. A
+first pulse after ``wake``. From ACQUIRE or TRACK the loop then resumes in
+the state it left with the stored codes, and a fresh lock window opens. A
 request that the synchronizer holds for one cycle runs the whole sequence,
 with the ring stopped for at least one cycle.
 
