@@ -241,9 +241,10 @@ A slip is a change of ``level`` between two captured pulses in tracking.
 ``level`` is the tap1 sample that tells which crossing of ph0 the pulses
 hold, so it changes when the error passes a quarter period, on the way to a
 slip of half or a whole ring cycle. A slip is seen the cycle after its pulse
-and clears ``lock`` on that edge. ``level`` also changes when an early error
-of more than about 150 ps puts the tap1 edge before the capture is armed, so
-that the opposite edge fires ``samp_clk``. Lock then falls without a slip.
+and clears ``lock`` on that edge. In the model ``level`` also changes when
+an early error of more than about 160 ps (slow corner fit) puts the tap1
+edge before the capture is armed, so that the opposite edge fires
+``samp_clk``. Lock then falls without a slip.
 
 The balance tolerance of WINDOW / 4 does not tell a held frequency step from
 a slip. A 1 % step that the injection holds gives a run of 48 or more equal
