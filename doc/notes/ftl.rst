@@ -516,9 +516,9 @@ gear_run_and_reversal           forced decisions from fine 20 up and fine 44 dow
                                 the fine rate after it, the code stops at 63 and
                                 at 0, bit-exact with the reference FTL
 gear_step_ss_fit                1 % reference step of either sign on the slow       pass
-                                corner fit at 100 MHz: lock low within three
-                                cycles of every slip of the held crossing, code
-                                moved 7 LSB or more, lock again, no lol
+                                corner fits at 100 and 75 MHz: lock low within
+                                three cycles of every slip of the held crossing,
+                                code moved 7 LSB or more, lock again, no lol
 slip_clears_lock                a change of level with balanced decisions clears    pass
                                 lock within three cycles, a window with three
                                 decisions in four one way clears it without lol,
@@ -551,12 +551,13 @@ tests                    30
 failures                 0
 reset_unknown_outputs    0
 lint_warnings            0
-cpu_s                    48
+cpu_s                    40
 =======================  =====
 
 In ``gear_step_ss_fit`` the fitted plant slipped seven times after the +1 %
-step (cycles 7 to 73) and lock was low within three cycles of each, and it
-did not slip after the -1 % step. The ``short_stops`` case also passes on
+step at 100 MHz (cycles 7 to 73) and eight times at 75 MHz (cycles 6 to 85),
+and lock was low within three cycles of each. It did not slip after the
+-1 % step at either end. The ``short_stops`` case also passes on
 the watchdog without the clear, because two unchanged samples in a row never
 came after the bench's restarts, so it guards the rule rather than
 reproducing a failure.

@@ -20,8 +20,8 @@ LATE  = (0, 1, 0, 0, 1)     # arbiter A, ring late: code up
 EARLY = (1, 0, 0, 0, 1)     # arbiter A, ring early: code down
 QUIET = (0, 0, 0, 0, 1)
 
-# Fitted figures of the slow corner at 100 MHz, from the model bench printout
-# of the last sign-off run (schematic).
+# Fitted figures of the slow corner, from the model bench printouts of the
+# last sign-off run (schematic, WTRIM 4).
 SS_FIT_100 = {
     "fit_band":              2,
     "fit_f_fine32_mhz":      790.186,
@@ -41,6 +41,27 @@ SS_FIT_100 = {
     "fit_arm_ps":            173.85,
     "fit_samp_after_tap_ps": 397.117,
     "fit_early_reach_ps":    136.855,
+}
+
+SS_FIT_75 = {
+    "fit_band":              13,
+    "fit_f_fine32_mhz":      615.016,
+    "fit_fine_lsb_pct":      0.0946119,
+    "fit_fine_span_pct":     6.15529,
+    "fit_band_step_pct":     2.29096,
+    "fit_beta_late":         0.345657,
+    "fit_beta_early":        0.479397,
+    "fit_neutral_ps":        9.17835,
+    "fit_offset_a_ps":       -2.62908,
+    "fit_offset_b_ps":       -3.25408,
+    "fit_detect_gain":       1.19789,
+    "fit_detect_offset_ps":  -2.55687,
+    "fit_dead_zone_ps":      1.82112,
+    "fit_arbiter_tau_ps":    43.3461,
+    "fit_tap_delay_ps":      375.123,
+    "fit_arm_ps":            170.724,
+    "fit_samp_after_tap_ps": 400.085,
+    "fit_early_reach_ps":    158.483,
 }
 
 
@@ -136,16 +157,17 @@ async def gear_run_and_reversal(dut):
 
 @cocotb.test()
 async def gear_step_ss_fit(dut):
-    """A 1 % reference step of either sign with the slow corner's fitted plant:
-    lock falls within three cycles of every slip of the held crossing, and the
-    loop locks again."""
+    """A 1 % reference step of either sign with the slow corner's fitted plant
+    at both reference ends: lock falls within three cycles of every slip of
+    the held crossing, and the loop locks again."""
     bench = Bench(dut)
-    params = fitted_params(SS_FIT_100, 100e6)
-    for sign in (1, -1):
-        await locked_by_preset(bench, params=params)
+    for fit, fref_hz, sign in ((SS_FIT_100, 100e6, 1), (SS_FIT_100, 100e6, -1),
+                               (SS_FIT_75, 75e6, 1), (SS_FIT_75, 75e6, -1)):
+        params = fitted_params(fit, fref_hz)
+        await locked_by_preset(bench, fref_hz, params=params)
         await bench.cycles(10)
         first = len(bench.records)
-        bench.set_fref(100e6 * (1 + 0.01 * sign))
+        bench.set_fref(fref_hz * (1 + 0.01 * sign))
         await bench.cycles(160)
         records = bench.since(first)
         slips = [b.n for a, b in zip(records, records[1:])
@@ -155,8 +177,9 @@ async def gear_step_ss_fit(dut):
             check(any(not r.lock for r in near), f"{sign:+d} %: lock held over the slip at {slip}")
         locked = [r.n for r in records if r.lock]
         moved = records[-1].fine - records[0].fine
-        dut._log.info("step %+d %%: %d slips %s, code moved %d, lock in %d cycles", sign,
-                      len(slips), [n - first for n in slips], moved, len(locked))
+        dut._log.info("%.0f MHz, step %+d %%: %d slips %s, code moved %d, lock in %d cycles",
+                      fref_hz / 1e6, sign, len(slips), [n - first for n in slips], moved,
+                      len(locked))
         check(moved * sign >= 7, f"code moved only {moved} LSB after the step")
         await bench.until(lambda record: record.lock, RELOCK_LIMIT, "lock after the step")
         check(not bench.records[-1].lol, "lol after the step")
