@@ -665,7 +665,7 @@ Corner fit, f_ref      Longest run    Near (MHz)
 tt, 100 MHz            37             0.64 to 0.74
 tt, 75 MHz             37             0.64 to 1.01
 ss, 100 MHz            40             0.47 to 0.87
-ss, 75 MHz             37             0.64 to 1.01
+ss, 75 MHz             37             0.55 to 1.01
 ff, 100 MHz            32             1.36
 ff, 75 MHz             40             0.74 to 0.87
 =====================  =============  ===================
