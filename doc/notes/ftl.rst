@@ -14,10 +14,12 @@ power-up to lock without software. It enables the bias, releases the ring and
 the divider, finds the band by counting ``div_clk`` against the reference,
 presets the fine code from that count, and then turns injection on and hands
 the fine code to the frequency-tracking loop (FTL). The FTL moves the fine
-code once a reference cycle from the detector's decision. Lock windows count
-``div_clk`` and the decisions, a watchdog in the ``div_clk`` domain reports a
-stopped reference, and standby stops the ring with both codes kept. An APB
-register block gives control, status and a test path that presets the codes.
+code once a reference cycle from the detector's decision, and shifts to
+whole-LSB steps after a long run of equal decisions. Lock windows count
+``div_clk`` and the decisions and watch the held crossing, a watchdog in the
+``div_clk`` domain reports a stopped reference, and standby stops the ring
+with both codes kept. An APB register block gives control, status and a test
+path that presets the codes.
 
 The RTL is split into the modules below.
 
@@ -25,9 +27,9 @@ The RTL is split into the modules below.
 Module            Contents
 ================  ==============================================================
 sokil_ctrl        top level, sequencer, decision select, lock and lol flags
-sokil_ftl         fine-code acquisition, tracking integrator and sigma-delta
+sokil_ftl         fine-code acquisition, tracking integrator, gear and sigma-delta
 sokil_search      successive approximation, band walk and fine preset
-sokil_lock        lock windows on the count and the decision balance
+sokil_lock        lock windows on the count, the decision balance and slips
 sokil_divclk      Gray counter and reference watchdog, clocked by div_clk
 sokil_regs        APB registers
 sokil_sync        two-flop synchronizer
@@ -45,9 +47,9 @@ Code   State     en_bias  wake  en_div  inj_en  Leaves when
 0      OFF       0        0     0       0       enable is set
 1      BIAS      1        0     0       0       BIASWAIT + 1 cycles have passed
 2      RING      1        1     1       0       five cycles have passed
-3      SEARCH    1        1     1       0       the fine preset is known
+3      SEARCH    1        1     1       0       the fine preset is known, or a watchdog alarm
 4      ACQUIRE   1        1     1       1       the FTL enters tracking
-5      TRACK     1        1     1       1       standby, loss of lock or a held rail
+5      TRACK     1        1     1       1       loss of lock or a held rail
 6      STANDBY   1        0     1       0       the standby request falls
 7      WAKE      1        0     1       1       after one cycle
 8      FAIL      1        1     1       0       restart or enable low
@@ -70,7 +72,10 @@ A loss of lock in tracking (two bad count windows) restarts the band search
 with injection off. A code held at a rail in tracking steps the band and
 restarts acquisition. A target beyond every band ends in FAIL with the ring
 running, injection off and ``cal_fail`` set, and the sequence only leaves it
-on restart or enable low.
+on restart, reset or enable low. A watchdog alarm during the search returns
+to BIAS, because a stopped reference spoils the counts and stops the
+switched-capacitor bias, and the search then starts again after the bias
+wait. Standby is taken in every state from BIAS on (section 5).
 
 1.2 Decision
 ------------
@@ -148,6 +153,30 @@ The FTL (``sokil_ftl``) has two states.
   drives a first-order sigma-delta at the reference rate, so the code is the
   integer part plus the modulator's carry, and it never moves more than one
   step a cycle.
+* **Gear.** After GEAR_RUN (48) equal decisions in a row in tracking, each
+  further decision of that sign moves the integrator a whole LSB. The
+  reversal that ends such a run moves it BACKOFF (2) whole LSBs the other way
+  and returns it to the fine rate. The integrator stops at 0 and at 63 with a
+  zero fraction, so no step of the gear passes a rail.
+
+The gear serves large frequency steps. After a 1 % reference step (about ten
+fine LSBs) the fine rate needs about 160 decisions. Where the injection holds
+the step, the model's error settles within 25 ps 52 to 66 cycles after it
+with the gear and 113 to 158 cycles without (corner fits with both slopes
+scaled by 1.5, section 13). The loop delay of
+two cycles and the injection's own lag leave the code two to three LSBs past
+its target when the decisions turn, which the fine rate would take 32 to 48
+decisions to undo, long enough to engage the gear again the other way. The
+back-off removes that overshoot, so the gear does not hunt. GEAR_RUN is
+longer than the runs of equal decisions that a frequency modulation of one
+LSB peak gives at the fine rate, which reach 40 near 0.6 MHz at the slow
+corner fit (section 12), so the gear stays out of the bandwidth row.
+
+The gear cannot keep a weak injection from slipping. The first slip after a
+1 % step comes about seven cycles after it, before any run of decisions can
+engage a gear that stays out of the bandwidth, and each slip then reverses
+the decisions and restarts the run. A 1 % step is held without a slip only
+when the late side of the injection is strong enough (section 13).
 
 At the hand-over from acquisition the integrator takes the midpoint of the
 last two turning codes and the modulator error half scale. A load into
@@ -168,9 +197,9 @@ taken before the edge. ``model/ftl.py`` is its bit-exact Python reference.
 
 1. ``rst_n`` low: ``fine = 32`` and every other register is cleared.
 2. ``load`` or ``load_track`` high: ``fine = preset_fine``,
-   ``tracking = load_track``, and the other registers are cleared, except
-   that ``load_track`` sets ``acc = preset_fine << FRAC_BITS`` and
-   ``sd_error = 2^(FRAC_BITS - 1)``.
+   ``tracking = load_track``, and the other registers (``run`` included) are
+   cleared, except that ``load_track`` sets ``acc = preset_fine << FRAC_BITS``
+   and ``sd_error = 2^(FRAC_BITS - 1)``.
 3. ``hold`` high in acquisition (an injected cycle without a decision):
    ``quiet`` counts up, and at the sixteenth ``tracking = 1``,
    ``acc = fine << FRAC_BITS``, ``sd_error = 2^(FRAC_BITS - 1)`` and
@@ -182,22 +211,46 @@ taken before the edge. ``model/ftl.py`` is its bit-exact Python reference.
    instead ``tracking = 1``, ``fine`` holds,
    ``acc = (fine + turn_fine) << (FRAC_BITS - 1)`` and
    ``sd_error = 2^(FRAC_BITS - 1)``.
-6. Tracking: ``acc`` moves by one toward the decision, limited to
-   0 .. 63 << FRAC_BITS. With ``sum = sd_error + frac(acc)`` (from the new
-   ``acc``), ``sd_error = sum mod 2^FRAC_BITS`` and the target is
+6. Tracking: with ``geared = (run == GEAR_RUN)`` before the edge, the step
+   is ``BACKOFF << FRAC_BITS`` when geared on a sign change,
+   ``1 << FRAC_BITS`` when geared otherwise, and 1 when not geared. ``acc``
+   moves by the step toward the decision, limited to 0 .. 63 << FRAC_BITS.
+   ``run`` becomes 1 on a sign change and otherwise counts up, stopping at
+   GEAR_RUN. With ``sum = sd_error + frac(acc)`` (from the new ``acc``),
+   ``sd_error = sum mod 2^FRAC_BITS`` and the target is
    ``int(acc) + (sum >> FRAC_BITS)``. ``fine`` moves one step toward the
    target, or holds when it equals it.
 
 4 Lock and loss of lock
 =======================
 
-Lock windows run only in TRACK, with WINDOW cycles (64) a window. A window
-opens two cycles after TRACK is entered, after a wake and after a watchdog
-alarm, and the next one opens as each closes. Over a window the logic counts
-``div_clk`` and the balance of up and down decisions. ``lock`` is set at the
-end of a window whose count is WINDOW plus or minus 1 and whose imbalance is
-at most WINDOW / 4. It is cleared on leaving TRACK (standby included), on a
-watchdog alarm and on a loss of lock.
+Lock windows run only in TRACK, with WINDOW cycles (64) a window, and
+WINDOW values below 24 act as 24. At 24 cycles the count limit of plus or
+minus 1 still rejects a ring at seven or nine times the reference (21 and
+27). A window opens two cycles after TRACK is entered, after a wake and
+after a watchdog alarm, and the next one opens as each closes. Over a window
+the logic counts ``div_clk`` and the balance of up and down decisions, and
+it watches the held crossing. A window is good when its count is WINDOW plus
+or minus 1, its imbalance (up less down decisions, in magnitude) is at most
+WINDOW / 4 and no slip was seen in it. ``lock`` is set at the end of a good
+window and cleared at the end of any other one. It is also cleared at once
+by a slip, on leaving TRACK (standby included), on a watchdog alarm and on a
+loss of lock.
+
+A slip is a change of ``level`` between two captured pulses in tracking.
+``level`` is the tap1 sample that tells which crossing of ph0 the pulses
+hold, so it changes when the error passes a quarter period, on the way to a
+slip of half or a whole ring cycle. A slip is seen the cycle after its pulse
+and clears ``lock`` on that edge. In the model ``level`` also changes when
+an early error of more than about 160 ps (slow corner fit) puts the tap1
+edge before the capture is armed, so that the opposite edge fires
+``samp_clk``. Lock then falls without a slip.
+
+The balance tolerance of WINDOW / 4 does not tell a held frequency step from
+a slip. A 1 % step that the injection holds gives a run of 48 or more equal
+decisions before the gear ends it, so the window that holds the step reads
+unbalanced and clears ``lock`` for one or two windows without a slip, and
+``lol`` stays low. The slip itself is marked by the level change.
 
 ``lol`` is set by two windows in a row whose count is off by more than 1, by
 a code held at a rail in tracking, and by the watchdog. A ring locked on the
@@ -211,28 +264,51 @@ on every ``ref_clk`` edge, through a two-flop synchronizer, and raises its
 alarm when two samples in a row show no change. For any ratio of the two clocks
 below two, a running reference changes the synchronized code at least every
 second ``div_clk`` edge, metastable samples included. The alarm is armed in
-ACQUIRE and TRACK only, one ``div_clk`` edge after its synchronized arm, so
+SEARCH, ACQUIRE and TRACK, one ``div_clk`` edge after its synchronized arm, so
 that a ring restarted together with the arm never compares a stale sample. It
 acts at once on the pins, because ``ref_clk`` may have stopped, as
 ``lock = lock_held & !alarm`` and ``lol = lol_held | alarm``. With a locked
 ring it rises no later than four ``div_clk`` cycles after the first missing
 reference edge (30 ns, three periods, in the bench at 100 MHz). When the
-reference returns the synchronized alarm sets ``lol_held``, a fresh window
-opens, and the loop locks again on the stored codes.
+reference returns the synchronized alarm sets ``lol_held``. In tracking a
+fresh window then opens and the loop locks again on the stored codes, and in
+the search the sequence returns to BIAS.
+
+While ``wake`` is low the watchdog is held clear, and the clear is released
+through two ``div_clk`` flops. A stopped ring also stops ``div_clk``, which
+would otherwise keep the last reference code in the watchdog's flops and
+compare it with a code that a stop of a multiple of four reference cycles
+brings back unchanged. STATUS reads ``lock_held & !alarm_seen`` and
+``lol_held | alarm_seen``, from the synchronized alarm, so that a read never
+samples the raw alarm.
 
 5 Standby
 =========
 
 Standby is requested by the ``standby`` pin (synchronized by two flops) or by
-the CTRL standby bit. It is taken in ACQUIRE and TRACK, and a request made
-earlier waits until acquisition starts. On entry ``inj_en`` and ``wake`` fall
-together, ``lock`` is cleared, and band and fine hold. The bias and the
-divider enable stay on. When the request falls, ``inj_en`` rises first (WAKE)
-and ``wake`` follows one reference cycle later, so the injection pulser
-releases the ring on the first pulse after ``wake``. The loop then resumes in
-the state it left with the stored codes, without acquisition, and a fresh
-lock window opens. A request that the synchronizer holds for one cycle runs
-the whole sequence, with the ring stopped for at least one cycle.
+the CTRL standby bit, and it is taken in every state from BIAS on, WAKE and
+FAIL included. On entry ``inj_en`` and ``wake`` fall together, ``lock`` is
+cleared, and band and fine hold. The bias and the divider enable stay on.
+When the request falls, ``inj_en`` rises first (WAKE) and ``wake`` follows
+one reference cycle later, so the injection pulser releases the ring on the
+first pulse after ``wake``. From ACQUIRE or TRACK the loop then resumes in
+the state it left with the stored codes, and a fresh lock window opens. A
+request that the synchronizer holds for one cycle runs the whole sequence,
+with the ring stopped for at least one cycle.
+
+Only ACQUIRE and TRACK hold codes from a completed search or a preset. The
+state that standby will resume is kept in a register (``resume``) on entry,
+and wake acts on it as listed below.
+
+===========================  ============================================
+Standby taken in             Wake
+===========================  ============================================
+TRACK                        WAKE, then TRACK on the stored codes
+ACQUIRE                      WAKE, then ACQUIRE on the stored codes
+WAKE                         as the standby before it
+FAIL                         FAIL with the ring running, ``cal_fail`` kept
+BIAS, RING or SEARCH         BIAS, and the whole start-up again
+===========================  ============================================
 
 6 Ports
 =======
@@ -289,8 +365,8 @@ Address  Name      Access  Reset  Bits    Function
                                           TBAND and TFINE and decisions are ignored
                                   7       restart, writing 1 restarts from BIAS and clears the
                                           flags, reads 0
-0x1      STATUS    r, w1c  0x00   0       lock, as the pin
-                                  1       lol, as the pin
+0x1      STATUS    r, w1c  0x00   0       lock, as the pin with the synchronized alarm
+                                  1       lol, as the pin with the synchronized alarm
                                   2       rail, a code was held at a rail in tracking, sticky,
                                           cleared by writing 1
                                   3       cal_fail, the target lies beyond every band
@@ -298,7 +374,7 @@ Address  Name      Access  Reset  Bits    Function
 0x2      BAND      r       16     4:0     band code in force
 0x3      FINE      r       32     5:0     fine code in force
 0x4      WTRIM     rw      4      2:0     pulse width trim, drives wtrim
-0x5      WINDOW    rw      64     7:0     lock window in reference cycles, values below 8 act as 8
+0x5      WINDOW    rw      64     7:0     lock window in reference cycles, values below 24 act as 24
 0x6      BIASWAIT  rw      16     7:0     bias settling, the ring is released BIASWAIT + 1 cycles
                                           after en_bias
 0x7      FSCALE    rw      13     7:0     fine LSBs per edge of the 128-cycle long count, in
@@ -336,17 +412,23 @@ and ``lol`` mix the alarm in combinationally and are asynchronous outputs.
 
 ``yosys -p "read_slang rtl/*.sv --top sokil_ctrl; synth -top sokil_ctrl"``
 elaborates the design with no warning from slang, and ``check -assert``
-passes. The generic netlist has 266 flip-flops (all with asynchronous reset),
-no latches and 2637 cells in all, of which the fine-preset multiply of the
+passes. The generic netlist has 284 flip-flops (all with asynchronous reset),
+no latches and 2870 cells in all, of which the fine-preset multiply of the
 search is the largest single block. ``verilator --lint-only -Wall`` gives no
 warning. The OpenROAD flow has not been run.
+
+The watchdog's clear is an asynchronous reset made from ``rst_n`` and
+``wake``, a ``ref_clk`` flop. It is asserted at once and released through two
+``div_clk`` flops, and ``div_clk`` only runs again after the ring is
+released, one pulse after ``wake`` rises.
 
 9 Logic bench
 =============
 
 ``python3 benches/logic.py`` runs the cocotb tests of ``tests/logic`` in
 Icarus against the cycle model of ``model/sokil_model.py``, used as
-the plant, then the reset test and Verilator lint. It works in
+the plant, then the reset test and Verilator lint. The gear, lock-rule,
+watchdog and standby cases are in ``gear_cases``. It works in
 ``$SIGNOFF_DIR`` or ``build/rtl/logic`` (``--out`` overrides), takes
 ``--test NAME`` for one test, and prints these figures:
 
@@ -428,6 +510,31 @@ sync_window_sweep               div_clk edge swept from -145 to +155 ps about th
                                 one, lock held, no lol
 sync_cold_start                 search and lock at three divider phases with the    pass
                                 random synchronizers
+gear_run_and_reversal           forced decisions from fine 20 up and fine 44 down:  pass
+                                at most 4 LSB in the first 48 decisions, then one
+                                LSB a cycle, 2 to 3 LSB back at the reversal and
+                                the fine rate after it, the code stops at 63 and
+                                at 0, bit-exact with the reference FTL
+gear_step_ss_fit                1 % reference step of either sign on the slow       pass
+                                corner fits at 100 and 75 MHz: lock low within
+                                three cycles of every slip of the held crossing,
+                                code moved 7 LSB or more, lock again, no lol
+slip_clears_lock                a change of level with balanced decisions clears    pass
+                                lock within three cycles, a window with three
+                                decisions in four one way clears it without lol,
+                                relock after each
+harmonic_ninth_short_window     WINDOW 8 acts as 24: ring at 9 x fref counts 27,    pass
+                                no lock, lol, search again and lock
+harmonic_seventh_short_window   the same at 7 x fref, count 21                      pass
+reference_loss_in_search        reference stopped 1 us in the search: alarm on      pass
+                                lol, BIAS then a new search, lock near the best
+                                band, lol cleared
+short_stops                     standby pulses stopping the ring 2 to 9 cycles      pass
+                                (4 and 8 included): no lol, relock
+standby_every_state             standby in BIAS, RING and SEARCH returns to BIAS,   pass
+                                in ACQUIRE and TRACK resumes them on the stored
+                                codes, in WAKE is taken again, in FAIL returns to
+                                FAIL with the ring running and cal_fail kept
 ==============================  ==================================================  ======
 
 The last two tests replace ``sokil_sync`` with ``tests/logic/sokil_sync_random.sv``,
@@ -440,12 +547,20 @@ The last run gave the results below.
 =======================  =====
 Figure                   Value
 =======================  =====
-tests                    22
+tests                    30
 failures                 0
 reset_unknown_outputs    0
 lint_warnings            0
-cpu_s                    30
+cpu_s                    40
 =======================  =====
+
+In ``gear_step_ss_fit`` the fitted plant slipped seven times after the +1 %
+step at 100 MHz (cycles 7 to 73) and eight times at 75 MHz (cycles 6 to 85),
+and lock was low within three cycles of each. It did not slip after the
+-1 % step at either end. The ``short_stops`` case also passes on
+the watchdog without the clear, because two unchanged samples in a row never
+came after the bench's restarts, so it guards the rule rather than
+reproducing a failure.
 
 10 Cold start
 =============
@@ -538,3 +653,91 @@ FRAC_BITS   f_ref (MHz)  Bound (MHz)
 
 The default FRAC_BITS = 4 keeps the bound below the specification's 2 MHz at
 both reference ends, with 10 % margin at 100 MHz.
+
+The bound holds only while the gear stays out, that is while the runs of
+equal decisions stay shorter than GEAR_RUN. With the fine rate alone and one
+LSB peak of modulation, the longest runs in the model on the corner fits
+(model bench printouts of the last sign-off run) are listed below.
+
+=====================  =============  ===================
+Corner fit, f_ref      Longest run    Near (MHz)
+=====================  =============  ===================
+tt, 100 MHz            37             0.64 to 0.74
+tt, 75 MHz             37             0.64 to 1.01
+ss, 100 MHz            40             0.47 to 0.87
+ss, 75 MHz             37             0.55 to 1.01
+ff, 100 MHz            32             1.36
+ff, 75 MHz             40             0.74 to 0.87
+=====================  =============  ===================
+
+A gear that engages at 20 to 26 decisions lifts the response near 1.5 to
+2 MHz and moves the -3 dB point up to 2.5 MHz, over the limit at 20 and
+within 2 % of it at 24. One that engages at 28 to 40 decisions works in the
+band and dents the response there (down to 0.71 at 0.7 MHz on the ff fit at
+75 MHz with 30). At 44 and 48 the response at one LSB equals that of the fine
+rate alone at every frequency of the sweep. The -3 dB points with the gear
+at 48, from ``python3 -m model.figures fm-sweep --fits`` on the six corner
+fits, are listed below in MHz.
+
+=====================  ======  ======  ======  ======
+Corner fit, f_ref      0.5     1       2       4 LSB
+=====================  ======  ======  ======  ======
+tt, 100 MHz            3.07    1.59    0.99    0.93
+tt, 75 MHz             2.40    1.28    0.73    0.69
+ss, 100 MHz            3.53    1.48    0.96    0.92
+ss, 75 MHz             2.29    1.32    0.74    0.70
+ff, 100 MHz            3.08    1.72    0.95    0.93
+ff, 75 MHz             2.30    1.28    0.74    0.70
+=====================  ======  ======  ======  ======
+
+At 2 and 4 LSB the gear engages and the -3 dB point lies above the slew
+bound (0.90 and 0.45 MHz at 100 MHz), which only the row at one LSB limits.
+
+13 Reference step and injection strength
+========================================
+
+A 1 % reference step moves the free-running edge by T_ref / 100 a cycle
+(100 ps at 100 MHz, 133 ps at 75 MHz). Until the code follows, the injection
+alone must hold that drift. In the cycle model its correction peaks at about
+0.62 beta T/4, so the late slope needs 0.52 at 800 MHz and 0.51 at 600 MHz
+to hold a step of +1 % indefinitely, and the fine rate's first few decisions
+lower that to 0.47 to 0.52. The gear does not change it, since the first
+slip comes 6 to 11 cycles after the step, before any run that a gear within
+the bandwidth could use. The late slope needed in the model (G 48, no slip
+of either sign over three seeds) is listed below against the corner fits of
+the last sign-off run (schematic, WTRIM 4).
+
+=====================  ==========  ==========  ===========
+Corner fit, f_ref      Late fit    Early fit   Late needed
+=====================  ==========  ==========  ===========
+tt, 100 MHz            0.422       0.643       0.47
+tt, 75 MHz             0.387       0.615       0.49
+ss, 100 MHz            0.351       0.493       0.48
+ss, 75 MHz             0.346       0.479       0.52
+ff, 100 MHz            0.463       0.796       0.50
+ff, 75 MHz             0.418       0.695       0.49
+=====================  ==========  ==========  ===========
+
+With the fitted slopes the +1 % step slips at every point (one to five
+slips) and the -1 % step at none. With both slopes scaled by 1.4 neither
+step slips at any point, the error settles within 25 ps 52 to 65 cycles
+after the step, and the bandwidth at one LSB is 1.26 to 1.59 MHz.
+
+The pulse width trim does not supply the late side. Model bench runs at the
+slow corner and 100 MHz with the trim at 0 and 7 (schematic) gave the
+slopes below.
+
+=====  ==========  ===========  ============
+WTRIM  Late        Early        Neutral (ps)
+=====  ==========  ===========  ============
+0      0.374       0.345        2.0
+4      0.351       0.493        17.3
+7      0.293       0.542        30.0
+=====  ==========  ===========  ============
+
+A wider pulse moves the neutral point later and strengthens the early side
+at the expense of the late one, so no default trim holds the step at the
+slow corner. The model's taper also saturates more gently than the fit's
+largest late pulse (0.29 of a 153 ps error against 0.345 in the model), so
+the needed slopes above are a lower bound. The runs and figures are in
+``runs/model/gear.txt``.
