@@ -3,10 +3,11 @@
 # crossings.py  ring bench at the corner crossings
 # ------------------------------------------------------------------------------
 """Runs the ring bench at the points that no sign-off corner covers: the slow
-and fast transistors at the other end of the temperature range, and each of
-them with the passives of the opposite corner. The model headers are written
-here from the same files as the sign-off corners, and a point whose bench
-fails is printed as failed with the reason."""
+and fast transistors at the other end of the temperature range, each of
+them with the passives of the opposite corner, and typical transistors cold
+at the low supply. The model headers are written here from the same files
+as the sign-off corners, and a point whose bench fails is printed as failed
+with the reason."""
 
 import argparse
 import os
@@ -24,6 +25,7 @@ CELLS = ["ring_core", "idac", "outbuf", "sampler", "detector", "div8", "injpulse
 # name: process, res, cap, temperature, supply
 POINTS = {
     "ss_n40C_1v71":        ("ss", "high", "high", -40, 1.71),
+    "tt_n40C_1v71":        ("tt", "typical", "typical", -40, 1.71),
     "ff_125C_1v71":        ("ff", "low",  "low",  125, 1.71),
     "ss_125C_1v71_rclow":  ("ss", "low",  "low",  125, 1.71),
     "ff_n40C_1v89_rchigh": ("ff", "high", "high", -40, 1.89),

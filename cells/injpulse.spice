@@ -64,8 +64,16 @@ xwn   wl       rb       wake  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15    
 xwp   wl       a        wake  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum, static input
 xwn1  wlb      wl       vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum
 xwp1  wlb      wl       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ twice the nfet
-xwn2  wl       wlb      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1         ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ weak keeper, loses to the pass gate
-xwp2  wl       wlb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1         ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ weak keeper
+* The keeper is a clocked inverter that is cut off while ref_clk is low, so
+* the pass gate never has to overpower it. It is clocked from ref_clk and its
+* own light inverter, which switch ahead of rb and a, so the keeper lets go
+* before the pass gate opens and holds before the pass gate closes.
+xwn5  ckb      ref_clk  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum, one gate of load
+xwp5  ckb      ref_clk  vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ twice the nfet
+xwn4  wl       ref_clk  kwn   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum, off while transparent
+xwn2  kwn      wlb      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum, only holds wl
+xwp4  wl       ckb      kwp   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum, off while transparent
+xwp2  kwp      wlb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum, only holds wl
 xwn3  wk       wlb      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42  ps=1.42           $ minimum
 xwp3  wk       wlb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.2436 as=0.2436 pd=2.26  ps=2.26           $ twice the nfet
 
