@@ -14,7 +14,7 @@ POINTS = {**headers.CORNERS, **crossings.POINTS}
 # The ring bench's circuit and release, held at the mid code. run follows wake
 # through the transparent latch, as ref_clk and inj_en are held low.
 RUN_DELAY_S    = 1e-9
-RUN_TIME_S     = 10e-9
+RUN_TIME_S     = 12e-9
 CYCLES_MIN     = 3
 STEP_S         = 1 / (ring.STEPS_PER_CYCLE * ring.PROBE_F_HZ)
 RECORD         = "release.txt"

@@ -53,21 +53,26 @@ makes no sampler clock.
 
 The ring release latch makes run for ring_core and idac. wake passes a
 transmission-gate latch that is transparent while ref_clk is low, so the
-latched wake can only change between pulses. run is set when the latched wake
-is high and either the pulse NAND output is low or inj_en is low, and it is
-cleared while the latched wake is low. The latch sets within one pulse only
-on a light node, so two inverters (6/12 um at the output) buffer it onto run.
-run drives the footers and stop pfets of stage 0 and of the first shadow stage
-and the run inverters of ring_core and the idac (about 80 fF estimated). The
-logic changes wake just after a ref_clk rising edge, which would race the pulse
-of that same edge without the latch. The table below gives the resulting
-behaviour.
+latched wake can only change between pulses. The latch is not ratioed: its
+keeper is a clocked inverter that is cut off while ref_clk is low, and the pass
+gate never has to overpower it. The keeper is clocked from ref_clk and from a
+minimum inverter of its own. Both switch ahead of rb and a, which drive the
+pass gate, so the keeper lets go before the pass gate opens and takes over
+before it closes. These gates add 1.68 um of gate width to ref_clk and no load
+to rb and a. run is set when the latched wake is high and either the pulse
+NAND output is low or inj_en is low, and it is cleared while the latched wake
+is low. The latch sets within one pulse only on a light node, so two inverters
+(6/12 um at the output) buffer it onto run. run drives the footers and stop
+pfets of stage 0 and of the first shadow stage and the run inverters of
+ring_core and the idac (about 80 fF estimated). The logic changes wake just
+after a ref_clk rising edge, which would race the pulse of that same edge
+without the latch. The table below gives the resulting behaviour.
 
 ==================================  ==================================================
 Case                                run
 ==================================  ==================================================
 wake rises, inj_en high             rises inside the first pulse after the next
-                                    ref_clk fall (about 60 ps after the pulse center)
+                                    ref_clk fall (section 3.3)
 wake rises, inj_en low              rises at the next ref_clk fall
 wake falls                          falls at the next ref_clk fall
 inj_en changes while wake is high   no effect once run is high
@@ -337,49 +342,74 @@ ff_n40C_1v89            18.9             -67.7             139
 3.3 injpulse
 ------------
 
-Pulse width is measured at inj_p between its vdd/2 crossings. The figures come
-from injpulse.sp at the three corners, run on the previous injpulse, in which
-rb also drove the samp_clk chain (a 1/2 um inverter). That chain has since been
-removed, and the deck has not been run on the current cell.
+Pulse width is measured at inj_p between its vdd/2 crossings, and the delay
+runs from the ref_clk rise to the inj_p rise at vdd/2. The figures come from
+injpulse.sp (schematic) on the current cell at the three corners and at five
+crossings of the operating range, whose headers are written as for the ring
+bench (Oscillator: ring_core and idac, section 3.3). They are recorded with
+their runs in ``runs/crossings``. The width at every code is given below.
 
-======================  ====  ====  ====  ====  ====  ====  ====  ====
-Width in ps at code     0     1     2     3     4     5     6     7
-======================  ====  ====  ====  ====  ====  ====  ====  ====
-tt_25C_1v80             119   137   151   165   178   191   203   216
-ss_125C_1v71            177   199   218   237   253   270   287   304
-ff_n40C_1v89            75    92    104   115   125   134   144   153
-======================  ====  ====  ====  ====  ====  ====  ====  ====
+=================================  ====  ====  ====  ====  ====  ====  ====  ====
+Width in ps at code                0     1     2     3     4     5     6     7
+=================================  ====  ====  ====  ====  ====  ====  ====  ====
+tt_25C_1v80                        113   131   146   159   171   184   197   209
+ss_125C_1v71                       168   189   208   226   241   258   274   291
+ff_n40C_1v89                       69    88    101   111   121   131   140   149
+ss, -40 C, 1.71 V                  173   193   211   230   246   264   282   300
+tt, -40 C, 1.71 V                  128   145   160   175   188   202   215   229
+ff, 125 C, 1.71 V                  74    102   119   132   145   156   167   177
+ss, 125 C, 1.71 V, rc low          132   157   176   191   207   220   234   247
+ff, -40 C, 1.89 V, rc high         93    108   121   133   144   156   168   180
+=================================  ====  ====  ====  ====  ====  ====  ====  ====
 
 The skews are inj_n minus inj_p at vdd/2 (a negative value means inj_n
-switches first). Power is the injpulse supply over a reference cycle. It
-includes the former samp_clk chain and its five sampler clocks and 10 fF wire,
-so the current cell draws less.
+switches first). Power is the injpulse supply over the third reference cycle,
+with run high. The delay, skew and power at code 4 and the worst skew over the
+codes are listed below.
 
-======================  ==========  ==========  ==========  ========
-Run                     skew at     skew at     worst       power at
-                        rise, code  fall, code  skew, all   100 MHz
-                        4, ps       4, ps       codes, ps   uW
-======================  ==========  ==========  ==========  ========
-tt_25C_1v80             -1.9        -0.8        -14.1       116
-ss_125C_1v71            2.5         -5.1        -15.4       114
-ff_n40C_1v89            -8.1        -0.8        -13.4       121
-======================  ==========  ==========  ==========  ========
+=================================  ========  ========  ========  ==========  ========
+Run                                delay,    skew at   skew at   worst       power at
+                                   code 4,   rise,     fall,     skew, all   100 MHz
+                                   ps        code 4    code 4    codes, ps   uW
+=================================  ========  ========  ========  ==========  ========
+tt_25C_1v80                        316.0     -3.3      -2.5      -17.1       80.1
+ss_125C_1v71                       430.5     0.8       -7.0      -19.8       77.7
+ff_n40C_1v89                       240.2     -9.2      -2.5      -16.4       83.3
+ss, -40 C, 1.71 V                  408.5     -6.2      8.3       9.2         72.2
+tt, -40 C, 1.71 V                  336.3     -6.0      4.8       -7.9        69.6
+ff, 125 C, 1.71 V                  299.8     -0.2      -9.8      -24.1       79.5
+ss, 125 C, 1.71 V, rc low          430.5     0.6       -10.3     -38.3       72.8
+ff, -40 C, 1.89 V, rc high         240.2     -9.1      0.8       -9.9        89.7
+=================================  ========  ========  ========  ==========  ========
 
-With inj_en low, inj_p stays below 10 uV and inj_n within 0.1 mV of vdd at
-every corner. The run latch figures are given next, with 80 fF on run. run
-stays below 0.1 mV through the pulse that the late wake edge races, at every
-corner. The pulse ends about 90 ps (tt), 126 ps (ss) and 62 ps (ff) after its
-center.
+At ff, 125 C, 1.71 V the 74 ps pulse of code 0 does not bring inj_n below
+vdd/2, so that code gives no skew and the deck fails. The worst skew of that
+row is taken over codes 1 to 7.
 
-======================  ================  ==================  ==================
-Run                     run rise after    run fall after      run rise after
-                        pulse center, ps  ref_clk fall, ps    ref_clk fall,
-                                                              inj_en low, ps
-======================  ================  ==================  ==================
-tt_25C_1v80             58                777                 814
-ss_125C_1v71            60                1016                929
-ff_n40C_1v89            60                599                 709
-======================  ================  ==================  ==================
+With inj_en low, inj_p stays below 0.2 mV and inj_n within 0.1 mV of vdd at
+every point. The run latch figures are given next, with 80 fF on run, at code
+4. run stays below 0.3 mV through the pulse that the late wake edge races, at
+every point. The pulse end is half the code 4 width after the center.
+
+=================================  ==========  ==========  ============  ============
+Run                                pulse end   run rise    run fall      run rise
+                                   after       after       after         after ref_clk
+                                   center, ps  center, ps  ref_clk       fall, inj_en
+                                                           fall, ps      low, ps
+=================================  ==========  ==========  ============  ============
+tt_25C_1v80                        86          71          700           545
+ss_125C_1v71                       121         77          918           694
+ff_n40C_1v89                       61          71          535           438
+ss, -40 C, 1.71 V                  123         79          980           739
+tt, -40 C, 1.71 V                  94          78          784           610
+ff, 125 C, 1.71 V                  72          82          615           507
+ss, 125 C, 1.71 V, rc low          103         94          919           694
+ff, -40 C, 1.89 V, rc high         72          60          535           438
+=================================  ==========  ==========  ============  ============
+
+At ff_n40C_1v89 and at ff, 125 C, 1.71 V, both with the low MIM corner, run
+rises about 10 ps after the pulse has ended, and the deck fails its release
+check there.
 
 3.4 refrx
 ---------
