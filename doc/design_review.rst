@@ -39,7 +39,9 @@ simulated by the readers.
      - High
      - Finer last steps, the nearer of the last two bands, a fine preset from the
        count error, and a band step when the fine code rails during acquisition.
-     - Not built yet: pending item ``band_search`` and row coldstart
+     - ``model`` row coldstart with the target swept over one band step at
+       every corner; ``logic`` cases ``band_search_sweep`` and
+       ``cold_start_sweep``
    * - R4
      - The sampler data passes two inverters that samp_clk does not, so the FTL parks
        the edge about 100 ps early.
@@ -61,27 +63,32 @@ simulated by the readers.
        ring does not start at 60 degrees.
      - High
      - Count from the standby pin; the bench steps the reference by T_out/6 at wake.
-     - Not built yet: row relock
+     - ``loop`` relock from the standby pin with the wake error at plus and
+       minus 60 degrees on transistors (row relock, on the pending list until
+       a whole sign-off run meets it); ``tests/test_loop_rows.py``
    * - R7
      - The injected pair absorbs the TE, so spacing depends on the bench's fine code.
      - Medium
      - ring_phases parks the fine code at the least TE per sample.
-     - Not built yet: row spacing
+     - Not built: the ``ring_phases`` bench comes with the drawn core (row
+       spacing on the pending list)
    * - R8
      - The FTL's -3 dB point falls as the FM test amplitude grows.
      - Medium
      - The bandwidth is taken at one fine LSB peak.
-     - Not built yet: row ftl_bandwidth
+     - ``model`` row ftl_bandwidth at one LSB peak; ``make fm-sweep`` from 0.5
+       to 4 LSB (``runs/model/gear.txt``)
    * - R9
      - An exact divider count across the asynchronous crossing reads W - 1, W or W + 1.
      - High
      - Lock accepts W plus or minus 1; loss of lock needs two bad windows.
-     - Not built yet: pending item ``lock_detector``
+     - ``logic`` cases ``lock_needs_balance`` and the synchronizer sweep of
+       ``tests/logic/sync_cases.py``; ``harmonic_ninth`` and ``harmonic_seventh``
    * - R10
      - A lost reference leaves lock asserted.
      - High
      - A div_clk watchdog clears lock after four div_clk cycles without ref_clk.
-     - Not built yet: pending item ``lock_detector``
+     - ``logic`` cases ``reference_loss`` and ``reference_loss_in_search``
    * - C1
      - refrx enable driven from logic clocked by ref_clk never starts.
      - High
@@ -104,7 +111,8 @@ simulated by the readers.
      - Drift over temperature rails the fine code with no path back to acquisition.
      - High
      - The FTL reports a rail; the sequencer must restart acquisition from it.
-     - Not built yet: pending item ``drift_restart``
+     - ``logic`` cases ``acquisition_rail_band_step`` and ``railed_code``; the
+       drift sweep of the model is the pending item relock_sweep
    * - C4
      - The TE row measured the correction beta e, not the error e.
      - High
@@ -118,12 +126,14 @@ simulated by the readers.
      - Lock stays high through standby, and lol fires after a long one.
      - Medium
      - Lock clears on entry to standby, and a fresh window starts after wake.
-     - Not built yet: pending item ``standby``
+     - ``logic`` cases ``standby_short``, ``standby_long`` and
+       ``standby_every_state``
    * - C6
      - The wake phase depends on an uncontrolled run delay, not the bench's 60 degrees.
      - High
      - The ring's release must be timed from the injection path.
-     - Not built yet: pending item ``standby`` and row relock
+     - ``loop`` wakes on transistors, each failing the bench outside 60 plus or
+       minus 10 degrees at the first pulse (row relock)
 
 2 Findings on the first loop
 ----------------------------
@@ -693,3 +703,251 @@ The findings and what was done with each follow.
        without a trace row within a cycle fails the run, and count
        windows are taken only up to the record's end.
      - ``tests/test_inlock.py``
+
+8 Findings on the repairs of the second loop
+--------------------------------------------
+
+The plan of the repairs (``doc/architecture.rst`` section 7: a switched-MIM
+bias, the wake latch, a tracking gear, the detector offset and the loop
+bench on transistors) was read for faults from the specification and the
+plan only, before it was built, by arithmetic and a small cycle model with
+no circuit simulation. The findings and what was done with each follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - N1
+     - The reservoir on the switched node puts a pole at Cs f_ref / (2 pi
+       C_X), 0.6 to 0.8 MHz, so a 2 MHz amplifier loop has 14 to 18 degrees
+       of phase margin; a loop with 60 degrees crosses below about 0.34 MHz
+       and needs about 240 reference cycles to settle to 0.1%.
+     - High
+     - The switched-MIM reference is not built into the loop. It is carried
+       as a design study with a dominant pole of the amplifier's own and a
+       bias wait sized from a large-signal start at the slow corner.
+     - Pending item ``bias``; ``runs/bias``
+   * - N2
+     - With the current proportional to f_ref, a 1% reference step moves
+       the ring through the bias on the bias loop's time constant, which the
+       model does not carry, so the model's step would miss the transistors.
+     - High
+     - The model gains the bias path, fitted from a bias bench, before the
+       switched-MIM reference goes into the loop.
+     - Pending item ``bias``
+   * - N3
+     - A settle of 12 cycles before the window: the fit's code lands 1 to
+       5 LSB from the hold code and tracking removes 0.75 LSB in 12 cycles,
+       so the window opens with 7 to 126 ps of error.
+     - High
+     - @@N3
+     - @@N3cov
+   * - N4
+     - At one LSB peak FM the runs of equal decisions reach 35 to 40 cycles,
+       so a gear after 25 equal decisions puts the bandwidth near 1.96 MHz,
+       and a gear after 36 or more does nothing for a 1% step that slips
+       within 6 to 11 cycles.
+     - Medium
+     - The gear engages after 48 equal decisions and gives back 2 LSB at
+       the reversal, which leaves ftl_bw at 1.28 to 1.72 MHz. In the model
+       the +1% step still slips at every corner fit: the late side of the
+       injection holds 0.6 to 0.9%, and a wider pulse trim weakens the late
+       side further (beta late 0.351 at trim 4 and 0.293 at trim 7 at ss,
+       100 MHz). The injection must be about 1.4 times stronger on both
+       sides, which is a ring core change.
+     - ``runs/model/gear.txt``; ``logic`` case ``gear_step_ss_fit``; pending
+       item ``injection_strength`` and row model_phase
+   * - N5
+     - A 1% step held without a slip gives a window of one sign only, which
+       an unbalanced-window rule reads as lost lock, while a slip may leave
+       the window's count within W plus or minus 1.
+     - Medium
+     - A window is good with the count within W plus or minus 1, an
+       imbalance of at most W/4 and no slip; lock also falls at once on a
+       slip, seen as a change of the level sample between two captured
+       pulses. A held step clears lock for one or two windows without
+       raising lol.
+     - ``logic`` cases ``slip_clears_lock`` and ``gear_step_ss_fit``
+   * - N6
+     - With the switched-MIM reference a lost reference removes the ring
+       current within about 100 ns, so at 75 MHz the ring may stop before
+       the div_clk watchdog fires (four div_clk cycles are 53 ns).
+     - Medium
+     - Carried with the reference (N1): a bench case with ref_clk stopped
+       and a reference-loss flag from the bias if the watchdog cannot see it.
+     - Pending item ``bias``
+   * - N7
+     - The bias filter's bypass holds for about 1 us after every release,
+       so the whole transistor run and its window run with the filter
+       shorted.
+     - Medium
+     - Not repaired. The transistor run's window and wakes still fall
+       inside the bypass time.
+     - Pending item ``release_settling``
+   * - N8
+     - TE = o / (k beta) leaves out the detection offset d and the FTL's
+       limit cycle, and typical understates the slow corner.
+     - Medium
+     - @@N8
+     - @@N8cov
+   * - N9
+     - The current windows were taken at nominal MIM and at 1.71 V at two
+       points only, so with a reference that scales with the MIM and the
+       supply the margin at ff 125 C 1.89 V and at low MIM is about 8% and
+       2.5%.
+     - Medium
+     - Carried with the reference (N1): the ring bench at those points.
+     - Pending items ``bias`` and ``crossings``
+   * - N10
+     - Standby taken during the bias wait, the search or the failed state
+       stores codes that are not a lock's, and wake resumes tracking from
+       them.
+     - Medium
+     - Wake resumes tracking only from acquisition or tracking; from the
+       bias wait, the ring start or the search it restarts from the bias
+       wait, and the failed state holds through standby.
+     - ``logic`` case ``standby_every_state``
+   * - N11
+     - A 24-cycle wake segment that includes the standby leaves two cycles
+       to show a relock at the 20-cycle limit stays settled.
+     - Low
+     - @@N11
+     - @@N11cov
+   * - N12
+     - Six loop runs of 22 CPU-minutes, twelve fits and three ring runs
+       already make 190 CPU-minutes, and CI has no allowance for the rest.
+     - High
+     - @@N12
+     - Pending item ``ci_budget``; the CPU of every bench in its printout
+
+9 Findings on the second loop
+-----------------------------
+
+The landed second loop (shadow stages and arbiters, the whole controller,
+the fitted model and the two-run loop bench) was read for faults as a whole,
+with one whole CI run on a fresh clone and loop and ring runs at further
+corners. The table keeps each finding with its fix and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - M1
+     - The model and loop benches shared one corner fit through a store on
+       disk, so the model rows came from a fit their bench never made.
+     - High
+     - @@M1
+     - @@M1cov
+   * - M2
+     - The model was compared with a settling run whose ring was built from
+       the model's own fit.
+     - High
+     - The settling run is gone. model_fine and model_phase compare the
+       model with the transistor top after the 1% step, from the run's own
+       state and its own fit, and stay on the pending list until a whole
+       sign-off run meets them.
+     - ``loop``, transistor run, every corner and both ends
+   * - M3
+     - Relock was counted on the behavioural ring, from wakes at 3 to 87
+       degrees.
+     - High
+     - The transistor top wakes twice from standby with its stored codes,
+       with the error at the first pulse at plus and minus 60 degrees; a
+       wake outside 60 plus or minus 10 degrees fails the bench.
+     - ``loop``; @@M3cov
+   * - M4
+     - te could pass on the behavioural run when the transistor figure was
+       missing, and figures did not name their run.
+     - High
+     - Every loop row comes from the transistor run, and a missing figure
+       fails the bench.
+     - @@M4cov
+   * - M5
+     - The bias moves against the ring at the legal crossings, and its core
+       used an n-diffusion resistor, which is not among the specification's
+       devices.
+     - High
+     - The core's resistor is res_high_po, sized to give the same current at
+       typical; at the three corners the current moves by under 2% and the
+       range rows hold (``runs/osc/poly_resistor.txt``), but the crossings
+       move further off. A switched-MIM reference that follows the MIM and
+       the reference is carried as a design study.
+     - ``ring`` at the three corners; pending items ``crossings`` and
+       ``bias``
+   * - M6
+     - The wake latch did not set at -40 C and 1.71 V, at ss and tt.
+     - High
+     - The latch's keeper is clocked and cut off while the latch is
+       transparent, so no ratio is involved.
+     - ``tests/test_wake_release.py`` at the corners and crossings;
+       ``runs/crossings/wake_latch.txt``
+   * - M7
+     - The output slipped ring cycles after a 1% reference step.
+     - High
+     - A tracking gear (whole-LSB steps after 48 equal decisions) recovers
+       the code in about 50 cycles, and lock falls on every slip. The slips
+       themselves stay until the injection is made stronger (N4).
+     - ``runs/model/gear.txt``; ``logic`` case ``gear_step_ss_fit``; pending
+       item ``injection_strength``
+   * - M8
+     - The detector's offset under mismatch was not budgeted.
+     - Medium
+     - @@M8
+     - @@M8cov
+   * - M9
+     - Node and tap loads are not equal on the bare core.
+     - Medium
+     - Carried with the drawn core.
+     - Pending item ``layout`` and row core_spacing
+   * - M10
+     - CI cost more than a two-core machine can finish.
+     - High
+     - @@M10
+     - Pending item ``ci_budget``
+   * - M11
+     - Documents were stale.
+     - Low
+     - The review table names what covers each row now; the README follows
+       the last sign-off run.
+     - Reading
+   * - M12
+     - Power rose by 1.9 mW and standby saves little.
+     - Medium
+     - @@M12
+     - @@M12cov
+   * - M13
+     - The timing error's neutral point was uncertain by 10 to 15 ps.
+     - High
+     - @@M13
+     - @@M13cov
+   * - M14
+     - Lock stayed asserted while the ring slipped.
+     - High
+     - An unbalanced window clears lock, and so does a slip at once.
+     - ``logic`` case ``slip_clears_lock``
+   * - M15
+     - Short lock windows let a harmonic hold lock.
+     - Medium
+     - WINDOW below 24 acts as 24.
+     - ``logic`` cases ``harmonic_ninth_short_window`` and
+       ``harmonic_seventh_short_window``
+   * - M16
+     - Reference loss in the search, standby outside tracking, a false
+       watchdog alarm after wake and unsynchronized STATUS bits.
+     - Medium
+     - The watchdog is armed in the search and restarts it, standby is
+       taken in every state, the watchdog is cleared while wake is low, and
+       STATUS reads synchronized flags.
+     - ``logic`` cases ``reference_loss_in_search``, ``standby_every_state``
+       and ``short_stops``; ``short_stops`` also passes on the old watchdog,
+       so it guards the rule without reproducing the fault

@@ -386,3 +386,56 @@ sets, (|d - o| + dead zone) / (k beta) + 3 ps, over both arbiters. It is
 tighter than before at ss (12.4 against 18.4 ps at 100 MHz) and wider at ff
 (11.6 against 9.7 ps).
 
+
+21 A bias resistor outside the device list
+------------------------------------------
+
+The bias core's resistor was an n-diffusion resistor (res_generic_nd), whose
+rise of a quarter from -40 to 125 C took out part of the core's PTAT slope.
+It is not among the specification's devices.
+
+Cause. The resistor was chosen for its temperature slope, and the device list
+was not checked against it.
+
+Fix. The core's resistor is res_high_po, sized for the same 11.3 kohm at
+typical. Its corner spread runs against its smaller temperature slope, so at
+the three sign-off corners the current moves by under 2% and the range rows
+hold, but at the crossings it moves further from what the ring needs
+(``runs/osc/poly_resistor.txt``). A reference that follows the ring's need is
+on the pending list.
+
+22 Wake latch that did not set when cold
+----------------------------------------
+
+At -40 C and 1.71 V, at ss and at tt, run never rose after wake, so the ring
+stayed stopped and the part neither started nor relocked.
+
+Cause. The wake latch's keeper was an always-on inverter of 0.42/1 um, which
+the minimum pass gate had to overpower. Cold and at low supply the pass gate
+held the latch node below the inverter's threshold in a static fight (about
+46 uA from the wake source), so the latch never flipped.
+
+Fix. The keeper is a clocked inverter that is cut off while the latch is
+transparent, clocked from ref_clk and its own inverter ahead of the latch's
+gates, so no ratio is involved. Pulse width and skew moved by at most
+0.02 ps, and run sets at all eight points (``runs/crossings/wake_latch.txt``).
+
+23 Ring cycles slipped after a 1% reference step
+------------------------------------------------
+
+After a 1% reference step the ring slipped whole cycles from about the
+seventh cycle on, in the transistor run and in the model, while lock stayed
+asserted.
+
+Cause. Tracking moves a sixteenth of an LSB a decision, about ten LSB are
+needed, and the late side of the injection (beta 0.29 to 0.46 at the fits)
+holds only 0.6 to 0.9% of drift. Nothing cleared lock on an unbalanced window
+or on a slip.
+
+Fix. A tracking gear recovers the code in about 50 cycles instead of 113 to
+158, and lock falls on every slip and on every window that is not good. The
+gear cannot prevent the first slip: it engages after 48 equal decisions,
+which keeps the FTL bandwidth under 2 MHz, and a wider pulse trim moves
+strength from the late side to the early side instead of adding to it
+(``runs/model/gear.txt``). The injection must become about 1.4 times stronger
+on both sides, which is on the pending list.
