@@ -120,11 +120,11 @@ The APB port is clocked by ref_clk and has no wait states. The registers are lis
 | Address | Name     | Access | Reset | Function |
 |---------|----------|--------|-------|----------|
 | 0x0 | CTRL     | rw     | 0x01 | bit 0 enable; 1 standby request (ORed with the pin); 2 preset (TBAND and TFINE, no band search); 3 track (with preset, start in tracking); 4 force (codes follow TBAND and TFINE); 7 restart (reads 0) |
-| 0x1 | STATUS   | r, w1c | 0x00 | bit 0 lock; 1 lol; 2 rail (sticky); 3 cal_fail; 7:4 sequencer state |
+| 0x1 | STATUS   | r, w1c | 0x00 | bit 0 lock and 1 lol, as the pins, with the synchronized watchdog alarm; 2 rail (sticky); 3 cal_fail; 7:4 sequencer state |
 | 0x2 | BAND     | r      | 16   | band code in force |
 | 0x3 | FINE     | r      | 32   | fine code in force |
 | 0x4 | WTRIM    | rw     | 4    | pulse width trim |
-| 0x5 | WINDOW   | rw     | 64   | lock window in reference cycles (at least 8) |
+| 0x5 | WINDOW   | rw     | 64   | lock window in reference cycles; a value below 24 acts as 24, where W plus or minus 1 still separates a seventh or ninth harmonic |
 | 0x6 | BIASWAIT | rw     | 16   | ring released BIASWAIT + 1 cycles after en_bias |
 | 0x7 | FSCALE   | rw     | 13   | fine LSBs per edge of the 128-cycle long count, in quarter LSBs |
 | 0x8 | TBAND    | rw     | 16   | band for preset and force |
