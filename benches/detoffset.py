@@ -27,7 +27,9 @@ from benches.ring import TAP_GATES  # noqa: E402
 # the two buffers first, and their threshold shifts are compared between
 # the decks of a sample.
 
-# free-running ring at the typical fit's code for 100 MHz
+# Free-running ring at the typical fit's code for 100 MHz. The replayed
+# cycle is the second after the release, about 3% longer than the settled
+# period, which saves a third of the free run.
 BAND               = 4
 FINE               = 35
 RELEASE_S          = 0.1e-9
@@ -44,7 +46,12 @@ LADDER_STEP_S      = 20e-12
 COARSE_PS          = (-24, -16, -8, 0, 8, 16, 24)
 WIDE_PS            = (-90, -70, -50, -32, 32, 50, 70, 90)
 FINE_POINTS        = 6
-AGREE_PS           = 0.5
+
+# The replay gives the mid-node skews of the free run to 0.03 ps, but its
+# latch settles on other time steps, which moved the balance by up to 1 ps
+# against ladders of 0.14 ps. The free run's own decision is held to the
+# offset's sign only beyond this.
+AGREE_PS           = 1.5
 
 # latch reads
 READ_S             = 500e-12

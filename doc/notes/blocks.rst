@@ -120,12 +120,16 @@ drive no buffer, and the analog top places a gate pair of the outbuf ring-node
 inverter on each of them instead.
 
 Each arbiter reads every tap through inverters of its own. On each of tap1,
-tap5, shtap1 and shtap5, a minimum inverter (0.42/0.84 um) followed by a
-1/2 um inverter gives the non-inverted request input of one arbiter, and a
-1/2 um inverter gives the inverted input of the other. A NAND arbiter kicks its
-request gates as it resets, on the edge that the other arbiter compares next,
-and with shared tap gates this moved that edge by about 9 ps with the previous
-decision (section 4).
+tap5, shtap1 and shtap5, a long inverter (0.84/1.68 um at 0.25 um length)
+followed by a 1/2 um inverter gives the non-inverted request input of one
+arbiter, and a 1/2 um inverter gives the inverted input of the other. A NAND
+arbiter kicks its request gates as it resets, on the edge that the other
+arbiter compares next, and with shared tap gates this moved that edge by about
+9 ps with the previous decision (section 4). The long inverter sets the request
+that arrives last. At minimum size its nfet has a threshold spread of about
+55 mV by the kit's size factors, against 15 mV at the present size, and alone
+moved an arbiter's balance by up to 12 ps under mismatch (section 3.6). Its
+drive (W/L 3.4) is that of the minimum inverter.
 
 Each arbiter is a NAND mutual-exclusion latch (three series nfets of 2 um and
 three parallel pfets of 1.5 um in each NAND) with a metastability filter on
@@ -158,7 +162,7 @@ delay after the edge that fired samp_clk.
 
 tap1 drives the first inverter of the capture chain (0.42/0.84 um), so tap5,
 shtap1 and shtap5 each carry a dummy gate pair of that inverter. Each of the
-four taps of the detector therefore carries a minimum inverter, a wide inverter
+four taps of the detector therefore carries a long inverter, a wide inverter
 and a capture inverter input. shtap1 and shtap5 are short inside the cell and
 carry a 4 fF wire estimate equal to that of the tap routes in the analog top.
 The layout must match the shadow tap routes to those of tap1 and tap5.
@@ -472,6 +476,35 @@ The sweep from -300 to +300 ps gives the correct grant outside the dead zone
 and the correct level for both arbiters at every corner. For skews of 100 ps
 and more, the arbiter that the level does not select may still hold a grant
 from the falling edges at samp_clk. The logic does not read it.
+
+The offset o of the detection path under device mismatch comes from the
+detoffset bench at typical, 30 samples (``runs/detector/offset_mismatch.txt``,
+schematic). The ring and the shadow run free with injection off, one cycle of
+ph1, ph5, sh1 and sh5 is replayed into the same detector and buffers with
+known shadow lags, and o is the lag that balances an arbiter, with its sign
+turned. The row takes the worse of the two arbiters of each sample. Its limit
+is 2.0 ps for the mean and three sigma, because the loop balances at
+TE = o / (k beta) and the te row leaves about 5 ps at ss and 100 MHz (k 1.18,
+late beta 0.35). The figures are listed below, in ps.
+
+=====================================  ==============  ==============
+Part                                   minimum input   long input
+                                       inverters       inverters
+=====================================  ==============  ==============
+o, worse arbiter, mean                 -1.19           -0.80
+o, worse arbiter, sigma                14.73           9.14
+o, worse arbiter, mean and 3 sigma     45.4            28.2
+shadow stages, sigma (A, B)            3.56, 3.24      3.56, 3.24
+ring-node inverters, sigma (A, B)      3.63, 3.47      3.63, 3.47
+taps, request inverters and latch,     11.60, 13.28    6.44, 7.63
+sigma (A, B)
+o without mismatch (A, B)              -2.49, -2.07    -1.71, -1.64
+=====================================  ==============  ==============
+
+The row is missed by a factor of 14. The shadow stages, which stay copies
+of the ring stages, give three sigma of about 11 ps on their own, and the
+outbuf ring-node and tap inverters with their shadow copies add as much
+again, so no sizing inside the detector reaches the limit.
 
 3.7 Detection on the transistor ring
 ------------------------------------
