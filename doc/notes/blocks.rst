@@ -487,19 +487,18 @@ is 2.0 ps for the mean and three sigma, because the loop balances at
 TE = o / (k beta) and the te row leaves about 5 ps at ss and 100 MHz (k 1.18,
 late beta 0.35). The figures are listed below, in ps.
 
-=====================================  ==============  ==============
-Part                                   minimum input   long input
-                                       inverters       inverters
-=====================================  ==============  ==============
-o, worse arbiter, mean                 -1.19           -0.80
-o, worse arbiter, sigma                14.73           9.14
-o, worse arbiter, mean and 3 sigma     45.4            28.2
-shadow stages, sigma (A, B)            3.56, 3.24      3.56, 3.24
-ring-node inverters, sigma (A, B)      3.63, 3.47      3.63, 3.47
-taps, request inverters and latch,     11.60, 13.28    6.44, 7.63
-sigma (A, B)
-o without mismatch (A, B)              -2.49, -2.07    -1.71, -1.64
-=====================================  ==============  ==============
+==============================================  ==============  ==============
+Part                                            minimum input   long input
+                                                inverters       inverters
+==============================================  ==============  ==============
+o, worse arbiter, mean                          -1.19           -0.80
+o, worse arbiter, sigma                         14.73           9.14
+o, worse arbiter, mean and 3 sigma              45.4            28.2
+shadow stages, sigma (A, B)                     3.56, 3.24      3.56, 3.24
+ring-node inverters, sigma (A, B)               3.63, 3.47      3.63, 3.47
+taps, request inverters, latch, sigma (A, B)    11.60, 13.28    6.44, 7.63
+o without mismatch (A, B)                       -2.49, -2.07    -1.71, -1.64
+==============================================  ==============  ==============
 
 The row is missed by a factor of 14. The shadow stages, which stay copies
 of the ring stages, give three sigma of about 11 ps on their own, and the
