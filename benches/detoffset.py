@@ -310,9 +310,9 @@ def ladder_deck(header, netlist, vdd, recorded, start, period, lags_a, lags_b, r
     lines += [
         "",
         "*---- draw order",
-        "* The kit's res_generic_nd takes its random draws ahead of every fet, so",
-        "* this copy of the DAC's resistor, tied off, keeps the detector's draws",
-        "* equal to those of the free-running deck.",
+        "* One res_generic_nd anywhere in a deck changes the draws of every fet,",
+        "* so this copy of the DAC's resistor, tied off, keeps the detector's",
+        "* draws equal to those of the free-running deck.",
         "xdacr vss vss vss sky130_fd_pr__res_generic_nd w=1 l=96",
     ]
     lines += [""] + control(record, latch_vectors(), ladder_stop(len(lags_a), period), LADDER_STEP_S)
