@@ -307,14 +307,6 @@ def ladder_deck(header, netlist, vdd, recorded, start, period, lags_a, lags_b, r
         lines += [f"b{node} {node}_src 0 v = {pwl(times, values)}",
                   f"r{node} {node}_src {node} {REPLAY_OHMS}"]
     lines += ["", "*---- buffer loads"] + buffer_loads((1, 5))
-    lines += [
-        "",
-        "*---- draw order",
-        "* One res_generic_nd anywhere in a deck changes the draws of every fet,",
-        "* so this copy of the DAC's resistor, tied off, keeps the detector's",
-        "* draws equal to those of the free-running deck.",
-        "xdacr vss vss vss sky130_fd_pr__res_generic_nd w=1 l=96",
-    ]
     lines += [""] + control(record, latch_vectors(), ladder_stop(len(lags_a), period), LADDER_STEP_S)
     return "\n".join(lines)
 

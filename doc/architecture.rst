@@ -75,8 +75,12 @@ leads the shadow's sh1 edge exactly when the pulse pulled the ring earlier,
 which is when the free-running ring was late (slow). The decision is
 therefore the sign of the correction itself, beta e, and not the position of
 an edge against a delayed clock. With an arbiter offset o (mismatch of the
-shadow stages, their buffers and the arbiter, a few ps), the loop balances at
-e = -o / beta, about 10 ps for o = 3 ps at beta = 0.3. A ring edge later than
+shadow stages, their buffers and the arbiter), the loop balances at
+e = -o / beta. Under the kit's mismatch o has a sigma of 9.1 ps at typical
+with the request inverters at 0.25 um length (14.7 ps at minimum length),
+of which the shadow stages give 3.2 to 3.6 ps (detoffset bench, schematic,
+``runs/detector/offset_mismatch.txt``), so the offset must be nulled by a
+calibration with injection off (section 7.4). A ring edge later than
 the capture window gives a stale grant during a large phase error; injection
 with beta of at least 0.45 removes such errors within two cycles, and the
 logic counts these cycles as no decision once the level sample is
@@ -423,6 +427,17 @@ stages with their ring stages, the tap and shadow buffers, the arbiters) at
 typical gives the spread of the arbiter offset o. The loop balances at
 TE = o / (k beta), so the worst corner's TE from three sigma of o must stay
 within the te row's margin, or the path is sized up.
+
+The run (detoffset bench, 30 samples at typical, schematic) gives a mean of
+-0.8 ps and a sigma of 9.1 ps after the first request inverters were made
+0.84/1.68 um at 0.25 um length, against 14.7 ps before, so the mean plus
+three sigma is 28.2 ps against 2.0 ps. The shadow stages, which stay copies
+of the ring stages, give about 11 ps of three sigma on their own, so no
+sizing of the detector reaches the margin. The offset must be nulled at
+start-up: with injection off the ring and the shadow are nominally aligned,
+and the controller can step a trim on the shadow path (about plus or minus
+30 ps in steps of 0.5 ps or less) until the decisions balance. That
+calibration is not built.
 
 7.5 Loop bench on transistors
 .............................
