@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import cosim, fitcache, inlock, logic, measure, settling, spice   # noqa: E402
+from benches import cosim, fit, inlock, logic, measure, settling, spice        # noqa: E402
 from benches import model as model_bench                                      # noqa: E402
 
 RATIO          = 8
@@ -219,7 +219,7 @@ def show(name, value):
 def main():
     env = bench_environment()
     print(f"fref_mhz = {env['fref'] / 1e6:g}")
-    corner, source = fitcache.shared(lambda: model_bench.corner_fit(env))
+    corner, source = fit.corner_fit(env), "computed"
     fit_cpu = sum(corner["cpu"].values())
     blocks = corner["blocks"]
     print(f"fit_shared = {int(source == 'shared')}")
@@ -253,6 +253,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.BenchError, model_bench.BenchError, cosim.CosimError, logic.LogicError,
-            fitcache.FitError, ValueError, OSError) as error:
+            ValueError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

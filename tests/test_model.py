@@ -352,7 +352,7 @@ def test_loop_settles_from_two_lsb_at_nominal():
 # ------------------------------------------------------------------------------
 
 def test_planned_shifts_meet_their_errors_on_the_guessed_ring():
-    from benches import model as bench
+    from benches import fit as bench
     t_ref = 10e-9 + 3 * PS
     probe = {"edge0": 2.5e-9 + 15 * PS, "period": 1250 * PS, "delay": 0.4e-9}
     shifts, planned = bench.plan_shifts(probe, t_ref)
@@ -365,16 +365,53 @@ def test_planned_shifts_meet_their_errors_on_the_guessed_ring():
         moved -= bench.GUESS_BETA * (error - bench.GUESS_NEUTRAL)
 
 
-def test_bracket_lags_fill_the_steps_where_a_grant_changes():
-    from benches import model as bench
+def test_split_lags_halve_each_step_where_a_grant_changes():
+    from benches import fit as bench
     rows = [{"lag_s": lag * PS, "a": grant} for lag, grant in
-            ((-3, (1, 0)), (-1.5, (1, 0)), (0, (0, 0)), (1.5, (0, 1)), (3, (0, 1)))]
-    lags = np.array(bench.bracket_lags(rows, "a")) / PS
-    assert np.allclose(lags, [-1.25, -1.0, -0.75, -0.5, -0.25, 0.25, 0.5, 0.75, 1.0, 1.25])
+            ((-4, (1, 0)), (-2, (1, 0)), (0, (0, 0)), (1.75, (0, 0)), (2, (0, 1)), (4, (0, 1)))]
+    lags = np.array(bench.split_lags(rows, "a")) / PS
+    assert np.allclose(lags, [-1.0])
+
+
+def test_bisection_leaves_each_grant_change_within_a_fine_step():
+    from benches import fit as bench
+    edges = (-0.6 * PS, 3.1 * PS)
+
+    def read(lag):
+        return (1, 0) if lag < edges[0] else (0, 1) if lag > edges[1] else (0, 0)
+
+    rows = [{"lag_s": lag, "a": read(lag)} for lag in bench.LAG_COARSE]
+    for _ in range(bench.BISECT_ROUNDS):
+        lags = bench.split_lags(rows, "a")
+        if not lags:
+            break
+        rows += [{"lag_s": lag, "a": read(lag)} for lag in lags]
+    assert not bench.split_lags(rows, "a")
+    found = fit.fit_arbiter([{"lag_s": row["lag_s"], "early": row["a"][0], "late": row["a"][1]}
+                             for row in rows])
+    assert found["offset_s"] == pytest.approx(-(edges[0] + edges[1]) / 2,
+                                              abs=bench.LAG_FINE_STEP / 2)
+    assert found["dead_zone_s"] == pytest.approx((edges[1] - edges[0]) / 2,
+                                                 abs=bench.LAG_FINE_STEP / 2)
+
+
+def test_split_arm_closes_the_bracket_on_the_arming_grid():
+    from benches import fit as bench
+    arm = 143 * PS
+    rows = [{"shift_s": shift, "fired": int(shift < arm)} for shift in bench.ARM_COARSE]
+    for _ in range(bench.BISECT_ROUNDS):
+        shifts = bench.split_arm(rows)
+        if not shifts.size:
+            break
+        rows += [{"shift_s": shift, "fired": int(shift < arm)} for shift in shifts]
+    fired = max(row["shift_s"] for row in rows if row["fired"])
+    missed = min(row["shift_s"] for row in rows if not row["fired"])
+    assert fired < arm < missed
+    assert missed - fired == pytest.approx(bench.ARM_STEP)
 
 
 def test_metastability_time_constant_from_grant_times():
-    from benches import model as bench
+    from benches import fit as bench
     tau = 35 * PS
     gaps = np.array([-8, -4, -2, -0.01, 2, 4, 8]) * PS
     rows = [{"resolve_s": [None, 100 * PS - tau * math.log(gap / PS)] if gap > 0 else

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from benches import cosim, logic, spice
-from benches import model as model_bench
+from benches import fit as corner_fit
 from benches.measure import read_wrdata
 from model.sokil_model import Params
 
@@ -427,7 +427,7 @@ def ring(band, fine):
 
 
 def fake_tuning(frequency):
-    def tuning_run(env, name, segments, cycles, periods, margin, residual):
+    def tuning_run(env, name, segments, cycles, periods, margin, residual, *options):
         return [{"band": band, "fine": fine, "frequency_hz": frequency(band, fine)}
                 for band, fine in segments], 1.0
     return tuning_run
@@ -436,14 +436,14 @@ def fake_tuning(frequency):
 def preset_search(fref):
     """Band and fine code of the fit's search, as measure_blocks makes them."""
     env = {"fref": fref}
-    band, table, _, _ = model_bench.coarse_band(env, Params.nominal(fref))
-    band, code, *_ = model_bench.fine_runs(env, table, band)
+    band, table, _, _ = corner_fit.coarse_band(env, Params.nominal(fref))
+    band, code, *_ = corner_fit.fine_runs(env, table, band)
     return band, int(min(max(round(code), 0), 63))
 
 
 @pytest.mark.parametrize("fref", [75e6, 87.5e6, 100e6])
 def test_preset_band_code_up_is_lower_frequency(monkeypatch, fref):
-    monkeypatch.setattr(model_bench, "tuning_run", fake_tuning(ring))
+    monkeypatch.setattr(corner_fit, "tuning_run", fake_tuning(ring))
     band, fine = preset_search(fref)
 
     target = 8 * fref
@@ -453,8 +453,8 @@ def test_preset_band_code_up_is_lower_frequency(monkeypatch, fref):
 
 
 def test_preset_search_fails_when_band_code_raises_frequency(monkeypatch):
-    monkeypatch.setattr(model_bench, "tuning_run", fake_tuning(lambda b, f: ring(31 - b, f)))
-    with pytest.raises((model_bench.BenchError, spice.BenchError)):
+    monkeypatch.setattr(corner_fit, "tuning_run", fake_tuning(lambda b, f: ring(31 - b, f)))
+    with pytest.raises((corner_fit.BenchError, spice.BenchError)):
         preset_search(100e6)
 
 
