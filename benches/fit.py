@@ -51,6 +51,7 @@ REF_AMPLITUDE    = 0.4
 REF_SOURCE_OHM   = 50.0
 PAD_CAP          = 1e-12
 DRIVER_OHM       = 1e3
+RESET_WTRIM      = 4           # pulse width trim unless the bench sets env['wtrim']
 LAG_COARSE       = np.array([-24, -16, -8, -4, -2, 0, 2, 4, 6, 8, 16, 24]) * 1e-12
 LAG_WIDE         = np.arange(-72, 72.01, 6) * 1e-12
 LAG_FINE_STEP    = 0.25e-12
@@ -175,8 +176,9 @@ def top_deck(env, path, title, codes, inj_en, wake, phase_points, tstop, tmax, t
         lines += driver(f"fine{bit}", stepped([(t, bits(f, 6)[bit]) for t, _, f in codes], vdd))
     lines += driver("inj_en", stepped(inj_en, vdd))
     lines += driver("wake", stepped(wake, vdd))
+    trim = bits(env.get("wtrim", RESET_WTRIM), 3)
     for name, level in (("en_bias", 1), ("en_div", 0),
-                        ("wtrim0", 0), ("wtrim1", 0), ("wtrim2", 1)):
+                        ("wtrim0", trim[0]), ("wtrim1", trim[1]), ("wtrim2", trim[2])):
         lines += driver(name, [(0.0, vdd * level)])
     lines += ["cclk_logic ref_clk vss 20f", "cdiv_logic div_clk vss 10f"]
     lines += [f"cgrant_{name} {name} vss 5f" for name in

@@ -219,6 +219,8 @@ def show(name, value):
 def main():
     env = bench_environment()
     print(f"fref_mhz = {env['fref'] / 1e6:g}")
+    # the fit's injection runs use the trim that this bench's runs drive
+    env["wtrim"] = WTRIM
     corner, source = fit.corner_fit(env), "computed"
     fit_cpu = sum(corner["cpu"].values())
     blocks = corner["blocks"]
