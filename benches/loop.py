@@ -1,16 +1,12 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py  closed loop: settling run and transistor run at one point
+# loop.py  closed loop on transistors at one point
 # ------------------------------------------------------------------------------
-"""The whole loop on transistors costs 13 to 28 CPU-s a reference cycle, so
-the bench makes the two runs that stand in for it: the settling run with a
-behavioural ring (benches/settling.py) and a short run of the whole
-transistor top, locked from its window on (benches/inlock.py). Both take
-the corner fit that the model bench shares. Figures of the settling run are
-named settle_* and those of the transistor run tran_*; the rows' figures
-are printed under their own names with the run that made them."""
+"""The closed loop at one point: the bench's own corner fit, then one run of
+the whole transistor top with the controller (benches/inlock.py), preset
+from the fit's codes. Every row figure is the transistor run's tran_*
+figure, printed again under the row's name."""
 
-import concurrent.futures
 import math
 import sys
 from pathlib import Path
@@ -19,12 +15,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import cosim, fit, inlock, logic, measure, settling, spice        # noqa: E402
-from benches import model as model_bench                                      # noqa: E402
+from benches import cosim, fit, inlock, logic, spice   # noqa: E402
 
 RATIO          = 8
 WTRIM          = 6                   # pulse width trim, wide for a strong injection
-SETTLE_BIAS_WAIT = 2                 # the behavioural ring has no bias to wait for
 TE_LIMIT       = 25e-12
 
 REF_AMPLITUDE  = 0.4                 # 0.8 V peak-to-peak at the pad
@@ -128,87 +122,25 @@ def bench_environment():
 
 
 # ------------------------------------------------------------------------------
-# Settling run
-# ------------------------------------------------------------------------------
-
-def settling_run(env, corner):
-    params, blocks = corner["params"], corner["blocks"]
-    work = env["work"] / "settle"
-    work.mkdir(parents=True, exist_ok=True)
-    t_ref = 1.0 / env["fref"]
-    t_out = t_ref / RATIO
-    reference = Reference(env["fref"])
-    standby, marks, tstop = settling.schedule(reference, t_ref, t_out)
-    oscillator = settling.oscillator(work, params, blocks, corner["shadow_skew_s"])
-    vvp = logic.compile_cosim(work, blocks["band"], blocks["fine"], track=True, wtrim=WTRIM,
-                              bias_wait=SETTLE_BIAS_WAIT, oscillator=oscillator)
-    swing, rise = settling.ring_shape(blocks)
-    deck = work / "settle.sp"
-    settling.write_deck(env, deck, vvp, reference, standby, tstop, t_out, swing, rise,
-                        lane_loads, standby_pwl, REF_AMPLITUDE, REF_SOURCE_OHM, PAD_CAP)
-    cpu = spice.run(deck, tstop=tstop, record="settle.txt", trace=logic.COSIM_TRACE,
-                    trace_rows=int(tstop / t_ref) - 2)
-    data = measure.read_wrdata(work / "settle.txt")
-    releases = measure.crossings(data["time"], data["v(run)"], env["vdd"] / 2)
-    check_releases(releases, marks, t_ref)
-    pulses = settling.read_dco_trace(work)
-    result, trajectories = settling.figures(pulses, params, marks, t_ref, t_out, TE_LIMIT)
-    write_trajectories(work / "step.csv", trajectories)
-    cycles = int(round(tstop / t_ref))
-    result["settle_cycles"] = cycles
-    result["settle_cpu_s"] = cpu
-    result["settle_cpu_per_cycle_s"] = cpu / cycles
-    return result, cpu
-
-
-def check_releases(releases, marks, t_ref):
-    """The ring must restart after each wake, and the relock step must fall
-    after the releasing pulse and within a cycle of it."""
-    for index in (0, 1):
-        wake, step = marks[f"wake{index}"], marks[f"relock_step{index}"]
-        after = releases[releases > wake]
-        if after.size == 0:
-            raise spice.BenchError(f"settling run: the ring did not restart after wake {index}")
-        if not after[0] < step < after[0] + t_ref:
-            raise spice.BenchError(
-                f"settling run: the relock step at {step / t_ref:.2f} cycles is not within the"
-                f" cycle after the release at {after[0] / t_ref:.2f}")
-
-
-def write_trajectories(path, trajectories):
-    rows = ["cycle,run_e_ps,model_e_ps,run_fine,model_fine,run_code,model_code"]
-    for k in range(len(trajectories["run_e"])):
-        rows.append(f"{k},{trajectories['run_e'][k] * 1e12:.2f},"
-                    f"{trajectories['model_e'][k] * 1e12:.2f},{int(trajectories['run_fine'][k])},"
-                    f"{int(trajectories['model_fine'][k])},{trajectories['run_code'][k]:.4f},"
-                    f"{trajectories['model_code'][k]:.4f}")
-    path.write_text("\n".join(rows) + "\n")
-
-
-# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
-def rows(settle, tran):
-    """The rows' figures from the run that makes each."""
+def rows(tran):
+    """The rows' figures, each from the transistor run. A figure that the run
+    did not give fails the bench."""
+    needed = ("tran_count_ok", "tran_sign_ok", "tran_track_window", "tran_te_ps",
+              "tran_spur_dbc", "tran_power_mw")
+    missing = [name for name in needed if name not in tran]
+    if missing:
+        raise spice.BenchError(f"transistor run gave no {', '.join(missing)}")
     figures = {}
-    locked = (settle["settle_locked"] and tran["tran_count_ok"] and tran["tran_sign_ok"]
-              and tran.get("tran_track_window", 0))
-    figures["locked"] = int(bool(locked))
-    te = [settle["settle_te_ps"]]
-    if "tran_te_ps" in tran:
-        te.append(tran["tran_te_ps"])
-    figures["te_ps"] = max(te)
+    figures["locked"] = int(bool(tran["tran_count_ok"] and tran["tran_sign_ok"]
+                                 and tran["tran_track_window"]))
+    figures["te_ps"] = tran["tran_te_ps"]
     figures["te_margin_ps"] = TE_LIMIT * 1e12 - figures["te_ps"]
-    if "relock_cycles" in settle:
-        figures["relock_cycles"] = settle["relock_cycles"]
-    for name in ("model_fine_err_pct", "model_phase_err_pct"):
-        figures[name] = settle[name]
-    for name in ("spur_dbc", "power_mw"):
-        if f"tran_{name}" in tran:
-            figures[name] = tran[f"tran_{name}"]
-    if "spur_dbc" in figures:
-        figures["spur_margin_db"] = -32.0 - figures["spur_dbc"]
+    figures["spur_dbc"] = tran["tran_spur_dbc"]
+    figures["spur_margin_db"] = -32.0 - figures["spur_dbc"]
+    figures["power_mw"] = tran["tran_power_mw"]
     return figures
 
 
@@ -221,40 +153,33 @@ def main():
     print(f"fref_mhz = {env['fref'] / 1e6:g}")
     # the fit's injection runs use the trim that this bench's runs drive
     env["wtrim"] = WTRIM
-    corner, source = fit.corner_fit(env), "computed"
+    corner = fit.corner_fit(env)
     fit_cpu = sum(corner["cpu"].values())
     blocks = corner["blocks"]
-    print(f"fit_shared = {int(source == 'shared')}")
     print(f"fit_cpu_s = {fit_cpu:.1f}")
     print(f"preset_band = {blocks['band']}")
     print(f"preset_fine = {blocks['fine']}")
     print(f"preset_fine_estimate = {blocks['fine_estimate']:.2f}")
     sys.stdout.flush()
 
-    # The two runs are independent, one ngspice process each.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(settling_run, env, corner)
-        tran_job = pool.submit(inlock.run, env, blocks["band"], blocks["fine"],
-                               corner["params"], WTRIM, inlock.BIAS_WAIT)
-        settle, settle_cpu = settle_job.result()
-        tran, tran_cpu = tran_job.result()
-    for name, value in {**settle, **tran}.items():
+    tran, tran_cpu = inlock.run(env, blocks["band"], blocks["fine"], corner["params"], WTRIM,
+                                inlock.BIAS_WAIT)
+    for name, value in tran.items():
         show(name, value)
 
-    # te, locked, relock and the model rows: settling run (locked also needs
-    # the transistor run's count and sign); spur and power: transistor run
-    for name, value in rows(settle, tran).items():
+    # every row from the transistor run; relock and the model's agreement
+    # are not measured on transistors by this bench
+    for name, value in rows(tran).items():
         show(name, value)
-    own = settle_cpu + tran_cpu
-    print(f"loop_cpu_s = {own:.1f}")
-    print(f"cpu_s = {own + (fit_cpu if source == 'computed' else 0.0):.1f}")
+    print(f"loop_cpu_s = {tran_cpu:.1f}")
+    print(f"cpu_s = {tran_cpu + fit_cpu:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.BenchError, model_bench.BenchError, cosim.CosimError, logic.LogicError,
+    except (spice.BenchError, fit.BenchError, cosim.CosimError, logic.LogicError,
             ValueError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
