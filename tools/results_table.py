@@ -55,22 +55,10 @@ def main():
     row("Lowest band frequency, fine 0 (MHz)", "at most 600", ring("range_low"), "ring")
     row("Highest band frequency, fine 63 (MHz)", "at least 800", ring("range_high"), "ring")
     row("Least adjacent band overlap (%)", "at least 3", ring("band_overlap"), "ring")
-    row("Lock held (1 = held)", "1", pair("loop", "locked", "{:.0f}"),
-        "loop: settling run and transistor run")
-    row("Timing error, worse of the two runs (ps)", "at most 25", pair("loop", "te_ps", "{:.1f}"),
-        "loop")
-    row("Timing error, settling run (ps)", "", pair("loop", "settle_te_ps", "{:.1f}"),
-        "loop, settling run")
-    row("Timing error, transistor run window (ps)", "", pair("loop", "tran_te_ps", "{:.1f}"),
-        "loop, transistor run")
-    row("Relock from standby, worse wake (cycles)", "at most 20",
-        pair("loop", "relock_cycles", "{:.0f}"), "loop, settling run")
+    row("Lock held (1 = held)", "1", pair("loop", "locked", "{:.0f}"), "loop, transistor run")
+    row("Timing error (ps)", "at most 25", pair("loop", "te_ps", "{:.1f}"), "loop, transistor run")
     row("Reference spur (dBc)", "at most -32", pair("loop", "spur_dbc", "{:.1f}"),
         "loop, transistor run")
-    row("Model against run, fine trajectory (%)", "at most 20",
-        pair("loop", "model_fine_err_pct", "{:.1f}"), "loop, settling run")
-    row("Model against run, timing error trajectory (%)", "at most 20",
-        pair("loop", "model_phase_err_pct", "{:.1f}"), "loop, settling run")
     row("Supply power of the analog top (mW)", "at most 10 (tt, 100 MHz)",
         pair("loop", "power_mw", "{:.2f}"), "loop, transistor run")
     row("Cold start, 75 MHz (us)", "at most 10", coldstart(), "model")
@@ -78,8 +66,8 @@ def main():
     row("Detection gain k, fit", "", pair("model", "fit_detect_gain", "{:.2f}"), "model (fit)")
     row("Detection offset d, fit (ps)", "", pair("model", "fit_detect_offset_ps", "{:.1f}"),
         "model (fit)")
-    row("Fit CPU time (s)", "", pair("loop", "fit_cpu_s", "{:.0f}"), "loop (fit shared with model)")
-    row("Settling run CPU time (s)", "", pair("loop", "settle_cpu_s", "{:.0f}"), "loop")
+    row("Model bench fit CPU time (s)", "", pair("model", "fit_cpu_s", "{:.0f}"), "model")
+    row("Loop bench fit CPU time (s)", "", pair("loop", "fit_cpu_s", "{:.0f}"), "loop")
     row("Transistor run CPU time (s)", "", pair("loop", "tran_cpu_s", "{:.0f}"), "loop")
     return 0
 
