@@ -116,9 +116,9 @@ def environment():
 # Decks
 # ------------------------------------------------------------------------------
 
-def fet(name, drain, gate, source, bulk, kind, width):
+def fet(name, drain, gate, source, bulk, kind, width, length=0.15):
     area = width * 0.29
-    return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8 w={width:g} l=0.15 "
+    return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8 w={width:g} l={length:g} "
             f"ad={area:.4g} as={area:.4g} pd={2 * width + 0.58:.4g} ps={2 * width + 0.58:.4g}")
 
 
@@ -229,9 +229,9 @@ def free_deck(header, netlist, vdd, record):
                   fet(f"xshp{node}", "vdd", f"sh{node}", "vdd", "vdd", "pfet", 0.84)]
     lines += [f"cwire_sh{node} sh{node} vss 3f" for node in (0, 4, 1, 5)]
     for node in (0, 2, 3, 4, 6, 7):
-        for kind, (width_n, width_p) in TAP_GATES.items():
-            lines += [fet(f"xd{kind}n{node}", "vss", f"tap{node}", "vss", "vss", "nfet", width_n),
-                      fet(f"xd{kind}p{node}", "vdd", f"tap{node}", "vdd", "vdd", "pfet", width_p)]
+        for kind, (width_n, width_p, length) in TAP_GATES.items():
+            lines += [fet(f"xd{kind}n{node}", "vss", f"tap{node}", "vss", "vss", "nfet", width_n, length),
+                      fet(f"xd{kind}p{node}", "vdd", f"tap{node}", "vdd", "vdd", "pfet", width_p, length)]
 
     lines += [""] + control(record, free_vectors(), FREE_STOP_S, FREE_STEP_S)
     return "\n".join(lines)

@@ -46,7 +46,7 @@ F_MIN_HZ           = 600e6
 F_MAX_HZ           = 800e6
 
 # detector gates on every tap, nfet and pfet widths in um
-TAP_GATES          = {"small": (0.42, 0.84), "wide": (1, 2), "clock": (0.42, 0.84)}
+TAP_GATES          = {"small": (0.84, 1.68, 0.25), "wide": (1, 2, 0.15), "clock": (0.42, 0.84, 0.15)}
 
 # settling time in cycles and measured whole cycles of each kind of point; a
 # band bit that switches kicks vring through the charge of its plates, by
@@ -261,13 +261,13 @@ def circuit(header, netlist, vdd):
             lines.append(f"xlane{node}{lane} out{node} vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09")
         # the detector's tap gates on the taps it does not read, as the top copies them
         if node not in (1, 5):
-            for kind, (width_n, width_p) in TAP_GATES.items():
+            for kind, (width_n, width_p, length) in TAP_GATES.items():
                 lines += [
                     f"xd{kind}n{node} vss tap{node} vss vss sky130_fd_pr__nfet_01v8 w={width_n} "
-                    f"l=0.15 ad={width_n * 0.29:.4g} as={width_n * 0.29:.4g} "
+                    f"l={length} ad={width_n * 0.29:.4g} as={width_n * 0.29:.4g} "
                     f"pd={2 * width_n + 0.58:.4g} ps={2 * width_n + 0.58:.4g}",
                     f"xd{kind}p{node} vdd_load tap{node} vdd_load vdd_load sky130_fd_pr__pfet_01v8 "
-                    f"w={width_p} l=0.15 ad={width_p * 0.29:.4g} as={width_p * 0.29:.4g} "
+                    f"w={width_p} l={length} ad={width_p * 0.29:.4g} as={width_p * 0.29:.4g} "
                     f"pd={2 * width_p + 0.58:.4g} ps={2 * width_p + 0.58:.4g}",
                 ]
     return lines

@@ -92,7 +92,7 @@ arbiter A when the level is high and arbiter B when it is low, so a ring that
 locks on the falling crossing (ph4 rising at the pulse) is tracked with the
 same sign. No decision is ever inverted.
 
-Tap loads: tap1 and tap5 each drive a minimum and a wider inverter (one for
+Tap loads: tap1 and tap5 each drive a long (0.25 um) and a wider inverter (one for
 each arbiter), tap1 also drives the capture clock, and every ring and
 shadow tap carries dummies for the gates that it does not drive, so the eight taps load their buffers alike except
 tap2, which also drives div8 (the spacing work that comes with the drawn

@@ -221,8 +221,8 @@ enable. ring_core brings out the eight ring nodes and the four shadow nodes.
 sh1 and sh5 go to the detector, and sh0 and sh4 each carry the gate pair of
 the outbuf ring-node inverter (nfet 2 um, pfet 0.84 um) in place of a buffer.
 tap1 and tap5 drive the detector. The six other taps each carry the detector's
-tap gates (minimum inverter nfet 0.42 um and pfet 0.84 um, wide inverter nfet
-1 um and pfet 2 um, capture inverter nfet 0.42 um and pfet 0.84 um) with drains
+tap gates (long inverter nfet 0.84 um and pfet 1.68 um at 0.25 um length, wide
+inverter nfet 1 um and pfet 2 um, capture inverter nfet 0.42 um and pfet 0.84 um) with drains
 and sources on the rails, so the eight taps and the two shadow taps load their
 buffers alike except tap2, which also drives div8. samp_clk stays inside the
 detector. The estimated wire loads are 3 fF on each ring and shadow node, 4 fF
