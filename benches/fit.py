@@ -40,6 +40,7 @@ COARSE_RESIDUAL  = 5e-12
 FINE_CODES       = (8, 56)
 FINE_LOW         = -2          # fine code range, extrapolated, that keeps a band
 FINE_HIGH        = 65
+FINE_KEEP        = (12, 52)    # codes that leave tracking room on both sides
 RELEASE_S        = 0.1e-9      # wake, with the reference low
 FIRST_PULSE_EDGE = 2           # first pulse two cycles after release, past the bias's fastest settling
 ERRORS_QUARTER   = (0.05, -0.05, 0.2, 0.5, -0.5)   # planned, over T/4
@@ -781,6 +782,17 @@ def fine_runs(env, table, band):
         slope, intercept = np.polyfit([point["fine"] for point in own],
                                       np.log([point["frequency_hz"] for point in own]), 1)
         code = (math.log(target) - intercept) / slope
+
+        # A code near a rail leaves tracking no room, so a neighbour whose
+        # fine-32 point puts the target nearer mid-scale is taken instead.
+        if attempt == 0 and not FINE_KEEP[0] <= code <= FINE_KEEP[1]:
+            nearer = [(abs(32 + (math.log(target / point["frequency_hz"])) / slope - 32),
+                       point["band"]) for point in tuning
+                      if point["band"] != band and point["fine"] == 32]
+            if nearer and min(nearer)[0] < abs(code - 32):
+                table = scaled_table(table, [point for point in tuning if point["fine"] == 32])
+                band = min(nearer)[1]
+                continue
         if FINE_LOW <= code <= FINE_HIGH:
             return band, code, slope, intercept, tuning, cpu
         table = scaled_table(table, [point for point in tuning if point["fine"] == 32])

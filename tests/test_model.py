@@ -8,6 +8,7 @@ import math
 import numpy as np
 import pytest
 
+from benches import fit as fit_bench
 from model import figures, fit, loop
 from model.ftl import Ftl
 from model.sokil_model import RATIO, Params, Plant, correction, held_error
@@ -526,3 +527,36 @@ def test_unarmed_edge_before_the_pulse_reach_reads_the_missed_correction():
     sample = plant.cycle(3, 40, 1, 1)
     assert sample.level == 0
     assert (sample.early_b, sample.late_b) == (1, 0)
+
+
+def _synthetic_tuning(lsb, step, f32_band0):
+    """tuning_run stand-in: f = f32(band) * (1 + lsb)^(fine - 32), bands
+    step down in frequency by step each."""
+    def run(env, name, segments, *args):
+        points = [{"band": band, "fine": fine,
+                   "frequency_hz": f32_band0 / (1 + step) ** band * (1 + lsb) ** (fine - 32)}
+                  for band, fine in segments]
+        return points, 1.0
+    return run
+
+
+@pytest.mark.parametrize("target_band, target_code", [(3, 62.0), (5, 2.0)])
+def test_fine_run_moves_off_a_code_near_a_rail(monkeypatch, target_band, target_code):
+    lsb, step, f32 = 0.001, 0.028, 900e6
+    target = f32 / (1 + step) ** target_band * (1 + lsb) ** (target_code - 32)
+    monkeypatch.setattr(fit_bench, "tuning_run", _synthetic_tuning(lsb, step, f32))
+    env = {"fref": target / 8}
+    table = Params.nominal(env["fref"])
+    band, code, *_ = fit_bench.fine_runs(env, table, target_band)
+    assert band == target_band + (-1 if target_code > 32 else 1)
+    assert 12 <= code <= 52
+
+
+def test_fine_run_keeps_a_code_near_mid_scale(monkeypatch):
+    lsb, step, f32 = 0.001, 0.028, 900e6
+    target = f32 / (1 + step) ** 4 * (1 + lsb) ** (40 - 32)
+    monkeypatch.setattr(fit_bench, "tuning_run", _synthetic_tuning(lsb, step, f32))
+    env = {"fref": target / 8}
+    band, code, *_ = fit_bench.fine_runs(env, Params.nominal(env["fref"]), 4)
+    assert band == 4
+    assert code == pytest.approx(40.0, abs=1e-6)
