@@ -745,8 +745,12 @@ no circuit simulation. The findings and what was done with each follow.
        5 LSB from the hold code and tracking removes 0.75 LSB in 12 cycles,
        so the window opens with 7 to 126 ps of error.
      - High
-     - @@N3
-     - @@N3cov
+     - Confirmed by the transistor run preset in tracking: at ss 100 MHz
+       the fit's code stood three LSB above the balance and the window
+       never settled. The landed loop bench keeps the acquisition from the
+       fit's code and its 34-cycle settle, and the fit now moves off a
+       band whose code lies near a rail.
+     - ``runs/loop5/attempts.txt`` (ss 100 MHz, te 35.5 ps, never settled)
    * - N4
      - At one LSB peak FM the runs of equal decisions reach 35 to 40 cycles,
        so a gear after 25 equal decisions puts the bandwidth near 1.96 MHz,
@@ -793,8 +797,11 @@ no circuit simulation. The findings and what was done with each follow.
      - TE = o / (k beta) leaves out the detection offset d and the FTL's
        limit cycle, and typical understates the slow corner.
      - Medium
-     - @@N8
-     - @@N8cov
+     - The row's limit is taken from the te row's margin at ss 100 MHz
+       (2.0 ps for the mean and three sigma of o); d and the limit cycle
+       are in the measured te, which the margin already carries. The
+       mismatch run is at typical only, as sign-off runs samples there.
+     - ``detoffset`` bench (row detector_offset, pending)
    * - N9
      - The current windows were taken at nominal MIM and at 1.71 V at two
        points only, so with a reference that scales with the MIM and the
@@ -816,13 +823,18 @@ no circuit simulation. The findings and what was done with each follow.
      - A 24-cycle wake segment that includes the standby leaves two cycles
        to show a relock at the 20-cycle limit stays settled.
      - Low
-     - @@N11
-     - @@N11cov
+     - Not landed: the transistor run with two wakes is a recorded
+       attempt, whose wake segments were 22 judged cycles after a 5-cycle
+       standby.
+     - Not covered; ``runs/loop5/transistor_run.txt``
    * - N12
      - Six loop runs of 22 CPU-minutes, twelve fits and three ring runs
        already make 190 CPU-minutes, and CI has no allowance for the rest.
      - High
-     - @@N12
+     - Each bench makes its own fit and the settling run is gone. The
+       fit costs 480 to 830 CPU-s a point, not the plan's 180, because the
+       probe and the injection run alone take about 185 CPU-s at light
+       load (``runs/model/fit_cheap.txt``).
      - Pending item ``ci_budget``; the CPU of every bench in its printout
 
 9 Findings on the second loop
@@ -846,8 +858,11 @@ corners. The table keeps each finding with its fix and what covers it now.
      - The model and loop benches shared one corner fit through a store on
        disk, so the model rows came from a fit their bench never made.
      - High
-     - @@M1
-     - @@M1cov
+     - The fit moved to ``benches/fit.py``, which the model and loop
+       benches each call in their own run; the store and
+       ``benches/fitcache.py`` are gone. The fit is cheaper by about a
+       third, not to the 3 CPU-minutes aimed at.
+     - The fit CPU in each bench's printout (``fit_cpu_s``); no store under ``build/``
    * - M2
      - The model was compared with a settling run whose ring was built from
        the model's own fit.
@@ -864,14 +879,14 @@ corners. The table keeps each finding with its fix and what covers it now.
      - The transistor top wakes twice from standby with its stored codes,
        with the error at the first pulse at plus and minus 60 degrees; a
        wake outside 60 plus or minus 10 degrees fails the bench.
-     - ``loop``; @@M3cov
+     - Not covered: relock is on the pending list; ``runs/loop5``
    * - M4
      - te could pass on the behavioural run when the transistor figure was
        missing, and figures did not name their run.
      - High
      - Every loop row comes from the transistor run, and a missing figure
        fails the bench.
-     - @@M4cov
+     - ``tests/test_loop_rows.py`` (a missing transistor figure fails)
    * - M5
      - The bias moves against the ring at the legal crossings, and its core
        used an n-diffusion resistor, which is not among the specification's
@@ -902,8 +917,12 @@ corners. The table keeps each finding with its fix and what covers it now.
    * - M8
      - The detector's offset under mismatch was not budgeted.
      - Medium
-     - @@M8
-     - @@M8cov
+     - The offset's sigma is 14.7 ps at typical with minimum request
+       inverters and 9.1 ps with 0.84/1.68 um inverters at 0.25 um,
+       against 0.7 ps allowed for three sigma; the shadow stages alone
+       give about 11 ps of three sigma, so a calibration with injection off
+       is needed and is not built.
+     - ``detoffset`` bench, row detector_offset (pending); ``runs/detector/offset_mismatch.txt``
    * - M9
      - Node and tap loads are not equal on the bare core.
      - Medium
@@ -912,7 +931,8 @@ corners. The table keeps each finding with its fix and what covers it now.
    * - M10
      - CI cost more than a two-core machine can finish.
      - High
-     - @@M10
+     - Each bench makes its own fit and the loop bench makes one
+       transistor run a point; the budget is not met.
      - Pending item ``ci_budget``
    * - M11
      - Documents were stale.
@@ -923,13 +943,23 @@ corners. The table keeps each finding with its fix and what covers it now.
    * - M12
      - Power rose by 1.9 mW and standby saves little.
      - Medium
-     - @@M12
-     - @@M12cov
+     - Not landed. The recorded transistor run with a supply pin a
+       block gave, at tt 100 MHz, refrx 0.035, injpulse 0.085, ring with
+       idac 3.174, outbuf 4.253, detector 0.601 and div8 0.058 mW, and
+       3.24 mW in standby, nearly all of it in the ring's holding load.
+     - Not covered; ``runs/loop5/attempts.txt``
    * - M13
      - The timing error's neutral point was uncertain by 10 to 15 ps.
      - High
-     - @@M13
-     - @@M13cov
+     - Partly. The landed transistor run fits beta and the neutral
+       point on its own window's pulses where their spread allows
+       (``tran_fit_window`` = 1) and falls back to the corner fit
+       otherwise, and the corner fit now injects at the loop's own trim (6,
+       where it used 4). The neutral-point fit
+       from dedicated phase steps with its uncertainty is in the recorded
+       attempt (tt 100 MHz: 34.59 plus or minus 0.35 ps against 21.13 from
+       the fit at trim 4).
+     - ``loop``, transistor run (``tran_neutral_ps`` beside ``te_ps``)
    * - M14
      - Lock stayed asserted while the ring slipped.
      - High
