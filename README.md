@@ -1,11 +1,11 @@
 # Sokil
 
 Sokil is a multiphase receive clock IP for a SKY130 1.8 V four-lane serial transceiver. It
-multiplies a 75 to 100 MHz crystal reference by eight in an injection-locked four-stage pseudo-
-differential ring, and delivers eight phases at 600 to 800 MHz, 45 degrees apart, to the phase
-interpolators of four receive lanes. Every ring stage carries the same injection pair and the
-same taps, and only the pair of stage 0 is driven (balanced multiphase injection, after "Ultra
-Low-Power Frequency Synthesizers for Duty Cycled IoT Radios", sections 2.6.1 and 4.1). A
+multiplies a 75 to 100 MHz crystal reference by eight in an injection-locked four-stage
+pseudo-differential ring, and delivers eight phases at 600 to 800 MHz, 45 degrees apart, to the
+phase interpolators of four receive lanes. Every ring stage carries the same injection pair and
+the same taps, and only the pair of stage 0 is driven (balanced multiphase injection, after
+"Ultra Low-Power Frequency Synthesizers for Duty Cycled IoT Radios", sections 2.6.1 and 4.1). A
 frequency-tracking loop in the controller trims the ring's fine current code once per reference
 cycle, so that each injection corrects only a small timing error. The node loads are not yet
 equal: tap2 also drives div8, and the shadow stages load ph3 and ph7 through real inverters
