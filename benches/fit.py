@@ -785,7 +785,8 @@ def fine_runs(env, table, band):
 
         # A code near a rail leaves tracking no room, so a neighbour whose
         # fine-32 point puts the target nearer mid-scale is taken instead.
-        if attempt == 0 and not FINE_KEEP[0] <= code <= FINE_KEEP[1]:
+        near_rail = FINE_LOW <= code <= FINE_HIGH and not FINE_KEEP[0] <= code <= FINE_KEEP[1]
+        if attempt == 0 and near_rail:
             nearer = [(abs(32 + (math.log(target / point["frequency_hz"])) / slope - 32),
                        point["band"]) for point in tuning
                       if point["band"] != band and point["fine"] == 32]
