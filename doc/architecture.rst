@@ -206,6 +206,10 @@ k g - d from the ring's.
 6 Loop bench and CPU time
 -------------------------
 
+This section describes the second loop's two-run bench. Its settling run
+and the fit shared through a store are gone; section 7.5 describes the
+bench as it stands.
+
 The closed loop on transistors costs 13 to 28 CPU-s a reference cycle on
 this machine (about 1000 time points a cycle at a step of a ring period over
 125, ``runs/loop2``). The figures of the loop rows need a 32-cycle window,
@@ -469,3 +473,17 @@ starts from the run's own state at the step, with the run's own fit.
 At about 12 CPU-s a reference cycle, 112 cycles cost about 22 CPU-minutes a
 point. With six points, twelve fits (model and loop bench each make their
 own) and three ring runs, CI is about 190 CPU-minutes.
+
+What is built. The fit moved to its own module, which the model and loop
+benches each call in their own run, and the store is gone; the fit costs
+480 to 830 CPU-s a point, because the probe and the injection run alone
+take about 185 CPU-s (``runs/model/fit_cheap.txt``). The loop bench makes one
+transistor run a point, the earlier one: acquisition from the fit's code, a
+34-cycle settle, a 10-cycle window and two sign-test steps of 20 degrees,
+which gives lock, te, spur and power, with beta and the neutral point fitted
+on the window's own pulses. The fit injects at the loop's own pulse trim.
+The run of the table above, with the probe that aims the wakes, was built
+and run at tt and ss 100 MHz (``runs/loop5``) and is not landed: its second
+wake at tt landed at -70.4 degrees, its preset in tracking did not settle at
+ss, and the 1% step slips ring cycles, so relock, model_fine and
+model_phase are not measured on transistors yet.
