@@ -390,12 +390,26 @@ The DAC keeps its headroom at 1.71 V and 125 C with room for the extracted
 ring. nfet_01v8_lvt may be used for the ring's main nfets where that is
 needed for speed, which also lowers vring.
 
+Status. The reference was built as a design study and is not in the loop
+(``runs/bias/switched_mim.txt``). The fault reading of this section (review
+section 8, N1, N2, N6, N9) and the study changed it: the switched node sits
+at 3/4 vdd, since the pfet threshold is near 1 V, the amplifier drives a
+degenerated sink under the source diode with an 18 pF dominant pole, and the
+reservoir is 4 pF. It meets the range rows at the three corners and at four
+crossing points, misses range_high at ss 125 C with res and cap low
+(769.3 MHz), and needs more than 300 reference cycles of bias wait at the
+slow corners, because its loop gain rests on two resistors. The model does
+not yet carry the bias's response to the reference. Until then the product
+keeps the weak-inversion core, whose resistor is now res_high_po.
+
 7.2 Wake latch
 ..............
 
 The wake latch of injpulse is made non-ratioed: its feedback is cut while it
 is transparent, so the pass gate never fights a keeper. It must set at
--40 C and 1.71 V at ss and tt, and release the ring at every crossing point.
+-40 C and 1.71 V at ss and tt, and release the ring at every crossing point. The
+keeper is a clocked inverter cut off while ref_clk is low, and run now sets
+at all eight points (``runs/crossings/wake_latch.txt``).
 
 7.3 Tracking gear and lock
 ..........................
@@ -415,6 +429,18 @@ model between the slip at the step (which wants G small) and the bandwidth
 both, the late side of the injection is strengthened (a wider default pulse
 trim) until the step is held for G cycles. The model must show a 1% step of
 either sign without a slip at every corner fit and both reference ends.
+
+The model contradicts part of this. At one LSB peak FM the runs of equal
+decisions reach 40 cycles, so G is 48, and 2 LSB are given back at the
+reversal so that the gear does not hunt; ftl_bw then stays at 1.28 to
+1.72 MHz. The gear recovers the code in 52 to 66 cycles, but the +1% step
+still slips 1 to 5 times at every corner fit, because the first slip comes
+6 to 11 cycles after the step, before any run reaches G. A wider pulse trim
+does not help: at ss and 100 MHz beta late is 0.374, 0.351 and 0.293 at
+trims 0, 4 and 7 while beta early rises, so the width moves strength from
+the late side to the early side. The injection itself must become about 1.4
+times stronger on both sides (``runs/model/gear.txt``), which is a change of
+the ring core's injection devices.
 
 Lock falls when the ring slips: a window whose decisions do not balance
 clears lock. WINDOW is clamped to 24 or more, where W plus or minus 1 still
