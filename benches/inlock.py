@@ -375,17 +375,26 @@ def figures(env, data, trace, marks, params, work):
     fine = np.asarray(trace["fine"])[rows]
     values["fine_start"] = int(fine[0])
     values["fine_end"] = int(fine[-1])
-    write_cycles(work / "cycles.csv", errors, counts, decisions, states, mask, fine, pulses)
+    write_cycles(work / "cycles.csv", errors, counts, decisions, states, mask, fine, pulses,
+                 (window_start, window_end))
     return values
 
 
-def write_cycles(path, errors, counts, decisions, states, judged, fine, pulses):
+def segment_of(pulse, window):
+    """settle before the window, window, then the sign-test steps."""
+    if pulse < window[0] - 1e-12:
+        return "settle"
+    return "window" if pulse < window[1] - 1e-12 else "neutral"
+
+
+def write_cycles(path, errors, counts, decisions, states, judged, fine, pulses, window):
     """One row a measured cycle, counted from the release pulse."""
-    rows = ["cycle,pulse_ns,e_ps,shift_ps,count,decision,judged,state,fine"]
+    rows = ["cycle,pulse_ns,segment,e_ps,shift_ps,count,decision,judged,state,fine"]
     for k, pulse in enumerate(errors["pulse"]):
         cycle = int(np.argmin(np.abs(pulses - pulse)))
         count = int(counts[cycle]) if cycle < counts.size else -1
-        rows.append(f"{cycle},{pulse * 1e9:.4f},{errors['e'][k] * 1e12:.2f},"
+        rows.append(f"{cycle},{pulse * 1e9:.4f},{segment_of(pulse, window)},"
+                    f"{errors['e'][k] * 1e12:.2f},"
                     f"{errors['shift'][k] * 1e12:.2f},{count},{int(decisions[k])},"
                     f"{int(judged[k])},{int(states[k])},{int(fine[k])}")
     path.write_text("\n".join(rows) + "\n")
