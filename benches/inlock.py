@@ -382,9 +382,9 @@ def figures(env, data, trace, marks, params, work):
 
 def segment_of(pulse, window):
     """settle before the window, window, then the sign-test steps."""
-    if pulse < window[0] - 1e-12:
+    if pulse <= window[0] + 1e-12:
         return "settle"
-    return "window" if pulse < window[1] - 1e-12 else "neutral"
+    return "window" if pulse <= window[1] + 1e-12 else "neutral"
 
 
 def write_cycles(path, errors, counts, decisions, states, judged, fine, pulses, window):
