@@ -148,6 +148,12 @@ plot in `doc/`:
 
     make run CORNER=tt_25C_1v80 FREF=100
 
+It takes about 35 CPU-minutes at typical (the loop bench's own fit and its transistor run, then
+the ring bench at that corner). Both plots are written first, and the target then exits non-zero
+if either bench reported a row of that point missed or not measured. Today that is always the
+case at the loop bench, whose transistor run does not measure relock, model_fine or
+model_phase (`signoff/pending`), so the last line names the bench and its log.
+
 The tests and the whole sign-off run, as in CI:
 
     make test
