@@ -1,24 +1,24 @@
-# written by signoff run signoff/sokil.toml (spec/table.md) in the CI rehearsal of commit 2422b5a
+# written by signoff run signoff/sokil.toml (spec/table.md) in the CI rehearsal of commit 6a5fa77
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest output frequency reached by the bands | at most 600 | 537.86 | MHz | ff_n40C_1v89 | 436.19 | 537.86 | met on the schematic |
-| Highest output frequency reached by the bands | at least 800 | 855.54 | MHz | ss_125C_1v71 | 855.54 | 963.86 | met on the schematic |
-| Least overlap of adjacent bands that reach 600 to 800 MHz | at least 3 | 3.369 | % | ss_125C_1v71 | 3.369 | 5.633 | met on the schematic |
+| Lowest output frequency reached by the bands | at most 600 | 543.76 | MHz | ff_n40C_1v89 | 440.73 | 543.76 | met on the schematic |
+| Highest output frequency reached by the bands | at least 800 | 863.76 | MHz | ss_125C_1v71 | 863.76 | 973.94 | met on the schematic |
+| Least overlap of adjacent bands that reach 600 to 800 MHz | at least 3 | 3.335 | % | ss_125C_1v71 | 3.335 | 5.612 | met on the schematic |
 | Worst spacing error among the eight phases, injection running, before trim | at most 8 |  | ps |  |  |  | not measured |
 | Lock reached and held on transistors at typical, 800 MHz (1 = held) | at least 1 | 1 | flag | tt_25C_1v80 fref_mhz=100 | 1 | 1 | met on the schematic |
-| Lock reached and held on transistors (1 = held) | at least 1 | 0 | flag | ss_125C_1v71 fref_mhz=100 | 0 | 1 | missed on the schematic |
-| Timing error at injection after tracking settles, before any trim | at most 25 | 30.47 | ps | ss_125C_1v71 fref_mhz=100 | 12.07 | 30.47 | missed on the schematic |
-| Reference cycles from standby, stored codes and 60 degree phase error, to a settled timing error of 25 ps | at most 20 | 15 | cycles | ff_n40C_1v89 fref_mhz=75 | 7 | 15 | met on the schematic |
-| Relock from standby within 8 reference cycles (stretch) | at most 8 | 15 | cycles | ff_n40C_1v89 fref_mhz=75 | 7 | 15 | missed on the schematic (stretch) |
-| Reference spur at the output, closed loop | at most -32 | -36.93 | dBc | ss_125C_1v71 fref_mhz=100 | -56.84 | -36.93 | met on the schematic |
-| Supply power at 800 MHz, buffers loaded | at most 10 | 8.214 | mW | tt_25C_1v80 fref_mhz=100 | 8.214 | 8.214 | met on the schematic |
-| Model against transistors: fine-code trajectory after a 1% reference step | at most 20 | 8.229 | % | ss_125C_1v71 fref_mhz=75 | 0 | 8.229 | met on the schematic |
-| Model against transistors: timing-error trajectory after a 1% reference step | at most 20 | 50.45 | % | tt_25C_1v80 fref_mhz=100 | 2.827 | 50.45 | missed on the schematic |
-| Cold start, band search included, to lock at a 75 MHz reference | at most 10 | 5.9067 | us | ss_125C_1v71 fref_mhz=75 | 3.8133 | 5.9067 | met on the schematic |
+| Lock reached and held on transistors (1 = held) | at least 1 |  | flag |  |  |  | not measured |
+| Timing error at injection after tracking settles, before any trim | at most 25 |  | ps |  |  |  | not measured |
+| Reference cycles from standby, stored codes and 60 degree phase error, to a settled timing error of 25 ps | at most 20 |  | cycles |  |  |  | not measured |
+| Relock from standby within 8 reference cycles (stretch) | at most 8 |  | cycles |  |  |  | not measured (stretch) |
+| Reference spur at the output, closed loop | at most -32 |  | dBc |  |  |  | not measured |
+| Supply power at 800 MHz, buffers loaded | at most 10 | 8.291 | mW | tt_25C_1v80 fref_mhz=100 | 8.291 | 8.291 | met on the schematic |
+| Model against transistors: fine-code trajectory after a 1% reference step | at most 20 |  | % |  |  |  | not measured |
+| Model against transistors: timing-error trajectory after a 1% reference step | at most 20 |  | % |  |  |  | not measured |
+| Cold start, band search included, to lock at a 75 MHz reference | at most 10 |  | us |  |  |  | not measured |
 | Integrated jitter 10 kHz to 50 MHz at 800 MHz, an estimate from ring .noise and the ISF | at most 10 |  | ps |  |  |  | not measured |
 | Integrated jitter estimate within 7 ps rms (stretch) | at most 7 |  | ps |  |  |  | not measured (stretch) |
-| Bandwidth of the frequency-tracking integrator | at most 2 | 1.7396 | MHz | ff_n40C_1v89 fref_mhz=100 | 1.2763 | 1.7396 | met on the schematic |
-| cocotb tests run: at least one for each function of the logic | at least 6 | 22 | tests | tt_25C_1v80 | 22 | 22 | met |
+| Bandwidth of the frequency-tracking integrator | at most 2 |  | MHz |  |  |  | not measured |
+| cocotb tests run: at least one for each function of the logic | at least 6 | 30 | tests | tt_25C_1v80 | 30 | 30 | met |
 | cocotb tests that fail | at most 0 | 0 | tests | tt_25C_1v80 | 0 | 0 | met |
 | Outputs still unknown after reset in Icarus | at most 0 | 0 | outputs | tt_25C_1v80 | 0 | 0 | met |
 | Verilator lint warnings on the RTL | at most 0 | 0 | warnings | tt_25C_1v80 | 0 | 0 | met |
@@ -29,3 +29,4 @@
 | Area of the drawn ring core, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
 | Core area of the routed logic, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
 | Power of the routed logic at 100 MHz, reported for the total | no limit |  | mW |  |  |  | not measured (stretch) |
+| Offset of the detection path, the worse arbiter, mean and three sigma over mismatch | at least -2, at most 2 | -28.238 | ps | tt_25C_1v80, 3sigma of 30 samples | -28.238 | 19.014 | missed on the schematic |
