@@ -58,7 +58,9 @@ LAG_WIDE         = np.arange(-72, 72.01, 6) * 1e-12
 LAG_FINE_STEP    = 0.25e-12
 ROW_CYCLES       = 3           # ring cycles a lag, with captures 1.5 periods apart
 RESOLVE_GAPS     = np.array([2, 4, 8, 16]) * 1e-12
-ARM_COARSE       = np.arange(-60, 240.1, 60) * 1e-12
+# At ss and 75 MHz the latch still arms for an edge 240 ps after the
+# pulse's planned place, so the coarse arming shifts reach twice as far.
+ARM_COARSE       = np.arange(-120, 480.1, 60) * 1e-12
 ARM_STEP         = 10e-12      # arming bracket left by the bisection
 ARM_GAP          = 20e-12      # past the balance, in the arming sweep
 BISECT_ROUNDS    = 6
