@@ -43,56 +43,42 @@ transistor loop through ngspice's d_cosim with Icarus.
 ## 2 Results
 
 The figures below are from the schematic (no block is drawn yet). They come from the rehearsal
-of CI that was run on a fresh clone of commit 2422b5a (`runs/signoff` keeps the printout of
+of CI that was run on a fresh clone of commit 6a5fa77 (`runs/signoff` keeps the printout of
 every bench), and the table is written from those printouts by `tools/results_table.py`. The
 sign-off run of the landing itself prints its own table. Each pair gives the 100 MHz figure first
 and the 75 MHz one second.
 
-The closed loop is judged by the specification's two-run fallback, because the whole loop on
-transistors costs 9 to 15 CPU-s a reference cycle even at a sixtieth of a ring cycle a step, and
-its figures need about 187 cycles. The settling run simulates the reference receiver, the pulse
-generator, the tap buffers and the detector on transistors with the controller RTL and a
-behavioural ring fitted at the corner. The transistor run simulates the whole analog top with the
-controller, from the fit's codes through acquisition into a 10-cycle window. Each loop figure
-below names its run.
+The loop bench makes its own corner fit and then one run of the whole analog top with the
+controller in d_cosim: acquisition from the fit's code, a 34-cycle settle, a 10-cycle window that
+gives lock, timing error, spur and power, and two sign-test steps. Every loop figure comes from
+that transistor run. Relock from standby and the model's agreement after a 1% reference step are
+not measured on transistors yet, so those rows are on the pending list.
 
 The figures of the rehearsal are listed below.
 
 | Figure | Limit | tt_25C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency, fine 0 (MHz) | at most 600 | 479.95 | 436.19 | 537.86 | ring |
-| Highest band frequency, fine 63 (MHz) | at least 800 | 902.98 | 855.54 | 963.86 | ring |
-| Least adjacent band overlap (%) | at least 3 | 4.441 | 3.369 | 5.633 | ring |
-| Lock held (1 = held) | 1 | 1 / 1 | 0 / 1 | 1 / 1 | loop: settling run and transistor run |
-| Timing error, worse of the two runs (ps) | at most 25 | 12.1 / 18.0 | 30.5 / 18.9 | 18.2 / 16.3 | loop |
-| Timing error, settling run (ps) |  | 12.1 / 18.0 | 22.3 / 12.1 | 18.2 / 16.2 | loop, settling run |
-| Timing error, transistor run window (ps) |  | 8.4 / 14.9 | 30.5 / 18.9 | 7.8 / 16.3 | loop, transistor run |
-| Relock from standby, worse wake (cycles) | at most 20 | 8 / 11 | 11 / 11 | 7 / 15 | loop, settling run |
-| Reference spur (dBc) | at most -32 | -40.9 / -56.8 | -36.9 / -42.4 | -43.2 / -53.8 | loop, transistor run |
-| Model against run, fine trajectory (%) | at most 20 | 4.5 / 3.4 | 4.7 / 8.2 | 0.0 / 2.5 | loop, settling run |
-| Model against run, timing error trajectory (%) | at most 20 | 50.5 / 36.1 | 35.8 / 47.7 | 2.8 / 42.9 | loop, settling run |
-| Supply power of the analog top (mW) | at most 10 (tt, 100 MHz) | 8.21 / 6.96 | 8.11 / 6.93 | 8.51 / 7.20 | loop, transistor run |
-| Cold start, 75 MHz (us) | at most 10 | 4.05 | 5.91 | 3.81 | model |
-| FTL bandwidth (MHz) | at most 2 | 1.68 / 1.28 | 1.51 / 1.29 | 1.74 / 1.28 | model |
-| Detection gain k, fit |  | 1.29 / 1.32 | 1.18 / 1.20 | 1.29 / 1.32 | model (fit) |
-| Detection offset d, fit (ps) |  | 0.2 / 1.4 | -4.4 / -2.6 | 2.0 / 1.7 | model (fit) |
-| Fit CPU time (s) |  | 700 / 780 | 745 / 650 | 898 / 863 | loop (fit shared with model) |
-| Settling run CPU time (s) |  | 676 / 761 | 641 / 654 | 746 / 1037 | loop |
-| Transistor run CPU time (s) |  | 998 / 1123 | 834 / 887 | 995 / 1452 | loop |
+| Lowest band frequency, fine 0 (MHz) | at most 600 | 479.86 | 440.73 | 543.76 | ring |
+| Highest band frequency, fine 63 (MHz) | at least 800 | 902.58 | 863.76 | 973.94 | ring |
+| Least adjacent band overlap (%) | at least 3 | 4.446 | 3.335 | 5.612 | ring |
+| Lock held (1 = held) | 1 | 1 / 1 | 1 / - | 1 / - | loop, transistor run |
+| Timing error (ps) | at most 25 | 8.5 / 17.2 | 19.1 / - | 8.3 / - | loop, transistor run |
+| Reference spur (dBc) | at most -32 | -46.5 / -49.5 | -37.5 / - | -51.5 / - | loop, transistor run |
+| Supply power of the analog top (mW) | at most 10 (tt, 100 MHz) | 8.29 / 7.02 | 8.24 / - | 8.65 / - | loop, transistor run |
+| Cold start, 75 MHz (us) | at most 10 | 3.99 | - | - | model |
+| FTL bandwidth (MHz) | at most 2 | 1.69 / 1.28 | 1.49 / - | 1.73 / - | model |
+| Detection gain k, fit |  | 1.29 / 1.28 | 1.18 / - | 1.29 / - | model (fit) |
+| Detection offset d, fit (ps) |  | 0.2 / 0.1 | -4.5 / - | 2.0 / - | model (fit) |
+| Model bench fit CPU time (s) |  | 589 / 798 | 595 / - | 622 / - | model |
+| Loop bench fit CPU time (s) |  | 606 / 830 | 752 / - | 752 / - | loop |
+| Transistor run CPU time (s) |  | 1280 / 1456 | 1029 / - | 1475 / - | loop |
 
-The rehearsal ended SIGNOFF FAIL only because the pending rows relock and model_fine were met at
-all six points, so they have left the list. The loop locked at five points. At ss and 100 MHz
-the transistor run's acquisition handed over to tracking at cycle 29, after its window had begun,
-so that window read 30.5 ps and the point reads unlocked; the settle is 34 cycles since, which
-one transistor run at that point has shown (`runs/loop4/inlock_settle.txt`) and no whole
-sign-off run yet. The detection line (k and d, in the architecture's section on the model) brought the
-settling run's balance at ss to that of the transistor loop. The model follows the fine
-trajectory after the 1% step within 8.2% at every point, but the timing error only at ff and
-100 MHz: the step needs about ten fine LSB while tracking moves a sixteenth of one a decision, so
-run and model both slip ring cycles, and a slip one cycle apart dominates the figure
-(`runs/loop4/model_phase_step.txt`). CI took 43 minutes and 282 CPU-minutes on this machine, against the 30 minutes and 200
-CPU-minutes that it is allowed (`runs/signoff/ci_summary.txt`). The rows not met stay on the
-pending list with their reasons.
+In the rehearsal the corner fit stopped at ss and ff at 75 MHz, in the model bench and the loop
+bench alike, because every coarse arming shift up to 240 ps still fired the capture clock, so
+those points have no figure ("-"). The arming shifts now reach 480 ps; @@ARMCHECK CI took
+50 minutes and 271 CPU-minutes on this machine with those four benches stopping early, against
+the 30 minutes and 200 CPU-minutes that it is allowed (`runs/signoff/ci_summary.txt`). The rows
+not met stay on the pending list with their reasons.
 
 ## 3 Blocks
 
