@@ -75,7 +75,9 @@ The figures of the rehearsal are listed below.
 
 In the rehearsal the corner fit stopped at ss and ff at 75 MHz, in the model bench and the loop
 bench alike, because every coarse arming shift up to 240 ps still fired the capture clock, so
-those points have no figure ("-"). The arming shifts now reach 480 ps; @@ARMCHECK CI took
+those points have no figure ("-"). The arming shifts now reach 480 ps, and model and loop bench runs at those two points then gave
+cold start 4.05 and 3.60 us, FTL bandwidth 1.26 and 1.29 MHz, lock, timing error 1.6 and 9.9 ps
+and spur -42.4 and -53.5 dBc (`runs/loop5/arm_check.txt`), not yet in one whole sign-off run. CI took
 50 minutes and 271 CPU-minutes on this machine with those four benches stopping early, against
 the 30 minutes and 200 CPU-minutes that it is allowed (`runs/signoff/ci_summary.txt`). The rows
 not met stay on the pending list with their reasons.
