@@ -12,7 +12,7 @@ class CosimError(RuntimeError):
 
 
 def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3,
-            logic_delay=None, inputs=COSIM_INPUTS, outputs=COSIM_OUTPUTS, ring=None):
+            logic_delay=None, inputs=COSIM_INPUTS, outputs=COSIM_OUTPUTS):
     """The d_cosim instance of the controller with its bridges.
 
     Every input reads the analog node of the same name through an adc_bridge.
@@ -31,11 +31,6 @@ def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3
     the compiled logic is named relative to the deck, which must sit beside
     it and be run from its folder.
 
-    ring, for the behavioural ring of the settling run, is a dict of the
-    ring outputs (names, after outputs in the wrapper), their swing (high)
-    and full-swing ramp (edge). They drive their nodes straight from a
-    dac_bridge of their own, since a driver resistance would delay them by
-    the load of each node.
     """
     vvp = Path(vvp).resolve()
     if not vvp.is_file():
@@ -47,9 +42,8 @@ def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3
         raise CosimError("bridge edges and delays must be positive")
 
     half = float(vdd) / 2
-    ring_names = list(ring["names"]) if ring else []
     digital_in = [f"{prefix}_{name}_d" for name in inputs]
-    digital_out = [f"{prefix}_{name}_d" for name in list(outputs) + ring_names]
+    digital_out = [f"{prefix}_{name}_d" for name in outputs]
     driven = [f"{prefix}_{name}_a" for name in outputs]
     lines = [
         f"* {prefix}: controller through d_cosim",
@@ -61,21 +55,11 @@ def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3
         f" delay={logic_delay:g}",
         f"a{prefix}_in [{' '.join(inputs)}] [{' '.join(digital_in)}] {prefix}_adc",
         f"a{prefix}_logic [{' '.join(digital_in)}] [{' '.join(digital_out)}] {prefix}_logic",
-        f"a{prefix}_out [{' '.join(digital_out[:len(outputs)])}] [{' '.join(driven)}]"
+        f"a{prefix}_out [{' '.join(digital_out)}] [{' '.join(driven)}]"
         f" {prefix}_dac",
     ]
     for name, node in zip(outputs, driven):
         lines.append(f"r{prefix}_{name} {node} {name} {driver_ohm:g}")
-    if ring:
-        if not 0 < float(ring["high"]) <= float(vdd) or float(ring["edge"]) <= 0:
-            raise CosimError("ring outputs need a swing within the supply and a positive edge")
-        lines += [
-            f".model {prefix}_ring dac_bridge out_low=0 out_high={float(ring['high']):g}"
-            f" out_undef={float(ring['high']) / 2:g} t_rise={float(ring['edge']):g}"
-            f" t_fall={float(ring['edge']):g}",
-            f"a{prefix}_ring [{' '.join(digital_out[len(outputs):])}] [{' '.join(ring_names)}]"
-            f" {prefix}_ring",
-        ]
     return "\n".join(lines) + "\n"
 
 

@@ -185,7 +185,8 @@ COSIM_TEMPLATE = """\
 module {wrapper} (
     input  logic       ref_clk,
     input  logic       rst_n,
-{div_port}    input  logic       early_a,
+    input  logic       div_clk,
+    input  logic       early_a,
     input  logic       late_a,
     input  logic       early_b,
     input  logic       late_b,
@@ -199,7 +200,7 @@ module {wrapper} (
     output logic [4:0] band,
     output logic [5:0] fine,
     output logic       lock,
-    output logic       lol{extra_ports}
+    output logic       lol
 );
 
     localparam int WRITES = {writes};
@@ -214,7 +215,7 @@ module {wrapper} (
     integer     cycle;
 
     sokil_ctrl ctrl (.*);
-{extra_body}
+
     initial begin
 {script}        cycle = 0;
         trace = $fopen("{trace}", "w");
@@ -269,13 +270,11 @@ endmodule
 
 
 def compile_cosim(run_dir, band, fine, track=True, wtrim=4, window=64, bias_wait=1,
-                  name="sokil_ctrl", oscillator=None):
+                  name="sokil_ctrl"):
     """Compile sokil_ctrl with a wrapper that presets it through its registers.
 
     Returns run_dir/name.vvp. The wrapper has the ports COSIM_INPUTS and
-    COSIM_OUTPUTS, and logs one line a reference cycle to COSIM_TRACE.
-    oscillator, a behavioural ring for the settling run, adds its ports after
-    these, its instance and sources, and makes div_clk internal."""
+    COSIM_OUTPUTS, and logs one line a reference cycle to COSIM_TRACE."""
     checks = [(0 <= int(band) < 32, "band"), (0 <= int(fine) < 64, "fine"),
               (0 <= int(wtrim) < 8, "wtrim"), (24 <= int(window) < 256, "window"),
               (0 <= int(bias_wait) < 256, "bias_wait")]
@@ -294,14 +293,6 @@ def compile_cosim(run_dir, band, fine, track=True, wtrim=4, window=64, bias_wait
         trace.unlink()
     control = 0x01 | 0x04 | 0x80 | (0x08 if track else 0)
     wrapper = run_dir / f"{COSIM_WRAPPER}.sv"
-    div_port = "    input  logic       div_clk,\n"
-    extra_ports, extra_body, extra_sources, includes = "", "", [], []
-    if oscillator is not None:
-        div_port = ""
-        extra_ports = oscillator.ports
-        extra_body = oscillator.body
-        extra_sources = list(oscillator.sources)
-        includes = [f"-I{oscillator.include_dir}"]
     # Registers left at their reset value are not written, so the preset
     # takes as few reference cycles as it can. The bias wait is written after
     # the restart: written before it, a short wait would let the default
@@ -314,14 +305,13 @@ def compile_cosim(run_dir, band, fine, track=True, wtrim=4, window=64, bias_wait
                      for index, (address, value) in enumerate(writes))
     wrapper.write_text(COSIM_TEMPLATE.format(
         wrapper=COSIM_WRAPPER, writes=len(writes), script=script, trace=trace,
-        header=COSIM_HEADER, div_port=div_port, extra_ports=extra_ports,
-        extra_body=extra_body))
+        header=COSIM_HEADER))
 
     vvp = run_dir / f"{name}.vvp"
     if vvp.exists():
         vvp.unlink()
-    code, text = quiet_run([iverilog, "-g2012", *includes, "-s", COSIM_WRAPPER, "-o", vvp,
-                            *RTL_FILES, *extra_sources, wrapper],
+    code, text = quiet_run([iverilog, "-g2012", "-s", COSIM_WRAPPER, "-o", vvp,
+                            *RTL_FILES, wrapper],
                            run_dir / f"{name}.compile.log")
     # any message from iverilog is a failure, warnings included
     if code != 0 or text.strip() or not vvp.is_file():

@@ -62,17 +62,6 @@ class Reference:
         self.points.append((end, phase + self.rate * JUMP_TIME - self.rate * seconds))
         return start
 
-    def retune(self, t, factor):
-        """From the first rising crossing of the sine after t on, the reference
-        runs factor times faster. Returns the crossing."""
-        phase = self.phase_at(t)
-        turns = math.ceil(phase / (2 * math.pi))
-        t0, phase0 = self.points[-1]
-        start = t0 + (2 * math.pi * turns - phase0) / self.rate
-        self.points.append((start, 2 * math.pi * turns))
-        self.rate *= factor
-        return start
-
     def pwl(self, tstop):
         points = self.points + [(tstop, self.phase_at(tstop))]
         return " ".join(f"{t:.6e} {phase:.9e}" for t, phase in points)
