@@ -153,7 +153,7 @@ def corner_frequency(response, f_low, f_high, grid=24, steps=SEARCH_STEPS):
     return math.sqrt(low * high)
 
 
-def fm_response(params, f_mod, amplitude_lsb, seed=1):
+def fm_response(params, f_mod, amplitude_lsb, seed=1, ftl=None):
     """Fine-code fundamental over its drive for reference FM of amplitude_lsb
     fine LSB peak. The FTL is loaded into tracking at the target code, as the
     logic's preset does, and settles before the FM starts."""
@@ -172,14 +172,14 @@ def fm_response(params, f_mod, amplitude_lsb, seed=1):
         return 1 / (params.fref_hz * (1 + depth * math.sin(phase)))
 
     trace = loop.run(params, band, int(round(code)), total, seed=seed, t_ref=t_ref,
-                     tracking=True)
+                     ftl=ftl, tracking=True)
     window = slice(SETTLE_CYCLES + skip, total)
     return fundamental(trace.fine[window], f_mod, params.fref_hz) / amplitude_lsb
 
 
-def ftl_bandwidth(params, amplitude_lsb=1.0, seed=1):
+def ftl_bandwidth(params, amplitude_lsb=1.0, seed=1, ftl=None):
     def response(f_mod):
-        return fm_response(params, f_mod, amplitude_lsb, seed=seed)
+        return fm_response(params, f_mod, amplitude_lsb, seed=seed, ftl=ftl)
     return corner_frequency(response, params.fref_hz * FM_LOW, params.fref_hz * 0.2)
 
 

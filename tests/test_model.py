@@ -309,10 +309,19 @@ def test_first_order_loop_bandwidth_within_ten_percent():
     assert found == pytest.approx(expected, rel=0.1)
 
 
-def test_ftl_bandwidth_stays_under_its_slew_bound():
-    params = Params.nominal(100e6)
+@pytest.mark.parametrize("fref", [75e6, 100e6])
+def test_ftl_bandwidth_near_its_slew_bound(fref):
+    params = Params.nominal(fref)
     found = figures.ftl_bandwidth(params, 1.0)
-    assert found < 1.1 * figures.slew_bound(100e6, 1.0)
+    bound = figures.slew_bound(fref, 1.0)
+    assert 0.6 * bound < found < 1.1 * bound
+
+
+@pytest.mark.parametrize("fref", [75e6, 100e6])
+def test_ftl_bandwidth_halved_rate_falls_below(fref):
+    params = Params.nominal(fref)
+    found = figures.ftl_bandwidth(params, 1.0, ftl=Ftl(frac_bits=5))
+    assert found < 0.6 * figures.slew_bound(fref, 1.0)
 
 
 # ------------------------------------------------------------------------------
