@@ -513,3 +513,51 @@ and run at tt and ss 100 MHz (``runs/loop5``) and is not landed: its second
 wake at tt landed at -70.4 degrees, its preset in tracking did not settle at
 ss, and the 1% step slips ring cycles, so relock, model_fine and
 model_phase are not measured on transistors yet.
+
+7.6 Offset calibration of the detector
+......................................
+
+The calibration nulls each arbiter's offset with injection off, where the
+ring's stage 0 and the shadow's stage 0 are driven by the same nodes (ph3
+and ph7), so the decisions of both arbiters read the mismatch of stage 0,
+stage 1, their buffers and the arbiter together. The systematic part of the
+detection line (d, -4.4 to 2.0 ps at zero shift in the corner fits) is not
+removed by it and is carried by the te row's remaining margin.
+
+Each arbiter gets its own signed delay trim with matched switched-load banks
+on both inputs of its shadow request (sa1n and sa5n for A, sb5n and sb1n for
+B), driven by one code, and fixed half-scale loads on both inputs of the
+ring's request, so that mid-code is balanced and every request still rises
+with the stage-1 crossing. The trim covers at least four sigma of the
+offset at every corner, with a step of at most 0.5 ps at the slow corner,
+from 8 bits or a sub-binary bank; the whole step table is measured, not
+only the step at mid-code. The trims reset to mid-code, are static in lock
+and are held through standby.
+
+During calibration inj_en gates only the drive of the injection pair, so
+the pulse generator still arms samp_clk as in lock, and an edge select from
+the controller makes samp_clk fire on a rising tap1 edge for arbiter A and a
+falling one for B, alternating cycle by cycle. A capture toggle that each
+samp_clk flips tells a new capture from a stale one.
+
+The calibration runs after the band search at the chosen band and fine
+code, and again after every re-band and watchdog restart, but not at wake.
+Each bit takes an odd number of valid decisions of its arbiter within a
+cycle limit, with the watchdog armed. The calibration fails (STATUS.cal_fail)
+only when the final code and its neighbour do not bracket the balance; the
+part then continues with that code. A CTRL.calibrate write is taken in idle
+and lock only: lock clears, the FTL freezes, the codes stay, and the return
+is as after a wake, with a fresh window. CALA and CALB can be read and
+preset like the band and fine codes.
+
+The row detector_offset is judged in lock: after the calibration each
+mismatch sample's neutral point is measured in an injected run at fixed
+codes with reference phase steps of both signs, at the slow corner. To keep
+CI's budget, the bench measures each sample's offset and bit weights in a
+few injection-off cycles (one decision a code is enough in a noiseless run),
+runs the controller's search against them, and confirms the final code and
+its neighbour on transistors; the full transistor search of the worst
+samples is a make target. Drift of the calibrated offset over temperature
+and supply is measured per sample. The findings that shaped this plan are
+in the design review's findings on the calibration plan. None of it is
+built yet.

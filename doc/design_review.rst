@@ -981,3 +981,143 @@ corners. The table keeps each finding with its fix and what covers it now.
      - ``logic`` cases ``reference_loss_in_search``, ``standby_every_state``
        and ``short_stops``; ``short_stops`` also passes on the old watchdog,
        so it guards the rule without reproducing the fault
+
+10 Findings on the detector offset calibration plan
+---------------------------------------------------
+
+A first plan of the offset calibration (a 7-bit trim on one input of each
+shadow request, an arming input from ref_clk, both arbiters trimmed at once
+by successive approximation at cold start, and the residual judged with
+injection off) was read for faults from the specification and the plan only,
+before any of it was built. The findings changed the plan (section 7.6 of
+the architecture). Nothing of the calibration is built yet, so every
+finding is covered by a planned test and stays on the pending list under
+``sokil:spec:detector_offset``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - C1
+     - samp_clk fires on the first tap1 edge after the arm, and only the
+       arbiter of that edge's crossing holds a decision, so with the ring
+       near a whole multiple of the reference one arbiter can go a whole
+       bit without a decision.
+     - High
+     - The arm latch gets an edge select from the controller, which
+       alternates arbiter A and B cycle by cycle, and each bit counts its
+       decisions per arbiter with a cycle limit.
+     - Planned logic cases with the model ring at exactly N times the
+       reference and at a small beat; a transistor capture with each edge
+       select
+   * - C2
+     - A trim on one input of a two-input request makes every request
+       follow that input, not the stage-1 crossing that the detection line
+       was fitted on, flattens the trim where the other input is the later
+       one, and takes the half-scale delay from the arbiters' resolving
+       time.
+     - High
+     - Matched banks on both inputs of each shadow request, driven by one
+       code, and fixed half-scale loads on both ring inputs; the capture
+       margin is measured again at the slow corner at full-scale code.
+     - Planned injection-off step table over every code at every corner
+       (monotonic, no step over the limit) and a refit of k and d at
+       mid-code
+   * - C3
+     - A residual judged with injection off is the condition the search
+       balanced, so it holds only quantisation and cannot fail, while in
+       lock stage 1 sees an injected waveform and the shadow stages' part
+       of the offset (about 10.5 ps of three sigma) may change with it; the
+       row binds at the slow corner, where 2.0 ps of offset is 4.8 ps of TE.
+     - High
+     - After the calibration each sample's neutral point is found in an
+       injected run with reference phase steps of both signs, and the row
+       detector_offset is judged on that at the slow corner.
+     - Planned injected per-sample runs as a make target, with the worst
+       samples at the slow corner in CI
+   * - C4
+     - Calibrating once at the search's start code leaves the offset of
+       the chosen band, the reference in use and later temperature drift
+       (about 1.8 ps from 700 to 600 MHz by scaling with stage delay), and a
+       calibration at wake would break the relock row.
+     - High
+     - The calibration runs after the band search at the chosen codes and
+       again after every re-band and watchdog restart. Drift per sample
+       from -40 C to 125 C and over supply is measured, and a background
+       scheme is planned if it exceeds the budget.
+     - Planned detoffset runs calibrated at one temperature and read at the
+       other; drift slope into the relock sweep of the model
+   * - C5
+     - 7 bits give plus and minus 30 ps at the fast corner and 0.5 ps steps
+       at the slow one only if their delays differ by under 6%; a 0.5 ps
+       step needs about 0.1 fF, under the gate of the smallest switch; a
+       range of three sigma fails about 0.3% of arbiters.
+     - Medium
+     - 8 bits or a redundant sub-binary bank, a range of four sigma or more
+       at one corner, the least step from a weaker node, and whole step
+       tables measured.
+     - Planned step tables at the slow and fast corners through the arbiter
+   * - C6
+     - A majority of 8 can tie; ngspice runs are noiseless, so the majority
+       is never exercised; a bit without decisions is undefined; stale
+       captures of a stopped samp_clk drive the trim to a rail unseen;
+       an offset within half a step of a range end sets cal_fail on a good
+       part.
+     - Medium
+     - An odd count, a capture toggle flipped by each samp_clk, a per-bit
+       cycle limit with the watchdog armed, and cal_fail only when the
+       final code and its neighbour fail to bracket the balance.
+     - Planned logic cases (a tie, no decisions, no captures, a stuck
+       grant, offsets 0.2 step inside and one step outside the range)
+   * - C7
+     - A transistor search of 56 cycles on 30 samples is about 1680
+       reference cycles, far beyond CI's CPU budget.
+     - Medium
+     - In a noiseless run one decision a code is enough. The bench measures
+       each sample's offset and bit weights in a few injection-off cycles,
+       the RTL search runs against them in cocotb, and the final code and
+       its neighbour are confirmed on transistors.
+     - Planned CPU per sample in the printout; the make target's full
+       search must match CI's code within one step
+   * - C8
+     - An arming level re-arms after every clear and fires samp_clk on
+       every tap1 edge, and a NOR adds a gate to the arming path in lock.
+     - Medium
+     - The arm comes from the pulse generator as in lock, and inj_en gates
+       only the drive of the injection pair.
+     - Planned check of one samp_clk a reference cycle at every corner,
+       with the ring phase swept against the arm
+   * - C9
+     - A calibrate write in lock, standby or the search has no defined
+       state for lock, the FTL, the codes or the return, and the trims'
+       reset value is not given.
+     - Medium
+     - The write is taken in idle and lock only; lock clears, the FTL
+       freezes, the codes stay, the return is as after a wake with a fresh
+       window, and both trims reset to mid-code.
+     - Planned logic cases for each state and the reset test
+   * - C10
+     - The sign of the trim is tested only against the model, which shares
+       the RTL's sign convention.
+     - Medium
+     - The convention is stated once, and a transistor run with a load of
+       about 10 ps planted on the ring's request node must move the code by
+       about 20 steps in that direction.
+     - Planned transistor sign test
+   * - C11
+     - Stage 1 of the ring and of the shadow are not driven by the same
+       nodes (only the stage-0 copies share ph3 and ph7), the cold-start
+       time and the offset spread were quoted inconsistently, the systematic
+       part d is not removed by the calibration, and the te row reads
+       before any trim.
+     - Low
+     - Section 7.6 states that the calibration nulls the stage-0 and stage-1
+       mismatch together, holds one cold-start budget, states the TE left
+       for d, and treats the start-up calibration as normal operation, with
+       te also printed at mid-code.
+     - Section 7.6 of the architecture
