@@ -46,7 +46,7 @@ FIRST_PULSE_EDGE = 2           # first pulse two cycles after release, past the 
 ERRORS_QUARTER   = (0.05, -0.05, 0.2, 0.5, -0.5)   # planned, over T/4
 GUESS_BETA       = 0.55
 GUESS_NEUTRAL    = 50e-12
-TAIL_CYCLES      = 10          # ring cycles run after the last pulse
+TAIL_CYCLES      = 9           # ring cycles run after the last pulse, one past the framing pulse
 PROBE_TAIL       = 0.25        # reference cycles run after the first pulse edge
 REF_AMPLITUDE    = 0.4
 REF_SOURCE_OHM   = 50.0
@@ -60,7 +60,9 @@ ROW_CYCLES       = 3           # ring cycles a lag, with captures 1.5 periods ap
 RESOLVE_GAPS     = np.array([2, 4, 8, 16]) * 1e-12
 # At ss and 75 MHz the latch still arms for an edge 240 ps after the
 # pulse's planned place, so the coarse arming shifts reach twice as far.
-ARM_COARSE       = np.arange(-120, 480.1, 60) * 1e-12
+# Their 80 ps step halves to the 10 ps bracket in three rounds, as many as
+# the lags take from their 2 ps steps.
+ARM_COARSE       = np.arange(-120, 520.1, 80) * 1e-12
 ARM_STEP         = 10e-12      # arming bracket left by the bisection
 ARM_GAP          = 20e-12      # past the balance, in the arming sweep
 BISECT_ROUNDS    = 6
@@ -156,17 +158,110 @@ def lane_loads():
 
 
 # ------------------------------------------------------------------------------
+# Analog top as the fit runs it
+# ------------------------------------------------------------------------------
+
+def spice_statements(text):
+    """Statements of a SPICE file, continuation lines joined and comments cut."""
+    statements = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line.strip())
+    return statements
+
+
+def subcircuits(path):
+    """{name: (ports, statements)} of every subcircuit in a netlist."""
+    cells, name = {}, None
+    for statement in spice_statements(Path(path).read_text(errors="replace")):
+        words = statement.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            cells[name] = ([word.lower() for word in words[2:]], [])
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            cells[name][1].append(statement)
+    return cells
+
+
+def is_mosfet(words):
+    return words[0].lower().startswith("x") and len(words) > 5 \
+        and "fet_01v8" in words[5].lower()
+
+
+def input_loads(cells, cell, inputs, depth):
+    """A stand-in for a cell that keeps only what its inputs see. Transistors
+    gated by an input are kept whole when depth is 1, so their drains swing
+    into the gates of the next stage, which then stand alone with drain and
+    source on their bulk. With depth 0 the input gates stand alone."""
+    ports, statements = cells[cell]
+    rails = {ports[-2], ports[-1]}
+    live, kept, gated = set(inputs), [], []
+    mosfets = [statement.split() for statement in statements if is_mosfet(statement.split())]
+    if depth:
+        for words in mosfets:
+            if words[2].lower() in live:
+                kept.append(" ".join(words))
+        live |= {words[1].lower() for words in mosfets if words[2].lower() in inputs} - rails
+    for words in mosfets:
+        gate = words[2].lower()
+        if gate in live and " ".join(words) not in kept:
+            bulk = words[4]
+            gated.append(" ".join([words[0], bulk, words[2], bulk, bulk] + words[5:]))
+    for statement in statements:
+        words = statement.split()
+        if words[0].lower().startswith("c") and len(words) >= 4 \
+                and {words[1].lower(), words[2].lower()} <= live | rails:
+            kept.append(statement)
+    name = f"{cell}_loads"
+    return name, [f".subckt {name} {' '.join(ports)}"] + kept + gated + [f".ends {name}"]
+
+
+def fit_top(env, detector):
+    """The analog top in a file of the work folder, and the name of its cell.
+    The divider is disabled in every fit run, so it stands as the gates on
+    its clock. Without detector, as for the free-running ring, the detector
+    stands as its input gates and their first stages, its outputs open."""
+    cells = subcircuits(env["netlist"])
+    stand_ins = {"div8": input_loads(cells, "div8", {"clk"}, 0)}
+    if not detector:
+        stand_ins["detector"] = input_loads(cells, "detector",
+                                            {"sh1", "sh5", "tap1", "tap5", "inj_p"}, 1)
+    name = "sokil_fit" if detector else "sokil_ring"
+    ports, statements = subcircuits(TOP)["sokil"]
+    lines = [line for _, cell_lines in stand_ins.values() for line in cell_lines]
+    lines.append(f".subckt {name} {' '.join(ports)}")
+    for statement in statements:
+        words = statement.split()
+        if words[0].lower().startswith("x") and words[-1].lower() in stand_ins:
+            words[-1] = stand_ins[words[-1].lower()][0]
+        lines.append(" ".join(words))
+    lines.append(f".ends {name}")
+    path = env["work"] / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path, name
+
+
+# ------------------------------------------------------------------------------
 # Analog top decks
 # ------------------------------------------------------------------------------
 
 def top_deck(env, path, title, codes, inj_en, wake, phase_points, tstop, tmax, trtol, saves,
-             waves):
+             waves, detector=True):
     """The analog top with codes [(t, band, fine)], inj_en and wake [(t, bit)]
     and the reference phase program [(t, radians)]. The run starts in standby,
     so the operating point holds the stopped ring and wake releases it."""
     vdd = env["vdd"]
+    top_file, top_name = fit_top(env, detector)
     lines = [f"* {title}", f".include {env['header']}", f".include {env['netlist']}",
-             f".include {TOP}", "",
+             f".include {top_file}", "",
              f"vsupply vdd 0 {vdd}", "vground vss 0 0", f"vlane vdd_lane 0 {vdd}", "",
              "* crystal reference with a programmed phase",
              f"vphase phase 0 {pwl(phase_points)}",
@@ -183,21 +278,22 @@ def top_deck(env, path, title, codes, inj_en, wake, phase_points, tstop, tmax, t
     for name, level in (("en_bias", 1), ("en_div", 0),
                         ("wtrim0", trim[0]), ("wtrim1", trim[1]), ("wtrim2", trim[2])):
         lines += driver(name, [(0.0, vdd * level)])
-    lines += ["cclk_logic ref_clk vss 20f", "cdiv_logic div_clk vss 10f"]
-    lines += [f"cgrant_{name} {name} vss 5f" for name in
-              ("early_a", "late_a", "early_b", "late_b", "level")]
+    lines += ["cclk_logic ref_clk vss 20f"]
+    if detector:
+        lines += [f"cgrant_{name} {name} vss 5f" for name in
+                  ("early_a", "late_a", "early_b", "late_b", "level")]
     lines += ["",
               "xip ref_pad out0 out1 out2 out3 out4 out5 out6 out7",
               "+ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5",
               "+ wtrim0 wtrim1 wtrim2 en_bias wake en_div inj_en ref_clk",
-              "+ early_a late_a early_b late_b level div_clk vdd vss sokil", ""]
+              f"+ early_a late_a early_b late_b level div_clk vdd vss {top_name}", ""]
     lines += lane_loads()
     lines += [""] + control_block(saves, waves, tstop, tmax, trtol)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 TUNING_SAVES = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.ph1)", "v(xip.sh1)", "v(xip.vring)",
-                "v(xip.tap1)", "v(xip.xdet.shtap1)"]
+                "v(xip.tap1)"]
 
 
 def ring_edges(data):
@@ -237,7 +333,6 @@ def window_point(name, data, vdd, band, fine, chosen, residual_limit):
         raise BenchError(f"{name}: band {band} fine {fine} edges stray {residual:.3g} s"
                          " from a line, so the ring has not settled")
     taps = measure.crossings(t, data["v(xip.tap1)"], vdd / 2)
-    shadows = measure.crossings(t, data["v(xip.xdet.shtap1)"], vdd / 2)
     window = (t >= chosen[0]) & (t <= chosen[-1])
     vring = float(np.mean(data["v(xip.vring)"][window]))
     top = float(np.max(data["v(xip.ph0)"][window]))
@@ -254,20 +349,17 @@ def window_point(name, data, vdd, band, fine, chosen, residual_limit):
         node = nodes[nodes > edge - period_fit / 4][:1]
         shadow_node = shadow_nodes[shadow_nodes > edge - period_fit / 4][:1]
         tap = taps[taps > edge][:1]
-        shadow = shadows[shadows > edge - period_fit / 4][:1]
-        if node.size and shadow_node.size and tap.size and shadow.size:
-            skews.append((shadow_node[0] - node[0], shadow[0] - tap[0], tap[0] - edge,
-                          node[0] - edge))
+        if node.size and shadow_node.size and tap.size:
+            skews.append((shadow_node[0] - node[0], tap[0] - edge, node[0] - edge))
     if not skews:
-        raise BenchError(f"{name}: no shadow and tap edges in band {band} fine {fine}")
+        raise BenchError(f"{name}: no shadow node and tap edges in band {band} fine {fine}")
     skews = np.array(skews)
     return {"band": band, "fine": fine, "frequency_hz": 1 / period_fit,
             "vring_v": vring, "top_v": top,
             "rise_s": float(np.mean(rises)) / 0.6 if rises else float("nan"),
             "shadow_skew_s": float(np.mean(skews[:, 0])),
-            "shadow_tap_skew_s": float(np.mean(skews[:, 1])),
-            "tap_delay_s": float(np.mean(skews[:, 2])),
-            "node_delay_s": float(np.mean(skews[:, 3]))}
+            "tap_delay_s": float(np.mean(skews[:, 1])),
+            "node_delay_s": float(np.mean(skews[:, 2]))}
 
 
 def segment_points(name, data, vdd, segments, starts, tstop, period_guess, settle,
@@ -300,7 +392,7 @@ def tuning_run(env, name, segments, measured_cycles, period_guess, margin, resid
     # the ring at once.
     top_deck(env, deck, f"model bench {name}, {env['corner']}", codes, [(0.0, 0)],
              [(0.0, 0), (RELEASE_S, 1)], [(0.0, math.pi)], tstop, min(period_guess) / steps,
-             trtol, TUNING_SAVES, f"{name}.txt")
+             trtol, TUNING_SAVES, f"{name}.txt", detector=False)
     cpu = spice.run(deck, tstop=tstop, record=f"{name}.txt")
     data = measure.read_wrdata(env["work"] / f"{name}.txt")
     return segment_points(name, data, env["vdd"], segments, starts, tstop, period_guess,
@@ -341,11 +433,11 @@ def coarse_band(env, nominal):
 # Injection runs
 # ------------------------------------------------------------------------------
 
-def inject_deck(env, name, codes, period, shifts, tstop):
+def inject_deck(env, name, codes, period, shifts, tstop, detector=True):
     """The top at codes [(t, band, fine)], released at once, with injection
     from the first pulse edge on for as many edges as there are shifts, each
     reference edge moved by its shift. The reference starts low, so the wake
-    latch is open."""
+    latch is open. Without detector only the ring and the pulse are saved."""
     fref = env["fref"]
     t_ref = 1 / fref
     first = (FIRST_PULSE_EDGE + 0.5) * t_ref
@@ -358,25 +450,27 @@ def inject_deck(env, name, codes, period, shifts, tstop):
         phase += [(edge - 0.75 * t_ref, level), (edge - 0.25 * t_ref, target)]
         level = target
     deck = env["work"] / f"{name}.sp"
-    saves = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)", "v(xip.samp_clk)",
-             "v(early_a)", "v(late_a)", "v(early_b)", "v(late_b)", "v(level)",
-             "v(xip.tap1)", "v(xip.tap5)", "v(xip.xdet.shtap1)", "v(xip.xdet.shtap5)",
-             "v(xip.xdet.gae)", "v(xip.xdet.gal)", "v(xip.xdet.gbe)", "v(xip.xdet.gbl)",
-             "v(xip.run)"]
+    saves = ["v(xip.ph0)", "v(xip.ph4)", "v(xip.inj_p)", "v(xip.run)"]
+    if detector:
+        saves += ["v(xip.samp_clk)", "v(early_a)", "v(late_a)", "v(early_b)", "v(late_b)",
+                  "v(level)", "v(xip.tap1)", "v(xip.tap5)", "v(xip.xdet.shtap1)",
+                  "v(xip.xdet.shtap5)", "v(xip.xdet.gae)", "v(xip.xdet.gal)",
+                  "v(xip.xdet.gbe)", "v(xip.xdet.gbl)"]
     top_deck(env, deck, f"model bench {name}, {env['corner']}", codes, inj_en,
              [(0.0, 0), (RELEASE_S, 1)], phase, tstop, period / INJECT_STEPS, INJECT_TRTOL,
-             saves, f"{name}.txt")
+             saves, f"{name}.txt", detector)
     return deck
 
 
 def probe_run(env, band, fine, period):
     """Free run up to the first pulse: the ring's edge line, the pulse delay
     and the release lead. The injection run repeats this run up to its first
-    pulse."""
+    pulse with the whole detector, whose back end moves no ring edge."""
     t_ref = 1 / env["fref"]
     first = (FIRST_PULSE_EDGE + 0.5) * t_ref
     tstop = first + PROBE_TAIL * t_ref
-    deck = inject_deck(env, "inject_probe", [(0.0, band, fine)], period, [0.0], tstop)
+    deck = inject_deck(env, "inject_probe", [(0.0, band, fine)], period, [0.0], tstop,
+                       detector=False)
     cpu = spice.run(deck, tstop=tstop, record="inject_probe.txt")
     data = measure.read_wrdata(env["work"] / "inject_probe.txt")
     pulses = measure.pulse_centers(data["time"], data["v(xip.inj_p)"], env["vdd"] / 2)
