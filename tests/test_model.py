@@ -560,3 +560,69 @@ def test_fine_run_keeps_a_code_near_mid_scale(monkeypatch):
     band, code, *_ = fit_bench.fine_runs(env, Params.nominal(env["fref"]), 4)
     assert band == 4
     assert code == pytest.approx(40.0, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Fit tops
+# ------------------------------------------------------------------------------
+
+CHAIN = """
+.subckt chain in out vdd vss
+xn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first
+xp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out mid s2  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ $ stacked
+xn3 z   out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cmid mid vss 2f
+cout out vss 3f
+.ends chain
+"""
+
+
+def _loads(tmp_path, depth):
+    path = tmp_path / "chain.spice"
+    path.write_text(CHAIN)
+    name, lines = fit_bench.input_loads(fit_bench.subcircuits(path), "chain", {"in"}, depth)
+    return name, [line.split() for line in lines]
+
+
+def test_input_loads_keep_the_first_stage_and_stand_the_next_gates_alone(tmp_path):
+    name, lines = _loads(tmp_path, 1)
+    assert name == "chain_loads"
+    assert lines[0] == [".subckt", "chain_loads", "in", "out", "vdd", "vss"]
+    devices = {words[0]: words[1:5] for words in lines[1:-1]}
+    assert devices == {"xn1": ["mid", "in", "vss", "vss"], "xp1": ["mid", "in", "vdd", "vdd"],
+                       "cmid": ["mid", "vss", "2f"], "xn2": ["vss", "mid", "vss", "vss"]}
+    xn2 = next(words for words in lines if words[0] == "xn2")
+    assert xn2[5:] == ["sky130_fd_pr__nfet_01v8", "w=1", "l=0.15", "ad=0.29", "as=0.29",
+                       "pd=2.58", "ps=2.58"]
+
+
+def test_input_loads_at_depth_zero_hold_only_the_input_gates(tmp_path):
+    _, lines = _loads(tmp_path, 0)
+    devices = {words[0]: words[1:5] for words in lines[1:-1]}
+    assert devices == {"xn1": ["vss", "in", "vss", "vss"], "xp1": ["vdd", "in", "vdd", "vdd"]}
+
+
+@pytest.mark.parametrize("detector", [True, False])
+def test_fit_top_changes_only_the_divider_and_the_detector(tmp_path, detector):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((fit_bench.ROOT / "cells" / f"{cell}.spice").read_text()
+                                 for cell in ("detector", "div8")))
+    path, name = fit_bench.fit_top({"netlist": netlist, "work": tmp_path}, detector)
+    cells = fit_bench.subcircuits(path)
+    assert name == ("sokil_fit" if detector else "sokil_ring")
+    ports, statements = fit_bench.subcircuits(fit_bench.TOP)["sokil"]
+    fitted_ports, fitted = cells[name]
+    assert fitted_ports == ports
+    cell_of = {"xdet": "detector" if detector else "detector_loads", "xdiv": "div8_loads"}
+    for original, line in zip(statements, fitted, strict=True):
+        words, new = original.split(), line.split()
+        if words[0] in cell_of:
+            assert new == words[:-1] + [cell_of[words[0]]]
+        else:
+            assert new == words
+    assert ("detector_loads" in cells) is not detector
+    gates = [line.split() for line in cells["div8_loads"][1]]
+    assert gates and all(words[2] == "clk" and words[1] == words[3] == words[4]
+                         for words in gates)
