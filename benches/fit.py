@@ -205,6 +205,13 @@ def input_loads(cells, cell, inputs, depth):
     rails = {ports[-2], ports[-1]}
     live, kept, gated = set(inputs), [], []
     mosfets = [statement.split() for statement in statements if is_mosfet(statement.split())]
+
+    # An input that reaches its gates through a wire resistance, as in an
+    # extracted netlist, would lose its load here, so it stops the fit.
+    bare = sorted(set(inputs) - {words[2].lower() for words in mosfets})
+    if bare:
+        raise BenchError(f"{cell}: no transistor gated directly by {', '.join(bare)},"
+                         " so its stand-in would drop that load")
     if depth:
         for words in mosfets:
             if words[2].lower() in live:

@@ -604,6 +604,14 @@ def test_input_loads_at_depth_zero_hold_only_the_input_gates(tmp_path):
     assert devices == {"xn1": ["vss", "in", "vss", "vss"], "xp1": ["vdd", "in", "vdd", "vdd"]}
 
 
+def test_input_loads_stop_on_an_input_without_a_gate(tmp_path):
+    path = tmp_path / "chain.spice"
+    wired = CHAIN.replace("mid in  ", "mid in_gate ")
+    path.write_text(wired.replace("cmid", "rin in in_gate 10\ncmid"))
+    with pytest.raises(fit_bench.BenchError, match="gated directly by in"):
+        fit_bench.input_loads(fit_bench.subcircuits(path), "chain", {"in"}, 1)
+
+
 @pytest.mark.parametrize("detector", [True, False])
 def test_fit_top_changes_only_the_divider_and_the_detector(tmp_path, detector):
     netlist = tmp_path / "cells.spice"
