@@ -201,6 +201,8 @@ def input_loads(cells, cell, inputs, depth):
     gated by an input are kept whole when depth is 1, so their drains swing
     into the gates of the next stage, which then stand alone with drain and
     source on their bulk. With depth 0 the input gates stand alone."""
+    if cell not in cells:
+        raise BenchError(f"the netlist holds no cell {cell}")
     ports, statements = cells[cell]
     rails = {ports[-2], ports[-1]}
     live, kept, gated = set(inputs), [], []
@@ -242,7 +244,10 @@ def fit_top(env, detector):
         stand_ins["detector"] = input_loads(cells, "detector",
                                             {"sh1", "sh5", "tap1", "tap5", "inj_p"}, 1)
     name = "sokil_fit" if detector else "sokil_ring"
-    ports, statements = subcircuits(TOP)["sokil"]
+    top = subcircuits(TOP)
+    if "sokil" not in top:
+        raise BenchError(f"{TOP} holds no cell sokil")
+    ports, statements = top["sokil"]
     lines = [line for _, cell_lines in stand_ins.values() for line in cell_lines]
     lines.append(f".subckt {name} {' '.join(ports)}")
     for statement in statements:
