@@ -501,9 +501,11 @@ point. With six points, twelve fits (model and loop bench each make their
 own) and three ring runs, CI is about 190 CPU-minutes.
 
 What is built. The fit moved to its own module, which the model and loop
-benches each call in their own run, and the store is gone; the fit costs
-480 to 830 CPU-s a point, because the probe and the injection run alone
-take about 185 CPU-s (``runs/model/fit_cheap.txt``). The loop bench makes one
+benches each call in their own run, and the store is gone. The fit costs
+about 410 to 490 CPU-s a point (model bench runs at tt 100, ss 75 and ff
+100 MHz on a loaded machine, ``runs/model/fit_cost.txt``): its tuning runs
+and probe see the detector as its input loads and the divider as the gates
+on its clock, and the injection run alone still takes 180 to 200 CPU-s. The loop bench makes one
 transistor run a point, the earlier one: acquisition from the fit's code, a
 34-cycle settle, a 10-cycle window and two sign-test steps of 20 degrees,
 which gives lock, te, spur and power, with beta and the neutral point fitted
