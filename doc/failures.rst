@@ -439,3 +439,23 @@ which keeps the FTL bandwidth under 2 MHz, and a wider pulse trim moves
 strength from the late side to the early side instead of adding to it
 (``runs/model/gear.txt``). The injection must become about 1.4 times stronger
 on both sides, which is on the pending list.
+
+24 An offset trim of load banks on the request inputs
+-----------------------------------------------------
+
+A design study of the detector's offset trim put switched load banks on both
+inputs of each shadow request and a balancing copy on the ring's requests
+(``runs/detector/trim_study.txt``, schematic, not applied). It met neither
+its range nor its capture margin.
+
+Cause. The request nodes move 5 to 7.5 ps per fF, so the smallest switch
+alone is worth 6 to 9 ps at the slow corner, and steps of 0.5 ps need pairs
+of elements whose difference is the step. The pairs carry a large base load,
+which delays every request by 135 to 175 ps at mid-code and leaves samp_clk,
+launched from tap1, ahead of the grants at every code. The delay flattens
+under load, so the range fell short at tt and ff (-46.5 to +26.4 ps at tt)
+and the fine bits lost most of their weight near the balance.
+
+Fix. Not built. The next attempt trims with little base load: fine bits on a
+node where load matters less, or a change of the request inverters' drive
+rather than their load, with a capture delay that follows the request.
