@@ -80,3 +80,23 @@ def control(saves, record, tstop, max_step, xtrtol):
         "quit",
         ".endc",
     ]
+
+
+def session_control(saves, xtrtol):
+    """The settings of a deck run as a paused session: the transient and
+    the records come from the session's own commands."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "option method=trap gminsteps=0",
+        f"set xtrtol={xtrtol}",
+        f"save {' '.join(saves)}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        ".endc",
+    ]
+
+
+def tran_command(max_step, tstop):
+    return f"tran {max_step / 4:.4g} {tstop:.6g} 0 {max_step:.4g}"

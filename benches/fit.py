@@ -190,7 +190,8 @@ def top_deck(env, path, title, codes, inj_en, wake, phase_points, tstop, tmax, t
               "xip ref_pad out0 out1 out2 out3 out4 out5 out6 out7",
               "+ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5",
               "+ wtrim0 wtrim1 wtrim2 en_bias wake en_div inj_en ref_clk",
-              "+ early_a late_a early_b late_b level div_clk vdd vss sokil", ""]
+              "+ early_a late_a early_b late_b level div_clk vdd vdd vdd vdd vdd vdd vss sokil",
+              ""]
     lines += lane_loads()
     lines += [""] + control_block(saves, waves, tstop, tmax, trtol)
     Path(path).write_text("\n".join(lines) + "\n")

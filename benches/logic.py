@@ -174,6 +174,26 @@ COSIM_OUTPUTS = (["en_bias", "wake", "en_div", "inj_en"]
                  + [f"fine{bit}" for bit in (5, 4, 3, 2, 1, 0)]
                  + ["lock", "lol"])
 
+FTL_TRACE     = "ftl_trace.txt"
+FTL_HEADER    = "# cycle acc sd_error"
+
+# The FTL's integrator and sigma-delta error, read through the hierarchy at
+# each falling edge of ref_clk, before the edge that takes the last decision.
+FTL_TEMPLATE = """
+    integer ftl_trace;
+    initial begin
+        ftl_trace = $fopen("{trace}", "w");
+        $fdisplay(ftl_trace, "{header}");
+        $fflush(ftl_trace);
+    end
+
+    always @(negedge ref_clk)
+        if (rst_n) begin
+            $fdisplay(ftl_trace, "%0d %0d %0d", cycle, ctrl.ftl.acc, ctrl.ftl.sd_error);
+            $fflush(ftl_trace);
+        end
+"""
+
 # The wrapper is bench code. Its APB master writes the preset, two cycles a
 # register, restarts the sequencer from it before the default bias wait
 # ends, and then keeps STATUS on prdata for the trace
@@ -264,17 +284,18 @@ module {wrapper} (
                       inj_en, wake, prdata[7:4], lock, lol, prdata[2], prdata[3]);
             $fflush(trace);
         end
-
+{extra_body}
 endmodule
 """
 
 
 def compile_cosim(run_dir, band, fine, track=True, wtrim=4, window=64, bias_wait=1,
-                  name="sokil_ctrl"):
+                  name="sokil_ctrl", ftl_trace=False):
     """Compile sokil_ctrl with a wrapper that presets it through its registers.
 
     Returns run_dir/name.vvp. The wrapper has the ports COSIM_INPUTS and
-    COSIM_OUTPUTS, and logs one line a reference cycle to COSIM_TRACE."""
+    COSIM_OUTPUTS, and logs one line a reference cycle to COSIM_TRACE, and
+    with ftl_trace the FTL integrator to FTL_TRACE."""
     checks = [(0 <= int(band) < 32, "band"), (0 <= int(fine) < 64, "fine"),
               (0 <= int(wtrim) < 8, "wtrim"), (24 <= int(window) < 256, "window"),
               (0 <= int(bias_wait) < 256, "bias_wait")]
@@ -293,6 +314,12 @@ def compile_cosim(run_dir, band, fine, track=True, wtrim=4, window=64, bias_wait
         trace.unlink()
     control = 0x01 | 0x04 | 0x80 | (0x08 if track else 0)
     wrapper = run_dir / f"{COSIM_WRAPPER}.sv"
+    extra_body = ""
+    if ftl_trace:
+        ftl_path = run_dir / FTL_TRACE
+        if ftl_path.exists():
+            ftl_path.unlink()
+        extra_body = FTL_TEMPLATE.format(trace=ftl_path, header=FTL_HEADER)
     # Registers left at their reset value are not written, so the preset
     # takes as few reference cycles as it can. The bias wait is written after
     # the restart: written before it, a short wait would let the default
@@ -305,7 +332,7 @@ def compile_cosim(run_dir, band, fine, track=True, wtrim=4, window=64, bias_wait
                      for index, (address, value) in enumerate(writes))
     wrapper.write_text(COSIM_TEMPLATE.format(
         wrapper=COSIM_WRAPPER, writes=len(writes), script=script, trace=trace,
-        header=COSIM_HEADER))
+        header=COSIM_HEADER, extra_body=extra_body))
 
     vvp = run_dir / f"{name}.vvp"
     if vvp.exists():
@@ -322,6 +349,29 @@ def compile_cosim(run_dir, band, fine, track=True, wtrim=4, window=64, bias_wait
 TRACE_LINE = re.compile(r"^(\d+) (\d+\.\d{3})" + r" ([01])" * 5 + r" (\d+) (\d+) ([01]) ([01])"
                         r" (\d+)" + r" ([01])" * 4 + r"$")
 TRACE_COLUMNS = COSIM_HEADER[2:].split()
+
+
+FTL_LINE = re.compile(r"^(\d+) (\d+) (\d+)$")
+
+
+def read_ftl_trace(run_dir):
+    """The FTL trace as a dict of lists, keyed by cycle, acc and sd_error."""
+    path = Path(run_dir) / FTL_TRACE
+    if not path.is_file():
+        raise LogicError(f"missing trace {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != FTL_HEADER:
+        raise LogicError(f"{path} does not start with its header")
+    columns = {"cycle": [], "acc": [], "sd_error": []}
+    for number, line in enumerate(lines[1:], start=2):
+        match = FTL_LINE.match(line)
+        if match is None:
+            raise LogicError(f"{path}:{number}: unparsed line {line!r}")
+        for name, value in zip(columns, match.groups()):
+            columns[name].append(int(value))
+    if not columns["cycle"]:
+        raise LogicError(f"{path} holds no cycles")
+    return columns
 
 
 def read_cosim_trace(run_dir):

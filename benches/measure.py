@@ -391,6 +391,56 @@ def timing_errors(edge_times, pulse_times, ratio=8, skip=2, beta=None, c=None,
     }
 
 
+def injected_edges(edge_times, pulse_times, t_ref, ratio=8, skip=2):
+    """Held edge of each pulse before and after its injection, t_pre and t_post.
+
+    Unlike timing_errors, every pulse stands alone, so the ring may stop and
+    start between pulses. The held edge is the one nearest the pulse, and
+    t_pre is extrapolated to it from the ratio - skip edges before it,
+    t_post from the edges skip to ratio - 1 after it. After a release,
+    only the edges from skip ring periods after the releasing pulse count
+    (at least three), which leaves out the release's long first period.
+    Either is NaN where its edges are missing, as after the last pulse
+    before a stop.
+    """
+    edges = np.asarray(edge_times, dtype=float)
+    pulses = _vector("pulse_times", pulse_times, 1)
+    t_ref = _scalar("t_ref", t_ref, positive=True)
+    ratio = _integer("ratio", ratio, 2)
+    skip = _integer("skip", skip, 0)
+    if skip > ratio - 2:
+        raise ValueError(f"injected_edges: skip {skip} leaves fewer than two "
+                         f"free-running edges of {ratio}")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("injected_edges: edge_times must be 1-D and finite")
+    if edges.size > 1:
+        _increasing("edge_times", edges)
+    t_pre = np.full(pulses.size, np.nan)
+    t_post = np.full(pulses.size, np.nan)
+    if edges.size < ratio:
+        return t_pre, t_post
+
+    # A held edge lies within about half a ring period of its pulse, and the
+    # ring runs through a pulse whose held edge is found.
+    period = t_ref / ratio
+    anchor = _nearest_edges(edges, pulses)
+    held = np.abs(edges[anchor] - pulses) <= 0.6 * period
+    for slot, (index, pulse) in enumerate(zip(anchor, pulses)):
+        if not held[slot]:
+            continue
+        before = np.arange(max(index - ratio + skip, 0), index)
+        previous = slot > 0 and pulse - pulses[slot - 1] < 1.5 * t_ref
+        if not (previous and held[slot - 1]):
+            start = pulses[slot - 1] if previous else pulse - t_ref
+            before = before[edges[before] > start + (skip - 0.5) * period]
+        if before.size >= 3 and edges[before[0]] > pulse - 1.5 * t_ref:
+            t_pre[slot] = _line_at(edges, before, index)
+        after = np.arange(index + skip, index + ratio)
+        if after[-1] < edges.size and edges[after[-1]] < pulse + 1.25 * t_ref:
+            t_post[slot] = _line_at(edges, after, index)
+    return t_pre, t_post
+
+
 def lock_verdict(e, count, ratio=8, window=32, limit=25e-12):
     """Worst |e|, its index into e and the lock flag over the last window cycles."""
     e = _vector("e", e, 1)

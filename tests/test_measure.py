@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import measure
+
 from benches.measure import (_nearest_edges, band_overlaps, crossings, frequency,
                              lock_verdict, mean_power, pulse_centers, read_wrdata,
                              relock_cycles, settled_window, settling_cycle, spur_dbc,
@@ -726,3 +728,33 @@ def test_mean_power_bad_input_raises(sign, vdd, t0, t1):
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(ValueError):
         mean_power(t, np.full(11, sign * 2e-3), vdd, t0, t1)
+
+
+# ------------------------------------------------------------------------------
+# injected_edges
+# ------------------------------------------------------------------------------
+
+def test_injected_edges_across_a_stop():
+    # Two running stretches, each released by its first pulse. Every pulse
+    # leaves its held edge 20 ps late, and the ring runs 1 ps a cycle slow.
+    t_ref, ratio, after = 10e-9, 8, 20e-12
+    period = t_ref / ratio + 1e-12 / ratio
+    pulses = np.array([1, 2, 3, 4, 8, 9, 10]) * t_ref
+    edges = []
+    for first, last in ((0, 3), (4, 6)):
+        edges += list(pulses[first] + after + np.arange(1, ratio) * period)
+        for n in range(first + 1, last):
+            edges += list(pulses[n] + after + np.arange(ratio) * period)
+        edges += list(pulses[last] + after + np.arange(3) * period)
+    pre, post = measure.injected_edges(np.array(edges), pulses, t_ref, ratio=ratio)
+    stretch_pre = ~np.isin(np.arange(pulses.size), (0, 4))
+    np.testing.assert_allclose((pre - pulses)[stretch_pre], after + 1e-12, atol=1e-16)
+    assert np.all(np.isnan(pre[~stretch_pre]))
+    stretch_post = ~np.isin(np.arange(pulses.size), (0, 3, 4, 6))
+    np.testing.assert_allclose((post - pulses)[stretch_post], after, atol=1e-16)
+    assert np.all(np.isnan(post[~stretch_post]))
+
+
+def test_injected_edges_stopped_ring():
+    pre, post = measure.injected_edges(np.array([]), np.array([1e-8, 2e-8]), 1e-8)
+    assert np.all(np.isnan(pre)) and np.all(np.isnan(post))
