@@ -4,6 +4,7 @@
 
 import json
 import math
+import resource
 import sys
 from pathlib import Path
 
@@ -1083,7 +1084,7 @@ def analyse(env, work, marks, params):
 def run(env, band, fine, params, wtrim):
     """One transistor run from the fit's codes in acquisition, paused to aim
     each step on its own state. Returns the figures, named tran_*, the
-    failed checks and the CPU seconds of ngspice."""
+    failed checks and the CPU seconds of ngspice and of the pauses."""
     work = Path(env["work"]) / "inlock"
     work.mkdir(parents=True, exist_ok=True)
     t_ref = 1.0 / env["fref"]
@@ -1096,6 +1097,7 @@ def run(env, band, fine, params, wtrim):
 
     session = spice.Session(deck, cosim.tran_command(max_step, schedule_end(env["fref"])))
     stimulus = Stimulus(env["fref"], session)
+    own = resource.getrusage(resource.RUSAGE_SELF)
     try:
         marks = drive(env, session, stimulus, params, work)
         marks["events"] = stimulus.events
@@ -1105,11 +1107,14 @@ def run(env, band, fine, params, wtrim):
     except BaseException:
         session.abort()
         raise
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    pause_cpu = used.ru_utime + used.ru_stime - own.ru_utime - own.ru_stime
     print(f"tran_run_cpu_s = {cpu:.1f}", flush=True)
+    print(f"tran_pause_cpu_s = {pause_cpu:.1f}", flush=True)
 
     values, failures = analyse(env, work, marks, params)
     cycles = marks["end"] / t_ref
     values["cycles"] = int(round(cycles))
-    values["cpu_s"] = cpu
-    values["cpu_per_cycle_s"] = cpu / cycles
-    return {f"tran_{name}": value for name, value in values.items()}, failures, cpu
+    values["cpu_s"] = cpu + pause_cpu
+    values["cpu_per_cycle_s"] = (cpu + pause_cpu) / cycles
+    return {f"tran_{name}": value for name, value in values.items()}, failures, cpu + pause_cpu
