@@ -46,6 +46,12 @@ NEUTRAL_EXTRA   = 2                  # steps added for a side short of pulses
 NEUTRAL_SPAN    = 60e-12             # |t_pre - tp - c| of the pulses fitted
 NEUTRAL_SIDE    = 3                  # least pulses on each side of c
 
+# The receiver's coupling lets the first pulse after a reference step move
+# only part of the step (0.85 to 0.87 at tt 100 MHz), and the rest follows
+# over the next cycles. The part is measured on the run's own neutral-point
+# steps and the wake steps are scaled by it.
+RESPONSE_RANGE  = (0.6, 1.05)
+
 PIN_PHASE       = 0.33               # pins move a third of a cycle after a rising crossing
 STANDBY_SIT     = 1.5                # cycles from the ring's stop to the pin's fall
 STOP_WAIT       = 7                  # cycles after the pin rises for the ring to stop
@@ -499,6 +505,27 @@ def aim_delay(edges, previous_pulse, pulse, target, t_ref):
     return delay
 
 
+def pulse_response(pulses, steps, t_ref):
+    """Mean part of each reference step that the first pulse after it moved,
+    from the pulse spacing across the step. steps hold the time and the
+    delay of each step."""
+    pulses = np.asarray(pulses, dtype=float)
+    parts = []
+    for step in steps:
+        after = np.flatnonzero(pulses > step["time"])
+        if after.size == 0 or after[0] == 0 or abs(step["delay"]) < 5e-12:
+            continue
+        moved = pulses[after[0]] - pulses[after[0] - 1] - t_ref
+        parts.append(moved / step["delay"])
+    if not parts:
+        raise RunError("no reference step to measure the pulse's response on")
+    part = float(np.mean(parts))
+    if not RESPONSE_RANGE[0] <= part <= RESPONSE_RANGE[1]:
+        raise RunError(f"the first pulse moved {part:.3f} of the reference steps, outside "
+                       f"{RESPONSE_RANGE[0]} to {RESPONSE_RANGE[1]}")
+    return part
+
+
 def steady_period(edges, pulses, before, t_ref, cycles=3):
     """Free-running period of the ring in the last cycles before a time:
     the median period of the edges that no pulse has just moved."""
@@ -729,6 +756,8 @@ def drive(env, session, stimulus, params, work):
             sides.append(1 if above < below else -1)
     marks["neutral_online_ps"] = c_guess * 1e12
     marks["neutral_online_fitted"] = int(neutral is not None)
+    response = pulse_response(seen.pulses, marks["steps"], t_ref)
+    marks["pulse_response"] = response
 
     # two standby periods, each woken into an aimed phase error
     for index, target_deg in enumerate(WAKE_DEG):
@@ -784,7 +813,7 @@ def drive(env, session, stimulus, params, work):
         edges = predict_edges(seen.edges[rising], releasing, pulse + t_out, steady)
         target = c_guess + target_deg / 360.0 * t_out
         delay = aim_delay(edges, releasing, pulse, target, t_ref)
-        delay = (delay + t_out / 2) % t_out - t_out / 2
+        delay = ((delay + t_out / 2) % t_out - t_out / 2) / response
         stimulus.delay(trough, delay, seen.now)
         marks[f"release{index}"] = release
         marks[f"wake_step{index}"] = trough
@@ -899,6 +928,7 @@ def figures(env, data, trace, ftl, marks, params, work):
     values["beta_early"] = fit["beta_early"]
     values["neutral_points"] = int(np.count_nonzero(fit["fitted"]))
     values["neutral_steps"] = len(marks["steps"])
+    values["pulse_response"] = marks["pulse_response"]
     e = x - c
     shift = post - pre
 

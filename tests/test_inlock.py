@@ -7,7 +7,7 @@ import pytest
 
 from benches import spice
 from benches.inlock import (RunError, Stimulus, aim_delay, check_wake, cycle_counts,
-                            fit_neutral, judge_signs, predict_edges, relock_count,
+                            fit_neutral, judge_signs, predict_edges, pulse_response, relock_count,
                             sign_bound, trace_decisions, worse_wake)
 from model.sokil_model import Params
 
@@ -359,3 +359,16 @@ def test_pause_lines_excused_and_errors_not():
     assert spice.log_problem(paused, pauses=True) is None
     assert spice.log_problem(paused) is not None
     assert spice.log_problem(paused + "Error: timestep too small\n", pauses=True) is not None
+
+
+def test_pulse_response_from_the_steps():
+    # Steps of -37 and +44 ps of which the first pulse moves 0.85, the rest
+    # coming a cycle later.
+    pulses = 500e-9 + np.arange(12) * T_REF
+    steps = [{"time": 527e-9, "delay": -37 * PS}, {"time": 557e-9, "delay": 44 * PS}]
+    for first, step in zip((3, 6), steps):
+        pulses[first:] += 0.85 * step["delay"]
+        pulses[first + 1:] += 0.15 * step["delay"]
+    assert pulse_response(pulses, steps, T_REF) == pytest.approx(0.85, abs=0.01)
+    with pytest.raises(RunError):
+        pulse_response(pulses, [{"time": 530e-9, "delay": -37 * PS * 3}], T_REF)
