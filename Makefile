@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt_25C_1v80
 FREF    ?= 100
 
-.PHONY: deps tools run headers blocks logic model fm-sweep crossings test pytest \
+.PHONY: deps tools run headers blocks logic model fm-sweep crossings loop-full test pytest \
         signoff clean
 
 # Python packages and the tools on PATH
@@ -65,6 +65,12 @@ fm-sweep: deps
 # Ring bench at the crossings of the operating range
 crossings: deps
 	$(PYTHON) benches/crossings.py --out build/crossings
+
+# Full transistor run of the loop at one point: window, neutral-point steps,
+# two wakes and the 1% step, about 45 CPU-minutes, longer than CI allows
+loop-full: deps
+	SOKIL_LOOP_RUN=full signoff sim signoff/sokil.toml loop --corner $(CORNER) \
+	  --at fref_mhz=$(FREF) --out build/loop-full/$(CORNER)_$(FREF)
 
 # What CI runs
 test: deps pytest signoff

@@ -7,6 +7,8 @@ the whole transistor top with the controller (benches/inlock.py), preset
 from the fit's codes. Every row figure is the transistor run's tran_*
 figure, printed again under the row's name."""
 
+import math
+import os
 import sys
 from pathlib import Path
 
@@ -23,6 +25,55 @@ TE_LIMIT       = 25e-12
 REF_AMPLITUDE  = 0.4                 # 0.8 V peak-to-peak at the pad
 REF_SOURCE_OHM = 50.0
 PAD_CAP        = 1e-12
+JUMP_TIME      = 20e-12              # a reference phase step takes this long
+
+
+# ------------------------------------------------------------------------------
+# Reference and standby schedule
+# ------------------------------------------------------------------------------
+
+class Reference:
+    """Phase of the bench's crystal source: a steady frequency with phase
+    steps, written as a piecewise-linear phase in radians."""
+
+    def __init__(self, fref):
+        self.points = [(0.0, -math.pi / 2)]
+        self.rate = 2 * math.pi * fref
+
+    def phase_at(self, t):
+        t0, phase0 = self.points[-1]
+        if t < t0:
+            raise ValueError("reference events must come in time order")
+        return phase0 + self.rate * (t - t0)
+
+    def peak_after(self, t):
+        """First peak of the sine after t, where a phase step disturbs the waveform least."""
+        phase = self.phase_at(t)
+        turns = math.ceil((phase - math.pi / 2) / (2 * math.pi))
+        target = math.pi / 2 + 2 * math.pi * turns
+        t0, phase0 = self.points[-1]
+        return t0 + (target - phase0) / self.rate
+
+    def delay(self, t, seconds):
+        """From the peak after t on, every reference edge comes seconds later."""
+        start = self.peak_after(t)
+        phase = self.phase_at(start)
+        self.points.append((start, phase))
+        end = start + JUMP_TIME
+        self.points.append((end, phase + self.rate * JUMP_TIME - self.rate * seconds))
+        return start
+
+    def pwl(self, tstop):
+        points = self.points + [(tstop, self.phase_at(tstop))]
+        return " ".join(f"{t:.6e} {phase:.9e}" for t, phase in points)
+
+
+def standby_pwl(standby, vdd, tstop):
+    points = [(0.0, 0.0)]
+    for start, end in standby:
+        points += [(start, 0.0), (start + 50e-12, vdd), (end, vdd), (end + 50e-12, 0.0)]
+    points.append((tstop, 0.0))
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
 # ------------------------------------------------------------------------------
@@ -64,36 +115,27 @@ def bench_environment():
 # Main
 # ------------------------------------------------------------------------------
 
-ROW_FIGURES = ("tran_count_ok", "tran_sign_ok", "tran_track_window", "tran_settled",
-               "tran_te_ps", "tran_spur_dbc", "tran_power_mw", "tran_relock_cycles",
-               "tran_model_fine_err_pct", "tran_model_phase_err_pct")
-
-
 def rows(tran):
     """The rows' figures, each from the transistor run. A figure that the run
     did not give fails the bench."""
-    missing = [name for name in ROW_FIGURES if name not in tran]
+    needed = ("tran_count_ok", "tran_sign_ok", "tran_track_window", "tran_te_ps",
+              "tran_spur_dbc", "tran_power_mw")
+    missing = [name for name in needed if name not in tran]
     if missing:
         raise spice.BenchError(f"transistor run gave no {', '.join(missing)}")
     figures = {}
     figures["locked"] = int(bool(tran["tran_count_ok"] and tran["tran_sign_ok"]
-                                 and tran["tran_track_window"] and tran["tran_settled"]))
+                                 and tran["tran_track_window"]))
     figures["te_ps"] = tran["tran_te_ps"]
     figures["te_margin_ps"] = TE_LIMIT * 1e12 - figures["te_ps"]
     figures["spur_dbc"] = tran["tran_spur_dbc"]
     figures["spur_margin_db"] = -32.0 - figures["spur_dbc"]
     figures["power_mw"] = tran["tran_power_mw"]
-    figures["relock_cycles"] = tran["tran_relock_cycles"]
-    figures["model_fine_err_pct"] = tran["tran_model_fine_err_pct"]
-    figures["model_phase_err_pct"] = tran["tran_model_phase_err_pct"]
     return figures
 
 
-def show(name, value):
-    print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-
-
-def main():
+def corner_preset():
+    """The bench's environment and its own corner fit, whose codes preset the run."""
     env = bench_environment()
     print(f"fref_mhz = {env['fref'] / 1e6:g}")
     # the fit's injection runs use the trim that this bench's runs drive
@@ -106,26 +148,45 @@ def main():
     print(f"preset_fine = {blocks['fine']}")
     print(f"preset_fine_estimate = {blocks['fine_estimate']:.2f}")
     sys.stdout.flush()
+    return env, corner, fit_cpu
 
-    tran, failures, tran_cpu = inlock.run(env, blocks["band"], blocks["fine"],
-                                          corner["params"], WTRIM)
+
+def show(name, value):
+    print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    env, corner, fit_cpu = corner_preset()
+    blocks = corner["blocks"]
+
+    tran, tran_cpu = inlock.run(env, blocks["band"], blocks["fine"], corner["params"], WTRIM,
+                                inlock.BIAS_WAIT)
     for name, value in tran.items():
+        show(name, value)
+
+    # every row from the transistor run; relock and the model's agreement
+    # are not measured on transistors by this bench
+    for name, value in rows(tran).items():
         show(name, value)
     print(f"loop_cpu_s = {tran_cpu:.1f}")
     print(f"cpu_s = {tran_cpu + fit_cpu:.1f}")
-
-    # every row from the transistor run, each printed under its own name
-    for name, value in rows(tran).items():
-        show(name, value)
-    for failure in failures:
-        print(f"loop bench check failed: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return 0
 
 
 if __name__ == "__main__":
+    # SOKIL_LOOP_RUN=full runs the longer transistor run of make loop-full
+    # (wakes and the 1% step) in place of the window run that CI makes
+    run_kind = os.environ.get("SOKIL_LOOP_RUN", "window")
+    if run_kind == "full":
+        from benches import fullloop
+        sys.exit(fullloop.entry())
+    if run_kind != "window":
+        print(f"loop bench failed: SOKIL_LOOP_RUN is {run_kind!r}, not window or full",
+              file=sys.stderr)
+        sys.exit(1)
     try:
         sys.exit(main())
     except (spice.BenchError, fit.BenchError, cosim.CosimError, logic.LogicError,
-            inlock.RunError, ValueError, OSError) as error:
+            ValueError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

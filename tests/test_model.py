@@ -412,6 +412,15 @@ def test_loop_settles_from_two_lsb_at_nominal():
     assert loop.settle_cycle(trace) is not None
 
 
+@pytest.mark.parametrize("step", [0.01, -0.01])
+def test_reference_step_slips_only_on_a_weak_injection(step):
+    weak = figures.reference_step(Params.nominal(100e6, beta_late=0.3, beta_early=0.3), step)
+    strong = figures.reference_step(Params.nominal(100e6, beta_late=0.8, beta_early=0.8), step)
+    assert weak["slipped"] and weak["slips"] >= 1
+    assert not strong["slipped"] and strong["slips"] == 0
+    assert strong["peak_ps"] < weak["peak_ps"]
+
+
 # ------------------------------------------------------------------------------
 # Bench helpers
 # ------------------------------------------------------------------------------
