@@ -442,6 +442,20 @@ the late side to the early side. The injection itself must become about 1.4
 times stronger on both sides (``runs/model/gear.txt``), which is a change of
 the ring core's injection devices.
 
+The transistors contradict that in turn. A 6 um nfet_01v8_lvt shorting
+device with finer pulse trims raised beta to 0.51 to 0.56 late and 0.67 to
+0.84 early at every fit, and the model then holds both steps without a slip
+(``runs/inject/strength.txt``, schematic fits, model). Mapped on transistors
+at ss 100 MHz, though, the late correction peaks near 71 ps a pulse at about
+170 ps of error, whatever the device's width beyond 6 um, while a +1% step
+drifts 100 ps a cycle at 100 MHz and 133 ps at 75 MHz. A short across one
+stage can advance a late ring by only part of a stage delay, so no stronger
+pair can hold the step alone, and the model's taper overstates the late
+peak (107 ps on the same fit). The stronger pair is not applied. The step
+needs frequency help from tracking within a few cycles of it, or a second
+injection point, and the model needs a late correction fitted from pulses
+out to about 250 ps.
+
 Lock falls when the ring slips: a window whose decisions do not balance
 clears lock. WINDOW is clamped to 24 or more, where W plus or minus 1 still
 separates a seventh or ninth harmonic. The watchdog is armed in the band
@@ -505,16 +519,24 @@ benches each call in their own run, and the store is gone. The fit costs
 about 410 to 490 CPU-s a point (model bench runs at tt 100, ss 75 and ff
 100 MHz on a loaded machine, ``runs/model/fit_cost.txt``): its tuning runs
 and probe see the detector as its input loads and the divider as the gates
-on its clock, and the injection run alone still takes 180 to 200 CPU-s. The loop bench makes one
-transistor run a point, the earlier one: acquisition from the fit's code, a
-34-cycle settle, a 10-cycle window and two sign-test steps of 20 degrees,
-which gives lock, te, spur and power, with beta and the neutral point fitted
-on the window's own pulses. The fit injects at the loop's own pulse trim.
-The run of the table above, with the probe that aims the wakes, was built
-and run at tt and ss 100 MHz (``runs/loop5``) and is not landed: its second
-wake at tt landed at -70.4 degrees, its preset in tracking did not settle at
-ss, and the 1% step slips ring cycles, so relock, model_fine and
-model_phase are not measured on transistors yet.
+on its clock, and the injection run alone still takes 180 to 200 CPU-s.
+
+The loop bench has two transistor runs. The window run, which CI makes at
+every point, starts in acquisition from the fit's code and gives lock, te,
+spur and power from a 34-cycle settle, a 10-cycle window and two sign-test
+steps of 20 degrees. The full run (``make loop-full``, the loop bench with
+``SOKIL_LOOP_RUN=full``) is one paused ngspice session: the bench stops the
+transient before each step and wake, reads the run's own edges, alters the
+controls of the reference phase and the standby pin, and resumes. It judges
+the settle online from cycle 12, opens the window at cycle 40, fits the
+neutral point on two aimed phase steps of 45 ps, wakes twice at plus and
+minus 60 degrees, and ends with the 1% step and 36 cycles. The first pulse
+after a reference phase step follows only 85 to 88% of it (the receiver's
+AC coupling), so the wake steps are scaled by the fraction measured on the
+run's own neutral-point steps. At tt and ss 100 MHz it took 146 and 147
+cycles at 14.6 to 18.9 CPU-s a cycle (36 to 46 CPU-minutes a point), too
+long for CI's budget, so relock, model_fine and model_phase stay on the
+pending list with its figures (``runs/loop6/attempts.txt``).
 
 7.6 Offset calibration of the detector
 ......................................

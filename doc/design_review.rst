@@ -867,19 +867,25 @@ corners. The table keeps each finding with its fix and what covers it now.
      - The model was compared with a settling run whose ring was built from
        the model's own fit.
      - High
-     - The settling run is gone. model_fine and model_phase compare the
-       model with the transistor top after the 1% step, from the run's own
-       state and its own fit, and stay on the pending list until a whole
-       sign-off run meets them.
-     - ``loop``, transistor run, every corner and both ends
+     - The settling run is gone. The full transistor run (``make
+       loop-full``) compares the model with the transistor top after the 1%
+       step, from the run's own state and its own fit: model_fine 3.86% and
+       11.72%, model_phase 55.1% and 75.2% at tt and ss 100 MHz. It costs 36
+       to 46 CPU-minutes a point, so CI does not make it, and both rows stay
+       on the pending list.
+     - ``loop`` with ``SOKIL_LOOP_RUN=full``; ``runs/loop6/attempts.txt``
    * - M3
      - Relock was counted on the behavioural ring, from wakes at 3 to 87
        degrees.
      - High
-     - The transistor top wakes twice from standby with its stored codes,
-       with the error at the first pulse at plus and minus 60 degrees; a
-       wake outside 60 plus or minus 10 degrees fails the bench.
-     - Not covered: relock is on the pending list; ``runs/loop5``
+     - The full transistor run wakes twice from standby with its stored
+       codes. It pauses before each wake and aims a reference phase step on
+       its own state, so the first pulses landed at +59.9 and -59.9 degrees
+       at tt and +62.8 and -58.5 at ss 100 MHz (relock 12 cycles at both).
+       A wake outside 60 plus or minus 10 degrees fails the bench. relock
+       stays on the pending list, because CI does not make the full run.
+     - ``tests/test_fullrun.py`` (the worse wake in both orders, a wake of
+       40 degrees fails, the aim from a canned state); ``runs/loop6``
    * - M4
      - te could pass on the behavioural run when the transistor figure was
        missing, and figures did not name their run.
@@ -931,9 +937,10 @@ corners. The table keeps each finding with its fix and what covers it now.
    * - M10
      - CI cost more than a two-core machine can finish.
      - High
-     - Each bench makes its own fit and the loop bench makes one
-       transistor run a point; the budget is not met.
-     - Pending item ``ci_budget``
+     - Each bench makes its own fit, now 410 to 490 CPU-s a point, and the
+       loop bench makes its window run in CI; the full run is a make target.
+       The budget is not met.
+     - Pending item ``ci_budget``; ``runs/model/fit_cost.txt``
    * - M11
      - Documents were stale.
      - Low
@@ -943,11 +950,12 @@ corners. The table keeps each finding with its fix and what covers it now.
    * - M12
      - Power rose by 1.9 mW and standby saves little.
      - Medium
-     - Not landed. The recorded transistor run with a supply pin a
-       block gave, at tt 100 MHz, refrx 0.035, injpulse 0.085, ring with
-       idac 3.174, outbuf 4.253, detector 0.601 and div8 0.058 mW, and
-       3.24 mW in standby, nearly all of it in the ring's holding load.
-     - Not covered; ``runs/loop5/attempts.txt``
+     - The analog top has a supply pin a block. The full run prints power
+       by block and in standby: at tt 100 MHz refrx 0.036, injpulse 0.085,
+       ring with idac 3.174, outbuf 4.308, detector 0.629 and div8
+       0.058 mW (8.289 mW in all), and 3.242 mW in standby, nearly all of it
+       in the ring's holding load. The window run of CI prints the total.
+     - ``loop`` with ``SOKIL_LOOP_RUN=full``; ``runs/loop6/attempts.txt``
    * - M13
      - The timing error's neutral point was uncertain by 10 to 15 ps.
      - High
@@ -958,8 +966,12 @@ corners. The table keeps each finding with its fix and what covers it now.
        where it used 4). The neutral-point fit
        from dedicated phase steps with its uncertainty is in the recorded
        attempt (tt 100 MHz: 34.59 plus or minus 0.35 ps against 21.13 from
-       the fit at trim 4).
-     - ``loop``, transistor run (``tran_neutral_ps`` beside ``te_ps``)
+       the fit at trim 4). The full run fits the neutral point on its own
+       reference phase steps of both signs, aimed 45 ps either side of it
+       (35.18 plus or minus 0.37 ps at tt, 29.88 plus or minus 0.43 ps at
+       ss 100 MHz), and judges te and the sign against it.
+     - ``loop``, transistor run (``tran_neutral_ps`` beside ``te_ps``);
+       ``tests/test_fullrun.py`` (the fit on steps with a known answer)
    * - M14
      - Lock stayed asserted while the ring slipped.
      - High

@@ -459,3 +459,32 @@ and the fine bits lost most of their weight near the balance.
 Fix. Not built. The next attempt trims with little base load: fine bits on a
 node where load matters less, or a change of the request inverters' drive
 rather than their load, with a capture delay that follows the request.
+
+25 A wake aimed at 60 degrees landed at 39
+------------------------------------------
+
+The first wake of the full transistor run at tt 100 MHz landed at +38.7
+degrees against its +60, although the ring's edges had been predicted to
+about 2 ps (``runs/loop6/attempts.txt``).
+
+Cause. The reference receiver is AC-coupled, so the first pulse after a
+reference phase step follows only 85 to 88% of it and the rest arrives over
+the next four cycles. The -519 ps step moved the first pulse by -442.9 ps.
+
+Fix. The bench measures that fraction on the run's own neutral-point steps
+(0.857 at tt, 0.880 at ss) and scales each wake step by it. Both wakes then
+landed within 3 degrees of their targets at tt and ss.
+
+26 The model held a 1% step that the ring cannot hold
+-----------------------------------------------------
+
+With a stronger shorting pair the model held the +1% step at every corner
+fit, while on transistors the late correction stops growing near 71 ps a
+pulse, below the step's 100 ps a cycle (``runs/inject/strength.txt``).
+
+Cause. The fit's five pulses reach only about 175 ps late, and the model's
+taper puts the late peak at 0.62 beta T/4, about 107 ps on that fit.
+
+Fix. Not built. The late side of the correction must be fitted from pulses
+out to about 250 ps before the model can predict a slip, and the stronger
+pair stays unapplied.
