@@ -49,10 +49,32 @@ sign-off run of the landing itself prints its own table. Each pair gives the 100
 and the 75 MHz one second.
 
 The loop bench makes its own corner fit and then one run of the whole analog top with the
-controller in d_cosim: acquisition from the fit's code, a 34-cycle settle, a 10-cycle window that
-gives lock, timing error, spur and power, and two sign-test steps. Every loop figure comes from
-that transistor run. Relock from standby and the model's agreement after a 1% reference step are
-not measured on transistors yet, so those rows are on the pending list.
+controller in d_cosim. In CI that is the window run: acquisition from the fit's code, a 34-cycle
+settle, a 10-cycle window that gives lock, timing error, spur and power, and two sign-test steps.
+Relock from standby and the model's agreement after a 1% reference step need the full run
+(`make loop-full`), which also fits the neutral point on its own phase steps, wakes twice at plus
+and minus 60 degrees and ends with the 1% step. It costs 36 to 46 CPU-minutes a point, more than
+CI's budget allows, so CI does not make it and those rows stay on the pending list. The full run
+was made at two points (schematic, `runs/loop6/attempts.txt`), with the figures below.
+
+| Figure | Limit | tt_25C_1v80, 100 MHz | ss_125C_1v71, 100 MHz |
+|---|---|---|---|
+| Timing error (ps), against the run's own neutral point | at most 25 | 7.62 | 18.25 |
+| Neutral point (ps) | | 35.18 +- 0.37 | 29.88 +- 0.43 |
+| Beta late / early | | 0.629 / 0.677 | 0.453 / 0.521 |
+| Wake errors at the first pulse (degrees) | 60 +- 10 | +59.9 / -59.9 | +62.8 / -58.5 |
+| Relock, worse wake (reference cycles) | at most 20 | 12 | 12 |
+| Model against transistors, fine code (%) | at most 20 | 3.86 | 11.72 |
+| Model against transistors, timing error (%) | at most 20 | 55.1 | 75.2 |
+| Reference spur (dBc) | at most -32 | -46.2 | -37.4 |
+| Power, refrx / injpulse / ring and idac / outbuf x8 / detector / div8 (mW) | | 0.036 / 0.085 / 3.174 / 4.308 / 0.629 / 0.058 | 0.032 / 0.083 / 3.383 / 4.103 / 0.587 / 0.055 |
+| Power in all / in standby (mW) | at most 10 (tt) | 8.29 / 3.24 | 8.24 / 3.45 |
+| Run CPU time (s) | | 2745 | 2137 |
+
+The ring slips whole cycles after the +1% step at both points, so the model's timing-error
+trajectory misses. The late side of the injection corrects at most about 71 ps a pulse on
+transistors against the step's 100 ps a cycle, and the stronger shorting pair that was tried is
+not applied (`runs/inject/strength.txt`).
 
 The figures of the rehearsal are listed below.
 
@@ -136,11 +158,16 @@ plot in `doc/`:
 
     make run CORNER=tt_25C_1v80 FREF=100
 
-It takes about 35 CPU-minutes at typical (the loop bench's own fit and its transistor run, then
+It takes about 35 CPU-minutes at typical (the loop bench's own fit and its window run, then
 the ring bench at that corner). Both plots are written first, and the target then exits non-zero
 if either bench reported a row of that point missed or not measured. Today that is always the
-case at the loop bench, whose transistor run does not measure relock, model_fine or
-model_phase (`signoff/pending`), so the last line names the bench and its log.
+case at the loop bench, whose window run does not measure relock, model_fine or model_phase
+(`signoff/pending`), so the last line names the bench and its log.
+
+The full transistor run of the loop at one point (window, neutral-point steps, two wakes and the
+1% step, about 45 CPU-minutes and 50 minutes of wall time):
+
+    make loop-full CORNER=tt_25C_1v80 FREF=100
 
 The tests and the whole sign-off run, as in CI:
 
