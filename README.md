@@ -43,7 +43,7 @@ transistor loop through ngspice's d_cosim with Icarus.
 ## 2 Results
 
 The figures below are from the schematic (no block is drawn yet). They come from the rehearsal
-of CI that was run on a fresh clone of commit 6a5fa77 (`runs/signoff` keeps the printout of
+of CI that was run on a fresh clone of commit 40b7fcd (`runs/signoff` keeps the printout of
 every bench), and the table is written from those printouts by `tools/results_table.py`. The
 sign-off run of the landing itself prints its own table. Each pair gives the 100 MHz figure first
 and the 75 MHz one second.
@@ -83,26 +83,22 @@ The figures of the rehearsal are listed below.
 | Lowest band frequency, fine 0 (MHz) | at most 600 | 479.86 | 440.73 | 543.76 | ring |
 | Highest band frequency, fine 63 (MHz) | at least 800 | 902.58 | 863.76 | 973.94 | ring |
 | Least adjacent band overlap (%) | at least 3 | 4.446 | 3.335 | 5.612 | ring |
-| Lock held (1 = held) | 1 | 1 / 1 | 1 / - | 1 / - | loop, transistor run |
-| Timing error (ps) | at most 25 | 8.5 / 17.2 | 19.1 / - | 8.3 / - | loop, transistor run |
-| Reference spur (dBc) | at most -32 | -46.5 / -49.5 | -37.5 / - | -51.5 / - | loop, transistor run |
-| Supply power of the analog top (mW) | at most 10 (tt, 100 MHz) | 8.29 / 7.02 | 8.24 / - | 8.65 / - | loop, transistor run |
-| Cold start, 75 MHz (us) | at most 10 | 3.99 | - | - | model |
-| FTL bandwidth (MHz) | at most 2 | 1.69 / 1.28 | 1.49 / - | 1.73 / - | model |
-| Detection gain k, fit |  | 1.29 / 1.28 | 1.18 / - | 1.29 / - | model (fit) |
-| Detection offset d, fit (ps) |  | 0.2 / 0.1 | -4.5 / - | 2.0 / - | model (fit) |
-| Model bench fit CPU time (s) |  | 589 / 798 | 595 / - | 622 / - | model |
-| Loop bench fit CPU time (s) |  | 606 / 830 | 752 / - | 752 / - | loop |
-| Transistor run CPU time (s) |  | 1280 / 1456 | 1029 / - | 1475 / - | loop |
+| Lock held (1 = held) | 1 | 1 / 1 | 1 / 1 | 1 / 1 | loop, transistor run |
+| Timing error (ps) | at most 25 | 8.5 / 17.2 | 5.1 / 1.6 | 8.3 / 9.9 | loop, transistor run |
+| Reference spur (dBc) | at most -32 | -46.5 / -49.5 | -37.8 / -42.4 | -51.5 / -53.5 | loop, transistor run |
+| Supply power of the analog top (mW) | at most 10 (tt, 100 MHz) | 8.29 / 7.02 | 8.24 / 7.04 | 8.65 / 7.31 | loop, transistor run |
+| Cold start, 75 MHz (us) | at most 10 | 3.99 | 4.03 | 3.61 | model |
+| FTL bandwidth (MHz) | at most 2 | 1.69 / 1.25 | 1.46 / 1.20 | 1.73 / 1.30 | model |
+| Detection gain k, fit |  | 1.29 / 1.28 | 1.18 / 1.19 | 1.29 / 1.33 | model (fit) |
+| Detection offset d, fit (ps) |  | 0.2 / 0.1 | -4.5 / -2.5 | 2.0 / 1.6 | model (fit) |
+| Model bench fit CPU time (s) |  | 447 / 594 | 425 / 533 | 440 / 567 | model |
+| Loop bench fit CPU time (s) |  | 435 / 545 | 466 / 486 | 509 / 554 | loop |
+| Transistor run CPU time (s) |  | 1309 / 1572 | 1069 / 1174 | 1587 / 2002 | loop |
 
-In the rehearsal the corner fit stopped at ss and ff at 75 MHz, in the model bench and the loop
-bench alike, because every coarse arming shift up to 240 ps still fired the capture clock, so
-those points have no figure ("-"). The arming shifts now reach 480 ps, and model and loop bench runs at those two points then gave
-cold start 4.05 and 3.60 us, FTL bandwidth 1.26 and 1.29 MHz, lock, timing error 1.6 and 9.9 ps
-and spur -42.4 and -53.5 dBc (`runs/loop5/arm_check.txt`), not yet in one whole sign-off run. CI took
-50 minutes and 271 CPU-minutes on this machine with those four benches stopping early, against
-the 30 minutes and 200 CPU-minutes that it is allowed (`runs/signoff/ci_summary.txt`). The rows
-not met stay on the pending list with their reasons.
+Every point locked, and every row that the window run measures is met at all six points. CI took
+48 minutes and 287 CPU-minutes on this machine (two niced loop runs of `make loop-full` ran beside
+it), against the 30 minutes and 200 CPU-minutes that it is allowed (`runs/signoff/ci_summary.txt`).
+The rows not met stay on the pending list with their reasons.
 
 ## 3 Blocks
 
