@@ -55,23 +55,24 @@ Relock from standby and the model's agreement after a 1% reference step need the
 (`make loop-full`), which also fits the neutral point on its own phase steps, wakes twice at plus
 and minus 60 degrees and ends with the 1% step. It costs 36 to 46 CPU-minutes a point, more than
 CI's budget allows, so CI does not make it and those rows stay on the pending list. The full run
-was made at two points (schematic, `runs/loop6/attempts.txt`), with the figures below.
+was made at three points (schematic, `runs/loop6/attempts.txt`), with the figures below. At ff
+100 MHz it stopped at a pause with a convergence error of ngspice, whose cause is not found.
 
-| Figure | Limit | tt_25C_1v80, 100 MHz | ss_125C_1v71, 100 MHz |
-|---|---|---|---|
-| Timing error (ps), against the run's own neutral point | at most 25 | 7.62 | 18.25 |
-| Neutral point (ps) | | 35.18 +- 0.37 | 29.88 +- 0.43 |
-| Beta late / early | | 0.629 / 0.677 | 0.453 / 0.521 |
-| Wake errors at the first pulse (degrees) | 60 +- 10 | +59.9 / -59.9 | +62.8 / -58.5 |
-| Relock, worse wake (reference cycles) | at most 20 | 12 | 12 |
-| Model against transistors, fine code (%) | at most 20 | 3.86 | 11.72 |
-| Model against transistors, timing error (%) | at most 20 | 55.1 | 75.2 |
-| Reference spur (dBc) | at most -32 | -46.2 | -37.4 |
-| Power, refrx / injpulse / ring and idac / outbuf x8 / detector / div8 (mW) | | 0.036 / 0.085 / 3.174 / 4.308 / 0.629 / 0.058 | 0.032 / 0.083 / 3.383 / 4.103 / 0.587 / 0.055 |
-| Power in all / in standby (mW) | at most 10 (tt) | 8.29 / 3.24 | 8.24 / 3.45 |
-| Run CPU time (s) | | 2745 | 2137 |
+| Figure | Limit | tt_25C_1v80, 100 MHz | ss_125C_1v71, 100 MHz | ss_125C_1v71, 75 MHz |
+|---|---|---|---|---|
+| Timing error (ps), against the run's own neutral point | at most 25 | 7.62 | 18.25 | 1.40 |
+| Neutral point (ps) | | 35.18 +- 0.37 | 29.88 +- 0.43 | 20.42 +- 0.35 |
+| Beta late / early | | 0.629 / 0.677 | 0.453 / 0.521 | 0.520 / 0.558 |
+| Wake errors at the first pulse (degrees) | 60 +- 10 | +59.9 / -59.9 | +62.8 / -58.5 | +59.3 / -60.8 |
+| Relock, worse wake (reference cycles) | at most 20 | 12 | 12 | 9 |
+| Model against transistors, fine code (%) | at most 20 | 3.86 | 11.72 | 4.11 |
+| Model against transistors, timing error (%) | at most 20 | 55.1 | 75.2 | 51.2 |
+| Reference spur (dBc) | at most -32 | -46.2 | -37.4 | -42.4 |
+| Power, refrx / injpulse / ring and idac / outbuf x8 / detector / div8 (mW) | | 0.036 / 0.085 / 3.174 / 4.308 / 0.629 / 0.058 | 0.032 / 0.083 / 3.383 / 4.103 / 0.587 / 0.055 | 0.028 / 0.062 / 3.384 / 3.081 / 0.444 / 0.041 |
+| Power in all / in standby (mW) | at most 10 (tt) | 8.29 / 3.24 | 8.24 / 3.45 | 7.04 / 3.43 |
+| Run CPU time (s) | | 2745 | 2137 | 2117 |
 
-The ring slips whole cycles after the +1% step at both points, so the model's timing-error
+The ring slips whole cycles after the +1% step at all three points, so the model's timing-error
 trajectory misses. The late side of the injection corrects at most about 71 ps a pulse on
 transistors against the step's 100 ps a cycle, and the stronger shorting pair that was tried is
 not applied (`runs/inject/strength.txt`).
