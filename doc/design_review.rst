@@ -869,8 +869,9 @@ corners. The table keeps each finding with its fix and what covers it now.
      - High
      - The settling run is gone. The full transistor run (``make
        loop-full``) compares the model with the transistor top after the 1%
-       step, from the run's own state and its own fit: model_fine 3.86% and
-       11.72%, model_phase 55.1% and 75.2% at tt and ss 100 MHz. It costs 36
+       step, from the run's own state and its own fit: model_fine 3.86%,
+       11.72% and 4.11%, model_phase 55.1%, 75.2% and 51.2% at tt and ss
+       100 MHz and ss 75 MHz, where the ring slips after the step. It costs 36
        to 46 CPU-minutes a point, so CI does not make it, and both rows stay
        on the pending list.
      - ``loop`` with ``SOKIL_LOOP_RUN=full``; ``runs/loop6/attempts.txt``
@@ -881,7 +882,9 @@ corners. The table keeps each finding with its fix and what covers it now.
      - The full transistor run wakes twice from standby with its stored
        codes. It pauses before each wake and aims a reference phase step on
        its own state, so the first pulses landed at +59.9 and -59.9 degrees
-       at tt and +62.8 and -58.5 at ss 100 MHz (relock 12 cycles at both).
+       at tt and +62.8 and -58.5 at ss 100 MHz (relock 12 cycles at both),
+       and +59.3 and -60.8 at ss 75 MHz (relock 9). At ff 100 MHz the run
+       stopped at a pause with a convergence error of ngspice.
        A wake outside 60 plus or minus 10 degrees fails the bench. relock
        stays on the pending list, because CI does not make the full run.
      - ``tests/test_fullrun.py`` (the worse wake in both orders, a wake of
