@@ -16,8 +16,9 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches import cosim, logic, loop, measure, spice   # noqa: E402
-from benches.inlock import (cycle_counts, judge_signs, release_edge, sign_bound,  # noqa: E402
-                            time_mean)
+from benches.inlock import (BIAS_WAIT, LOGIC_DELAY, LOOP_STEPS,  # noqa: E402
+                            RELEASE_EDGE, RING_WAIT, TRTOL, cycle_counts, judge_signs,
+                            release_edge, sign_bound, time_mean)
 from model.ftl import Ftl                                 # noqa: E402
 from model.sokil_model import Plant, Sample, held_error   # noqa: E402
 
@@ -70,23 +71,7 @@ STEP_HOLD       = 4                  # in-lock cycles that end the step's settli
 
 PAUSE_LEAD      = 0.02               # cycles between a pause and the trough it precedes
 JUMP_TIME       = 20e-12             # a reference phase step takes this long
-SIGN_MARGIN     = 3e-12              # added to the detector's own bound
 SIGN_JUDGED_MIN = 4
-
-# 60 steps a ring cycle hold every cycle's timing error within 1.1 ps of
-# 125 steps at ss 100 MHz and halve the rows (runs/loop4/inlock_steps.txt).
-LOOP_STEPS      = 60                 # largest time step, a ring cycle over this
-TRTOL           = 7
-LOGIC_DELAY     = 40e-12             # longer than the largest time step at 600 MHz
-
-# The wrapper's control write restarts the sequencer at reference edge 10
-# and BIASWAIT lands two edges later. Preset without tracking, wake then
-# releases the ring at once, it runs free for the controller's RING_WAIT
-# cycles, and the first pulse comes at edge 17 + BIASWAIT.
-RELEASE_EDGE    = 13
-RING_WAIT       = 4
-BIAS_WAIT_MIN   = 2
-BIAS_WAIT       = BIAS_WAIT_MIN
 
 TOP = ROOT / "cells" / "sokil.spice"
 
