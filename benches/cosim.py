@@ -63,30 +63,10 @@ def netlist(vvp, vdd, prefix="ctrl", t_edge=50e-12, delay=10e-12, driver_ohm=1e3
     return "\n".join(lines) + "\n"
 
 
-def control(saves, record, tstop, max_step, xtrtol):
-    """The control block of a transient deck with a d_cosim device. ngspice
+def settings(saves, xtrtol):
+    """Simulator settings of a transient deck with a d_cosim device. ngspice
     drops trtol to 1 for any 'A' device unless xtrtol is set."""
     return [
-        ".control",
-        "set num_threads=1",
-        "option method=trap gminsteps=0",
-        f"set xtrtol={xtrtol}",
-        f"save {' '.join(saves)}",
-        f"tran {max_step / 4:.4g} {tstop:.6g} 0 {max_step:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        f"wrdata {record} {' '.join(saves)}",
-        "quit",
-        ".endc",
-    ]
-
-
-def session_control(saves, xtrtol):
-    """The settings of a deck run as a paused session: the transient and
-    the records come from the session's own commands."""
-    return [
-        ".control",
         "set num_threads=1",
         "option method=trap gminsteps=0",
         f"set xtrtol={xtrtol}",
@@ -94,9 +74,20 @@ def session_control(saves, xtrtol):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=15",
-        ".endc",
     ]
 
 
 def tran_command(max_step, tstop):
     return f"tran {max_step / 4:.4g} {tstop:.6g} 0 {max_step:.4g}"
+
+
+def control(saves, record, tstop, max_step, xtrtol):
+    """The control block of a transient deck with a d_cosim device."""
+    return [".control", *settings(saves, xtrtol), tran_command(max_step, tstop),
+            f"wrdata {record} {' '.join(saves)}", "quit", ".endc"]
+
+
+def session_control(saves, xtrtol):
+    """The settings of a deck run as a paused session: the transient and
+    the records come from the session's own commands."""
+    return [".control", *settings(saves, xtrtol), ".endc"]
