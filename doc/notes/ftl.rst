@@ -56,12 +56,14 @@ Code   State     en_bias  wake  en_div  inj_en  Leaves when
 =====  ========  =======  ====  ======  ======  ========================================
 
 After reset (``enable`` resets high) the bias is enabled and settles for
-BIASWAIT + 1 cycles (17). The ring is then released with injection off, so the
-injection pulser frees it at once, and the divider is enabled. After five
-cycles of free running the band search starts at band 16 and fine 32. When the
-search ends, ``fine`` takes the preset, ``inj_en`` rises and acquisition
-starts. ``refrx`` has no enable from this logic. It is tied on in the analog
-top.
+BIASWAIT + 1 cycles (17). ``rst_n`` must be held low for at least 2 us after
+the supplies are up, because the bias core starts with the supply and the
+17-cycle bias wait covers only the sources. The ring is then released with
+injection off, so the injection pulser frees it at once, and the divider is
+enabled. After five cycles of free running the band search starts at band 16
+and fine 32. When the search ends, ``fine`` takes the preset, ``inj_en`` rises
+and acquisition starts. ``refrx`` has no enable from this logic. It is tied
+on in the analog top.
 
 The CTRL preset bit replaces the search by the codes in TBAND and TFINE, so
 RING goes straight to ACQUIRE. With the track bit as well, BIAS goes straight
@@ -319,7 +321,8 @@ The ports of ``sokil_ctrl`` are listed below. Every input is synchronous to
 ============  =====  ===========================================================
 Port          Dir    Function
 ============  =====  ===========================================================
-rst_n         in     asynchronous reset, active low
+rst_n         in     asynchronous reset, active low, held for at least 2 us
+                     after the supplies are up
 ref_clk       in     reference clock, 75 to 100 MHz
 div_clk       in     ring divided by 8, asynchronous
 early_a       in     arbiter A, shadow edge first (ring early)
